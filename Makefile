@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------
+# Makefile   Library build and checks
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CELLS   := sg13g2_dfrbp_1
+SAMPLE  := sg13g2_dfrbp_1
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: library check tests sample signoff pending
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+library: $(VENV)/installed
+	$(PY) -m jigsaw library $(CELLS)
+
+# Every step runs, so that the pending list prints after a failure too
+check: $(VENV)/installed
+	@status=0; \
+	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory sample || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+tests: $(VENV)/installed
+	$(PY) -m pytest -q
+
+sample: $(VENV)/installed
+	$(PY) -m jigsaw sample $(SAMPLE)
+
+signoff:
+	signoff run signoff/jigsaw.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

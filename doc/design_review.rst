@@ -1,0 +1,63 @@
+=============================
+jigsaw-corners design review
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A passing removal, latch hold or clock-gate disable has no output edge, so pushout had no event, and a probe with no crossing left a secant end undefined.
+     - high
+     - Each check kind has its own metric. Removal is pass-fail alone, a probe with no crossing is a failing probe, and the secant starts only when both bracket ends carry a delay.
+     - ``tests/test_search.py`` (searches on probes with no delay) and ``tests/test_bench.py`` (removal probe of sg13g2_dfrbp_1 with Q held low).
+   * - 2
+     - Constraint axes capped at 5 points missed 5 % or 2 ps where D setup crosses zero at large clock slews.
+     - high
+     - Constraint axes grow to 9 points, each new point at the arithmetic midpoint of the failing interval.
+     - ``tests/test_grid.py`` and the full build of sg13g2_dfrbp_1 (``reports/sg13g2_dfrbp_1.md``, sections 1 and 3).
+   * - 3
+     - The sensitivity sigma held the pushout target fixed and overstated sigma by about 75 %.
+     - high
+     - Each sensitivity deck captures at a relaxed offset and at the constraint offset in one transient.
+     - The random residual, not built yet.
+   * - 4
+     - The linearity check could not fail and could not see a flipped component.
+     - high
+     - Recomputed coordinates must equal each point's label within 1e-6, and interior points and face centres use an absolute 1 ps bound.
+     - The linearity check, not built yet.
+   * - 5
+     - The clock gate came out as a latch or a flip-flop.
+     - high
+     - A gated-clock experiment runs before the edge and level tests.
+     - ``tests/test_discovery.py`` classifies sg13g2_slgcp_1 as a gated clock. Its Liberty and the arc comparison are not built yet.
+   * - 6
+     - The doubled-feedback fault was not caught, because direct runs used the prepared netlist.
+     - high
+     - Direct runs simulate the kit's own netlist file, and the fault is XP5 on D setup fall.
+     - Direct runs use the kit's netlist file (``jigsaw/flow.py``); the fault itself is not built yet.
+   * - 7
+     - CI did not fit 60 minutes on 2 cores.
+     - high
+     - The CI sample is CLK to Q and Q_N and D rise setup and hold of sg13g2_dfrbp_1, warm from the committed tables, and each step's transient count is stated and checked.
+     - ``make sample``, which fails when a step runs more transients than ``spec/method.toml`` states.
+   * - 8
+     - signoff judged Liberty that CI had not built.
+     - medium
+     - The committed library is the product that signoff judges, and ``[[rebuilt]]`` holds the rebuilt sample to it.
+     - ``signoff/jigsaw.toml`` and the ``rebuilt`` check of every ``make check``.
+   * - 9
+     - The statistical checks could not discriminate a factor of 2.
+     - medium
+     - The linear prediction on the same draws must lie within 20 % of the Monte Carlo sigma, and the generator test pools 10,000 draws.
+     - The random residual, not built yet.

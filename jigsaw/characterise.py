@@ -1,0 +1,336 @@
+# ------------------------------------------------------------------------------
+# characterise.py   Delay, constraint and capacitance tables of a cell
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import logging
+
+import numpy as np
+
+from jigsaw.bench import FlopBench
+from jigsaw.config import accuracy, method
+from jigsaw.grid import Grid, refine
+from jigsaw.search import SearchError, search
+
+NS = 1e-9
+PF = 1e-12
+LOG = logging.getLogger("jigsaw")
+
+
+@dataclass(frozen=True)
+class Recipe:
+    """What a worker needs to build the bench: picklable, no open files."""
+
+    behaviour: object
+    ports: tuple
+    netlist: Path
+    corner: object
+    header: object
+
+    def bench(self):
+        return FlopBench(self.behaviour, list(self.ports), self.netlist, self.corner, self.header)
+
+    def on(self, netlist):
+        return Recipe(self.behaviour, self.ports, Path(netlist), self.corner, self.header)
+
+
+# ------------------------------------------------------------------------------
+# Worker tasks
+# ------------------------------------------------------------------------------
+
+def clock_task(simulator, recipe, rise_levels, fall_levels, slew, load):
+    bench = recipe.bench()
+    deck, edges = bench.clock_deck(rise_levels, fall_levels, slew * NS, load * PF)
+    return bench.clock_measure(simulator.run(deck), edges, slew * NS)
+
+
+def async_task(simulator, recipe, pin, side, slew, load):
+    bench = recipe.bench()
+    deck, assert_time, forced = bench.async_deck(pin, side, slew * NS, load * PF)
+    return bench.async_measure(simulator.run(deck), pin, assert_time, slew * NS, forced)
+
+
+def constraint_task(simulator, recipe, check, constrained, related, start, pushout_start, half):
+    """One search; offsets in ns outside, seconds inside the bench."""
+    bench = recipe.bench()
+    load = method()["constraint"]["load_pf"] * PF
+    kind, pin, edge, side = check["kind"], check["pin"], check["edge"], check["side"]
+
+    def run(offset):
+        if kind in ("setup", "hold"):
+            deck, marks, stored = bench.setup_deck(pin, edge, side, constrained * NS, related * NS,
+                                                   offset, load, hold=kind == "hold")
+            return bench.probe(simulator.run(deck), marks, stored, related * NS, offset)
+        if kind in ("recovery", "removal"):
+            removal = kind == "removal"
+            deck, marks, forced = bench.recovery_deck(pin, side, constrained * NS, related * NS,
+                                                      offset, load, removal=removal)
+            probe = bench.removal_probe if removal else bench.recovery_probe
+            return probe(simulator.run(deck), marks, forced, related * NS, offset)
+        deck, marks, stored = bench.pulse_deck(pin, check["level"], constrained * NS, offset, load)
+        return bench.pulse_probe(simulator.run(deck), pin, check["level"], marks, stored,
+                                 constrained * NS, offset)
+
+    try:
+        result = search(run, start * NS, pushout=check["pushout"], bracket=half * NS,
+                        pushout_start=None if pushout_start is None else pushout_start * NS)
+    except SearchError as error:
+        return {"error": str(error), "transients": simulator.transients}
+    return {"pass_fail": result.pass_fail / NS,
+            "pushout": None if result.pushout is None else result.pushout / NS,
+            "value": result.value / NS, "transients": result.transients}
+
+
+def capacitance_task(simulator, recipe, pin, levels, slew, load):
+    bench = recipe.bench()
+    deck, times, full = bench.capacitance_deck(pin, levels, slew * NS, load * PF)
+    return bench.capacitance_measure(simulator.run(deck), pin, times, full)
+
+
+# ------------------------------------------------------------------------------
+# Families of tables
+# ------------------------------------------------------------------------------
+
+class TableFailure(RuntimeError):
+    pass
+
+
+@dataclass
+class Family:
+    """Tables that come from the same decks, and how to run one point of them."""
+
+    name: str
+    kind: str
+    axes: list
+    tables: dict
+    tasks: object
+    combine: object
+    check: dict = field(default_factory=dict)
+    warm: object = None
+
+
+def delay_axes(header, count):
+    settings = method()["delay"]
+    slews = np.geomspace(settings["slew_min_ns"], header.default_max_transition, count)
+    loads = np.geomspace(settings["load_min_pf"], header.default_max_capacitance, count)
+    return [[float(x) for x in slews], [float(x) for x in loads]]
+
+
+def constraint_axes(header, count, two=True):
+    slews = np.geomspace(method()["delay"]["slew_min_ns"], header.default_max_transition, count)
+    slews = [float(x) for x in slews]
+    return [slews, list(slews)] if two else [slews]
+
+
+def _slowest(results, keys):
+    """Per output edge the delay of the slowest side state, with that state's slew."""
+    flat = [_delay_keys(r) for r in results]
+    values = {}
+    for key in keys:
+        output, name = key
+        if not name.startswith("cell_"):
+            continue
+        edge = name[len("cell_"):]
+        found = [r for r in flat if key in r]
+        if not found:
+            raise TableFailure(f"no side state gave {output} {name}")
+        slowest = max(found, key=lambda r: r[key])
+        values[key] = slowest[key]
+        values[(output, f"{edge}_transition")] = slowest[(output, f"{edge}_transition")]
+    return values
+
+
+def _delay_keys(measured):
+    """Flatten {output: {edge: (delay, slew)}} into table keys, in ns."""
+    flat = {}
+    for output, edges in measured.items():
+        for edge, (delay, slew) in edges.items():
+            flat[(output, f"cell_{edge}")] = delay / NS
+            flat[(output, f"{edge}_transition")] = slew / NS
+    return flat
+
+
+def _constraint_combine(results, keys):
+    (only,) = results
+    if "error" in only:
+        raise TableFailure(only["error"])
+    (key,) = keys
+    return {key: only["value"], "pass_fail": only["pass_fail"], "pushout": only["pushout"],
+            "transients": only["transients"]}
+
+
+CONSTRAINT_KINDS = {
+    "setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold",
+    "hold_falling": "hold", "recovery_rising": "recovery", "recovery_falling": "recovery",
+    "removal_rising": "removal", "removal_falling": "removal", "min_pulse_width": "pulse",
+}
+
+
+def families(behaviour, recipe, header):
+    """Table families of an edge-triggered cell, from its arc list."""
+    settings = method()
+    bench = recipe.bench()
+    start = settings["delay"]["start_points"]
+    result = []
+
+    # clock to outputs
+    edge_arcs = [a for a in behaviour.arcs if a.timing_type in ("rising_edge", "falling_edge")]
+    if edge_arcs:
+        pairs = _edge_pairs(edge_arcs[0], bench)
+        tables = {(a.pin, key): _address(a, key) for a in edge_arcs
+                  for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        result.append(Family(
+            f"{bench.clock} to outputs", "delay", delay_axes(header, start), tables,
+            lambda point, grid, pairs=pairs: [(clock_task, (recipe, r, f) + point) for r, f in pairs],
+            _slowest))
+
+    # asynchronous pins to outputs
+    for pin in behaviour.of_kind("async"):
+        arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.timing_type in ("clear", "preset")]
+        if not arcs:
+            continue
+        tables = {}
+        for arc in arcs:
+            edge = "rise" if behaviour.classes[pin].forces[arc.pin] else "fall"
+            for key in (f"cell_{edge}", f"{edge}_transition"):
+                tables[(arc.pin, key)] = _address(arc, key)
+        sides = arcs[0].side_states
+        result.append(Family(
+            f"{pin} to outputs", "delay", delay_axes(header, start), tables,
+            lambda point, grid, pin=pin, sides=sides: [(async_task, (recipe, pin, s) + point)
+                                                       for s in sides],
+            _slowest))
+
+    # constraints
+    count = settings["constraint"]["start_points"]
+    for arc in behaviour.arcs:
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if kind is None:
+            continue
+        side = _constraint_side(arc)
+        for edge in _constraint_edges(arc, kind, behaviour):
+            key = f"{edge}_constraint"
+            check = {"kind": kind, "pin": arc.pin, "edge": edge, "side": side,
+                     "pushout": kind != "removal", "level": 1 if edge == "rise" else 0}
+            result.append(Family(
+                f"{arc.pin} {arc.timing_type} {edge}", kind,
+                constraint_axes(header, count, kind != "pulse"), {(arc.pin, key): _address(arc, key)},
+                lambda point, grid, check=check, name=f"{arc.pin} {arc.timing_type} {edge}":
+                    [(constraint_task, (recipe, check) + _pair(point) + _start(check, point, grid))],
+                _constraint_combine, check))
+    return result
+
+
+def _address(arc, key):
+    return (arc.pin, arc.related_pin, arc.timing_type, arc.when, key)
+
+
+def _edge_pairs(arc, bench):
+    """Side states that store 1 and 0, paired so that one deck covers both edges."""
+    idle = {bench.clock: bench.idle}
+    rises = [s for s in arc.side_states if bench.state_after(dict(s, **idle)) == 1]
+    falls = [s for s in arc.side_states if bench.state_after(dict(s, **idle)) == 0]
+    if not rises or not falls:
+        raise TableFailure(f"{arc.pin}: no side state stores both levels")
+    count = max(len(rises), len(falls))
+    return [(rises[k % len(rises)], falls[k % len(falls)]) for k in range(count)]
+
+
+def _constraint_side(arc):
+    sides = arc.side_states or [{}]
+    return {k: v for k, v in sides[0].items() if k not in (arc.pin, arc.related_pin)}
+
+
+def _constraint_edges(arc, kind, behaviour):
+    cls = behaviour.classes[arc.pin]
+    if kind in ("setup", "hold") or cls.kind != "async":
+        return ["rise", "fall"]
+    if kind == "pulse":
+        return ["rise" if cls.active else "fall"]
+    return ["fall" if cls.active else "rise"]
+
+
+def _pair(point):
+    return (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
+
+
+def _start(check, point, grid):
+    """Warm start from the grid's own values, else the committed ones, else cold.
+
+    Where the grid is complete its bilinear estimate is the start, which is
+    near the answer for an inserted or midpoint entry.
+    """
+    settings = method()["constraint"]
+    if grid.values and not grid.missing():
+        pass_fail = _estimate(grid, point, "pass_fail")
+        pushout = _estimate(grid, point, "pushout") if check["pushout"] else None
+        return pass_fail, pushout, settings["near_bracket_ps"] * 1e-3
+    known = [(p, v) for p, v in grid.values.items() if "pass_fail" in v]
+    if known:
+        nearest = min(known, key=lambda pv: sum(abs(np.log(a / b)) for a, b in zip(pv[0], point)))
+        return nearest[1]["pass_fail"], nearest[1]["pushout"], settings["bracket_ps"] * 1e-3
+    if grid.warm is not None:
+        warm = grid.warm(point)
+        if warm is not None:
+            return warm[0], warm[1], settings["warm_bracket_ps"] * 1e-3
+    cold = settings["pulse_start_ps"] if check["kind"] == "pulse" else 0.0
+    return cold * 1e-3, None, settings["bracket_ps"] * 1e-3
+
+
+def _estimate(grid, point, name):
+    if any(grid.values[p][name] is None for p in grid.points()):
+        return None
+    return grid.table(name).interpolate(*point)
+
+
+# ------------------------------------------------------------------------------
+# Running families
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    family: Family
+    grid: Grid | None = None
+    error: str | None = None
+    transients: int = 0
+    midpoints: list = field(default_factory=list)
+
+
+def evaluate(pool, family, points, grid, outcome):
+    tasks, owners = [], []
+    for point in points:
+        for task in family.tasks(point, grid):
+            tasks.append(task)
+            owners.append(point)
+    LOG.info("%s: %d points, %d decks or searches", family.name, len(points), len(tasks))
+    found = {}
+    for point, (value, error, transients) in zip(owners, pool.run(tasks)):
+        outcome.transients += transients
+        if error is not None:
+            raise TableFailure(f"{family.name} at {point}: {error}")
+        found.setdefault(point, []).append(value)
+    return {point: family.combine(values, list(family.tables)) for point, values in found.items()}
+
+
+def run_family(pool, family, refined=True):
+    """Run one family on its start grid and refine it, or on its given grid alone."""
+    outcome = Outcome(family)
+    grid = Grid([list(a) for a in family.axes], table_keys=list(family.tables), warm=family.warm)
+    bounds = accuracy()["unseen"]
+    limit = method()["constraint" if family.kind != "delay" else "delay"]["max_points"]
+
+    def run(points, current):
+        return evaluate(pool, family, points, current, outcome)
+
+    try:
+        if refined:
+            refine(grid, run, limit, bounds["error_pct"], bounds["error_ps"], outcome.midpoints)
+        else:
+            grid.values.update(run(grid.missing(), grid))
+    except TableFailure as error:
+        outcome.error = str(error)
+        return outcome
+    outcome.grid = grid
+    return outcome

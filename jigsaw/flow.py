@@ -1,0 +1,364 @@
+# ------------------------------------------------------------------------------
+# flow.py   Full library build and the CI sample
+# ------------------------------------------------------------------------------
+
+import csv
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from jigsaw import ROOT
+from jigsaw.characterise import (NS, PF, Recipe, TableFailure, capacitance_task, evaluate,
+                                 families, run_family)
+from jigsaw.config import accuracy, method
+from jigsaw.kit import Kit
+from jigsaw.liberty import read_cell, read_tables, write_library
+from jigsaw.model import CellModel, Pin, Sequential, TimingArc
+from jigsaw.netlist import read_subcircuit
+from jigsaw.sim import Corner, Pool, Simulator, ramp_span
+from jigsaw.unseen import compare, draw
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Context:
+    cell: str
+    kit: Kit
+    header: object
+    corner: Corner
+    subcircuit: object
+    prepared: Path
+    build: Path
+    ledger: dict = field(default_factory=dict)
+
+
+def context(cell, build=None, lengths=None):
+    settings = method()["kit"]
+    kit = Kit(settings["name"])
+    kit.confirm_cells(settings["cells"])
+    kit.confirm_cells([cell])
+    header = kit.header(settings["corner"])
+    corner = Corner(settings["corner"], header.nom_voltage, header.nom_temperature, ramp_span(header))
+    subcircuit = read_subcircuit(kit.spice, cell)
+    build = Path(build or ROOT / "build")
+    prepared = prepare(subcircuit, build / settings["corner"] / f"{cell}.sp", lengths)
+    return Context(cell, kit, header, corner, subcircuit, prepared, build)
+
+
+def prepare(subcircuit, path, lengths=None):
+    """The netlist that characterisation simulates, written by the project."""
+    path = Path(path)
+    text = f"* {subcircuit.name} prepared by jigsaw-corners\n" + subcircuit.text(lengths)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def discover(ctx):
+    from jigsaw.discovery import classify
+
+    simulator = Simulator(ctx.build / "runs" / ctx.cell / "discovery", ctx.kit.spiceinit, ctx.corner)
+    behaviour = classify(ctx.subcircuit, simulator, ctx.prepared)
+    ctx.ledger["discovery"] = simulator.transients
+    return behaviour
+
+
+def pool(ctx, name):
+    return Pool(ctx.build / "runs" / ctx.cell / name, ctx.kit.spiceinit, ctx.corner)
+
+
+# ------------------------------------------------------------------------------
+# Running families and their unseen points
+# ------------------------------------------------------------------------------
+
+def run_all(workers, chosen, refined):
+    with ThreadPoolExecutor(max(len(chosen), 1)) as threads:
+        return list(threads.map(lambda f: run_family(workers, f, refined), chosen))
+
+
+def unseen(workers, direct_families, outcomes):
+    """Direct runs on the kit's own netlist file at eight points per table."""
+
+    count = accuracy()["unseen"]["points_per_table"]
+    by_name = {f.name: f for f in direct_families}
+    jobs = []
+    for outcome in outcomes:
+        if outcome.grid is None:
+            continue
+        family = by_name[outcome.family.name]
+        points = draw(outcome.grid.axes, count, family.name)
+        jobs.append((outcome, family, points))
+
+    def run(job):
+        outcome, family, points = job
+        ledger = type(outcome)(family)
+        values = evaluate(workers, family, points, outcome.grid, ledger)
+        tables = {key: outcome.grid.table(key) for key in family.tables}
+        return outcome.family.name, compare(tables, values), ledger.transients
+
+    results = {}
+    with ThreadPoolExecutor(max(len(jobs), 1)) as threads:
+        for name, errors, transients in threads.map(run, jobs):
+            results[name] = (errors, transients)
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Capacitance
+# ------------------------------------------------------------------------------
+
+def capacitances(workers, ctx, behaviour, recipe):
+    """Charge over swing of each input, rise and fall, over the other inputs' states."""
+    settings = method()["capacitance"]
+    tasks, owners = [], []
+    for pin in behaviour.inputs:
+        others = [p for p in behaviour.inputs if p != pin]
+        for choice in range(2 ** len(others)):
+            levels = {p: (choice >> k) & 1 for k, p in enumerate(others)}
+            tasks.append((capacitance_task, (recipe, pin, levels, settings["slew_ns"], settings["load_pf"])))
+            owners.append(pin)
+    found = {}
+    transients = 0
+    for pin, (value, error, count) in zip(owners, workers.run(tasks)):
+        transients += count
+        if error is not None:
+            raise FlowError(f"{pin} capacitance: {error}")
+        found.setdefault(pin, []).append(value)
+    ctx.ledger["capacitance"] = transients
+    result = {}
+    for pin, values in found.items():
+        rises = [v["rise"] / PF for v in values]
+        falls = [v["fall"] / PF for v in values]
+        result[pin] = {"rise": float(np.sqrt(min(rises) * max(rises))),
+                       "fall": float(np.sqrt(min(falls) * max(falls))),
+                       "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls))}
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Cell model
+# ------------------------------------------------------------------------------
+
+def cell_model(ctx, behaviour, tables, caps):
+    """The CellModel from the tables that passed; tables is {address: Table}."""
+    arcs = {}
+    for arc in behaviour.arcs:
+        found = {address[4]: table for address, table in tables.items() if address[:4] == arc.key[:3] + (arc.when,)}
+        if found:
+            arcs[arc.key] = TimingArc(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when, found)
+    pins = []
+    for name in behaviour.inputs:
+        cls = behaviour.classes[name]
+        pin = Pin(name, "input", clock=cls.kind in ("edge_clock", "gated_clock"),
+                  rise_capacitance=caps[name]["rise"], fall_capacitance=caps[name]["fall"],
+                  max_transition=ctx.header.default_max_transition)
+        pin.arcs = [a for k, a in arcs.items() if k[0] == name]
+        pins.append(pin)
+    for name in behaviour.outputs:
+        pin = Pin(name, "output", function=behaviour.function(name),
+                  max_capacitance=ctx.header.default_max_capacitance)
+        pin.arcs = [a for k, a in arcs.items() if k[0] == name]
+        pins.append(pin)
+    sequential = Sequential(behaviour.group, ("IQ", "IQN"), dict(behaviour.sequential))
+    return CellModel(ctx.cell, ctx.kit.area(ctx.cell), pins, sequential)
+
+
+def library_path(ctx, committed=False):
+    base = ROOT / "liberty" if committed else ctx.build / "lib"
+    return base / ctx.corner.name / f"{ctx.cell}.lib"
+
+
+def criteria_path(ctx):
+    return ROOT / "reports" / f"{ctx.cell}_constraints.csv"
+
+
+def write_criteria(path, outcomes):
+    rows = []
+    for outcome in outcomes:
+        if outcome.grid is None or outcome.family.kind == "delay":
+            continue
+        for point, values in sorted(outcome.grid.values.items()):
+            related = point[1] if len(point) > 1 else ""
+            rows.append([outcome.family.name, f"{point[0]:.6g}", f"{related:.6g}" if related != "" else "",
+                         f"{values['pass_fail']:.6f}",
+                         "" if values["pushout"] is None else f"{values['pushout']:.6f}",
+                         values["transients"]])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["# generated by jigsaw-corners (python -m jigsaw library); times in ns"])
+        writer.writerow(["table", "constrained_slew", "related_slew", "pass_fail", "pushout", "transients"])
+        writer.writerows(rows)
+
+
+def read_criteria(path):
+    """{table: {point: (pass_fail, pushout)}} from a committed criteria file."""
+    result = {}
+    with open(path, newline="") as handle:
+        rows = [r for r in csv.reader(handle) if r and not r[0].startswith("#")]
+    if not rows or rows[0][0] != "table":
+        raise FlowError(f"{path}: no header row")
+    for row in rows[1:]:
+        if len(row) != 6:
+            raise FlowError(f"{path}: cannot read the row {row}")
+        name, constrained, related, pass_fail, pushout = row[:5]
+        try:
+            point = (float(constrained),) if related == "" else (float(constrained), float(related))
+            values = (float(pass_fail), None if pushout == "" else float(pushout))
+        except ValueError:
+            raise FlowError(f"{path}: cannot read the row {row}") from None
+        result.setdefault(name, {})[point] = values
+    return result
+
+
+def warm_from(entries):
+    def warm(point):
+        if not entries:
+            return None
+        nearest = min(entries, key=lambda p: sum(abs(np.log(a / b)) for a, b in zip(p, point)))
+        return entries[nearest]
+    return warm
+
+
+# ------------------------------------------------------------------------------
+# Full build
+# ------------------------------------------------------------------------------
+
+def library(cell, command, copy=True):
+    """Characterise a cell fully, write its Liberty and its reports."""
+    began = time.time()
+    ctx = context(cell)
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
+    chosen = families(behaviour, recipe, ctx.header)
+    with pool(ctx, "library") as workers:
+        outcomes = run_all(workers, chosen, refined=True)
+        checks = unseen(workers, families(behaviour, direct, ctx.header), outcomes)
+        caps = capacitances(workers, ctx, behaviour, recipe)
+    tables, misses = {}, []
+    for outcome in outcomes:
+        if outcome.grid is None:
+            misses.append((outcome.family.name, outcome.error))
+            continue
+        errors = checks[outcome.family.name][0]
+        for key, address in outcome.family.tables.items():
+            if errors[key].passed:
+                tables[address] = outcome.grid.table(key)
+            else:
+                misses.append((f"{outcome.family.name}: {' '.join(map(str, key))}", f"unseen-point error {errors[key].error * 1e3:.2f} ps"
+                               f" ({errors[key].worst:.2f} of the bound)"))
+    model = cell_model(ctx, behaviour, tables, caps)
+    path = library_path(ctx)
+    write_library(path, model, ctx.header, ctx.corner.name, command)
+    if copy:
+        committed = library_path(ctx, committed=True)
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, committed)
+        write_criteria(criteria_path(ctx), outcomes)
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "library": path,
+               "ledger": dict(ctx.ledger), "misses": misses, "behaviour": behaviour,
+               "outcomes": outcomes, "unseen": checks, "capacitance": caps}
+    from jigsaw.report import library_report
+
+    library_report(ROOT / "reports" / f"{cell}.md", summary)
+    return summary
+
+
+# ------------------------------------------------------------------------------
+# CI sample
+# ------------------------------------------------------------------------------
+
+SAMPLE = {"CLK to outputs": "ci_delay", "D setup_rising rise": "ci_constraint",
+          "D hold_rising rise": "ci_constraint"}
+
+
+def sample(cell, command):
+    """Rebuild the sample tables warm from the committed ones and check unseen points."""
+    began = time.time()
+    ctx = context(cell)
+    committed_path = library_path(ctx, committed=True)
+    committed = read_cell(committed_path)
+    tables = read_tables(committed_path)
+    criteria = read_criteria(criteria_path(ctx))
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
+    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in SAMPLE]
+    if len(chosen) != len(SAMPLE):
+        raise FlowError(f"discovery gave {[f.name for f in chosen]}, the sample needs {sorted(SAMPLE)}")
+    for family in chosen:
+        address = next(iter(family.tables.values()))
+        if address not in tables:
+            raise FlowError(f"{committed_path} lacks {address}")
+        table = tables[address]
+        family.axes = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        if family.kind != "delay":
+            family.warm = warm_from(criteria.get(family.name, {}))
+    with pool(ctx, "sample") as workers:
+        outcomes = run_all(workers, chosen, refined=False)
+        checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
+                        outcomes)
+    failures = []
+    spent = {}
+    for outcome in outcomes:
+        step = SAMPLE[outcome.family.name]
+        spent[step] = spent.get(step, 0) + outcome.transients
+        if outcome.grid is None:
+            failures.append(f"{outcome.family.name}: {outcome.error}")
+            continue
+        for key, address in outcome.family.tables.items():
+            _replace(committed, address, outcome.grid.table(key))
+    spent["ci_unseen"] = sum(t for _, t in checks.values())
+    failures += over_budget(spent, method()["budget"])
+    failures += unseen_misses(checks)
+    write_library(library_path(ctx), committed, ctx.header, ctx.corner.name, command)
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "spent": spent,
+               "ledger": dict(ctx.ledger), "outcomes": outcomes, "unseen": checks, "failures": failures}
+    from jigsaw.report import sample_report
+
+    sample_report(ctx.build / "reports" / f"{cell}_sample.md", summary)
+    return summary
+
+
+def over_budget(spent, budget):
+    """A line for each step that ran more transients than stated, or has no stated count."""
+    lines = []
+    for step, count in spent.items():
+        if step not in budget:
+            lines.append(f"step {step} has no transient count in spec/method.toml")
+        elif count > budget[step]:
+            lines.append(f"step {step} ran {count} transients, more than the {budget[step]} stated")
+    return lines
+
+
+def unseen_misses(checks):
+    lines = []
+    for name, (errors, _) in checks.items():
+        if not errors:
+            lines.append(f"{name}: no unseen point was compared")
+        for key, entry in errors.items():
+            if not entry.passed:
+                lines.append(f"{name} {key}: unseen-point error {entry.error * 1e3:.2f} ps at "
+                             f"{entry.point}, {entry.worst:.2f} of the bound")
+    return lines
+
+
+def _replace(model, address, table):
+    pin, related, timing_type, when, key = address
+    for arc in model.pin(pin).arcs:
+        if (arc.related_pin, arc.timing_type, arc.when) == (related, timing_type, when):
+            arc.tables[key] = table
+            return
+    raise FlowError(f"the committed library has no arc {address[:4]}")

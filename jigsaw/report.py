@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# report.py   Short Markdown reports of a build
+# ------------------------------------------------------------------------------
+
+import platform
+from pathlib import Path
+
+import numpy as np
+
+from jigsaw import ROOT
+from jigsaw.compare import kit_median
+from jigsaw.kit import Kit
+
+
+def _unseen_rows(summary):
+    rows = []
+    for name, (errors, transients) in summary["unseen"].items():
+        for key, entry in errors.items():
+            rows.append(f"| {name} | {' '.join(map(str, key))} | {entry.error * 1e3:.2f} | "
+                        f"{100 * entry.error / max(abs(entry.direct), 1e-12):.2f} | {entry.worst:.2f} | "
+                        f"{'pass' if entry.passed else 'miss'} |")
+    return rows
+
+
+def _constraint_rows(outcomes):
+    rows = []
+    for outcome in outcomes:
+        if outcome.grid is None or outcome.family.kind == "delay":
+            continue
+        entries = list(outcome.grid.values.values()) + list(outcome.grid.checked.values())
+        values = 1 if outcome.family.kind == "removal" else 2
+        counts = [e["transients"] / values for e in entries]
+        gaps = [1e3 * (e["pushout"] - e["pass_fail"]) for e in outcome.grid.values.values()
+                if e["pushout"] is not None]
+        governed = sum(1 for e in outcome.grid.values.values()
+                       if e["pushout"] is not None and e["pushout"] >= e["pass_fail"])
+        criterion = "pass-fail only" if not gaps else f"pushout {governed} of {len(outcome.grid.values)}"
+        gap = "" if not gaps else f"{min(gaps):.1f} to {max(gaps):.1f}"
+        rows.append(f"| {outcome.family.name} | {'x'.join(str(len(a)) for a in outcome.grid.axes)} | "
+                    f"{criterion} | {gap} | {np.mean(counts):.1f} | {max(counts):.1f} |")
+    return rows
+
+
+def _table_rows(outcomes):
+    rows = []
+    for outcome in outcomes:
+        grid = outcome.grid
+        size = "failed" if grid is None else "x".join(str(len(a)) for a in grid.axes)
+        worst = max((w for _, w in outcome.midpoints), default=0.0)
+        rows.append(f"| {outcome.family.name} | {size} | {len(grid.inserted) if grid else ''} | "
+                    f"{worst:.2f} | {outcome.transients} | {outcome.error or ''} |")
+    return rows
+
+
+def library_report(path, summary):
+    cell = summary["cell"]
+    written = summary.get("library", ROOT / "liberty" / "slow_1p08V_125C" / f"{cell}.lib")
+    median, entries = kit_median(written, Kit(), cell, "slow_1p08V_125C")
+    ledger = summary["ledger"]
+    outcomes = summary["outcomes"]
+    transients = sum(o.transients for o in outcomes) + sum(ledger.values()) \
+        + sum(t for _, t in summary["unseen"].values())
+    lines = [
+        f"# {summary['cell']} at slow_1p08V_125C",
+        "",
+        f"Made by `{summary['command']}` on {platform.node()} with {len(__import__('os').sched_getaffinity(0))} "
+        f"cores. It took {summary['seconds'] / 60:.1f} minutes and {transients} transients.",
+        "",
+        f"The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is "
+        f"{median:.1f} % over {entries} kit entries (bound 25 %).",
+        "",
+        "## 1 Tables",
+        "",
+        "Each family of tables below comes from the same decks. Its midpoint error is the worst cell",
+        "midpoint against bilinear interpolation, as a share of the unseen-point bound.",
+        "",
+        "| Family | Grid | Inserted | Worst midpoint | Transients | Failure |",
+        "|---|---|---|---|---|---|",
+        *_table_rows(outcomes),
+        "",
+        "## 2 Constraint criteria",
+        "",
+        "The Liberty holds the larger of the pass-fail and pushout values of each entry, where pushout",
+        "allows the clock-to-output delay 10 % above the relaxed one. The gap is pushout minus pass-fail",
+        "in ps. Transients are per constraint value, each criterion's search counted as one value.",
+        "",
+        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Largest |",
+        "|---|---|---|---|---|---|",
+        *_constraint_rows(outcomes),
+        "",
+        "## 3 Unseen points",
+        "",
+        "Eight direct runs per table on the kit's own netlist file. A table passes where every error is",
+        "within 5 % or 2 ps, the larger (a share of at most 1.00).",
+        "",
+        "| Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |",
+        "|---|---|---|---|---|---|",
+        *_unseen_rows(summary),
+        "",
+        "## 4 Pin capacitance",
+        "",
+        "Charge over swing with the outputs at 1 fF, the geometric mean of the extremes over states.",
+        "",
+        "| Pin | Rise (fF) | Fall (fF) | Rise range (fF) | Fall range (fF) |",
+        "|---|---|---|---|---|",
+    ]
+    for pin, value in summary["capacitance"].items():
+        lines.append(f"| {pin} | {value['rise'] * 1e3:.3f} | {value['fall'] * 1e3:.3f} | "
+                     f"{value['rise_range'][0] * 1e3:.3f} to {value['rise_range'][1] * 1e3:.3f} | "
+                     f"{value['fall_range'][0] * 1e3:.3f} to {value['fall_range'][1] * 1e3:.3f} |")
+    lines += ["", "## 5 Left out", ""]
+    if summary["misses"]:
+        lines += ["These tables are not in the written library.", ""]
+        lines += [f"- {name}: {reason}" for name, reason in summary["misses"]]
+    else:
+        lines.append("Every table passed and is in the written library.")
+    lines += ["", "## 6 Transients by step", "", "| Step | Transients |", "|---|---|"]
+    for step, count in ledger.items():
+        lines.append(f"| {step} | {count} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sample_report(path, summary):
+    lines = [
+        f"# CI sample of {summary['cell']}",
+        "",
+        f"Made by `{summary['command']}` in {summary['seconds'] / 60:.1f} minutes.",
+        "",
+        "| Step | Transients |",
+        "|---|---|",
+        *[f"| {k} | {v} |" for k, v in summary["spent"].items()],
+        "",
+        "| Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |",
+        "|---|---|---|---|---|---|",
+        *_unseen_rows(summary),
+        "",
+        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Largest |",
+        "|---|---|---|---|---|---|",
+        *_constraint_rows(summary["outcomes"]),
+        "",
+    ]
+    lines += [f"- failure: {f}" for f in summary["failures"]] or ["No failure."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,392 @@
+# ------------------------------------------------------------------------------
+# test_flow.py   Flow set-up, criteria files, budgets and cell model
+# ------------------------------------------------------------------------------
+
+import copy
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jigsaw import flow
+from jigsaw.arcs import ArcSpec, Behaviour, PinClass
+from jigsaw.characterise import PF, Family, Outcome
+from jigsaw.config import method
+from jigsaw.flow import FlowError
+from jigsaw.grid import Grid
+from jigsaw.kit import Kit, KitError
+from jigsaw.liberty import read_tables, write_library
+from jigsaw.netlist import NetlistError, read_subcircuit
+from jigsaw.table import Table
+from jigsaw.unseen import TableError
+
+CORNER    = "slow_1p08V_125C"
+CELL      = "sg13g2_dfrbp_1"
+CASES     = Path(__file__).resolve().parent / "cases"
+NO_LENGTH = CASES / "flow_no_length.spice"
+
+SLEWS   = [0.01, 0.158114, 2.5074]
+LOADS   = [0.0005, 0.0122474, 0.3]
+HEADER  = "table,constrained_slew,related_slew,pass_fail,pushout,transients"
+SETUP   = "D setup_rising rise"
+REMOVAL = "RESET_B removal_rising rise"
+PULSE   = "CLK min_pulse_width rise"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def contents(folder):
+    return sorted(str(p.relative_to(folder)) for p in Path(folder).rglob("*"))
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+def test_context_prepares_netlist(tmp_path):
+    context = flow.context(CELL, build=tmp_path)
+    assert context.prepared == tmp_path / CORNER / f"{CELL}.sp"
+    assert contents(tmp_path) == [CORNER, f"{CORNER}/{CELL}.sp"]
+    assert (context.corner.name, context.corner.vdd, context.corner.temperature) == (CORNER, 1.08, 125.0)
+    assert read_subcircuit(context.prepared, CELL).transistors == context.subcircuit.transistors
+
+
+def test_unknown_cell_writes_nothing(tmp_path):
+    with pytest.raises(KitError, match="sg13g2_nocell_1"):
+        flow.context("sg13g2_nocell_1", build=tmp_path)
+    assert contents(tmp_path) == []
+
+
+def test_unknown_kit_writes_nothing(monkeypatch, tmp_path):
+    settings = copy.deepcopy(method())
+    settings["kit"]["name"] = "nokit"
+    monkeypatch.setattr(flow, "method", lambda: settings)
+    with pytest.raises(KitError, match="nokit"):
+        flow.context(CELL, build=tmp_path)
+    assert contents(tmp_path) == []
+
+
+def test_garbled_netlist_writes_nothing(monkeypatch, tmp_path):
+    monkeypatch.setattr(Kit, "spice", property(lambda self: NO_LENGTH))
+    with pytest.raises(NetlistError, match="XN10"):
+        flow.context(CELL, build=tmp_path)
+    assert not (tmp_path / CORNER / f"{CELL}.sp").exists()
+    assert contents(tmp_path) == []
+
+
+def test_netlist_without_cell_writes_nothing(monkeypatch, tmp_path):
+    monkeypatch.setattr(Kit, "spice", property(lambda self: NO_LENGTH))
+    with pytest.raises(NetlistError, match="sg13g2_dfrbp_2"):
+        flow.context("sg13g2_dfrbp_2", build=tmp_path)
+    assert contents(tmp_path) == []
+
+
+def test_unknown_length_instance_writes_nothing(tmp_path):
+    with pytest.raises(NetlistError, match="XP99"):
+        flow.context(CELL, build=tmp_path, lengths={"XP99": 260e-9})
+    assert contents(tmp_path) == []
+
+
+# ------------------------------------------------------------------------------
+# Prepared netlist
+# ------------------------------------------------------------------------------
+
+def test_prepare_round_trip(kit, tmp_path):
+    subcircuit = read_subcircuit(kit.spice, CELL)
+    path = flow.prepare(subcircuit, tmp_path / "deep" / "prepared.sp")
+    again = read_subcircuit(path, CELL)
+    assert again.ports == subcircuit.ports
+    assert again.transistors == subcircuit.transistors
+
+
+def test_prepare_changes_only_named_length(kit, tmp_path):
+    subcircuit = read_subcircuit(kit.spice, CELL)
+    again = read_subcircuit(flow.prepare(subcircuit, tmp_path / "prepared.sp", {"XP5": 260e-9}), CELL)
+    before = {t.name: t for t in subcircuit.transistors}
+    changed = [t.name for t in again.transistors if t != before[t.name]]
+    assert changed == ["XP5"]
+    xp5 = next(t for t in again.transistors if t.name == "XP5")
+    assert xp5.length == pytest.approx(260e-9, rel=1e-9)
+    assert xp5.width == before["XP5"].width
+
+
+# ------------------------------------------------------------------------------
+# Criteria files
+# ------------------------------------------------------------------------------
+
+def constraint_outcome(name, kind, points):
+    axes = [SLEWS] if kind == "pulse" else [SLEWS, SLEWS]
+    values = {point: {"pass_fail": found[0], "pushout": found[1], "transients": 11}
+              for point, found in points.items()}
+    return Outcome(Family(name, kind, axes, {}, None, None), grid=Grid(axes, values=values))
+
+
+CRITERIA = {
+    SETUP: {(0.01, 0.01): (0.041234, 0.052345), (0.01, 2.5074): (-0.012345, 0.003456),
+            (0.158114, 0.01): (0.061, 0.0705)},
+    REMOVAL: {(0.01, 0.158114): (0.021, None), (2.5074, 2.5074): (0.5, None)},
+    PULSE: {(0.01,): (0.175934, 0.18), (2.5074,): (4.13818, None)},
+}
+
+
+@pytest.fixture
+def outcomes():
+    delay = Outcome(Family("CLK to outputs", "delay", [SLEWS, LOADS], {}, None, None),
+                    grid=Grid([SLEWS, LOADS], values={(0.01, 0.0005): {"pass_fail": 1.0, "pushout": 1.0,
+                                                                       "transients": 1}}))
+    failed = Outcome(Family("D hold_rising rise", "hold", [SLEWS, SLEWS], {}, None, None), error="no value")
+    return [delay, failed, constraint_outcome(SETUP, "setup", CRITERIA[SETUP]),
+            constraint_outcome(REMOVAL, "removal", CRITERIA[REMOVAL]),
+            constraint_outcome(PULSE, "pulse", CRITERIA[PULSE])]
+
+
+def test_criteria_round_trip(tmp_path, outcomes):
+    path = tmp_path / "reports" / "criteria.csv"
+    flow.write_criteria(path, outcomes)
+    assert path.read_text().startswith("#")
+    assert flow.read_criteria(path) == CRITERIA
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param("", id="empty"),
+    pytest.param("D setup_rising rise,0.01,0.01,0.041234,0.052345,11\n", id="no_header"),
+    pytest.param(f"{HEADER}\nD setup_rising rise,0.01,0.01,0.041234,0.052345\n", id="short_row"),
+    pytest.param(f"{HEADER}\nD setup_rising rise,0.01,0.01,0.041234,0.052345,11,3\n", id="long_row"),
+    pytest.param(f"{HEADER}\nD setup_rising rise,0.01,0.01,fast,0.052345,11\n", id="not_a_number"),
+])
+def test_garbled_criteria_fail(tmp_path, text):
+    path = tmp_path / "criteria.csv"
+    path.write_text(text)
+    with pytest.raises(FlowError, match="criteria.csv"):
+        flow.read_criteria(path)
+
+
+def test_missing_criteria_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        flow.read_criteria(tmp_path / "criteria.csv")
+
+
+# ------------------------------------------------------------------------------
+# Warm starts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("point, nearest", [((0.15, 0.12), 0), ((0.3, 0.35), 1)])
+def test_warm_takes_nearest(order, point, nearest):
+    pairs = [((0.1, 0.1), (0.011, None)), ((0.4, 0.4), (0.033, 0.044))]
+    warm = flow.warm_from(dict(pairs[k] for k in order))
+    assert warm(point) == pairs[nearest][1]
+
+
+# 0.2 lies nearer 0.1 on a line but nearer 0.35 on a log scale
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_warm_distance_is_logarithmic(order):
+    pairs = [((0.1,), (0.011, None)), ((0.35,), (0.033, 0.044))]
+    warm = flow.warm_from(dict(pairs[k] for k in order))
+    assert warm((0.2,)) == (0.033, 0.044)
+
+
+def test_warm_from_nothing():
+    assert flow.warm_from({})((0.1, 0.1)) is None
+
+
+# ------------------------------------------------------------------------------
+# Budgets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", ["ci_delay", "ci_constraint", "ci_unseen"])
+def test_budget_edge(step):
+    budget = method()["budget"]
+    assert flow.over_budget({step: budget[step]}, budget) == []
+    lines = flow.over_budget({step: budget[step] + 1}, budget)
+    assert len(lines) == 1 and step in lines[0]
+
+
+def test_budget_whole_sample():
+    budget = method()["budget"]
+    spent = dict(budget, ci_unseen=budget["ci_unseen"] + 1)
+    lines = flow.over_budget(spent, budget)
+    assert len(lines) == 1 and "ci_unseen" in lines[0]
+
+
+def test_unbudgeted_step_fails():
+    lines = flow.over_budget({"ci_delay": 0, "ci_extra": 0}, method()["budget"])
+    assert len(lines) == 1 and "ci_extra" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Unseen-point misses
+# ------------------------------------------------------------------------------
+
+def entry(key, worst):
+    return TableError(key, worst=worst, error=0.002 * worst, point=(0.5, 0.1))
+
+
+@pytest.mark.parametrize("worst, reported", [(1.0001, True), (1.0, False), (0.9999, False)])
+def test_unseen_bound_edge(worst, reported):
+    key = ("Q", "cell_rise")
+    lines = flow.unseen_misses({"CLK to outputs": ({key: entry(key, worst)}, 40)})
+    assert len(lines) == int(reported)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_unseen_reports_failing_table_only(order):
+    keys = [("Q", "cell_rise"), ("Q_N", "cell_fall")]
+    worsts = {keys[0]: 0.4, keys[1]: 1.3}
+    errors = {keys[k]: entry(keys[k], worsts[keys[k]]) for k in order}
+    lines = flow.unseen_misses({"CLK to outputs": (errors, 40)})
+    assert len(lines) == 1 and "Q_N" in lines[0]
+
+
+def test_unseen_empty_result_reported():
+    lines = flow.unseen_misses({"D setup_rising rise": ({}, 0)})
+    assert len(lines) == 1 and "D setup_rising rise" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Capacitance
+# ------------------------------------------------------------------------------
+
+class Workers:
+    def __init__(self, result):
+        self.result = result
+
+    def run(self, tasks):
+        return [self.result(pin, levels) for _, (recipe, pin, levels, slew, load) in tasks]
+
+
+@pytest.fixture
+def behaviour():
+    classes = {"CLK": PinClass("CLK", "edge_clock", 1), "D": PinClass("D", "data"),
+               "RESET_B": PinClass("RESET_B", "async", 0, {"Q": 0, "Q_N": 1})}
+    arcs = [ArcSpec("Q", "CLK", "rising_edge", "non_unate"),
+            ArcSpec("Q_N", "CLK", "rising_edge", "non_unate"),
+            ArcSpec("Q", "RESET_B", "clear", "positive_unate"),
+            ArcSpec("Q_N", "RESET_B", "preset", "negative_unate"),
+            ArcSpec("D", "CLK", "setup_rising"),
+            ArcSpec("D", "CLK", "hold_rising"),
+            ArcSpec("RESET_B", "CLK", "recovery_rising"),
+            ArcSpec("RESET_B", "CLK", "removal_rising"),
+            ArcSpec("CLK", "CLK", "min_pulse_width"),
+            ArcSpec("CLK", "CLK", "min_pulse_width", when="D")]
+    return Behaviour(CELL, ["CLK", "D", "RESET_B"], ["Q", "Q_N"], classes, "ff", "D",
+                     {"Q": 1, "Q_N": -1}, {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+                     arcs)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_capacitance_range_either_order(behaviour, descending):
+    def result(pin, levels):
+        step = 2 * levels.get("D", 0) + levels.get("RESET_B", 0)
+        step = 3 - step if descending else step
+        return {"rise": (0.0027 + 0.0001 * step) * PF, "fall": (0.0024 - 0.0001 * step) * PF}, None, 3
+
+    context = SimpleNamespace(ledger={})
+    found = flow.capacitances(Workers(result), context, behaviour, None)["CLK"]
+    assert found["rise_range"] == pytest.approx((0.0027, 0.0030))
+    assert found["fall_range"] == pytest.approx((0.0021, 0.0024))
+    assert found["rise"] == pytest.approx(math.sqrt(0.0027 * 0.0030))
+    assert found["fall"] == pytest.approx(math.sqrt(0.0021 * 0.0024))
+    assert context.ledger["capacitance"] == 3 * 12
+
+
+def test_capacitance_error_fails(behaviour):
+    def result(pin, levels):
+        if pin == "RESET_B" and levels["D"]:
+            return None, "no charge", 2
+        return {"rise": 0.002 * PF, "fall": 0.002 * PF}, None, 2
+
+    with pytest.raises(FlowError, match="RESET_B"):
+        flow.capacitances(Workers(result), SimpleNamespace(ledger={}), behaviour, None)
+
+
+# ------------------------------------------------------------------------------
+# Cell model
+# ------------------------------------------------------------------------------
+
+CAPACITANCES = {"CLK": {"rise": 0.0028, "fall": 0.0024}, "D": {"rise": 0.0016, "fall": 0.0014},
+        "RESET_B": {"rise": 0.0021, "fall": 0.0019}}
+
+
+def address(arc, key):
+    return (arc.pin, arc.related_pin, arc.timing_type, arc.when, key)
+
+
+def made_up_tables(behaviour):
+    """Every table of the fake arcs but Q_N from CLK and Q's CLK rise_transition."""
+    tables = {}
+    for number, arc in enumerate(behaviour.arcs):
+        if (arc.pin, arc.related_pin) == ("Q_N", "CLK"):
+            continue
+        offset = 0.01 * (number + 1)
+        if arc.timing_type in ("rising_edge", "clear", "preset"):
+            keys = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+            values = offset + np.add.outer(np.array(SLEWS), 3 * np.array(LOADS))
+            for key in keys:
+                if (arc.pin, arc.related_pin, key) != ("Q", "CLK", "rise_transition"):
+                    tables[address(arc, key)] = Table(SLEWS, values, LOADS)
+        elif arc.timing_type == "min_pulse_width":
+            tables[address(arc, "rise_constraint")] = Table(SLEWS, offset + np.array(SLEWS))
+        else:
+            tables[address(arc, "rise_constraint")] = Table(SLEWS, offset + np.add.outer(SLEWS, SLEWS), SLEWS)
+    return tables
+
+
+@pytest.fixture
+def model_context(kit):
+    return SimpleNamespace(cell=CELL, kit=kit, header=kit.header(CORNER))
+
+
+def test_cell_model_leaves_out_missing_tables(model_context, behaviour):
+    tables = made_up_tables(behaviour)
+    model = flow.cell_model(model_context, behaviour, tables, CAPACITANCES)
+    assert [(a.related_pin, a.timing_type) for a in model.pin("Q_N").arcs] == [("RESET_B", "preset")]
+    by_related = {a.related_pin: a for a in model.pin("Q").arcs}
+    assert sorted(by_related["CLK"].tables) == ["cell_fall", "cell_rise", "fall_transition"]
+    assert by_related["RESET_B"].timing_sense == "positive_unate"
+
+
+def test_cell_model_keeps_when_apart(model_context, behaviour):
+    tables = made_up_tables(behaviour)
+    model = flow.cell_model(model_context, behaviour, tables, CAPACITANCES)
+    pulses = {a.when: a for a in model.pin("CLK").arcs}
+    assert set(pulses) == {None, "D"}
+    for when, arc in pulses.items():
+        assert arc.tables["rise_constraint"] is tables[("CLK", "CLK", "min_pulse_width", when, "rise_constraint")]
+
+
+def test_cell_model_pins(model_context, behaviour):
+    model = flow.cell_model(model_context, behaviour, made_up_tables(behaviour), CAPACITANCES)
+    assert [p.name for p in model.pins] == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    for name, found in CAPACITANCES.items():
+        pin = model.pin(name)
+        assert pin.direction == "input" and pin.function is None
+        assert pin.clock is (name == "CLK")
+        assert (pin.rise_capacitance, pin.fall_capacitance) == (found["rise"], found["fall"])
+        assert pin.capacitance == pytest.approx(0.5 * (found["rise"] + found["fall"]))
+    assert (model.pin("Q").function, model.pin("Q_N").function) == ("IQ", "IQN")
+    assert model.pin("Q").max_capacitance == model_context.header.default_max_capacitance
+    assert model.area == pytest.approx(52.6176)
+    assert (model.sequential.group, model.sequential.variables) == ("ff", ("IQ", "IQN"))
+    assert model.sequential.attributes["clear"] == "!RESET_B"
+
+
+def test_cell_model_writes_its_tables(model_context, behaviour, tmp_path):
+    tables = made_up_tables(behaviour)
+    model = flow.cell_model(model_context, behaviour, tables, CAPACITANCES)
+    path = write_library(tmp_path / "cell.lib", model, model_context.header, CORNER, "pytest")
+    again = read_tables(path)
+    assert set(again) == set(tables)
+    for key, table in tables.items():
+        assert np.allclose(again[key].values, table.values, rtol=1e-5)
+
+
+def test_cell_model_missing_capacitance_fails(model_context, behaviour):
+    partial = {name: value for name, value in CAPACITANCES.items() if name != "RESET_B"}
+    with pytest.raises(KeyError, match="RESET_B"):
+        flow.cell_model(model_context, behaviour, made_up_tables(behaviour), partial)
