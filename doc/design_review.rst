@@ -61,3 +61,33 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - The linear prediction on the same draws must lie within 20 % of the Monte Carlo sigma, and the generator test pools 10,000 draws.
      - The random residual, not built yet.
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised four cases. The table below gives each, in the project's words, with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Case
+     - Rule
+     - State
+   * - 1
+     - signoff judged the committed library, so a broken deck for an arc outside the CI sample went unseen.
+     - ``make sample`` re-simulates one grid point of every table that is not in the sample, writes the cell with the current writer, and ``[[rebuilt]]`` holds it to the committed file.
+     - Built for sg13g2_dfrbp_1, the only cell characterised so far.
+   * - 2
+     - Recovery of a latch's clear pin was taken to the opening edge, where it protects nothing.
+     - Latch recovery and removal are taken to the closing edge. Recovery passes when the output rises after release and holds the data after closing, with pushout on the release-to-output delay.
+     - Not built yet, because the latch benches are not built (``project:review2:2``).
+   * - 3
+     - The limiting pin was chosen from constraints taken at different slews.
+     - Every constraint of a cell is simulated at the one slew pair of ``spec/method.toml`` ``[corners]``, at nominal and at each vertex, before the limiting arc is chosen.
+     - Not built yet, because the corners are not built (``project:review2:3``).
+   * - 4
+     - Pulse width was set at the edge of failure with no limit on added delay.
+     - Pulse width uses pass-fail and at most 10 % pushout of the clock-to-output or clear-to-output delay against a wide pulse, taking the larger width over both data values.
+     - Built. Each clock pulse is searched storing 1 and storing 0, and the larger width is written.

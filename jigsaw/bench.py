@@ -375,7 +375,7 @@ class FlopBench:
     # Pulse width
     # --------------------------------------------------------------------------
 
-    def pulse_deck(self, pin, level, slew, width, load):
+    def pulse_deck(self, pin, level, slew, width, load, stored=1):
         """A wide pulse and then a pulse of the given width, 50 % to 50 %, at level."""
         settle = self.settle(load)
         full = self.full(slew)
@@ -383,12 +383,12 @@ class FlopBench:
         if width > wide:
             raise SimulationError(f"width {width / PS:.1f} ps lies outside the deck's range")
         if pin == self.clock:
-            return self._clock_pulse_deck(level, slew, width, wide, load, settle, full)
+            return self._clock_pulse_deck(level, slew, width, wide, load, settle, full, stored)
         return self._async_pulse_deck(pin, slew, width, wide, load, settle, full)
 
-    def _clock_pulse_deck(self, level, slew, width, wide, load, settle, full):
-        one = self._data_for(1, {})
-        zero = self._data_for(0, {})
+    def _clock_pulse_deck(self, level, slew, width, wide, load, settle, full, stored):
+        one = self._data_for(stored, {})
+        zero = self._data_for(1 - stored, {})
         drives = self.drives(zero)
         clock = drives[self.clock]
         active_level = 1 - self.idle
@@ -424,9 +424,8 @@ class FlopBench:
                 self.clock_edge(clock, low + pulse, slew)
                 marks.append(low + pulse)
                 time = low + pulse + full + 2 * settle
-        stop = marks[-1] + full + settle + (0 if level == active_level else 0)
-        stop = max(stop, time)
-        return self.constraint_deck(f"{self.clock} pulse", drives, load, stop), marks, 1
+        stop = max(marks[-1] + full + settle, time)
+        return self.constraint_deck(f"{self.clock} pulse", drives, load, stop), marks, stored
 
     def _async_pulse_deck(self, pin, slew, width, wide, load, settle, full):
         cls = self.asyncs[pin]
@@ -453,7 +452,6 @@ class FlopBench:
                                      self._target(o, stored), self._vdd(), begin, end)
                      for o in self.behaviour.outputs)
         if pin == self.clock:
-            edge = "rise" if self.rising else "fall"
             return self._pushout(waves, marks[0], marks[1], slew, stored, passed, width)
         edge = "rise" if self.asyncs[pin].active else "fall"
         return self._pushout(waves, marks[0], marks[1], slew, stored, passed, width,

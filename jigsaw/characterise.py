@@ -9,7 +9,7 @@ import logging
 
 import numpy as np
 
-from jigsaw.bench import FlopBench
+from jigsaw.bench import FlopBench, Probe
 from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, refine
 from jigsaw.search import SearchError, search
@@ -69,7 +69,10 @@ def constraint_task(simulator, recipe, check, constrained, related, start, pusho
                                                       offset, load, removal=removal)
             probe = bench.removal_probe if removal else bench.recovery_probe
             return probe(simulator.run(deck), marks, forced, related * NS, offset)
-        deck, marks, stored = bench.pulse_deck(pin, check["level"], constrained * NS, offset, load)
+        if offset <= 0:
+            return Probe(offset, False, None, None)
+        deck, marks, stored = bench.pulse_deck(pin, check["level"], constrained * NS, offset, load,
+                                               check.get("stored", 1))
         return bench.pulse_probe(simulator.run(deck), pin, check["level"], marks, stored,
                                  constrained * NS, offset)
 
@@ -153,12 +156,14 @@ def _delay_keys(measured):
 
 
 def _constraint_combine(results, keys):
-    (only,) = results
-    if "error" in only:
-        raise TableFailure(only["error"])
+    """The larger value over the searches of one entry, with that search's criteria."""
+    for result in results:
+        if "error" in result:
+            raise TableFailure(result["error"])
     (key,) = keys
-    return {key: only["value"], "pass_fail": only["pass_fail"], "pushout": only["pushout"],
-            "transients": only["transients"]}
+    governing = max(results, key=lambda r: r["value"])
+    return {key: governing["value"], "pass_fail": governing["pass_fail"],
+            "pushout": governing["pushout"], "transients": sum(r["transients"] for r in results)}
 
 
 CONSTRAINT_KINDS = {
@@ -214,11 +219,14 @@ def families(behaviour, recipe, header):
             key = f"{edge}_constraint"
             check = {"kind": kind, "pin": arc.pin, "edge": edge, "side": side,
                      "pushout": kind != "removal", "level": 1 if edge == "rise" else 0}
+            checks = [check]
+            if kind == "pulse" and behaviour.classes[arc.pin].kind == "edge_clock":
+                checks = [dict(check, stored=1), dict(check, stored=0)]
             result.append(Family(
                 f"{arc.pin} {arc.timing_type} {edge}", kind,
                 constraint_axes(header, count, kind != "pulse"), {(arc.pin, key): _address(arc, key)},
-                lambda point, grid, check=check, name=f"{arc.pin} {arc.timing_type} {edge}":
-                    [(constraint_task, (recipe, check) + _pair(point) + _start(check, point, grid))],
+                lambda point, grid, checks=checks:
+                    [(constraint_task, (recipe, c) + _pair(point) + _start(c, point, grid)) for c in checks],
                 _constraint_combine, check))
     return result
 

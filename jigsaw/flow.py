@@ -19,6 +19,7 @@ from jigsaw.kit import Kit
 from jigsaw.liberty import read_cell, read_tables, write_library
 from jigsaw.model import CellModel, Pin, Sequential, TimingArc
 from jigsaw.netlist import read_subcircuit
+from jigsaw.table import Table
 from jigsaw.sim import Corner, Pool, Simulator, ramp_span
 from jigsaw.unseen import compare, draw
 
@@ -295,31 +296,37 @@ def sample(cell, command):
     behaviour = discover(ctx)
     recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
     direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
-    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in SAMPLE]
+    everything = families(behaviour, recipe, ctx.header)
+    chosen = [f for f in everything if f.name in SAMPLE]
     if len(chosen) != len(SAMPLE):
         raise FlowError(f"discovery gave {[f.name for f in chosen]}, the sample needs {sorted(SAMPLE)}")
-    for family in chosen:
-        address = next(iter(family.tables.values()))
-        if address not in tables:
-            raise FlowError(f"{committed_path} lacks {address}")
-        table = tables[address]
+    spots = [f for f in everything if f.name not in SAMPLE
+             and all(a in tables for a in f.tables.values())]
+    for family in chosen + spots:
+        table = tables[next(iter(family.tables.values()))]
         family.axes = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        if family in spots:
+            family.axes = [[axis[len(axis) // 2]] for axis in family.axes]
         if family.kind != "delay":
             family.warm = warm_from(criteria.get(family.name, {}))
     with pool(ctx, "sample") as workers:
-        outcomes = run_all(workers, chosen, refined=False)
+        outcomes = run_all(workers, chosen + spots, refined=False)
         checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
                         outcomes)
     failures = []
-    spent = {}
+    spent = {"ci_discovery": ctx.ledger["discovery"]}
     for outcome in outcomes:
-        step = SAMPLE[outcome.family.name]
+        step = SAMPLE.get(outcome.family.name, "ci_spot")
         spent[step] = spent.get(step, 0) + outcome.transients
         if outcome.grid is None:
             failures.append(f"{outcome.family.name}: {outcome.error}")
             continue
         for key, address in outcome.family.tables.items():
-            _replace(committed, address, outcome.grid.table(key))
+            if outcome.family.name in SAMPLE:
+                _replace(committed, address, outcome.grid.table(key))
+            else:
+                point, values = next(iter(outcome.grid.values.items()))
+                _replace(committed, address, _spot(tables[address], point, values[key]))
     spent["ci_unseen"] = sum(t for _, t in checks.values())
     failures += over_budget(spent, method()["budget"])
     failures += unseen_misses(checks)
@@ -353,6 +360,15 @@ def unseen_misses(checks):
                 lines.append(f"{name} {key}: unseen-point error {entry.error * 1e3:.2f} ps at "
                              f"{entry.point}, {entry.worst:.2f} of the bound")
     return lines
+
+
+def _spot(table, point, value):
+    """The committed table with one grid entry set to a fresh value."""
+    values = np.array(table.values, dtype=float)
+    index = tuple(list(axis).index(x) for axis, x in
+                  zip([table.index_1] + ([] if table.index_2 is None else [table.index_2]), point))
+    values[index] = value
+    return Table(table.index_1, values, table.index_2)
 
 
 def _replace(model, address, table):

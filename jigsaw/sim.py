@@ -7,7 +7,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -132,6 +132,22 @@ class Simulator:
         self.transients = 0
 
     def run(self, deck):
+        """Waveforms of one deck.
+
+        A run that stops on a time step too small is run once more with half
+        the largest step. Bisection drives the cell into metastability on
+        purpose, where gear integration now and then fails on one step
+        sequence and passes on another.
+        """
+        try:
+            return self._run(deck)
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+        step = deck.max_step or method()["simulation"]["max_step_ps"] * 1e-12
+        return self._run(replace(deck, max_step=step / 2))
+
+    def _run(self, deck):
         settings = method()["simulation"]
         deck_path = self.folder / "deck.sp"
         raw_path = self.folder / "deck.raw"
