@@ -7,7 +7,7 @@ import logging
 import shlex
 import sys
 
-from jigsaw.flow import library, sample
+from jigsaw.flow import capacitance, library, sample
 
 
 def main(argv=None):
@@ -16,6 +16,8 @@ def main(argv=None):
     build = commands.add_parser("library", help="characterise cells fully and write their Liberty")
     build.add_argument("cells", nargs="+")
     build.add_argument("--no-copy", action="store_true", help="leave liberty/ and reports/ alone")
+    pins = commands.add_parser("capacitance", help="measure pin capacitance into the committed Liberty")
+    pins.add_argument("cell")
     check = commands.add_parser("sample", help="rebuild the CI sample warm and check its unseen points")
     check.add_argument("cell")
     arguments = parser.parse_args(argv)
@@ -30,6 +32,11 @@ def main(argv=None):
             print(f"{cell}: {summary['seconds'] / 60:.1f} minutes, left out {len(summary['misses'])} tables")
         for line in misses:
             print("left out:", line)
+        return 0
+
+    if arguments.command == "capacitance":
+        for pin, value in capacitance(arguments.cell, command).items():
+            print(f"{pin}: rise {value['rise'] * 1e3:.3f} fF, fall {value['fall'] * 1e3:.3f} fF")
         return 0
 
     summary = sample(arguments.cell, command)

@@ -11,6 +11,7 @@ from jigsaw.sim import Deck, Drive, SimulationError
 
 NS = 1e-9
 PS = 1e-12
+CHARGE_WINDOW = 0.9e-9
 
 
 @dataclass
@@ -466,16 +467,23 @@ class FlopBench:
         full = self.full(slew)
         drives = self.drives(dict(levels, **{pin: 0}))
         rise = 0.5 * NS + full / 2
-        fall = rise + full + 1.0 * NS
+        fall = rise + full + CHARGE_WINDOW + 0.1 * NS
         drives[pin].to(rise, 1, slew).to(fall, 0, slew)
-        deck = self.deck(f"{pin} capacitance", drives, load, fall + full / 2 + 0.5 * NS)
+        deck = self.deck(f"{pin} capacitance", drives, load, fall + full / 2 + CHARGE_WINDOW + 0.1 * NS)
         deck.vectors.append(f"i(v{pin.lower()})")
         return deck, (rise, fall), full
 
     def capacitance_measure(self, waves, pin, times, full):
+        """Charge from the start of each ramp until the cell has settled, over the swing.
+
+        The window runs past the ramp, because internal nodes that switch
+        after the ramp draw Miller charge through the pin; stopping at the
+        ramp's end reads the clock pin about 35 % low.
+        """
         current = waves[f"i(v{pin.lower()})"]
         result = {}
         for edge, centre in zip(("rise", "fall"), times):
-            charge = measure.charge(waves["time"], current, centre - full / 2, centre + full / 2)
+            begin = centre - full / 2
+            charge = measure.charge(waves["time"], current, begin, begin + full + CHARGE_WINDOW)
             result[edge] = abs(charge) / self._vdd()
         return result

@@ -378,3 +378,27 @@ def _replace(model, address, table):
             arc.tables[key] = table
             return
     raise FlowError(f"the committed library has no arc {address[:4]}")
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance alone
+# ------------------------------------------------------------------------------
+
+def capacitance(cell, command):
+    """Measure pin capacitance again and write it into the committed Liberty.
+
+    Every table of the file is kept as it is; only the pins' capacitances change.
+    """
+    ctx = context(cell)
+    committed_path = library_path(ctx, committed=True)
+    model = read_cell(committed_path)
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    with pool(ctx, "capacitance") as workers:
+        caps = capacitances(workers, ctx, behaviour, recipe)
+    for name, value in caps.items():
+        pin = model.pin(name)
+        pin.rise_capacitance, pin.fall_capacitance = value["rise"], value["fall"]
+    generator = f"python -m jigsaw library {cell}, pin capacitance by {command}"
+    write_library(committed_path, model, ctx.header, ctx.corner.name, generator)
+    return caps

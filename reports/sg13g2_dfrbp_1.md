@@ -1,6 +1,6 @@
 # sg13g2_dfrbp_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_dfrbp_1` on vm with 8 cores. It took 31.3 minutes and 15478 transients.
+Made by `python -m jigsaw library sg13g2_dfrbp_1` on vm with 8 cores. It took 39.0 minutes and 17827 transients.
 
 The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.8 % over 588 kit entries (bound 25 %).
 
@@ -13,36 +13,12 @@ midpoint against bilinear interpolation, as a share of the unseen-point bound.
 |---|---|---|---|---|---|
 | CLK to outputs | 8x7 | 5 | 0.96 | 117 |  |
 | RESET_B to outputs | 9x9 | 8 | 4.42 | 792 |  |
-| CLK min_pulse_width rise | 7 | 4 | 3.19 | 219 |  |
-| CLK min_pulse_width fall | 7 | 4 | 2.96 | 218 |  |
-| D setup_rising rise | failed |  | 8.33 | 2077 | D setup_rising rise at (2.5074, 0.3051634862294623): D setup: ngspice log holds 'Timestep too small'
- Reference value :  1.84500e-09
- Reference value :  6.95733e-09
- Reference value :  1.36864e-08
- Reference value :  2.11854e-08
- Reference value :  2.75659e-08
-No. of Data Rows : 3490
-binary raw file "deck.raw"
-ngspice-45 done
-doAnalyses: TRAN:  Timestep too small; time = 3.42398e-08, timestep = 1.25e-23: trouble with node "vvss#branch"
-
-
-tran simulation(s) aborted |
+| CLK min_pulse_width rise | 7 | 4 | 3.19 | 504 |  |
+| CLK min_pulse_width fall | 6 | 3 | 2.93 | 397 |  |
+| D setup_rising rise | 7x9 | 10 | 8.33 | 2444 |  |
 | D setup_rising fall | 8x9 | 11 | 17.27 | 2967 |  |
 | D hold_rising rise | 9x9 | 12 | 6.24 | 2928 |  |
-| D hold_rising fall | failed |  | 14.18 | 2220 | D hold_rising fall at (1.7733211620764875, 1.1860580917376775): D hold: ngspice log holds 'Timestep too small'
- Reference value :  8.33387e-09
- Reference value :  1.45245e-08
- Reference value :  2.09290e-08
- Reference value :  2.58079e-08
- Reference value :  3.25173e-08
-No. of Data Rows : 4020
-binary raw file "deck.raw"
-ngspice-45 done
-doAnalyses: TRAN:  Timestep too small; time = 3.94546e-08, timestep = 1.25e-23: trouble with node "vvss#branch"
-
-
-tran simulation(s) aborted |
+| D hold_rising fall | 9x9 | 12 | 14.18 | 3136 |  |
 | RESET_B recovery_rising rise | 6x7 | 7 | 6.53 | 1560 |  |
 | RESET_B removal_rising rise | 7x8 | 9 | 6.83 | 1256 |  |
 | RESET_B min_pulse_width fall | 9 | 6 | 3.35 | 288 |  |
@@ -55,10 +31,12 @@ in ps. Transients are per constraint value, each criterion's search counted as o
 
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Largest |
 |---|---|---|---|---|---|
-| CLK min_pulse_width rise | 7 | pushout 7 of 7 | 2.2 to 114.7 | 8.6 | 12.0 |
-| CLK min_pulse_width fall | 7 | pushout 7 of 7 | 2.1 to 54.4 | 8.5 | 10.5 |
+| CLK min_pulse_width rise | 7 | pushout 7 of 7 | 2.2 to 114.7 | 19.5 | 23.0 |
+| CLK min_pulse_width fall | 6 | pushout 6 of 6 | 2.1 to 40.9 | 17.8 | 20.5 |
+| D setup_rising rise | 7x9 | pushout 63 of 63 | 13.6 to 114.7 | 8.5 | 14.0 |
 | D setup_rising fall | 8x9 | pushout 72 of 72 | 27.9 to 60.4 | 8.5 | 14.0 |
 | D hold_rising rise | 9x9 | pushout 81 of 81 | 23.4 to 260.4 | 7.9 | 13.0 |
+| D hold_rising fall | 9x9 | pushout 81 of 81 | 21.6 to 309.5 | 8.0 | 12.5 |
 | RESET_B recovery_rising rise | 6x7 | pushout 42 of 42 | 13.8 to 108.2 | 8.5 | 14.5 |
 | RESET_B removal_rising rise | 7x8 | pass-fail only |  | 10.5 | 18.0 |
 | RESET_B min_pulse_width fall | 9 | pushout 9 of 9 | 10.5 to 121.9 | 8.4 | 12.5 |
@@ -83,53 +61,31 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | RESET_B to outputs | Q_N cell_rise | 13.99 | 1.48 | 0.30 | pass |
 | RESET_B to outputs | Q_N rise_transition | 1.15 | 0.94 | 0.19 | pass |
 | CLK min_pulse_width rise | CLK rise_constraint | 6.21 | 1.88 | 0.38 | pass |
-| CLK min_pulse_width fall | CLK fall_constraint | 4.08 | 1.43 | 0.29 | pass |
+| CLK min_pulse_width fall | CLK fall_constraint | 7.78 | 1.28 | 0.26 | pass |
+| D setup_rising rise | D rise_constraint | 6.15 | 1.35 | 0.27 | pass |
 | D setup_rising fall | D fall_constraint | 1.11 | 6.74 | 0.56 | pass |
 | D hold_rising rise | D rise_constraint | 0.69 | 3.79 | 0.34 | pass |
+| D hold_rising fall | D fall_constraint | 2.63 | 4.84 | 0.97 | pass |
 | RESET_B recovery_rising rise | RESET_B rise_constraint | 5.57 | 1.16 | 0.23 | pass |
 | RESET_B removal_rising rise | RESET_B rise_constraint | 5.59 | 1.24 | 0.25 | pass |
 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 10.90 | 1.39 | 0.28 | pass |
 
 ## 4 Pin capacitance
 
-Charge over swing with the outputs at 1 fF, the geometric mean of the extremes over states.
+The values below replace the build's own, which stopped the charge at the end of the ramp and read
+the clock pin about 35 % low. They were measured by `python -m jigsaw capacitance sg13g2_dfrbp_1`,
+with the charge taken from the start of each ramp until 0.9 ns after its end, outputs at 1 fF, the
+geometric mean of the extremes over the other inputs' states.
 
-| Pin | Rise (fF) | Fall (fF) | Rise range (fF) | Fall range (fF) |
-|---|---|---|---|---|
-| CLK | 1.816 | 2.427 | 1.814 to 1.817 | 2.427 to 2.428 |
-| D | 0.749 | 1.018 | 0.722 to 0.777 | 0.920 to 1.127 |
-| RESET_B | 2.449 | 3.402 | 2.440 to 2.458 | 3.389 to 3.416 |
+| Pin | Rise (fF) | Fall (fF) |
+|---|---|---|
+| CLK | 3.544 | 3.566 |
+| D | 1.229 | 1.275 |
+| RESET_B | 3.891 | 3.795 |
 
 ## 5 Left out
 
-These tables are not in the written library.
-
-- D setup_rising rise: D setup_rising rise at (2.5074, 0.3051634862294623): D setup: ngspice log holds 'Timestep too small'
- Reference value :  1.84500e-09
- Reference value :  6.95733e-09
- Reference value :  1.36864e-08
- Reference value :  2.11854e-08
- Reference value :  2.75659e-08
-No. of Data Rows : 3490
-binary raw file "deck.raw"
-ngspice-45 done
-doAnalyses: TRAN:  Timestep too small; time = 3.42398e-08, timestep = 1.25e-23: trouble with node "vvss#branch"
-
-
-tran simulation(s) aborted
-- D hold_rising fall: D hold_rising fall at (1.7733211620764875, 1.1860580917376775): D hold: ngspice log holds 'Timestep too small'
- Reference value :  8.33387e-09
- Reference value :  1.45245e-08
- Reference value :  2.09290e-08
- Reference value :  2.58079e-08
- Reference value :  3.25173e-08
-No. of Data Rows : 4020
-binary raw file "deck.raw"
-ngspice-45 done
-doAnalyses: TRAN:  Timestep too small; time = 3.94546e-08, timestep = 1.25e-23: trouble with node "vvss#branch"
-
-
-tran simulation(s) aborted
+Every table passed and is in the written library.
 
 ## 6 Transients by step
 
