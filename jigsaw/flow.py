@@ -312,7 +312,7 @@ def sample(cell, command):
     with pool(ctx, "sample") as workers:
         outcomes = run_all(workers, chosen + spots, refined=False)
         checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
-                        outcomes)
+                        [o for o in outcomes if o.family.name in SAMPLE])
     failures = []
     spent = {"ci_discovery": ctx.ledger["discovery"]}
     for outcome in outcomes:

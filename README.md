@@ -11,7 +11,7 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `make library` | characterises the cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
 | `make check` | runs the tests, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
 
-`.ci/run` checks that the machine's tools are present and then calls `make check`.
+`.ci/run` checks that the machine's tools are present and then calls `make check`. `python -m jigsaw capacitance CELL` measures pin capacitance again and writes it into the committed file, keeping every table.
 
 ## 2 Tools
 
