@@ -20,7 +20,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - A passing removal, latch hold or clock-gate disable has no output edge, so pushout had no event, and a probe with no crossing left a secant end undefined.
      - high
      - Each check kind has its own metric. Removal is pass-fail alone, a probe with no crossing is a failing probe, and the secant starts only when both bracket ends carry a delay.
-     - ``tests/test_search.py`` (searches on probes with no delay) and ``tests/test_bench.py`` (removal probe of sg13g2_dfrbp_1 with Q held low).
+     - ``tests/test_search.py`` (searches on probes with no delay) and ``tests/test_second_simulation.py`` (removal of sg13g2_dfrbp_1 judged with Q held low).
    * - 2
      - Constraint axes capped at 5 points missed 5 % or 2 ps where D setup crosses zero at large clock slews.
      - high

@@ -146,12 +146,8 @@ def clock_high(folder, width):
 # Checks
 # ------------------------------------------------------------------------------
 
-# Each deck starts from its own operating point, not from the bench's cycles,
-# and that history moves a boundary by several ps. A margin of 10 % or 10 ps
-# still catches a factor of 2 and a swapped edge.
-def margin(value):
-    return max(0.010, 0.1 * abs(value))
-
+MARGIN_PASS_FAIL = 0.002
+MARGIN_PUSHOUT = 0.003
 
 CASES = [
     ("D setup_rising rise", setup_rise, 1.0),
@@ -161,19 +157,19 @@ CASES = [
 ]
 
 
-@pytest.mark.parametrize("name, scenario, relaxed", CASES, ids=[c[0] for c in CASES])
+@pytest.mark.parametrize("name, scenario, relaxed", CASES, ids=[c[0].replace(" ", "-") for c in CASES])
 def test_pass_fail_edge(tmp_path, committed, name, scenario, relaxed):
     pass_fail, _ = committed[name]
-    assert scenario(tmp_path / "above", pass_fail + margin(pass_fail)) is not None
-    assert scenario(tmp_path / "below", pass_fail - margin(pass_fail)) is None
+    assert scenario(tmp_path / "above", pass_fail + MARGIN_PASS_FAIL) is not None
+    assert scenario(tmp_path / "below", pass_fail - MARGIN_PASS_FAIL) is None
 
 
-@pytest.mark.parametrize("name, scenario, relaxed", CASES, ids=[c[0] for c in CASES])
+@pytest.mark.parametrize("name, scenario, relaxed", CASES, ids=[c[0].replace(" ", "-") for c in CASES])
 def test_pushout_edge(tmp_path, committed, name, scenario, relaxed):
     _, pushout = committed[name]
     reference = scenario(tmp_path / "relaxed", relaxed)
-    above = scenario(tmp_path / "above", pushout + margin(pushout))
-    below = scenario(tmp_path / "below", pushout - margin(pushout))
+    above = scenario(tmp_path / "above", pushout + MARGIN_PUSHOUT)
+    below = scenario(tmp_path / "below", pushout - MARGIN_PUSHOUT)
     assert above is not None and above <= 1.1 * reference
     assert below is None or below > 1.1 * reference
 
@@ -181,8 +177,8 @@ def test_pushout_edge(tmp_path, committed, name, scenario, relaxed):
 def test_removal_edge(tmp_path, committed):
     pass_fail, pushout = committed["RESET_B removal_rising rise"]
     assert pushout is None
-    assert removal(tmp_path / "above", pass_fail + margin(pass_fail))
-    assert not removal(tmp_path / "below", pass_fail - margin(pass_fail))
+    assert removal(tmp_path / "above", pass_fail + MARGIN_PASS_FAIL)
+    assert not removal(tmp_path / "below", pass_fail - MARGIN_PASS_FAIL)
 
 
 def test_relaxed_delay_matches_table(tmp_path):
