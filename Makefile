@@ -2,16 +2,19 @@
 # Makefile   Library build and checks
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-VENV    := .venv
-PY      := $(VENV)/bin/python
-CELLS   := sg13g2_dfrbp_1
-SAMPLE  := sg13g2_dfrbp_1
+PYTHON    ?= python3
+VENV      := .venv
+PY        := $(VENV)/bin/python
+CELLS     := sg13g2_dfrbp_1
+SAMPLE    := sg13g2_dfrbp_1
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 \
+             sg13g2_slgcp_1
+ARC_CELLS ?= $(KIT_CELLS)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: library check tests sample signoff pending
+.PHONY: library check tests discovery arcs sample signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,12 +23,16 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 library: $(VENV)/installed
+	$(PY) -m jigsaw discover $(KIT_CELLS)
+	$(PY) -m jigsaw arcs $(KIT_CELLS) --report reports/arcs_vs_kit.md
 	$(PY) -m jigsaw library $(CELLS)
 
 # Every step runs, so that the pending list prints after a failure too
 check: $(VENV)/installed
 	@status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory discovery ARC_BUDGET=ci_arcs || status=1; \
+	$(MAKE) --no-print-directory arcs || status=1; \
 	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -33,6 +40,12 @@ check: $(VENV)/installed
 
 tests: $(VENV)/installed
 	$(PY) -m pytest -q
+
+discovery: $(VENV)/installed
+	$(PY) -m jigsaw discover $(ARC_CELLS) $(if $(ARC_BUDGET),--budget $(ARC_BUDGET))
+
+arcs: $(VENV)/installed
+	$(PY) -m jigsaw arcs $(ARC_CELLS)
 
 sample: $(VENV)/installed
 	$(PY) -m jigsaw sample $(SAMPLE)

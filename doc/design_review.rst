@@ -40,7 +40,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The clock gate came out as a latch or a flip-flop.
      - high
      - A gated-clock experiment runs before the edge and level tests.
-     - ``tests/test_discovery.py`` classifies sg13g2_slgcp_1 as a gated clock. Its Liberty and the arc comparison are not built yet.
+     - ``tests/test_discovery.py`` classifies sg13g2_slgcp_1 as a gated clock with CLK to GCLK ``combinational``, ``positive_unate``, and ``make check`` runs discovery of the six cells and the arc comparison (``reports/arcs_vs_kit.md``), which finds the kit's arcs of sg13g2_slgcp_1 exactly. Its Liberty tables come with the clock-gate bench.
    * - 6
      - The doubled-feedback fault was not caught, because direct runs used the prepared netlist.
      - high

@@ -7,7 +7,18 @@ import logging
 import shlex
 import sys
 
-from jigsaw.flow import capacitance, library, sample
+from jigsaw import ROOT
+from jigsaw.arc_compare import CompareError
+from jigsaw.config import method
+from jigsaw.discovery import DiscoveryError
+from jigsaw.flow import (FlowError, capacitance, compare_arcs, discover_cells, library,
+                         over_budget, read_discovery, sample)
+from jigsaw.kit import KitError
+from jigsaw.netlist import NetlistError
+from jigsaw.sim import SimulationError
+
+EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
+KNOWN_ERRORS = (CompareError, DiscoveryError, FlowError, KitError, NetlistError, SimulationError)
 
 
 def main(argv=None):
@@ -20,10 +31,24 @@ def main(argv=None):
     pins.add_argument("cell")
     check = commands.add_parser("sample", help="rebuild the CI sample warm and check its unseen points")
     check.add_argument("cell")
+    find = commands.add_parser("discover", help="find pins, function and arcs of cells by simulation")
+    find.add_argument("cells", nargs="+")
+    find.add_argument("--budget", help="step of spec/method.toml [budget] that bounds the transients")
+    arcs = commands.add_parser("arcs", help="compare discovered arcs with the kit's")
+    arcs.add_argument("cells", nargs="+")
+    arcs.add_argument("--report", default=str(ROOT / "build" / "reports" / "arcs_vs_kit.md"))
     arguments = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(asctime)s %(message)s", datefmt="%H:%M:%S")
     command = "python -m jigsaw " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
 
+    try:
+        return run(arguments, command)
+    except KNOWN_ERRORS as error:
+        print(f"python -m jigsaw {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+def run(arguments, command):
     if arguments.command == "library":
         misses = []
         for cell in arguments.cells:
@@ -39,6 +64,12 @@ def main(argv=None):
             print(f"{pin}: rise {value['rise'] * 1e3:.3f} fF, fall {value['fall'] * 1e3:.3f} fF")
         return 0
 
+    if arguments.command == "discover":
+        return discover(arguments)
+
+    if arguments.command == "arcs":
+        return compare(arguments, command)
+
     summary = sample(arguments.cell, command)
     for step, count in summary["spent"].items():
         print(f"{step}: {count} transients")
@@ -47,6 +78,36 @@ def main(argv=None):
     print(f"sample of {arguments.cell}: {'failed' if summary['failures'] else 'passed'}, "
           f"{summary['seconds'] / 60:.1f} minutes")
     return 1 if summary["failures"] else 0
+
+
+def discover(arguments):
+    behaviours = discover_cells(arguments.cells)
+    for cell, behaviour in behaviours.items():
+        print(f"{cell}: {behaviour.group}, next state {behaviour.next_state}, "
+              f"{len(behaviour.arcs)} arcs, {behaviour.transients} transients")
+    if arguments.budget is None:
+        return 0
+    spent = {arguments.budget: sum(b.transients for b in behaviours.values())}
+    failures = over_budget(spent, method()["budget"])
+    for line in failures:
+        print("FAIL", line)
+    return 1 if failures else 0
+
+
+def compare(arguments, command):
+    behaviours = read_discovery(arguments.cells)
+    result = compare_arcs(behaviours, EXPLAINED)
+    from jigsaw.report import arcs_report
+
+    arcs_report(arguments.report, command, behaviours, result)
+    explained = len(result["differences"]) - len(result["unexplained"])
+    for difference in result["unexplained"]:
+        print("FAIL unexplained", difference.text())
+    for difference in result["stale"]:
+        print("FAIL stale explanation", difference.text())
+    print(f"arcs of {len(behaviours)} cells against the kit: {len(result['differences'])} "
+          f"differences, {explained} explained; report {arguments.report}")
+    return 1 if result["unexplained"] or result["stale"] else 0
 
 
 if __name__ == "__main__":

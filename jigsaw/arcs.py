@@ -2,7 +2,8 @@
 # arcs.py   Pin classes, cell behaviour and the arc list
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import json
+from dataclasses import asdict, dataclass, field
 
 PIN_KINDS = ("async", "gated_clock", "edge_clock", "level_enable", "data", "scan_select")
 
@@ -47,12 +48,29 @@ class Behaviour:
     sequential: dict[str, str]
     arcs: list[ArcSpec]
     transients: int = 0
+    cell_attributes: dict[str, str] = field(default_factory=dict)
+    pin_attributes: dict[str, dict[str, str]] = field(default_factory=dict)
+    test_cell: dict | None = None
+    notes: list[str] = field(default_factory=list)
 
     def of_kind(self, kind):
         return [pin for pin, cls in self.classes.items() if cls.kind == kind]
 
     def function(self, output):
         return "IQ" if self.polarity[output] > 0 else "IQN"
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1) + "\n"
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+            data["classes"] = {pin: PinClass(**value) for pin, value in data["classes"].items()}
+            data["arcs"] = [ArcSpec(**value) for value in data["arcs"]]
+            return cls(**data)
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"cannot read a discovery record: {error}") from None
 
 
 # ------------------------------------------------------------------------------

@@ -192,8 +192,11 @@ def families(behaviour, recipe, header):
             _slowest))
 
     # asynchronous pins to outputs
+    # A latch's release arc leaves the output opposite to the forced value, and has no family yet
     for pin in behaviour.of_kind("async"):
-        arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.timing_type in ("clear", "preset")]
+        forces = behaviour.classes[pin].forces
+        arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.pin in forces
+                and a.timing_type == ("preset" if forces[a.pin] else "clear")]
         if not arcs:
             continue
         tables = {}

@@ -4,7 +4,7 @@
 
 from collections import deque
 from dataclasses import dataclass, field
-from itertools import combinations
+from itertools import combinations, product
 from pathlib import Path
 from typing import NamedTuple
 
@@ -777,6 +777,46 @@ def ff_arcs(machine, classes):
     return arcs
 
 
+def ordering_arcs(machine, classes):
+    """Checks between two async pins whose release order decides the stored state.
+
+    The pin that wins while both are asserted is constrained against the other
+    pin's release, so it must be released on the right side of it.
+    """
+    pins = [pin for pin, cls in classes.items() if cls.kind == "async"]
+    arcs = []
+    for first, second in combinations(pins, 2):
+        index = {pin: machine.index[pin] for pin in (first, second)}
+        racing, winners = [], set()
+        for vector, state in machine.nodes():
+            if not all(vector[index[pin]] == classes[pin].active for pin in (first, second)):
+                continue
+            endings = set()
+            for order in ((first, second), (second, first)):
+                node = (vector, state)
+                for pin in order:
+                    after = machine.edges.get((node[0], node[1], index[pin]))
+                    node = None if after is None else (flip(node[0], index[pin]), after)
+                    if node is None:
+                        break
+                if node is not None:
+                    endings.add(node[1])
+            if len(endings) == 2:
+                racing.append(vector)
+                winners |= {pin for pin in (first, second)
+                            if all(state[machine.outputs.index(output)] == value
+                                   for output, value in classes[pin].forces.items())}
+        if not racing:
+            continue
+        constrained = next((pin for pin in (first, second) if winners == {pin}), first)
+        related = second if constrained == first else first
+        states = side_states(machine, racing, {first, second})
+        release = edge(1 - classes[related].active)
+        arcs += [ArcSpec(constrained, related, f"non_seq_{kind}_{release}", side_states=states)
+                 for kind in ("setup", "hold")]
+    return arcs
+
+
 def latch_arcs(machine, classes):
     enable = _of_kind(classes, "level_enable")
     index, active = machine.index[enable], classes[enable].active
@@ -795,6 +835,26 @@ def latch_arcs(machine, classes):
             racing = [m.vector for m in moves
                       if m.level != cls.active and _forced_moved(machine, cls, m)]
             arcs += _async_arcs(machine, classes, pin, enable, edge(1 - active), racing)
+            arcs += _release_arcs(machine, classes, pin, moves)
+    return arcs
+
+
+def _release_arcs(machine, classes, pin, moves):
+    """Output edges that a released clear or set passes through the open latch.
+
+    The arc is named by the edge it gives the output, preset for a rise and
+    clear for a fall, as the kit names it.
+    """
+    released = [m for m in moves if m.level != classes[pin].active
+                and not asserted(machine, classes, m.target)]
+    arcs = []
+    for k, output in enumerate(machine.outputs):
+        for level, timing_type in ((1, "preset"), (0, "clear")):
+            moving = [m for m in released if k in m.changed() and m.after[k] == level]
+            if moving:
+                states = side_states(machine, [m.vector for m in moving], {pin})
+                arcs.append(ArcSpec(output, pin, timing_type, sense(moving, k),
+                                    side_states=states))
     return arcs
 
 
@@ -812,6 +872,106 @@ def statetable_arcs(machine, classes):
 ARC_RULES = {"ff": ff_arcs, "latch": latch_arcs, "statetable": statetable_arcs}
 
 
+def scan_when(arc, classes):
+    """The scan-select levels under which the arc exists, where that is not every level."""
+    selects = [pin for pin, cls in classes.items() if cls.kind == "scan_select"
+               and pin not in (arc.pin, arc.related_pin)]
+    if not selects or not arc.side_states:
+        return None
+    seen = {tuple(state[pin] for pin in selects) for state in arc.side_states
+            if all(pin in state for pin in selects)}
+    table = {key: int(key in seen) for key in product((0, 1), repeat=len(selects))}
+    if all(table.values()):
+        return None
+    return minimise(table, selects)
+
+
+# ------------------------------------------------------------------------------
+# Scan and clock-gate attributes
+# ------------------------------------------------------------------------------
+
+# Inputs that a multiplexer or OR treats alike are told apart by these name prefixes
+SCAN_PREFIXES = ("SC", "SI", "SE", "TE", "TI")
+
+
+def scan_named(pin):
+    return pin.upper().startswith(SCAN_PREFIXES)
+
+
+@dataclass
+class LibertyView:
+    """Cell, pin and test-cell attributes that follow from the classes."""
+
+    cell: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    test_cell: dict | None = None
+    notes: list = field(default_factory=list)
+
+
+def scan_view(machine, classes, reference, data, polarity):
+    """nextstate_type of each input and the test cell of a scan flip-flop."""
+    view = LibertyView()
+    selects = [pin for pin in data if classes[pin].kind == "scan_select"]
+    scan_in = [pin for pin in data if classes[pin].kind == "data" and scan_named(pin)]
+    if len(selects) != 1 or len(scan_in) != 1:
+        return view
+    select, scan_pin = selects[0], scan_in[0]
+
+    # Select level that hands the next state to the scan input
+    position = {pin: i for i, pin in enumerate(data)}
+    scan_level = None
+    for level in (0, 1):
+        half = {drop(key, position[select]): value for key, value in reference.items()
+                if key[position[select]] == level}
+        names = [pin for pin in data if pin != select]
+        if _support(half, len(names)) == {names.index(scan_pin)}:
+            scan_level = level
+    if scan_level is None:
+        return view
+
+    # Next state in functional mode
+    functional = [pin for pin in data if pin not in (select, scan_pin)]
+    table = {}
+    for key, value in reference.items():
+        if key[position[select]] != scan_level:
+            table.setdefault(tuple(key[position[pin]] for pin in functional), value)
+
+    for pin in data:
+        kind = {select: "scan_enable", scan_pin: "scan_in"}.get(pin, "data")
+        view.pins.setdefault(pin, {})["nextstate_type"] = kind
+    signals = {scan_pin: "test_scan_in",
+               select: "test_scan_enable" if scan_level else "test_scan_enable_inverted"}
+    for output in machine.outputs:
+        signals[output] = "test_scan_out" if polarity[output] > 0 else "test_scan_out_inverted"
+    view.test_cell = {"signal_type": signals, "next_state": minimise(table, functional)}
+    alike = " and ".join(functional + [scan_pin])
+    view.notes.append(f"{alike} enter the next state alike through the multiplexer that {select} "
+                      f"selects, and {scan_pin} is taken as the scan input by its name")
+    return view
+
+
+def gate_view(machine, classes, data):
+    """Clock-gate kind and the roles of its pins."""
+    view = LibertyView()
+    clock = _of_kind(classes, "gated_clock")
+    tests = [pin for pin in data if scan_named(pin)]
+    enables = [pin for pin in data if pin not in tests]
+    if len(enables) != 1 or len(tests) > 1:
+        raise DiscoveryError(f"{machine.cell}: cannot tell the clock gate's enable from its test "
+                             f"pin among {data} by name")
+    view.cell["clock_gating_integrated_cell"] = (
+        "latch_posedge" + ("_precontrol" if tests else ""))
+    view.pins[clock] = {"clock_gate_clock_pin": "true"}
+    view.pins[enables[0]] = {"clock_gate_enable_pin": "true"}
+    if tests:
+        view.pins[tests[0]] = {"clock_gate_test_pin": "true"}
+        view.notes.append(f"{enables[0]} and {tests[0]} enter the latch alike, and {tests[0]} is "
+                          f"taken as the test pin by its name")
+    for output in machine.outputs:
+        view.pins[output] = {"clock_gate_out_pin": "true"}
+    return view
+
+
 # ------------------------------------------------------------------------------
 # Classification
 # ------------------------------------------------------------------------------
@@ -827,20 +987,26 @@ def classify(subcircuit, simulator, netlist_path):
         raise DiscoveryError(f"{subcircuit.name}: no input port")
     before = simulator.transients
 
-    # Experiments and classes
+    # Experiments
     machine = Machine(subcircuit.name, inputs, outputs)
     explore(subcircuit, simulator, Path(netlist_path).resolve(), machine)
+    return behaviour_of(machine, simulator.transients - before)
+
+
+def behaviour_of(machine, transients=0):
+    """Classes, function, arcs and Liberty attributes from the recorded moves."""
+    inputs, outputs = machine.inputs, machine.outputs
     classes = pin_classes(machine)
 
     # Group
     clocks = [cls.name for cls in classes.values() if cls.kind in GROUPS]
     if len(clocks) != 1:
-        raise DiscoveryError(f"{subcircuit.name}: expected one clock or enable pin, "
+        raise DiscoveryError(f"{machine.cell}: expected one clock or enable pin, "
                              f"found {clocks or 'none'}")
     group = GROUPS[classes[clocks[0]].kind]
     data = [pin for pin, cls in classes.items() if cls.kind == "data"]
     if not data:
-        raise DiscoveryError(f"{subcircuit.name}: no data pin reaches the stored state")
+        raise DiscoveryError(f"{machine.cell}: no data pin reaches the stored state")
 
     # Next state and polarity
     tables = truth_tables(machine, classes, group, data)
@@ -850,8 +1016,22 @@ def classify(subcircuit, simulator, netlist_path):
     for pin in scan_selects(reference, data):
         classes[pin] = PinClass(pin, "scan_select")
 
+    # Arcs, with a when only where one scan mode lacks the arc
+    arcs = ARC_RULES[group](machine, classes)
+    if group != "statetable":
+        arcs += ordering_arcs(machine, classes)
+    for arc in arcs:
+        arc.when = scan_when(arc, classes)
+
+    if group == "statetable":
+        view = gate_view(machine, classes, data)
+    else:
+        view = scan_view(machine, classes, reference, data, polarity)
+
     return Behaviour(
-        cell=subcircuit.name, inputs=inputs, outputs=outputs, classes=classes, group=group,
+        cell=machine.cell, inputs=inputs, outputs=outputs, classes=classes, group=group,
         next_state=next_state, polarity=polarity,
         sequential=sequential(machine, classes, group, next_state, reference, polarity, data),
-        arcs=ARC_RULES[group](machine, classes), transients=simulator.transients - before)
+        arcs=arcs, transients=transients,
+        cell_attributes=view.cell, pin_attributes=view.pins, test_cell=view.test_cell,
+        notes=view.notes)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import csv
+import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,12 +13,13 @@ from pathlib import Path
 import numpy as np
 
 from jigsaw import ROOT
+from jigsaw.arcs import Behaviour
 from jigsaw.characterise import (NS, PF, Recipe, TableFailure, capacitance_task, evaluate,
                                  families, run_family)
 from jigsaw.config import accuracy, method
 from jigsaw.kit import Kit
 from jigsaw.liberty import read_cell, read_tables, write_library
-from jigsaw.model import CellModel, Pin, Sequential, TimingArc
+from jigsaw.model import CellModel, Pin, Sequential, TestCell, TimingArc
 from jigsaw.netlist import read_subcircuit
 from jigsaw.table import Table
 from jigsaw.sim import Corner, Pool, Simulator, ramp_span
@@ -161,18 +163,46 @@ def cell_model(ctx, behaviour, tables, caps):
     pins = []
     for name in behaviour.inputs:
         cls = behaviour.classes[name]
-        pin = Pin(name, "input", clock=cls.kind in ("edge_clock", "gated_clock"),
+        pin = Pin(name, "input", clock=cls.kind in ("edge_clock", "level_enable", "gated_clock"),
                   rise_capacitance=caps[name]["rise"], fall_capacitance=caps[name]["fall"],
-                  max_transition=ctx.header.default_max_transition)
+                  max_transition=ctx.header.default_max_transition,
+                  attributes=dict(behaviour.pin_attributes.get(name, {})))
         pin.arcs = [a for k, a in arcs.items() if k[0] == name]
         pins.append(pin)
     for name in behaviour.outputs:
         pin = Pin(name, "output", function=behaviour.function(name),
-                  max_capacitance=ctx.header.default_max_capacitance)
+                  max_capacitance=ctx.header.default_max_capacitance,
+                  attributes=dict(behaviour.pin_attributes.get(name, {})))
         pin.arcs = [a for k, a in arcs.items() if k[0] == name]
         pins.append(pin)
-    sequential = Sequential(behaviour.group, ("IQ", "IQN"), dict(behaviour.sequential))
-    return CellModel(ctx.cell, ctx.kit.area(ctx.cell), pins, sequential)
+    model = CellModel(ctx.cell, ctx.kit.area(ctx.cell), pins, attributes=dict(behaviour.cell_attributes))
+    sequential_groups(model, behaviour)
+    return model
+
+
+def sequential_groups(model, behaviour):
+    """The ff, latch or statetable group, and the test cell of a scan flip-flop."""
+    attributes = dict(behaviour.sequential)
+    if behaviour.group == "statetable":
+        node = attributes["internal_node"]
+        model.sequential = Sequential("statetable", (attributes["input_nodes"], node),
+                                      {"table": attributes["table"]})
+        for pin in model.pins:
+            if pin.direction == "output":
+                pin.function = None
+                pin.attributes = {"state_function": attributes["state_function"], **pin.attributes}
+        model.pins.append(Pin(node, "internal"))
+        return model
+
+    model.sequential = Sequential(behaviour.group, ("IQ", "IQN"), attributes)
+    if behaviour.test_cell is not None:
+        signals = behaviour.test_cell["signal_type"]
+        pins = [Pin(pin.name, pin.direction, function=pin.function,
+                    attributes={"signal_type": signals[pin.name]} if pin.name in signals else {})
+                for pin in model.pins]
+        functional = dict(attributes, next_state=behaviour.test_cell["next_state"])
+        model.test_cell = TestCell(pins, Sequential(behaviour.group, ("IQ", "IQN"), functional))
+    return model
 
 
 def library_path(ctx, committed=False):
@@ -402,3 +432,61 @@ def capacitance(cell, command):
     generator = f"python -m jigsaw library {cell}, pin capacitance by {command}"
     write_library(committed_path, model, ctx.header, ctx.corner.name, generator)
     return caps
+
+
+# ------------------------------------------------------------------------------
+# Discovery of several cells and the arc comparison
+# ------------------------------------------------------------------------------
+
+def discovery_path(build, cell):
+    return Path(build) / "discovery" / f"{cell}.json"
+
+
+def discover_cells(cells, build=None):
+    """Discovery of each cell, one ngspice run a thread, saved as a record."""
+    build = Path(build or ROOT / "build")
+
+    def run(cell):
+        ctx = context(cell, build)
+        behaviour = discover(ctx)
+        path = discovery_path(build, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(behaviour.to_json())
+        return cell, behaviour
+
+    with ThreadPoolExecutor(min(len(cells), os.cpu_count() or 1)) as threads:
+        return dict(threads.map(run, cells))
+
+
+def read_discovery(cells, build=None):
+    build = Path(build or ROOT / "build")
+    found = {}
+    for cell in cells:
+        path = discovery_path(build, cell)
+        if not path.is_file():
+            raise FlowError(f"{cell} has no discovery record at {path}; run discovery first")
+        try:
+            found[cell] = Behaviour.from_json(path.read_text())
+        except ValueError as error:
+            raise FlowError(f"{path}: {error}") from None
+        if found[cell].cell != cell:
+            raise FlowError(f"{path} holds the record of {found[cell].cell}, not {cell}")
+    return found
+
+
+def compare_arcs(behaviours, explained_path):
+    """Differences of each cell's arcs from the kit's, with the unexplained and stale ones."""
+    from jigsaw.arc_compare import differences, judge, kit_arcs, own_arcs, read_explained
+
+    settings = method()["kit"]
+    kit = Kit(settings["name"])
+    found, counts = [], {}
+    for cell, behaviour in behaviours.items():
+        kit_set = kit_arcs(kit.kit_cell_text(cell, settings["corner"]), cell)
+        own_set = own_arcs(behaviour)
+        found += differences(cell, kit_set, own_set)
+        counts[cell] = (len(own_set), len(kit_set), len(own_set & kit_set))
+    explained = read_explained(explained_path)
+    unexplained, stale = judge(found, explained, set(behaviours))
+    return {"differences": found, "explained": explained, "unexplained": unexplained,
+            "stale": stale, "counts": counts}

@@ -8,7 +8,7 @@ import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
 
 from jigsaw.kit import LIMITS, NOMINALS, THRESHOLDS, UNITS
-from jigsaw.model import CellModel, Pin, Sequential, TimingArc
+from jigsaw.model import CellModel, Pin, Sequential, TestCell, TimingArc
 from jigsaw.table import Table
 
 DELAY_KEYS      = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -19,6 +19,9 @@ CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 PULSE_VARIABLES      = ("constrained_pin_transition",)
 
 INDENT = "  "
+
+PIN_FIELDS = ("direction", "function", "clock", "capacitance", "rise_capacitance",
+              "fall_capacitance", "max_transition", "max_capacitance")
 
 
 def number(value):
@@ -107,31 +110,50 @@ def _refuse_non_finite(cell):
                                      f"{key} holds a value that is not finite")
 
 
+def _value(value):
+    return value if value in ("true", "false") else f'"{value}"'
+
+
 def _cell_lines(cell, header):
     lines = [f"cell ({cell.name}) {{", f"{INDENT}area : {number(cell.area)};"]
+    lines += [f"{INDENT}{name} : {_value(value)};" for name, value in cell.attributes.items()]
     for pin in cell.pins:
         lines += [INDENT + line for line in _pin_lines(pin, header)]
-
     if cell.sequential is not None:
-        group = cell.sequential
-        if group.group == "statetable":
-            arguments = ", ".join(f'"{name}"' for name in group.variables)
-        else:
-            arguments = ",".join(group.variables)
-        lines.append(f"{INDENT}{group.group} ({arguments}) {{")
-        lines += [f'{INDENT * 2}{name} : "{value}";' for name, value in group.attributes.items()]
+        lines += [INDENT + line for line in _sequential_lines(cell.sequential)]
+
+    if cell.test_cell is not None:
+        lines.append(f"{INDENT}test_cell () {{")
+        for pin in cell.test_cell.pins:
+            lines += [INDENT * 2 + line for line in _pin_lines(pin, None)]
+        lines += [INDENT * 2 + line for line in _sequential_lines(cell.test_cell.sequential)]
         lines.append(f"{INDENT}}}")
 
     lines.append("}")
     return lines
 
 
+def _sequential_lines(group):
+    if group.group == "statetable":
+        arguments = ", ".join(f'"{name}"' for name in group.variables)
+    else:
+        arguments = ",".join(group.variables)
+    lines = [f"{group.group} ({arguments}) {{"]
+    lines += [f'{INDENT}{name} : "{value}";' for name, value in group.attributes.items()]
+    lines.append("}")
+    return lines
+
+
 def _pin_lines(pin, header):
+    """A pin group; with no header it is a test_cell pin, which carries no limits."""
     lines = [f"pin ({pin.name}) {{", f'{INDENT}direction : "{pin.direction}";']
     if pin.clock:
         lines.append(f"{INDENT}clock : true;")
     if pin.function is not None and pin.direction in ("output", "inout"):
         lines.append(f'{INDENT}function : "{pin.function}";')
+    lines += [f"{INDENT}{name} : {_value(value)};" for name, value in pin.attributes.items()]
+    if header is None:
+        return lines + ["}"]
 
     if pin.direction in ("input", "inout"):
         for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -195,16 +217,27 @@ def read_cell(path):
         raise ValueError(f"Liberty {path} holds {len(cells)} cells, not one")
     group = cells[0]
 
+    test_cell = None
+    for found in group.get_groups("test_cell"):
+        test_cell = TestCell([_read_pin(pin) for pin in found.get_groups("pin")],
+                             _read_sequential(found))
+
+    return CellModel(name=_plain(group.args[0]),
+                     area=float(group["area"]),
+                     pins=[_read_pin(found) for found in group.get_groups("pin")],
+                     sequential=_read_sequential(group),
+                     attributes={item.name: _plain(item.value) for item in group.attributes
+                                 if item.name != "area"},
+                     test_cell=test_cell)
+
+
+def _read_sequential(group):
     sequential = None
     for kind in ("ff", "latch", "statetable"):
         for found in group.get_groups(kind):
             sequential = Sequential(kind, tuple(_plain(name) for name in found.args),
                                     {item.name: _plain(item.value) for item in found.attributes})
-
-    return CellModel(name=_plain(group.args[0]),
-                     area=float(group["area"]),
-                     pins=[_read_pin(found) for found in group.get_groups("pin")],
-                     sequential=sequential)
+    return sequential
 
 
 def read_tables(path):
@@ -228,7 +261,9 @@ def _read_pin(group):
                fall_capacitance=_float(group.get("fall_capacitance")),
                max_transition=_float(group.get("max_transition")),
                max_capacitance=_float(group.get("max_capacitance")),
-               arcs=[_read_arc(found) for found in group.get_groups("timing")])
+               arcs=[_read_arc(found) for found in group.get_groups("timing")],
+               attributes={item.name: _plain(item.value) for item in group.attributes
+                           if item.name not in PIN_FIELDS})
 
 
 def _read_arc(group):

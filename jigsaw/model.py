@@ -27,6 +27,7 @@ class Pin:
     max_transition: float | None = None
     max_capacitance: float | None = None
     arcs: list[TimingArc] = field(default_factory=list)
+    attributes: dict[str, str] = field(default_factory=dict)
 
     @property
     def capacitance(self):
@@ -43,11 +44,21 @@ class Sequential:
 
 
 @dataclass
+class TestCell:
+    """The cell's function with its scan pins marked, for test tools."""
+
+    pins: list[Pin]
+    sequential: Sequential
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
     pins: list[Pin]
     sequential: Sequential | None = None
+    attributes: dict[str, str] = field(default_factory=dict)
+    test_cell: TestCell | None = None
 
     def pin(self, name):
         for pin in self.pins:

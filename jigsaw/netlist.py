@@ -156,5 +156,16 @@ def _checked(body):
     missing = set(SUPPLIES) - set(body.ports)
     if missing:
         raise NetlistError(f"{body.name}: no supply port {sorted(missing)}")
+
+    # ngspice folds case, so nets that differ only in case are one net there
+    nets = set(body.ports) | {net for t in body.transistors
+                              for net in (t.drain, t.gate, t.source, t.bulk)}
+    folded = {}
+    for net in sorted(nets):
+        folded.setdefault(net.lower(), []).append(net)
+    clashes = [names for names in folded.values() if len(names) > 1]
+    if clashes:
+        raise NetlistError(f"{body.name}: nets {' and '.join(clashes[0])} differ only in case, "
+                           f"and ngspice would join them")
     body.directions()
     return body

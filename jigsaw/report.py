@@ -143,3 +143,93 @@ def sample_report(path, summary):
     lines += [f"- failure: {f}" for f in summary["failures"]] or ["No failure."]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Arcs against the kit
+# ------------------------------------------------------------------------------
+
+KIND_NAMES = {"async": "asynchronous", "gated_clock": "gated clock", "edge_clock": "edge clock",
+              "level_enable": "level enable", "data": "data", "scan_select": "scan select"}
+
+
+def _class_text(cls):
+    text = KIND_NAMES[cls.kind]
+    if cls.kind == "async":
+        forced = ", ".join(f"{output}={value}" for output, value in cls.forces.items())
+        return f"{text}, active {'high' if cls.active else 'low'}, forces {forced}"
+    if cls.kind == "edge_clock":
+        return f"{text}, {'rising' if cls.active else 'falling'}"
+    if cls.kind in ("level_enable", "gated_clock"):
+        return f"{text}, open {'high' if cls.active else 'low'}"
+    return text
+
+
+def _side(pair):
+    if pair is None:
+        return "absent"
+    sense, when = pair
+    parts = [sense or "no sense"] + ([f"when {when}"] if when else [])
+    return ", ".join(parts)
+
+
+def arcs_report(path, command, behaviours, result):
+    transients = sum(b.transients for b in behaviours.values())
+    lines = [
+        "# Discovered arcs against the kit's",
+        "",
+        f"Made by `{command}` from the discovery records of `python -m jigsaw discover`, which ran "
+        f"{transients} ngspice transients on the kit's plain netlists at slow_1p08V_125C. The kit's "
+        "slow_1p08V_125C Liberty was read in place for its arcs alone.",
+        "",
+        "## 1 Pin classes",
+        "",
+        "Each input below took the first class whose experiment it fitted.",
+        "",
+        "| Cell | Pin | Class | Group | Next state | Transients |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell, behaviour in behaviours.items():
+        for pin, cls in behaviour.classes.items():
+            next_state = behaviour.next_state.replace("|", "\\|")
+            lines.append(f"| {cell} | {pin} | {_class_text(cls)} | {behaviour.group} | "
+                         f"`{next_state}` | {behaviour.transients} |")
+    notes = [f"- {cell}: {note}" for cell, b in behaviours.items() for note in b.notes]
+    if notes:
+        lines += ["", "Inputs that the function treats alike are told apart by name only:", ""] + notes
+
+    lines += [
+        "",
+        "## 2 Arc counts",
+        "",
+        "An arc is compared by pin, related pin, timing type, timing sense and when.",
+        "",
+        "| Cell | Own arcs | Kit arcs | Equal |",
+        "|---|---|---|---|",
+    ]
+    for cell, (own, kit, equal) in result["counts"].items():
+        lines.append(f"| {cell} | {own} | {kit} | {equal} |")
+
+    lines += [
+        "",
+        "## 3 Differences",
+        "",
+        "Every difference is listed. An explained one carries the reason from "
+        "`spec/kit_arc_differences.toml`.",
+        "",
+        "| Cell | Difference | Pin | Related pin | Timing type | Kit | Own | Reason |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for difference in result["differences"]:
+        reason = result["explained"].get(difference, "**unexplained**")
+        lines.append(f"| {difference.cell} | {difference.kind} | {difference.pin} | "
+                     f"{difference.related_pin} | {difference.timing_type} | {_side(difference.kit)} | "
+                     f"{_side(difference.own)} | {reason} |")
+    if not result["differences"]:
+        lines.append("| none | | | | | | | |")
+    if result["stale"]:
+        lines += ["", "These explanations match no difference any more:", ""]
+        lines += [f"- {d.text()}" for d in result["stale"]]
+
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -4,6 +4,7 @@
 
 import copy
 import math
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -17,7 +18,7 @@ from jigsaw.config import method
 from jigsaw.flow import FlowError
 from jigsaw.grid import Grid
 from jigsaw.kit import Kit, KitError
-from jigsaw.liberty import read_tables, write_library
+from jigsaw.liberty import read_cell, read_tables, write_library
 from jigsaw.netlist import NetlistError, read_subcircuit
 from jigsaw.table import Table
 from jigsaw.unseen import TableError
@@ -390,3 +391,88 @@ def test_cell_model_missing_capacitance_fails(model_context, behaviour):
     partial = {name: value for name, value in CAPACITANCES.items() if name != "RESET_B"}
     with pytest.raises(KeyError, match="RESET_B"):
         flow.cell_model(model_context, behaviour, made_up_tables(behaviour), partial)
+
+
+# ------------------------------------------------------------------------------
+# Clock-gate and scan groups
+# ------------------------------------------------------------------------------
+
+def gate_behaviour():
+    classes = {"CLK": PinClass("CLK", "gated_clock", 1), "GATE": PinClass("GATE", "data"),
+               "SCE": PinClass("SCE", "data")}
+    table = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"
+    return Behaviour(
+        "sg13g2_slgcp_1", ["CLK", "GATE", "SCE"], ["GCLK"], classes, "statetable", "GATE|SCE",
+        {"GCLK": 1}, {"input_nodes": "CLK GATE SCE", "internal_node": "IQ", "table": table,
+                      "state_function": "CLK&IQ"},
+        [ArcSpec("GCLK", "CLK", "combinational", "positive_unate")],
+        cell_attributes={"clock_gating_integrated_cell": "latch_posedge_precontrol"},
+        pin_attributes={"CLK": {"clock_gate_clock_pin": "true"},
+                        "GATE": {"clock_gate_enable_pin": "true"},
+                        "SCE": {"clock_gate_test_pin": "true"},
+                        "GCLK": {"clock_gate_out_pin": "true"}})
+
+
+def scan_behaviour():
+    classes = {"CLK": PinClass("CLK", "edge_clock", 1), "D": PinClass("D", "data"),
+               "SCD": PinClass("SCD", "data"), "SCE": PinClass("SCE", "scan_select")}
+    next_state = "(SCD&SCE)|(D&!SCE)"
+    return Behaviour(
+        "sg13g2_sdfbbp_1", ["CLK", "D", "SCD", "SCE"], ["Q", "Q_N"], classes, "ff", next_state,
+        {"Q": 1, "Q_N": -1}, {"clocked_on": "CLK", "next_state": next_state},
+        [ArcSpec("Q", "CLK", "rising_edge", "non_unate")],
+        pin_attributes={"D": {"nextstate_type": "data"}, "SCD": {"nextstate_type": "scan_in"},
+                        "SCE": {"nextstate_type": "scan_enable"}},
+        test_cell={"signal_type": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                   "Q": "test_scan_out", "Q_N": "test_scan_out_inverted"},
+                   "next_state": "D"})
+
+
+def read_by_sta(path, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("made", [gate_behaviour, scan_behaviour])
+def test_sequential_groups_read_clean(kit, made, tmp_path):
+    behaviour = made()
+    context = SimpleNamespace(cell=behaviour.cell, kit=kit, header=kit.header(CORNER))
+    caps = {pin: {"rise": 0.002, "fall": 0.0019} for pin in behaviour.inputs}
+    model = flow.cell_model(context, behaviour, {}, caps)
+    path = write_library(tmp_path / "cell.lib", model, context.header, CORNER, "pytest")
+    code, output = read_by_sta(path, tmp_path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+    back = read_cell(path)
+    assert back.attributes == behaviour.cell_attributes
+    for pin, attributes in behaviour.pin_attributes.items():
+        assert attributes.items() <= back.pin(pin).attributes.items()
+
+
+def test_statetable_group(kit):
+    behaviour = gate_behaviour()
+    context = SimpleNamespace(cell=behaviour.cell, kit=kit, header=kit.header(CORNER))
+    caps = {pin: {"rise": 0.002, "fall": 0.0019} for pin in behaviour.inputs}
+    model = flow.cell_model(context, behaviour, {}, caps)
+    assert model.sequential.variables == ("CLK GATE SCE", "IQ")
+    assert list(model.sequential.attributes) == ["table"]
+    assert model.pin("GCLK").function is None
+    assert model.pin("GCLK").attributes == {"state_function": "CLK&IQ", "clock_gate_out_pin": "true"}
+    assert model.pin("IQ").direction == "internal"
+    assert model.pin("CLK").clock and not model.pin("GATE").clock
+    assert model.test_cell is None
+
+
+def test_scan_test_cell(kit):
+    behaviour = scan_behaviour()
+    context = SimpleNamespace(cell=behaviour.cell, kit=kit, header=kit.header(CORNER))
+    caps = {pin: {"rise": 0.002, "fall": 0.0019} for pin in behaviour.inputs}
+    model = flow.cell_model(context, behaviour, {}, caps)
+    assert model.sequential.attributes["next_state"] == "(SCD&SCE)|(D&!SCE)"
+    assert model.test_cell.sequential.attributes == {"clocked_on": "CLK", "next_state": "D"}
+    signals = {pin.name: pin.attributes.get("signal_type") for pin in model.test_cell.pins}
+    assert signals == {"CLK": None, "D": None, "SCD": "test_scan_in", "SCE": "test_scan_enable",
+                       "Q": "test_scan_out", "Q_N": "test_scan_out_inverted"}
+    assert [pin.function for pin in model.test_cell.pins[-2:]] == ["IQ", "IQN"]

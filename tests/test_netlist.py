@@ -12,6 +12,7 @@ from jigsaw.netlist import NetlistError, read_subcircuit
 KIT     = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 NETLIST = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CELL    = "sg13g2_dfrbp_1"
+CASES   = Path(__file__).resolve().parent / "cases"
 
 PLAIN = """\
 .subckt unit_inv Y A VDD VSS
@@ -136,3 +137,8 @@ def test_repeated_instance_fails(tmp_path):
 def test_missing_supply_fails(tmp_path):
     with pytest.raises(NetlistError, match="VSS"):
         read_subcircuit(written(tmp_path, PLAIN.replace("VSS", "GND")), "unit_inv")
+
+
+def test_nets_differing_in_case_fail():
+    with pytest.raises(NetlistError, match="nets S and s differ only in case"):
+        read_subcircuit(CASES / "case_clash.spice", "jigsaw_case_clash")
