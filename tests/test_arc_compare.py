@@ -193,3 +193,11 @@ def test_comparison_without_records_fails(tmp_path, monkeypatch):
         f"python -m jigsaw arcs: sg13g2_nosuch_1 has no discovery record at "
         f"{ROOT / 'build' / 'discovery' / 'sg13g2_nosuch_1.json'}; run discovery first"]
     assert not (tmp_path / "report.md").exists()
+
+
+def test_discovery_of_unknown_cell_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jigsaw", "discover", "sg13g2_nosuch_1"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [
+        "python -m jigsaw discover: not in the ihp-sg13g2 cell list: sg13g2_nosuch_1"]
