@@ -5,7 +5,7 @@ jigsaw-corners design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets, and its changes to searches and starts were reviewed once more (findings 10 to 14). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,31 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - The linear prediction on the same draws must lie within 20 % of the Monte Carlo sigma, and the generator test pools 10,000 draws.
      - The random residual, not built yet.
+   * - 10
+     - Near the pass-fail boundary the delay grows as the logarithm of the margin, so a secant step from two passing probes could land past the boundary and leave the search with no bracket.
+     - high
+     - Every probe narrows one bracket. A secant step (Illinois) is taken only between two probes that both carry a delay and is clamped inside the bracket, and next to a failing probe the step follows the fitted logarithmic law, with a halving after three landings on one side.
+     - ``tests/test_search.py`` (a logarithmic rise with the prediction 6 ps on the relaxed side, a prediction past the boundary, a bracket with no crossing, a probe with no output edge).
+   * - 11
+     - Checks with pass-fail alone and the first entry of a cold table had no start for their search.
+     - medium
+     - A pass-fail check starts from its neighbours' pass-fail values, a first entry from the committed criteria file or from the cold step of ``spec/method.toml``, and a point on an inserted line from its solved neighbours along that line.
+     - ``tests/test_search.py::test_pass_fail_only`` and ``tests/test_search.py::test_no_start_fails``; the full build of sg13g2_dfrbp_1 (``reports/sg13g2_dfrbp_1.md``, section 2).
+   * - 12
+     - A clear pin's pulse width never failed when the output was already cleared, and the latch enables and the clock gate's clock had no pulse-width arc.
+     - high
+     - A clear or set pin is tried only from the stored value opposite to the one it forces, a clock with both data values, and level enables and the clock gate's clock carry ``min_pulse_width``.
+     - ``tests/test_discovery.py`` (pulse-width arcs of GATE, GATE_N and the clock gate's CLK) and ``tests/test_second_simulation.py`` (RESET_B pulse width against a second simulation); the latch and clock-gate tables come with their benches.
+   * - 13
+     - The cost target and the CI budget disagreed with the measured runs.
+     - medium
+     - At most 11 transients an entry with the relaxed deck and both criteria, step counts stated from a measured sample run, and the CI plan recounted at the measured cost.
+     - The full build of sg13g2_dfrbp_1 (``reports/sg13g2_dfrbp_1.md``, section 2) and ``make sample``, which fails when a step runs more transients than ``spec/method.toml`` states.
+   * - 14
+     - The reference point of the corners had two definitions, and a clause still took the relaxed delay from an earlier cycle of the same deck.
+     - medium
+     - The reference point is the one slew pair of ``spec/method.toml`` ``[corners]``, and the relaxed delay of an entry is measured once in its own deck.
+     - The relaxed deck is ``constraint_task`` in ``jigsaw/characterise.py``; the corners that use the slew pair are not built yet (``project:review2:3``).
 
 2 Cases of the second review
 ============================

@@ -44,7 +44,9 @@ def main(argv=None):
     try:
         return run(arguments, command)
     except KNOWN_ERRORS as error:
-        print(f"python -m jigsaw {arguments.command}: {error}", file=sys.stderr)
+        # The first line names the cause; an ngspice log tail stays in the run folder
+        cause = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        print(f"python -m jigsaw {arguments.command}: {cause}", file=sys.stderr)
         return 1
 
 

@@ -30,6 +30,18 @@ class Probe:
         return self.delay / self.relaxed
 
 
+@dataclass
+class Marks:
+    """Where a constraint deck's test edge lies and what the outputs must do after it."""
+
+    edge: float
+    stored: int
+    pin: str
+    pin_edge: str
+    slew: float
+    stays: bool = False
+
+
 class FlopBench:
     """Decks and measurements of one edge-triggered cell, from its behaviour."""
 
@@ -223,11 +235,42 @@ class FlopBench:
         raise SimulationError(f"no data levels store {state}")
 
     # --------------------------------------------------------------------------
-    # Constraint probes
+    # Constraint decks
     # --------------------------------------------------------------------------
 
-    def setup_deck(self, pin, pin_edge, side, pin_slew, clock_slew, offset, load, hold=False):
-        """A relaxed cycle, a restoring cycle, then the test cycle at the offset.
+    def window(self, constrained_slew, related_slew, load):
+        """Time after the test edge within which the outputs must settle and then stay."""
+        return (self.relaxed(constrained_slew, related_slew) + self.full(constrained_slew) / 2
+                + self.settle(load))
+
+    def relaxed_offset(self, check, constrained_slew, related_slew):
+        """The offset, or the wide pulse, at which the relaxed delay is measured."""
+        if check["kind"] == "pulse":
+            return self.relaxed_base + self.full(constrained_slew)
+        return self.relaxed(constrained_slew, related_slew)
+
+    def check_deck(self, check, constrained_slew, related_slew, offset, load, preceding=0):
+        """The deck of one probe of a check, and what its measurement needs.
+
+        preceding adds a cycle before the start state, to show what the
+        cell's history does to the boundary.
+        """
+        kind, pin = check["kind"], check["pin"]
+        if kind in ("setup", "hold"):
+            return self.setup_deck(pin, check["edge"], check["side"], constrained_slew,
+                                   related_slew, offset, load, hold=kind == "hold",
+                                   preceding=preceding)
+        if kind in ("recovery", "removal"):
+            return self.recovery_deck(pin, check["side"], constrained_slew, related_slew, offset,
+                                      load, removal=kind == "removal", preceding=preceding)
+        if preceding:
+            raise SimulationError("a pulse-width deck has no preceding cycle")
+        return self.pulse_deck(pin, check["level"], constrained_slew, offset, load,
+                               check.get("stored", 1))
+
+    def setup_deck(self, pin, pin_edge, side, pin_slew, clock_slew, offset, load, hold=False,
+                   preceding=0):
+        """One edge that stores the start state, a settling time, and the test edge.
 
         Setup: the pin reaches its new level offset before the active edge and
         that level must be stored. Hold: the pin leaves its level offset after
@@ -241,222 +284,172 @@ class FlopBench:
         stored = self.state_after(dict(levels, **{pin: stored_level}))
         if stored == self.state_after(dict(levels, **{pin: start_level})):
             raise SimulationError(f"{pin} does not set the stored state in this side state")
-        relaxed = self.relaxed(pin_slew, clock_slew)
-        if abs(offset) > relaxed:
-            raise SimulationError(f"offset {offset / PS:.1f} ps lies outside the deck's range")
+        relaxed = self._in_range(offset, pin_slew, clock_slew)
         full_pin, full_clock = self.full(pin_slew), self.full(clock_slew)
-        settle, safe = self.settle(load), self.relaxed_base
-        drives = self.drives(dict(levels, **{pin: start_level}))
+        settle = self.settle(load)
+        drives = self.drives(dict(levels, **{pin: stored_level if preceding else start_level}))
         clock, data = drives[self.clock], drives[pin]
 
-        # first edge stores the start state
+        # Preceding cycle that stores the test edge's value
         first = 0.2 * NS + self.full(self.sharp)
+        if preceding:
+            self.clock_edge(clock, first, self.sharp)
+            self.clock_edge(clock, first + settle, self.sharp, active=False)
+            data.to(first + 1.5 * settle, start_level, self.sharp)
+            first += 2 * settle
+
+        # Start state
         self.clock_edge(clock, first, self.sharp)
         self.clock_edge(clock, first + settle, self.sharp, active=False)
-        ready = first + settle + safe / 2
+        ready = first + settle + self.relaxed_base / 2
 
-        # relaxed cycle
-        data.to(ready + full_pin / 2, stored_level, pin_slew)
-        relaxed_edge = ready + full_pin + relaxed + full_clock / 2
+        # Test edge
         if hold:
-            relaxed_edge = ready + full_pin + 2 * relaxed
-            data.to(relaxed_edge + relaxed, start_level, pin_slew)
-        self.clock_edge(clock, relaxed_edge, clock_slew)
-        released = relaxed_edge + (relaxed if hold else full_clock / 2 + settle / 2)
-        self.clock_edge(clock, released + settle, self.sharp, active=False)
-
-        # restoring cycle
-        if not hold:
-            data.to(released + full_pin / 2, start_level, pin_slew)
-        restore = released + settle + full_pin + safe
-        self.clock_edge(clock, restore, self.sharp)
-        self.clock_edge(clock, restore + settle, self.sharp, active=False)
-
-        # test cycle
-        change = restore + settle + safe / 2 + full_pin / 2
-        if hold:
-            data.to(change, stored_level, pin_slew)
-            test_edge = change + full_pin / 2 + 2 * relaxed
+            data.to(ready + full_pin / 2, stored_level, pin_slew)
+            test_edge = ready + full_pin + 2 * relaxed
             data.to(test_edge + offset, start_level, pin_slew)
         else:
-            test_edge = change + full_pin / 2 + relaxed
+            test_edge = ready + full_pin / 2 + full_clock / 2 + relaxed
             data.to(test_edge - offset, stored_level, pin_slew)
         self.clock_edge(clock, test_edge, clock_slew)
-        stop = test_edge + relaxed + full_pin / 2 + settle
-        return self.constraint_deck(f"{pin} {'hold' if hold else 'setup'}", drives, load, stop), \
-            (relaxed_edge, test_edge), stored
+        stop = test_edge + self.window(pin_slew, clock_slew, load)
+        title = f"{pin} {'hold' if hold else 'setup'}"
+        return self.constraint_deck(title, drives, load, stop), \
+            Marks(test_edge, stored, self.clock, self.active_edge(), clock_slew)
 
-    def probe(self, waves, marks, stored, clock_slew, offset):
-        relaxed_edge, test_edge = marks
-        end = waves["time"][-1]
-        window = test_edge - self.full(clock_slew) / 2
-        passed = all(measure.settles(waves["time"], waves[f"v({o.lower()})"],
-                                     self._target(o, stored), self._vdd(), window, end)
-                     for o in self.behaviour.outputs)
-        return self._pushout(waves, relaxed_edge, test_edge, clock_slew, stored, passed, offset)
-
-    def _target(self, output, state):
-        level = state if self.behaviour.polarity[output] > 0 else 1 - state
-        return level * self._vdd()
-
-    def _pushout(self, waves, relaxed_edge, test_edge, slew, stored, passed, offset,
-                 pin=None, pin_edge=None):
-        pin = pin or self.clock
-        pin_edge = pin_edge or ("rise" if self.rising else "fall")
-        half = self.full(slew) / 2
-        ratios = []
-        relaxed_delays = self.edge_delays(waves, pin, pin_edge, relaxed_edge - half, stored)
-        reference = self._cross(waves, pin, pin_edge, test_edge - half)
-        delays = []
-        for output in self.behaviour.outputs:
-            edge = self.output_edge(output, stored)
-            arrival = self._arrival(waves, output, edge, reference)
-            if arrival is None:
-                return Probe(offset, passed, None, relaxed_delays[output][1])
-            delays.append((arrival - reference, relaxed_delays[output][1]))
-        worst = max(delays, key=lambda pair: pair[0] / pair[1])
-        return Probe(offset, passed, worst[0], worst[1])
-
-    # --------------------------------------------------------------------------
-    # Recovery and removal
-    # --------------------------------------------------------------------------
-
-    def recovery_deck(self, pin, side, pin_slew, clock_slew, offset, load, removal=False):
-        """The pin releases offset before (recovery) or after (removal) the active edge."""
+    def recovery_deck(self, pin, side, pin_slew, clock_slew, offset, load, removal=False,
+                      preceding=0):
+        """The pin, asserted from the start, releases offset before (recovery) or after
+        (removal) the active edge."""
         cls = self.asyncs[pin]
         forced = self._forced_state(pin)
         levels = self._data_for(1 - forced, side)
-        levels[pin] = cls.active
-        relaxed = self.relaxed(pin_slew, clock_slew)
-        if abs(offset) > relaxed:
-            raise SimulationError(f"offset {offset / PS:.1f} ps lies outside the deck's range")
+        levels[pin] = 1 - cls.active if preceding else cls.active
+        relaxed = self._in_range(offset, pin_slew, clock_slew)
         full_pin, full_clock = self.full(pin_slew), self.full(clock_slew)
         settle = self.settle(load)
         drives = self.drives(levels)
         clock, release = drives[self.clock], drives[pin]
-        marks = []
-        edge = 0.2 * NS + full_pin + relaxed + full_clock / 2
-        if removal:
-            release.to(edge + offset, 1 - cls.active, pin_slew)
-            self.clock_edge(clock, edge, clock_slew)
-            stop = edge + relaxed + full_pin / 2 + settle
-            return self.constraint_deck(f"{pin} removal", drives, load, stop), [edge], forced
+        begin = 0.2 * NS
 
-        # relaxed release, assert again, then release at the offset
-        release.to(edge - relaxed, 1 - cls.active, pin_slew)
+        # Preceding cycle that stores the data, then the pin asserts again
+        if preceding:
+            edge = begin + self.full(self.sharp)
+            self.clock_edge(clock, edge, self.sharp)
+            self.clock_edge(clock, edge + settle, self.sharp, active=False)
+            release.to(edge + 1.5 * settle, cls.active, self.sharp)
+            begin = edge + 2.5 * settle
+        edge = begin + full_pin + relaxed + full_clock / 2
+        release.to(edge + offset if removal else edge - offset, 1 - cls.active, pin_slew)
         self.clock_edge(clock, edge, clock_slew)
-        back = edge + full_clock / 2 + settle
-        self.clock_edge(clock, back, self.sharp, active=False)
-        release.to(back, cls.active, self.sharp)
-        test_edge = back + settle + full_pin + relaxed + full_clock / 2
-        release.to(test_edge - offset, 1 - cls.active, pin_slew)
-        self.clock_edge(clock, test_edge, clock_slew)
-        stop = test_edge + full_clock / 2 + settle
-        return self.constraint_deck(f"{pin} recovery", drives, load, stop), [edge, test_edge], forced
-
-    def recovery_probe(self, waves, marks, forced, clock_slew, offset):
-        end = waves["time"][-1]
-        test_edge = marks[-1]
-        begin = test_edge - self.full(clock_slew) / 2
-        stored = 1 - forced
-        passed = all(measure.settles(waves["time"], waves[f"v({o.lower()})"],
-                                     self._target(o, stored), self._vdd(), begin, end)
-                     for o in self.behaviour.outputs)
-        return self._pushout(waves, marks[0], test_edge, clock_slew, stored, passed, offset)
-
-    def removal_probe(self, waves, marks, forced, clock_slew, offset):
-        end = waves["time"][-1]
-        begin = marks[0] - self.full(clock_slew) / 2
-        passed = all(measure.stays(waves["time"], waves[f"v({o.lower()})"],
-                                   self._target(o, forced), self._vdd(), begin, end)
-                     for o in self.behaviour.outputs)
-        return Probe(offset, passed, None, None)
-
-    # --------------------------------------------------------------------------
-    # Pulse width
-    # --------------------------------------------------------------------------
+        stop = edge + self.window(pin_slew, clock_slew, load)
+        title = f"{pin} {'removal' if removal else 'recovery'}"
+        marks = Marks(edge, forced if removal else 1 - forced, self.clock, self.active_edge(),
+                      clock_slew, stays=removal)
+        return self.constraint_deck(title, drives, load, stop), marks
 
     def pulse_deck(self, pin, level, slew, width, load, stored=1):
-        """A wide pulse and then a pulse of the given width, 50 % to 50 %, at level."""
-        settle = self.settle(load)
+        """After the start state is stored, one pulse of the width, 50 % to 50 %, at level."""
+        if width <= 0:
+            raise SimulationError(f"width {width / PS:.1f} ps is not positive")
         full = self.full(slew)
-        wide = self.relaxed_base + full
-        if width > wide:
+        if width > self.relaxed_base + full * (1 + 1e-9):
             raise SimulationError(f"width {width / PS:.1f} ps lies outside the deck's range")
         if pin == self.clock:
-            return self._clock_pulse_deck(level, slew, width, wide, load, settle, full, stored)
-        return self._async_pulse_deck(pin, slew, width, wide, load, settle, full)
+            return self._clock_pulse_deck(level, slew, width, load, stored)
+        return self._async_pulse_deck(pin, slew, width, load)
 
-    def _clock_pulse_deck(self, level, slew, width, wide, load, settle, full, stored):
+    def _clock_pulse_deck(self, level, slew, width, load, stored):
+        settle, full = self.settle(load), self.full(slew)
         one = self._data_for(stored, {})
-        zero = self._data_for(1 - stored, {})
-        drives = self.drives(zero)
+        drives = self.drives(self._data_for(1 - stored, {}))
         clock = drives[self.clock]
-        active_level = 1 - self.idle
         time = 0.2 * NS + self.full(self.sharp)
         self.clock_edge(clock, time, self.sharp)
-        marks = []
-        if level == active_level:
+        if level == 1 - self.idle:
             self.clock_edge(clock, time + settle, self.sharp, active=False)
-            time += settle
-            for pulse in (wide, None, width):
-                self._set_levels(drives, one if pulse else zero, time + settle / 2)
-                edge = time + settle + full
-                if pulse is None:
-                    self.clock_edge(clock, edge, self.sharp)
-                    self.clock_edge(clock, edge + settle, self.sharp, active=False)
-                    time = edge + settle
-                    continue
-                self.clock_edge(clock, edge, slew)
-                self.clock_edge(clock, edge + pulse, slew, active=False)
-                marks.append(edge)
-                time = edge + pulse + full + settle
+            self._set_levels(drives, one, time + 1.5 * settle)
+            edge = time + 2 * settle + full
+            self.clock_edge(clock, edge, slew)
+            self.clock_edge(clock, edge + width, slew, active=False)
+            capture, stop = edge, edge + width + full + settle
         else:
-            time += settle
-            for pulse in (wide, None, width):
-                self._set_levels(drives, one if pulse else zero, time - settle / 2)
-                low = time + full
-                if pulse is None:
-                    self.clock_edge(clock, low, self.sharp, active=False)
-                    self.clock_edge(clock, low + settle, self.sharp)
-                    time = low + 2 * settle
-                    continue
-                self.clock_edge(clock, low, slew, active=False)
-                self.clock_edge(clock, low + pulse, slew)
-                marks.append(low + pulse)
-                time = low + pulse + full + 2 * settle
-        stop = max(marks[-1] + full + settle, time)
-        return self.constraint_deck(f"{self.clock} pulse", drives, load, stop), marks, stored
+            self._set_levels(drives, one, time + settle / 2)
+            low = time + settle + full
+            self.clock_edge(clock, low, slew, active=False)
+            self.clock_edge(clock, low + width, slew)
+            capture = low + width
+            stop = capture + full + settle
+        marks = Marks(capture, stored, self.clock, self.active_edge(), slew)
+        return self.constraint_deck(f"{self.clock} pulse", drives, load, stop), marks
 
-    def _async_pulse_deck(self, pin, slew, width, wide, load, settle, full):
+    def _async_pulse_deck(self, pin, slew, width, load):
+        settle, full = self.settle(load), self.full(slew)
         cls = self.asyncs[pin]
         forced = self._forced_state(pin)
-        store = self._data_for(1 - forced, {})
-        drives = self.drives(dict(store, **{pin: 1 - cls.active}))
+        drives = self.drives(dict(self._data_for(1 - forced, {}), **{pin: 1 - cls.active}))
         clock, drive = drives[self.clock], drives[pin]
         time = 0.2 * NS + self.full(self.sharp)
-        marks = []
-        for pulse in (wide, width):
-            self.clock_edge(clock, time, self.sharp)
-            self.clock_edge(clock, time + settle, self.sharp, active=False)
-            edge = time + settle + full
-            drive.to(edge, cls.active, slew)
-            drive.to(edge + pulse, 1 - cls.active, slew)
-            marks.append(edge)
-            time = edge + pulse + full + settle
-        return self.constraint_deck(f"{pin} pulse", drives, load, time), marks, forced
+        self.clock_edge(clock, time, self.sharp)
+        self.clock_edge(clock, time + settle, self.sharp, active=False)
+        edge = time + 1.5 * settle + full
+        drive.to(edge, cls.active, slew)
+        drive.to(edge + width, 1 - cls.active, slew)
+        stop = edge + width + full + settle
+        marks = Marks(edge, forced, pin, "rise" if cls.active else "fall", slew)
+        return self.constraint_deck(f"{pin} pulse", drives, load, stop), marks
 
-    def pulse_probe(self, waves, pin, level, marks, stored, slew, width):
-        end = waves["time"][-1]
-        begin = marks[-1] - self.full(slew) / 2
-        passed = all(measure.settles(waves["time"], waves[f"v({o.lower()})"],
-                                     self._target(o, stored), self._vdd(), begin, end)
+    def active_edge(self):
+        return "rise" if self.rising else "fall"
+
+    def _in_range(self, offset, constrained_slew, related_slew):
+        relaxed = self.relaxed(constrained_slew, related_slew)
+        if abs(offset) > relaxed * (1 + 1e-9):
+            raise SimulationError(f"offset {offset / PS:.1f} ps lies outside the deck's range")
+        return relaxed
+
+    # --------------------------------------------------------------------------
+    # Constraint measurement
+    # --------------------------------------------------------------------------
+
+    def check_probe(self, waves, marks, offset, relaxed=None):
+        """Pass-fail at the test edge, and the delay ratio of the worst output to its relaxed delay."""
+        time, end = waves["time"], waves["time"][-1]
+        begin = marks.edge - self.full(marks.slew) / 2
+        judge = measure.stays if marks.stays else measure.settles
+        passed = all(judge(time, waves[f"v({o.lower()})"], self._target(o, marks.stored),
+                           self._vdd(), begin, end)
                      for o in self.behaviour.outputs)
-        if pin == self.clock:
-            return self._pushout(waves, marks[0], marks[1], slew, stored, passed, width)
-        edge = "rise" if self.asyncs[pin].active else "fall"
-        return self._pushout(waves, marks[0], marks[1], slew, stored, passed, width,
-                             pin=pin, pin_edge=edge)
+        if marks.stays or relaxed is None:
+            return Probe(offset, passed, None, None)
+        delays = self.check_delays(waves, marks)
+        if not passed or None in delays.values():
+            return Probe(offset, passed, None, None)
+        worst = max(self.behaviour.outputs, key=lambda o: delays[o] / relaxed[o])
+        return Probe(offset, passed, delays[worst], relaxed[worst])
+
+    def check_delays(self, waves, marks):
+        """Delay of each output from the test edge, None where the output has no edge."""
+        reference = self._cross(waves, marks.pin, marks.pin_edge,
+                                marks.edge - self.full(marks.slew))
+        found = {}
+        for output in self.behaviour.outputs:
+            arrival = self._arrival(waves, output, self.output_edge(output, marks.stored),
+                                    reference)
+            found[output] = None if arrival is None else arrival - reference
+        return found
+
+    def relaxed_delays(self, waves, marks):
+        """Delays of the relaxed deck, which must pass."""
+        probe = self.check_probe(waves, marks, None)
+        delays = self.check_delays(waves, marks)
+        if not probe.passed or None in delays.values():
+            raise SimulationError("the relaxed deck does not give the expected output edges")
+        return delays
+
+    def _target(self, output, state):
+        level = state if self.behaviour.polarity[output] > 0 else 1 - state
+        return level * self._vdd()
 
     # --------------------------------------------------------------------------
     # Pin capacitance

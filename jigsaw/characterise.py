@@ -12,7 +12,8 @@ import numpy as np
 from jigsaw.bench import FlopBench, Probe
 from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, refine
-from jigsaw.search import SearchError, search
+from jigsaw.search import SearchError, Start, search
+from jigsaw.sim import SimulationError
 
 NS = 1e-9
 PF = 1e-12
@@ -52,38 +53,39 @@ def async_task(simulator, recipe, pin, side, slew, load):
     return bench.async_measure(simulator.run(deck), pin, assert_time, slew * NS, forced)
 
 
-def constraint_task(simulator, recipe, check, constrained, related, start, pushout_start, half):
-    """One search; offsets in ns outside, seconds inside the bench."""
+def constraint_task(simulator, recipe, check, constrained, related, start):
+    """One entry: the relaxed deck where the check has pushout, then the searches.
+
+    Offsets are in ns outside and seconds inside the bench; start is a Start in ns.
+    """
     bench = recipe.bench()
     load = method()["constraint"]["load_pf"] * PF
-    kind, pin, edge, side = check["kind"], check["pin"], check["edge"], check["side"]
+    constrained, related = constrained * NS, related * NS
 
-    def run(offset):
-        if kind in ("setup", "hold"):
-            deck, marks, stored = bench.setup_deck(pin, edge, side, constrained * NS, related * NS,
-                                                   offset, load, hold=kind == "hold")
-            return bench.probe(simulator.run(deck), marks, stored, related * NS, offset)
-        if kind in ("recovery", "removal"):
-            removal = kind == "removal"
-            deck, marks, forced = bench.recovery_deck(pin, side, constrained * NS, related * NS,
-                                                      offset, load, removal=removal)
-            probe = bench.removal_probe if removal else bench.recovery_probe
-            return probe(simulator.run(deck), marks, forced, related * NS, offset)
-        if offset <= 0:
-            return Probe(offset, False, None, None)
-        deck, marks, stored = bench.pulse_deck(pin, check["level"], constrained * NS, offset, load,
-                                               check.get("stored", 1))
-        return bench.pulse_probe(simulator.run(deck), pin, check["level"], marks, stored,
-                                 constrained * NS, offset)
+    def waves_at(offset):
+        deck, marks = bench.check_deck(check, constrained, related, offset, load,
+                                       check.get("preceding", 0))
+        return simulator.run(deck), marks
 
+    relaxed = None
     try:
-        result = search(run, start * NS, pushout=check["pushout"], bracket=half * NS,
-                        pushout_start=None if pushout_start is None else pushout_start * NS)
-    except SearchError as error:
-        return {"error": str(error), "transients": simulator.transients}
+        if check["pushout"]:
+            relaxed = bench.relaxed_delays(*waves_at(bench.relaxed_offset(check, constrained, related)))
+
+        def run(offset):
+            if check["kind"] == "pulse" and offset <= 0:
+                return Probe(offset, False, None, None)
+            waves, marks = waves_at(offset)
+            return bench.check_probe(waves, marks, offset, relaxed)
+
+        result = search(run, Start(*(None if v is None else v * NS for v in start[:2]), start[2] * NS),
+                        pushout=check["pushout"])
+    except (SearchError, SimulationError) as error:
+        return {"error": f"{error} (start {start})", "transients": simulator.transients}
     return {"pass_fail": result.pass_fail / NS,
             "pushout": None if result.pushout is None else result.pushout / NS,
-            "value": result.value / NS, "transients": result.transients}
+            "value": result.value / NS, "transients": result.transients + (relaxed is not None),
+            "probes": {"relaxed": int(relaxed is not None), **result.counts}}
 
 
 def capacitance_task(simulator, recipe, pin, levels, slew, load):
@@ -162,8 +164,13 @@ def _constraint_combine(results, keys):
             raise TableFailure(result["error"])
     (key,) = keys
     governing = max(results, key=lambda r: r["value"])
+    probes = {}
+    for result in results:
+        for step, count in result.get("probes", {}).items():
+            probes[step] = probes.get(step, 0) + count
     return {key: governing["value"], "pass_fail": governing["pass_fail"],
-            "pushout": governing["pushout"], "transients": sum(r["transients"] for r in results)}
+            "pushout": governing["pushout"], "transients": sum(r["transients"] for r in results),
+            "probes": probes}
 
 
 CONSTRAINT_KINDS = {
@@ -222,6 +229,8 @@ def families(behaviour, recipe, header):
             key = f"{edge}_constraint"
             check = {"kind": kind, "pin": arc.pin, "edge": edge, "side": side,
                      "pushout": kind != "removal", "level": 1 if edge == "rise" else 0}
+            if kind == "removal":
+                check["preceding"] = settings["constraint"]["removal_preceding_cycles"]
             checks = [check]
             if kind == "pulse" and behaviour.classes[arc.pin].kind == "edge_clock":
                 checks = [dict(check, stored=1), dict(check, stored=0)]
@@ -229,7 +238,7 @@ def families(behaviour, recipe, header):
                 f"{arc.pin} {arc.timing_type} {edge}", kind,
                 constraint_axes(header, count, kind != "pulse"), {(arc.pin, key): _address(arc, key)},
                 lambda point, grid, checks=checks:
-                    [(constraint_task, (recipe, c) + _pair(point) + _start(c, point, grid)) for c in checks],
+                    [(constraint_task, (recipe, c) + _pair(point) + (_start(c, point, grid),)) for c in checks],
                 _constraint_combine, check))
     return result
 
@@ -268,32 +277,82 @@ def _pair(point):
 
 
 def _start(check, point, grid):
-    """Warm start from the grid's own values, else the committed ones, else cold.
+    """Predicted pushout and pass-fail offsets and the first step, in ns.
 
-    Where the grid is complete its bilinear estimate is the start, which is
-    near the answer for an inserted or midpoint entry.
+    A complete grid predicts by bilinear interpolation, which is near the
+    answer for a midpoint. A point on an inserted line takes its solved
+    neighbours along that line, the first points of a table take the
+    committed values where there are some, and otherwise the search starts
+    cold from a wide step.
     """
     settings = method()["constraint"]
+    names = ("pushout", "pass_fail") if check["pushout"] else ("pass_fail",)
     if grid.values and not grid.missing():
-        pass_fail = _estimate(grid, point, "pass_fail")
-        pushout = _estimate(grid, point, "pushout") if check["pushout"] else None
-        return pass_fail, pushout, settings["near_bracket_ps"] * 1e-3
-    known = [(p, v) for p, v in grid.values.items() if "pass_fail" in v]
-    if known:
-        nearest = min(known, key=lambda pv: sum(abs(np.log(a / b)) for a, b in zip(pv[0], point)))
-        return nearest[1]["pass_fail"], nearest[1]["pushout"], settings["bracket_ps"] * 1e-3
+        found = {name: _estimate(grid, point, name) for name in names}
+        return found.get("pushout"), found["pass_fail"], settings["near_step_ps"] * 1e-3
+    if grid.values:
+        found = {name: _neighbours(grid, point, name) for name in names}
+        return found.get("pushout"), found["pass_fail"], settings["neighbour_step_ps"] * 1e-3
     if grid.warm is not None:
         warm = grid.warm(point)
         if warm is not None:
-            return warm[0], warm[1], settings["warm_bracket_ps"] * 1e-3
-    cold = settings["pulse_start_ps"] if check["kind"] == "pulse" else 0.0
-    return cold * 1e-3, None, settings["bracket_ps"] * 1e-3
+            return warm[1], warm[0], settings["warm_step_ps"] * 1e-3
+    cold = (settings["pulse_start_ps"] if check["kind"] == "pulse" else 0.0) * 1e-3
+    return (cold if check["pushout"] else None), cold, settings["cold_step_ps"] * 1e-3
 
 
 def _estimate(grid, point, name):
+    """Quadratic through the three nearest index points of each axis, in log slew.
+
+    Constraints curve strongly in slew, so this predicts a midpoint several
+    times closer than the bilinear table does; the table itself stays bilinear.
+    """
     if any(grid.values[p][name] is None for p in grid.points()):
         return None
-    return grid.table(name).interpolate(*point)
+    table = grid.table(name)
+    values = np.atleast_2d(table.values) if table.index_2 is not None else table.values[:, None]
+    axes = [table.index_1] + ([table.index_2] if table.index_2 is not None else [])
+    weights = [_lagrange(np.log(axis), np.log(x)) for axis, x in zip(axes, point)]
+    if len(weights) == 1:
+        weights.append((np.array([0]), np.array([1.0])))
+    (rows, row_weights), (columns, column_weights) = weights
+    return float(row_weights @ values[np.ix_(rows, columns)] @ column_weights)
+
+
+def _lagrange(nodes, x):
+    """Indices of the nodes nearest x, at most three, and their interpolation weights."""
+    count = min(3, len(nodes))
+    first = int(np.clip(np.searchsorted(nodes, x) - count // 2, 0, len(nodes) - count))
+    chosen = np.arange(first, first + count)
+    weights = np.ones(count)
+    for i in range(count):
+        for j in range(count):
+            if i != j:
+                weights[i] *= (x - nodes[chosen[j]]) / (nodes[chosen[i]] - nodes[chosen[j]])
+    return chosen, weights
+
+
+def _neighbours(grid, point, name):
+    """Linear between the solved points on each side along the axis where they lie
+    closest, else the nearest; midpoints already run count as solved."""
+    solved = {p: v[name] for table in (grid.checked, grid.values) for p, v in table.items()
+              if v.get(name) is not None}
+    if not solved:
+        return None
+    best = None
+    for axis in range(len(point)):
+        line = [p for p in solved if all(p[k] == point[k] for k in range(len(point)) if k != axis)]
+        below = max((p for p in line if p[axis] < point[axis]), key=lambda p: p[axis], default=None)
+        above = min((p for p in line if p[axis] > point[axis]), key=lambda p: p[axis], default=None)
+        if below is not None and above is not None:
+            span = np.log(above[axis] / below[axis])
+            if best is None or span < best[0]:
+                share = (point[axis] - below[axis]) / (above[axis] - below[axis])
+                best = (span, solved[below] + share * (solved[above] - solved[below]))
+    if best is not None:
+        return best[1]
+    nearest = min(solved, key=lambda p: sum(abs(np.log(a / b)) for a, b in zip(p, point)))
+    return solved[nearest]
 
 
 # ------------------------------------------------------------------------------
@@ -315,14 +374,25 @@ def evaluate(pool, family, points, grid, outcome):
         for task in family.tasks(point, grid):
             tasks.append(task)
             owners.append(point)
-    LOG.info("%s: %d points, %d decks or searches", family.name, len(points), len(tasks))
+    done = [0]
+
+    def each():
+        done[0] += 1
+        if done[0] == len(tasks) or done[0] % max(len(tasks) // 4, 1) == 0:
+            LOG.info("%s: %d of %d decks or searches done (%d points)", family.name, done[0],
+                     len(tasks), len(points))
+
     found = {}
-    for point, (value, error, transients) in zip(owners, pool.run(tasks)):
+    for point, (value, error, transients) in zip(owners, pool.run(tasks, each)):
         outcome.transients += transients
         if error is not None:
             raise TableFailure(f"{family.name} at {point}: {error}")
         found.setdefault(point, []).append(value)
-    return {point: family.combine(values, list(family.tables)) for point, values in found.items()}
+    try:
+        return {point: family.combine(values, list(family.tables)) for point, values in found.items()}
+    except TableFailure as error:
+        failed = next(p for p, values in found.items() if any("error" in v for v in values))
+        raise TableFailure(f"{family.name} at {failed}: {error}") from None
 
 
 def run_family(pool, family, refined=True):

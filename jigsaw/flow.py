@@ -14,8 +14,8 @@ import numpy as np
 
 from jigsaw import ROOT
 from jigsaw.arcs import Behaviour
-from jigsaw.characterise import (NS, PF, Recipe, TableFailure, capacitance_task, evaluate,
-                                 families, run_family)
+from jigsaw.characterise import (NS, PF, Recipe, TableFailure, capacitance_task,
+                                 constraint_task, evaluate, families, run_family)
 from jigsaw.config import accuracy, method
 from jigsaw.kit import Kit
 from jigsaw.liberty import read_cell, read_tables, write_library
@@ -270,14 +270,22 @@ def library(cell, command, copy=True):
     """Characterise a cell fully, write its Liberty and its reports."""
     began = time.time()
     ctx = context(cell)
+    previous = None
+    if criteria_path(ctx).is_file():
+        previous = {"source": f"{criteria_path(ctx).relative_to(ROOT)} as it stood before this build",
+                    "criteria": read_criteria(criteria_path(ctx))}
     behaviour = discover(ctx)
     recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
     direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
     chosen = families(behaviour, recipe, ctx.header)
+    for family in chosen:
+        if family.kind != "delay" and previous is not None:
+            family.warm = warm_from(previous["criteria"].get(family.name, {}))
     with pool(ctx, "library") as workers:
         outcomes = run_all(workers, chosen, refined=True)
         checks = unseen(workers, families(behaviour, direct, ctx.header), outcomes)
         caps = capacitances(workers, ctx, behaviour, recipe)
+        history = history_shifts(workers, ctx, recipe, outcomes)
     tables, misses = {}, []
     for outcome in outcomes:
         if outcome.grid is None:
@@ -300,11 +308,37 @@ def library(cell, command, copy=True):
         write_criteria(criteria_path(ctx), outcomes)
     summary = {"cell": cell, "command": command, "seconds": time.time() - began, "library": path,
                "ledger": dict(ctx.ledger), "misses": misses, "behaviour": behaviour,
-               "outcomes": outcomes, "unseen": checks, "capacitance": caps}
+               "outcomes": outcomes, "unseen": checks, "capacitance": caps, "previous": previous,
+               "history": history}
     from jigsaw.report import library_report
 
     library_report(ROOT / "reports" / f"{cell}.md", summary)
     return summary
+
+
+def history_shifts(workers, ctx, recipe, outcomes):
+    """Each setup, hold, recovery and removal table searched at its first index point
+    with and without a preceding cycle, starting from the table's own value."""
+    tasks, names = [], []
+    for outcome in outcomes:
+        kind = outcome.family.check.get("kind")
+        if outcome.grid is None or kind not in ("setup", "hold", "recovery", "removal"):
+            continue
+        point = outcome.grid.points()[0]
+        entry = outcome.grid.values[point]
+        start = (entry["pushout"], entry["pass_fail"], method()["constraint"]["near_step_ps"] * 1e-3)
+        for preceding in (0, 1):
+            check = dict(outcome.family.check, preceding=preceding)
+            tasks.append((constraint_task, (recipe, check) + tuple(point) + (start,)))
+            names.append((outcome.family.name, point, preceding))
+    found, transients = {}, 0
+    for (name, point, preceding), (value, error, count) in zip(names, workers.run(tasks)):
+        transients += count
+        if error is not None or "error" in value:
+            raise FlowError(f"{name} with preceding cycle {preceding}: {error or value['error']}")
+        found.setdefault((name, point), {})[preceding] = value
+    ctx.ledger["history"] = transients
+    return found
 
 
 # ------------------------------------------------------------------------------

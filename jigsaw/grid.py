@@ -56,6 +56,7 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
     arithmetic midpoint, or both axes where neither edge alone misses.
     """
     log = log if log is not None else []
+    round_number = 0
     while True:
         for point in grid.missing():
             if point in grid.checked:
@@ -72,9 +73,10 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
         failing = []
         for cell, point in zip(cells, midpoints):
             worst = _worst(grid, point, found[point], pct, ps)
-            log.append((point, worst))
+            log.append((round_number, point, worst))
             if worst > 0.5:
                 failing.append(cell)
+        round_number += 1
         insert = [set() for _ in grid.axes]
         if failing:
             edges = _edge_checks(grid, failing, evaluate, pct, ps)
@@ -117,3 +119,9 @@ def _edge_checks(grid, cells, evaluate, pct, ps):
     if points:
         grid.checked.update(evaluate(points, grid))
     return {key: _worst(grid, point, grid.checked[point], pct, ps) for key, point in wanted.items()}
+
+
+def final_midpoints(grid, pct, ps):
+    """Errors of the final table at every cell midpoint that was run, as shares of the bound."""
+    return [_worst(grid, grid.midpoint(cell), grid.checked[grid.midpoint(cell)], pct, ps)
+            for cell in grid.cells() if grid.midpoint(cell) in grid.checked]

@@ -9,6 +9,8 @@ import numpy as np
 
 from jigsaw import ROOT
 from jigsaw.compare import kit_median
+from jigsaw.config import accuracy
+from jigsaw.grid import final_midpoints
 from jigsaw.kit import Kit
 
 
@@ -28,8 +30,9 @@ def _constraint_rows(outcomes):
         if outcome.grid is None or outcome.family.kind == "delay":
             continue
         entries = list(outcome.grid.values.values()) + list(outcome.grid.checked.values())
-        values = 1 if outcome.family.kind == "removal" else 2
-        counts = [e["transients"] / values for e in entries]
+        counts = [e["transients"] for e in entries]
+        split = " / ".join(f"{np.mean([e.get('probes', {}).get(step, 0) for e in entries]):.1f}"
+                           for step in ("relaxed", "pushout", "pass_fail"))
         gaps = [1e3 * (e["pushout"] - e["pass_fail"]) for e in outcome.grid.values.values()
                 if e["pushout"] is not None]
         governed = sum(1 for e in outcome.grid.values.values()
@@ -37,19 +40,94 @@ def _constraint_rows(outcomes):
         criterion = "pass-fail only" if not gaps else f"pushout {governed} of {len(outcome.grid.values)}"
         gap = "" if not gaps else f"{min(gaps):.1f} to {max(gaps):.1f}"
         rows.append(f"| {outcome.family.name} | {'x'.join(str(len(a)) for a in outcome.grid.axes)} | "
-                    f"{criterion} | {gap} | {np.mean(counts):.1f} | {max(counts):.1f} |")
+                    f"{criterion} | {gap} | {np.mean(counts):.1f} | {split} | {max(counts):.1f} |")
     return rows
 
 
 def _table_rows(outcomes):
+    bounds = accuracy()["unseen"]
     rows = []
     for outcome in outcomes:
         grid = outcome.grid
         size = "failed" if grid is None else "x".join(str(len(a)) for a in grid.axes)
-        worst = max((w for _, w in outcome.midpoints), default=0.0)
+        first = max((w for number, _, w in outcome.midpoints if number == 0), default=0.0)
+        final = "" if grid is None else \
+            f"{max(final_midpoints(grid, bounds['error_pct'], bounds['error_ps']), default=0.0):.2f}"
         rows.append(f"| {outcome.family.name} | {size} | {len(grid.inserted) if grid else ''} | "
-                    f"{worst:.2f} | {outcome.transients} | {outcome.error or ''} |")
+                    f"{first:.2f} | {final} | {outcome.transients} | {outcome.error or ''} |")
     return rows
+
+
+def _previous_rows(outcomes, previous):
+    """Largest change of each constraint table from the previous build, at the points both ran."""
+    rows = []
+    for outcome in outcomes:
+        if outcome.grid is None or outcome.family.kind == "delay":
+            continue
+        before = previous.get(outcome.family.name, {})
+        changes = []
+        for point, entry in outcome.grid.values.items():
+            key = min(before, key=lambda p: sum(abs(a - b) for a, b in zip(p, point)), default=None)
+            if key is None or any(abs(a - b) > 1e-6 * b for a, b in zip(key, point)):
+                continue
+            old = max(v for v in before[key] if v is not None)
+            new = max(v for v in (entry["pass_fail"], entry["pushout"]) if v is not None)
+            changes.append((abs(new - old) * 1e3, point, old * 1e3, new * 1e3))
+        if not changes:
+            rows.append(f"| {outcome.family.name} | 0 | | | |")
+            continue
+        size, point, old, new = max(changes)
+        where = ", ".join(f"{x * 1e3:.1f}" for x in point)
+        rows.append(f"| {outcome.family.name} | {len(changes)} | {size:.2f} | {where} | "
+                    f"{old:.2f} to {new:.2f} |")
+    return rows
+
+
+def _history_section(summary):
+    history = summary.get("history")
+    if not history:
+        return []
+    lines = [
+        "## 3 History",
+        "",
+        "Each search deck holds one edge that stores the start state before the test edge. The table",
+        "below searches the first index point of each table again with a capture cycle before that",
+        "edge. The shift is the value with the cycle less the value without, in ps.",
+        "",
+        "| Table | Slews (ps) | Pass-fail shift | Pushout shift | Written from |",
+        "|---|---|---|---|---|",
+    ]
+    for (name, point), runs in history.items():
+        alone, after = runs[0], runs[1]
+        shifts = [f"{(after[key] - alone[key]) * 1e3:.2f}" if alone[key] is not None else ""
+                  for key in ("pass_fail", "pushout")]
+        written = "preceding cycle" if "removal" in name else "start state alone"
+        where = ", ".join(f"{x * 1e3:.1f}" for x in point)
+        lines.append(f"| {name} | {where} | {shifts[0]} | {shifts[1]} | {written} |")
+    lines += [
+        "",
+        "A shift above 0.1 ps is the clear pin's, whose clear leaves a node that settles over tens",
+        "of ns. Recovery is written from RESET_B asserted at the operating point and removal after",
+        "a preceding cycle, because each of these needs the later release.",
+        "",
+    ]
+    return lines
+
+
+def _previous_section(summary):
+    previous = summary.get("previous")
+    if not previous:
+        return []
+    return [
+        f"The table below compares each constraint table with the previous build's criteria file "
+        f"({previous['source']}), at the index points that both builds ran. The change is that of",
+        "the value written to the Liberty, the larger of the two criteria.",
+        "",
+        "| Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |",
+        "|---|---|---|---|---|",
+        *_previous_rows(summary["outcomes"], previous["criteria"]),
+        "",
+    ]
 
 
 def library_report(path, summary):
@@ -71,24 +149,29 @@ def library_report(path, summary):
         "",
         "## 1 Tables",
         "",
-        "Each family of tables below comes from the same decks. Its midpoint error is the worst cell",
-        "midpoint against bilinear interpolation, as a share of the unseen-point bound.",
+        "Each family of tables below comes from the same decks. A midpoint error is the worst cell",
+        "midpoint against bilinear interpolation, as a share of the unseen-point bound, on the start",
+        "grid (first round) and on the final grid.",
         "",
-        "| Family | Grid | Inserted | Worst midpoint | Transients | Failure |",
-        "|---|---|---|---|---|---|",
+        "| Family | Grid | Inserted | First-round midpoint | Final midpoint | Transients | Failure |",
+        "|---|---|---|---|---|---|---|",
         *_table_rows(outcomes),
         "",
         "## 2 Constraint criteria",
         "",
         "The Liberty holds the larger of the pass-fail and pushout values of each entry, where pushout",
-        "allows the clock-to-output delay 10 % above the relaxed one. The gap is pushout minus pass-fail",
-        "in ps. Transients are per constraint value, each criterion's search counted as one value.",
+        "allows the clock-to-output delay 10 % above the relaxed one, measured once per entry in its",
+        "own deck. The gap is pushout minus pass-fail in ps. Transients are per entry, grid points and",
+        "midpoints alike, with the relaxed deck and both searches counted; a midpoint kept as a grid",
+        "point after an insertion counts in both roles.",
         "",
-        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Largest |",
-        "|---|---|---|---|---|---|",
+        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |",
+        "|---|---|---|---|---|---|---|",
         *_constraint_rows(outcomes),
         "",
-        "## 3 Unseen points",
+        *_previous_section(summary),
+        *_history_section(summary),
+        "## 4 Unseen points",
         "",
         "Eight direct runs per table on the kit's own netlist file. A table passes where every error is",
         "within 5 % or 2 ps, the larger (a share of at most 1.00).",
@@ -97,7 +180,7 @@ def library_report(path, summary):
         "|---|---|---|---|---|---|",
         *_unseen_rows(summary),
         "",
-        "## 4 Pin capacitance",
+        "## 5 Pin capacitance",
         "",
         "Charge over swing with the outputs at 1 fF, the geometric mean of the extremes over states.",
         "",
@@ -108,13 +191,13 @@ def library_report(path, summary):
         lines.append(f"| {pin} | {value['rise'] * 1e3:.3f} | {value['fall'] * 1e3:.3f} | "
                      f"{value['rise_range'][0] * 1e3:.3f} to {value['rise_range'][1] * 1e3:.3f} | "
                      f"{value['fall_range'][0] * 1e3:.3f} to {value['fall_range'][1] * 1e3:.3f} |")
-    lines += ["", "## 5 Left out", ""]
+    lines += ["", "## 6 Left out", ""]
     if summary["misses"]:
         lines += ["These tables are not in the written library.", ""]
         lines += [f"- {name}: {reason}" for name, reason in summary["misses"]]
     else:
         lines.append("Every table passed and is in the written library.")
-    lines += ["", "## 6 Transients by step", "", "| Step | Transients |", "|---|---|"]
+    lines += ["", "## 7 Transients by step", "", "| Step | Transients |", "|---|---|"]
     for step, count in ledger.items():
         lines.append(f"| {step} | {count} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -135,8 +218,8 @@ def sample_report(path, summary):
         "|---|---|---|---|---|---|",
         *_unseen_rows(summary),
         "",
-        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Largest |",
-        "|---|---|---|---|---|---|",
+        "| Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |",
+        "|---|---|---|---|---|---|---|",
         *_constraint_rows(summary["outcomes"]),
         "",
     ]

@@ -2,6 +2,7 @@
 # search.py   Pass-fail and pushout constraint searches
 # ------------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 from jigsaw.config import accuracy, method
@@ -20,6 +21,7 @@ class SearchResult:
     pass_fail: float | None
     pushout: float | None
     probes: list = field(default_factory=list)
+    counts: dict = field(default_factory=dict)
 
     @property
     def transients(self):
@@ -33,130 +35,216 @@ class SearchResult:
         return max(values)
 
 
+@dataclass
+class Start:
+    """Where each criterion's search begins, in seconds, and its first step.
+
+    pushout and pass_fail are predictions; a missing one is taken from the
+    other. half is the first step away from the prediction.
+    """
+
+    pushout: float | None
+    pass_fail: float | None
+    half: float
+
+
 def limits():
     settings, bounds = method()["constraint"], accuracy()["constraints"]
     return {
         "resolution": bounds["resolution_ps"] * PS,
         "max_transients": bounds["max_transients"],
         "pushout": 1 + bounds["pushout_pct"] / 100,
-        "bracket": settings["bracket_ps"] * PS,
         "widen": settings["widen_factor"],
         "widenings": settings["max_widenings"],
     }
 
 
-def search(run, start, pushout=True, bracket=None, settings=None, pushout_start=None):
+def search(run, start, pushout=True, settings=None):
     """Search the constraint offset; larger offsets are easier.
 
-    run(offset) returns a Probe. The pass-fail boundary is bracketed around
-    start and bisected. The pushout boundary then bisects until both ends
-    carry a delay and finishes by the Illinois form of the secant method.
-    Both stop at the resolution, and a search that reaches the transient
-    count yields no value.
+    run(offset) returns a Probe. With pushout, the pushout boundary is found
+    first, from its prediction, and every probe of it also bounds the
+    pass-fail boundary. Each criterion stops at the resolution, and a
+    criterion that reaches the transient count yields no value.
     """
     settings = settings or limits()
-    half = bracket if bracket is not None else settings["bracket"]
     probes = []
-    counted = [0]
-
-    def probe(offset):
-        if counted[0] >= settings["max_transients"]:
-            raise SearchError(f"search stopped on the count of {settings['max_transients']} transients")
-        counted[0] += 1
-        result = run(offset)
-        probes.append(result)
-        return result
-
-    low, high = _bracket(probe, start, half, settings, lambda p: p.passed)
-    low, high = _bisect(probe, low, high, settings["resolution"], lambda p: p.passed)
-    pass_fail = high.offset
-    if not pushout:
-        return SearchResult(pass_fail, None, probes)
-
-    # pushout search, its own count, bracketed from the probes so far
     target = settings["pushout"]
-    counted[0] = 0
 
-    def passes(p):
+    def passes_pushout(p):
         return p.passed and p.pushout_ratio is not None and p.pushout_ratio <= target
 
-    if passes(high):
-        return SearchResult(pass_fail, pass_fail, probes)
-    failing = [p for p in probes if p.offset >= pass_fail and not passes(p)]
-    low = max(failing, key=lambda p: p.offset)
-    if pushout_start is not None and pushout_start - half > low.offset + settings["resolution"]:
-        low, high = _bracket(probe, pushout_start, half, settings, passes, probe(pushout_start - half))
-    else:
-        later = [p for p in probes if p.offset > low.offset and passes(p)]
-        if later:
-            high = min(later, key=lambda p: p.offset)
-        else:
-            centre = max(pushout_start or 0.0, low.offset + half)
-            low, high = _bracket(probe, centre, half, settings, passes, low)
-    low, high = _secant(probe, low, high, settings["resolution"], target, passes)
-    return SearchResult(pass_fail, high.offset, probes)
+    found, counts = None, {}
+    if pushout:
+        first = start.pushout if start.pushout is not None else start.pass_fail
+        criterion = Criterion(run, probes, settings, passes_pushout, target)
+        found = criterion.find(first, start.half)
+        counts["pushout"] = criterion.count
+
+    # Pass-fail lies below the pushout result by about the predicted gap
+    guess = start.pass_fail
+    if found is not None:
+        gap = 0.0 if None in (start.pushout, start.pass_fail) else start.pushout - start.pass_fail
+        guess = found - max(gap, 0.0)
+    criterion = Criterion(run, probes, settings, lambda p: p.passed)
+    pass_fail = criterion.find(guess, start.half)
+    counts["pass_fail"] = criterion.count
+
+    # A pushout boundary below the pass-fail one means the delay grew by less than the target
+    if found is not None:
+        found = max(found, pass_fail)
+    return SearchResult(pass_fail, found, probes, counts)
 
 
-def _bracket(probe, centre, half, settings, passes, known_low=None):
-    low = known_low or probe(centre - half)
-    if passes(low):
-        for _ in range(settings["widenings"]):
-            half *= settings["widen"]
-            high, low = low, probe(low.offset - half)
-            if not passes(low):
-                return low, high
-        raise SearchError("no failing offset found below the start")
-    high = probe(max(centre + half, low.offset + half))
-    for _ in range(settings["widenings"]):
-        if passes(high):
-            return low, high
-        half *= settings["widen"]
-        low, high = high, probe(high.offset + half)
-    if passes(high):
-        return low, high
-    raise SearchError("no passing offset found above the start")
+class Criterion:
+    """One boundary search over a bracket that every probe narrows.
 
-
-def _bisect(probe, low, high, resolution, passes):
-    while high.offset - low.offset > resolution:
-        middle = probe(0.5 * (low.offset + high.offset))
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return low, high
-
-
-def _secant(probe, low, high, resolution, target, passes):
-    """Bisect until both ends have a delay, then the Illinois form of regula falsi.
-
-    The pushout ratio curves sharply near the pass-fail edge, so a plain
-    regula falsi keeps that end for many steps. Halving the stale end's
-    weight moves the estimate across the root, and an estimate within the
-    resolution of an end is placed just past it to close the bracket.
+    A probe that passes bounds the relaxed side and one that fails bounds the
+    tight side, whether it was run for this criterion or an earlier one.
+    With a target, a secant step (Illinois) is taken only between two probes
+    that both carry a delay, and near a failing probe the step follows the
+    logarithmic rise of the delay; every step is clamped inside the bracket.
     """
-    weights = {"low": 1.0, "high": 1.0}
-    last = None
-    while high.offset - low.offset > resolution:
-        if low.pushout_ratio is None or high.pushout_ratio is None:
-            offset = 0.5 * (low.offset + high.offset)
+
+    def __init__(self, run, probes, settings, passes, target=None):
+        self.run, self.probes, self.settings = run, probes, settings
+        self.passes, self.target = passes, target
+        self.count = 0
+        self.weights = {"low": 1.0, "high": 1.0}
+        self.last, self.streak = None, 0
+
+    def ends(self):
+        """Bracket ends from every probe so far.
+
+        A failing probe above the lowest passing one is left out, so that
+        solver noise at the last digits cannot undo the bracket.
+        """
+        high = min((p for p in self.probes if self.passes(p)), key=lambda p: p.offset,
+                   default=None)
+        low = max((p for p in self.probes if not self.passes(p)
+                   and (high is None or p.offset < high.offset)),
+                  key=lambda p: p.offset, default=None)
+        return low, high
+
+    def probe(self, offset):
+        if self.count >= self.settings["max_transients"]:
+            raise SearchError(f"search stopped on the count of {self.settings['max_transients']} "
+                              f"transients")
+        self.count += 1
+        found = self.run(offset)
+        self.probes.append(found)
+        side = "high" if self.passes(found) else "low"
+        self.weights[side] = 1.0
+        if side == self.last:
+            self.weights["low" if side == "high" else "high"] *= 0.5
+            self.streak += 1
         else:
-            f_low = (low.pushout_ratio - target) * weights["low"]
-            f_high = (high.pushout_ratio - target) * weights["high"]
-            offset = high.offset - f_high * (high.offset - low.offset) / (f_high - f_low)
-            offset = _inside(offset, low.offset, high.offset, resolution)
-        middle = probe(offset)
-        side = "high" if passes(middle) else "low"
-        if side == "high":
-            high = middle
+            self.streak = 1
+        self.last = side
+        return found
+
+    def find(self, guess, half):
+        resolution = self.settings["resolution"]
+        low, high = self.ends()
+        if low is None and high is None and guess is None:
+            raise SearchError("the search has no start")
+        anchored = guess is not None and _inside_ends(guess, low, high)
+        if anchored:
+            self.probe(guess)
+        step, widenings = half, 0
+        while True:
+            low, high = self.ends()
+            if low is not None and high is not None and high.offset - low.offset <= resolution:
+                return high.offset
+            if low is None or high is None:
+                if widenings > self.settings["widenings"]:
+                    raise SearchError("no " + ("failing" if low is None else "passing") +
+                                      " offset found after widening the bracket")
+                self.probe(self.outward(low, high, step))
+                step *= self.settings["widen"]
+                widenings += 1
+                continue
+
+            # Without a delay to follow, step out from the guess before halving a wide bracket
+            if self.target is None and anchored and high.offset - low.offset > 2 * step:
+                last = self.probes[-1]
+                offset = last.offset + (-step if self.passes(last) else step)
+                self.probe(_inside(offset, low.offset, high.offset, resolution))
+                step *= self.settings["widen"]
+                continue
+            self.probe(self.inward(low, high))
+
+    def outward(self, low, high, step):
+        """A probe beyond the one known end, at least the step away.
+
+        Where two delays give the curve, the probe goes half as far again as
+        the secant through them reaches, because the delay flattens away from
+        the boundary and the secant falls short, but never more than three
+        widenings at once.
+        """
+        end = high if low is None else low
+        direction = -1.0 if low is None else 1.0
+        reach = step
+        if self.target is not None:
+            delayed = self.delayed()
+            estimate = self.secant_through(delayed[:2] if low is None else delayed[-2:])
+            if estimate is not None and (estimate - end.offset) * direction > 0:
+                reach = min(max(1.5 * abs(estimate - end.offset), step),
+                            step * self.settings["widen"] ** 3)
+        return end.offset + direction * reach
+
+    def inward(self, low, high):
+        """The next probe inside the bracket, halving it where no delay guides the step.
+
+        Three landings on one side in a row force a halving too. Pass-fail is
+        always halved, because the delay next to its boundary is too noisy at
+        0.1 ps to fit.
+        """
+        resolution = self.settings["resolution"]
+        estimate = None
+        if self.streak >= 3 or self.target is None:
+            pass
+        elif _ratio(low) is not None and _ratio(high) is not None:
+            f_low = (_ratio(low) - self.target) * self.weights["low"]
+            f_high = (_ratio(high) - self.target) * self.weights["high"]
+            if f_high != f_low:
+                estimate = high.offset - f_high * (high.offset - low.offset) / (f_high - f_low)
         else:
-            low = middle
-        weights[side] = 1.0
-        if side == last:
-            other = "low" if side == "high" else "high"
-            weights[other] *= 0.5
-        last = side
-    return low, high
+            estimate = self.logarithmic(low)
+        if estimate is None:
+            return 0.5 * (low.offset + high.offset)
+        return _inside(estimate, low.offset, high.offset, resolution)
+
+    def delayed(self):
+        return sorted((p for p in self.probes if _ratio(p) is not None), key=lambda p: p.offset)
+
+    def secant_through(self, pair):
+        if len(pair) < 2:
+            return None
+        (x1, r1), (x2, r2) = [(p.offset, _ratio(p)) for p in pair]
+        if r1 == r2:
+            return None
+        return x2 - (r2 - self.target) * (x2 - x1) / (r2 - r1)
+
+    def logarithmic(self, low):
+        """Offset where ratio = A - B ln(offset - edge) meets the target, edge at the failing end."""
+        above = [p for p in self.delayed() if p.offset > low.offset][:2]
+        if len(above) < 2:
+            return None
+        (x1, r1), (x2, r2) = [(p.offset - low.offset, _ratio(p)) for p in above]
+        if x1 <= 0 or x2 <= x1 or r1 <= r2:
+            return None
+        slope = (r1 - r2) / math.log(x2 / x1)
+        level = r1 + slope * math.log(x1)
+        return low.offset + math.exp((level - self.target) / slope)
+
+
+def _ratio(probe):
+    return None if probe is None or not probe.passed else probe.pushout_ratio
+
+
+def _inside_ends(offset, low, high):
+    return (low is None or offset > low.offset) and (high is None or offset < high.offset)
 
 
 def _inside(offset, low, high, resolution):

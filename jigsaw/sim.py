@@ -227,9 +227,16 @@ class Pool:
             max_workers=workers(), initializer=_start_worker,
             initargs=(str(base), str(spiceinit), corner))
 
-    def run(self, tasks):
-        """Results (value, error, transients) of (function, arguments) tasks, in order."""
-        return [future.result() for future in [self.executor.submit(_call, t) for t in tasks]]
+    def run(self, tasks, each=None):
+        """Results (value, error, transients) of (function, arguments) tasks, in order.
+
+        each, if given, is called once as every task finishes.
+        """
+        futures = [self.executor.submit(_call, t) for t in tasks]
+        if each is not None:
+            for future in futures:
+                future.add_done_callback(lambda _: each())
+        return [future.result() for future in futures]
 
     def close(self):
         self.executor.shutdown()

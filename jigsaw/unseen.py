@@ -12,7 +12,11 @@ from jigsaw.grid import bound
 
 
 def draw(axes, count, name):
-    """Points drawn inside the table, the first ones in the last interval of each axis."""
+    """Points drawn log-uniform inside the table, the first ones in the last interval of each axis.
+
+    The index grids are geometric, so a uniform draw would put most points in
+    the flat upper end of each axis.
+    """
     seed = method()["unseen"]["seed"] + zlib.crc32(name.encode())
     generator = np.random.default_rng(seed)
     points = []
@@ -20,7 +24,7 @@ def draw(axes, count, name):
         point = []
         for axis_number, axis in enumerate(axes):
             low, high = (axis[-2], axis[-1]) if number == axis_number else (axis[0], axis[-1])
-            point.append(float(generator.uniform(low, high)))
+            point.append(float(np.exp(generator.uniform(np.log(low), np.log(high)))))
         points.append(tuple(point))
     return points
 

@@ -296,7 +296,10 @@ def test_precontrol_clock_gate(behaviours):
 
 def test_postcontrol_clock_gate(tmp_path):
     path = CASES / "clock_gate.spice"
-    found = classify(read_subcircuit(path, "jigsaw_cg_post"), simulator(tmp_path), path)
+    try:
+        found = classify(read_subcircuit(path, "jigsaw_cg_post"), simulator(tmp_path), path)
+    except DiscoveryError as error:
+        assert False, f"discovery stopped: {error}"
     assert found.classes["CLK"] == PinClass("CLK", "gated_clock", 1)
     assert found.cell_attributes == {"clock_gating_integrated_cell": "latch_posedge_postcontrol"}
     assert ("GCLK", "CLK", "combinational", "positive_unate") in arc_set(found)

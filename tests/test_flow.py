@@ -476,3 +476,74 @@ def test_scan_test_cell(kit):
     assert signals == {"CLK": None, "D": None, "SCD": "test_scan_in", "SCE": "test_scan_enable",
                        "Q": "test_scan_out", "Q_N": "test_scan_out_inverted"}
     assert [pin.function for pin in model.test_cell.pins[-2:]] == ["IQ", "IQN"]
+
+
+# ------------------------------------------------------------------------------
+# Search starts
+# ------------------------------------------------------------------------------
+
+def partial_grid():
+    """A 3 by 3 grid whose values all differ, with a line inserted on each axis."""
+    from jigsaw.characterise import _start
+
+    grid = Grid([[0.01, 0.05, 0.2, 0.3], [0.01, 0.1, 0.15, 0.4]], table_keys=["rise_constraint"])
+    for x in (0.01, 0.2, 0.3):
+        for y in (0.01, 0.15, 0.4):
+            grid.values[(x, y)] = {"pass_fail": 1.0 * x + 10.0 * y, "pushout": 2.0 * x + 20.0 * y + 0.5}
+    return grid, _start
+
+
+@pytest.mark.parametrize("point, axis", [((0.05, 0.15), 0), ((0.3, 0.1), 1), ((0.2, 0.1), 1)])
+def test_inserted_point_starts_between_neighbours(point, axis):
+    grid, start = partial_grid()
+    pushout, pass_fail, step = start({"kind": "setup", "pushout": True}, point, grid)
+    assert pass_fail == pytest.approx(1.0 * point[0] + 10.0 * point[1])
+    assert pushout == pytest.approx(2.0 * point[0] + 20.0 * point[1] + 0.5)
+    assert step == method()["constraint"]["neighbour_step_ps"] * 1e-3
+
+
+def test_point_with_no_line_starts_from_nearest_in_log_distance():
+    grid, start = partial_grid()
+    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.1), grid)
+    assert (pass_fail, pushout) == (grid.values[(0.2, 0.15)]["pass_fail"],
+                                    grid.values[(0.2, 0.15)]["pushout"])
+
+
+def curved(x, y):
+    return 0.2 + 0.03 * np.log(x) + 0.01 * np.log(x) ** 2 - 0.05 * np.log(y) + 0.02 * np.log(y) ** 2
+
+
+@pytest.mark.parametrize("point", [(0.05, 0.02), (0.25, 0.3), (0.02, 0.35)])
+def test_complete_grid_starts_quadratic_in_log_slew(point):
+    from jigsaw.characterise import _start
+
+    axes = [[0.01, 0.03, 0.1, 0.3], [0.01, 0.05, 0.15, 0.4]]
+    grid = Grid(axes, table_keys=["rise_constraint"])
+    for x in axes[0]:
+        for y in axes[1]:
+            grid.values[(x, y)] = {"pass_fail": curved(x, y), "pushout": curved(x, y) + 0.05}
+    pushout, pass_fail, step = _start({"kind": "hold", "pushout": True}, point, grid)
+    assert pass_fail == pytest.approx(curved(*point), abs=1e-12)
+    assert pushout == pytest.approx(curved(*point) + 0.05, abs=1e-12)
+    assert step == method()["constraint"]["near_step_ps"] * 1e-3
+    assert abs(grid.table("pass_fail").interpolate(*point) - curved(*point)) > 1e-4
+
+
+def test_cold_grid_starts_from_step():
+    from jigsaw.characterise import _start
+
+    start = _start
+    empty = Grid([[0.01, 0.3], [0.01, 0.4]])
+    assert start({"kind": "removal", "pushout": False}, (0.01, 0.01), empty) == \
+        (None, 0.0, method()["constraint"]["cold_step_ps"] * 1e-3)
+    assert start({"kind": "pulse", "pushout": True}, (0.01,), Grid([[0.01, 0.3]])) == \
+        (0.15, 0.15, method()["constraint"]["cold_step_ps"] * 1e-3)
+
+
+def test_inserted_point_uses_midpoints_already_run():
+    grid, start = partial_grid()
+    grid.checked[(0.05, 0.1)] = {"pass_fail": 7.0, "pushout": 9.0}
+    grid.checked[(0.05, 0.4)] = {"pass_fail": 5.0, "pushout": 6.0}
+    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.15), grid)
+    assert pass_fail == pytest.approx(7.0 + (0.05 / 0.3) * (5.0 - 7.0))
+    assert pushout == pytest.approx(9.0 + (0.05 / 0.3) * (6.0 - 9.0))

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from jigsaw.grid import Grid, bound, refine
+from jigsaw.grid import Grid, bound, final_midpoints, refine
 
 SLEWS = list(np.geomspace(0.01, 2.5, 5))
 LOADS = list(np.geomspace(0.0005, 0.3, 5))
@@ -81,7 +81,8 @@ def test_bilinear_takes_no_points():
     assert grid.inserted == []
     assert grid.axes == [SLEWS, LOADS]
     assert len(log) == 16
-    assert max(share for _, share in log) < 1e-6
+    assert max(share for _, _, share in log) < 1e-6
+    assert {number for number, _, _ in log} == {0}
 
 
 def test_axes_stay_sorted():
@@ -120,3 +121,12 @@ def test_bound_larger_of_pct_and_ps():
     assert bound(-1.0, 5, 2) == pytest.approx(0.05)
     assert bound(0.0401, 5, 2) == pytest.approx(0.002005)
     assert bound(0.0399, 5, 2) == pytest.approx(0.002)
+
+
+def test_final_midpoints_after_insertion():
+    grid, _, log = run(smooth, max_points=17)
+    assert {number for number, _, _ in log} >= {0, 1}
+    assert max(share for number, _, share in log if number == 0) > 0.5
+    final = final_midpoints(grid, PCT, PS)
+    assert len(final) == len(grid.cells())
+    assert max(final) <= 0.5 < max(share for _, _, share in log)

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
-# test_search.py   Pass-fail and pushout searches on a made-up flop
+# test_search.py   Pass-fail and pushout searches on made-up flops
 # ------------------------------------------------------------------------------
+
+import math
 
 import pytest
 
 from jigsaw.bench import Probe
-from jigsaw.search import SearchError, SearchResult, limits, search
+from jigsaw.search import SearchError, SearchResult, Start, limits, search
 
 PS         = 1e-12
 RESOLUTION = 1e-13
@@ -19,73 +21,107 @@ class Flop:
         self.boundary, self.a = boundary, a
         self.offsets = []
 
+    def ratio(self, offset):
+        return 1 + self.a / (offset - self.boundary)
+
     def __call__(self, offset):
         self.offsets.append(offset)
-        if offset < self.boundary:
+        if offset <= self.boundary:
             return Probe(offset, False, None, RELAXED)
-        if offset == self.boundary:
-            return Probe(offset, True, None, RELAXED)
-        return Probe(offset, True, RELAXED * (1 + self.a / (offset - self.boundary)), RELAXED)
+        return Probe(offset, True, RELAXED * self.ratio(offset), RELAXED)
 
     @property
     def pushout(self):
-        # 1 + a / (offset - boundary) = 1.1
         return self.boundary + 10 * self.a
+
+
+class LogFlop(Flop):
+    """The delay rises as the logarithm of the margin, from reach above the boundary down."""
+
+    def __init__(self, boundary, gap, slope=0.05):
+        super().__init__(boundary, 0.0)
+        self.slope = slope
+        self.reach = gap * math.exp(0.1 / slope)
+        self.gap = gap
+
+    def ratio(self, offset):
+        return 1 + self.slope * max(math.log(self.reach / (offset - self.boundary)), 0.0)
+
+    @property
+    def pushout(self):
+        return self.boundary + self.gap
 
 
 def never(offset):
     return Probe(offset, False, None, RELAXED)
 
 
-def counts(flop, start):
-    pass_fail = len(search(Flop(flop.boundary, flop.a), start, pushout=False).probes)
-    return pass_fail, len(search(flop, start).probes) - pass_fail
+def found_right(result, flop):
+    assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
+    assert flop.pushout <= result.pushout <= flop.pushout + RESOLUTION
 
 
 # ------------------------------------------------------------------------------
 # Both criteria
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("boundary, a, start", [
-    (37.3 * PS, 1.7 * PS, 30 * PS),
-    (-12.9 * PS, 0.83 * PS, 0.0),
-    (152.1 * PS, 4.1 * PS, 170 * PS),
+@pytest.mark.parametrize("flop, error", [
+    (Flop(37.3 * PS, 1.7 * PS), 0.4 * PS),
+    (Flop(-12.9 * PS, 0.83 * PS), -0.7 * PS),
+    (LogFlop(152.1 * PS, 21.4 * PS), 0.3 * PS),
+    (LogFlop(-31.7 * PS, 3.0 * PS), -0.2 * PS),
 ])
-def test_boundaries_found(boundary, a, start):
-    flop = Flop(boundary, a)
+def test_boundaries_found_from_near_predictions(flop, error):
+    start = Start(flop.pushout + error, flop.boundary - error, 0.5 * PS)
     result = search(flop, start)
-    assert boundary <= result.pass_fail <= boundary + RESOLUTION
-    assert flop.pushout <= result.pushout <= flop.pushout + RESOLUTION
+    found_right(result, flop)
     assert result.value == result.pushout
     assert [p.offset for p in result.probes] == flop.offsets
-    assert result.transients == len(flop.offsets)
+    assert result.transients <= 11
 
 
-@pytest.mark.parametrize("start", [30 * PS, 500 * PS, 2000 * PS, -1500 * PS])
-def test_transients_per_criterion(start):
-    pass_fail, pushout = counts(Flop(37.3 * PS, 1.7 * PS), start)
-    assert pass_fail <= 24
-    assert pushout <= 24
+def test_logarithmic_rise_with_prediction_on_relaxed_side():
+    """3 ps between the criteria and a prediction 6 ps high, where a free secant overshoots."""
+    flop = LogFlop(84.6 * PS, 3.0 * PS)
+    result = search(flop, Start(flop.pushout + 6 * PS, flop.boundary + 6 * PS, 1.0 * PS))
+    found_right(result, flop)
+    assert result.transients <= 24
 
 
-@pytest.mark.parametrize("start", [1037.3 * PS, -962.7 * PS])
-def test_far_start_widens(start):
+def test_prediction_past_the_boundary():
+    flop = LogFlop(84.6 * PS, 3.0 * PS)
+    result = search(flop, Start(flop.boundary - 5 * PS, flop.boundary - 8 * PS, 1.0 * PS))
+    found_right(result, flop)
+    assert flop.offsets[0] < flop.boundary
+
+
+@pytest.mark.parametrize("distance", [300 * PS, -300 * PS])
+def test_bracket_without_crossing_widens(distance):
     flop = Flop(37.3 * PS, 1.7 * PS)
-    result = search(flop, start)
-    assert 37.3 * PS <= result.pass_fail <= 37.3 * PS + RESOLUTION
-    assert flop.pushout <= result.pushout <= flop.pushout + RESOLUTION
-    assert max(abs(o - start) for o in flop.offsets[:4]) > 100 * PS
+    result = search(flop, Start(flop.pushout + distance, flop.boundary + distance, 1.0 * PS))
+    found_right(result, flop)
+    assert max(abs(o - flop.offsets[0]) for o in flop.offsets) > 100 * PS
+
+
+def test_probe_with_no_output_edge_is_a_failing_probe():
+    flop = Flop(37.3 * PS, 1.7 * PS)
+    result = search(flop, Start(20 * PS, 20 * PS, 1.0 * PS))
+    assert any(p.delay is None for p in result.probes)
+    found_right(result, flop)
 
 
 def test_flat_delay_gives_pushout_at_pass_fail():
-    result = search(Flop(21.3 * PS, 0.0), 0.0)
+    result = search(Flop(21.3 * PS, 0.0), Start(0.0, 0.0, 1.0 * PS))
     assert result.pushout == result.pass_fail
 
 
-def test_pass_fail_only():
-    result = search(Flop(37.3 * PS, 1.7 * PS), 30 * PS, pushout=False)
+@pytest.mark.parametrize("guess", [30 * PS, 45 * PS])
+def test_pass_fail_only(guess):
+    flop = Flop(37.3 * PS, 1.7 * PS)
+    result = search(flop, Start(None, guess, 1.0 * PS), pushout=False)
     assert result.pushout is None
     assert result.value == result.pass_fail
+    assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
 
 
 # ------------------------------------------------------------------------------
@@ -93,14 +129,19 @@ def test_pass_fail_only():
 # ------------------------------------------------------------------------------
 
 def test_never_passing_fails():
-    with pytest.raises(SearchError):
-        search(never, 0.0)
+    with pytest.raises(SearchError, match="no passing offset"):
+        search(never, Start(0.0, 0.0, 1.0 * PS))
 
 
 def test_transient_limit_fails():
-    settings = dict(limits(), resolution=1e-18)
+    settings = dict(limits(), resolution=1e-30)
     with pytest.raises(SearchError, match="24"):
-        search(Flop(37.3 * PS, 1.7 * PS), 30 * PS, settings=settings)
+        search(Flop(37.3 * PS, 1.7 * PS), Start(30 * PS, 30 * PS, 1.0 * PS), settings=settings)
+
+
+def test_no_start_fails():
+    with pytest.raises(SearchError, match="no start"):
+        search(Flop(37.3 * PS, 1.7 * PS), Start(None, None, 1.0 * PS))
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import os
+import shutil
 import subprocess
+import tomllib
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -187,3 +191,231 @@ def test_relaxed_delay_matches_table(tmp_path):
     delay = setup_rise(tmp_path, 1.0)
     expected = table.interpolate(SLEW, 0.001)
     assert abs(delay - expected) <= max(0.05 * expected, 0.002)
+
+
+# ------------------------------------------------------------------------------
+# Boundaries on the bench's definitions
+# ------------------------------------------------------------------------------
+
+with open(ROOT / "spec" / "method.toml", "rb") as handle:
+    METHOD = tomllib.load(handle)
+with open(ROOT / "spec" / "accuracy.toml", "rb") as handle:
+    ACCURACY = tomllib.load(handle)
+
+LOAD_PF = METHOD["constraint"]["load_pf"]
+RELAXED_BASE = METHOD["constraint"]["relaxed_ns"]
+RELAXED = RELAXED_BASE + FULL / 2 + FULL / 2
+WIDE = RELAXED_BASE + FULL
+SETTLE = METHOD["delay"]["settle_ns"] + METHOD["delay"]["settle_ns_per_pf"] * LOAD_PF
+WINDOW = RELAXED + FULL / 2 + SETTLE
+PUSHOUT = 1 + ACCURACY["constraints"]["pushout_pct"] / 100
+RESOLUTION = 0.0005
+BAND = 0.1 * VDD
+
+# Stimulus times in ns
+STORE_EDGE = 0.3
+STORE_FALL = 1.0
+TEST_EDGE = 2.6
+DATA_READY = 1.3
+RELEASE_EDGE = 1.5
+
+# The clear pin's pulse width moves by about 4 ps between 0.3 ns and 30 ns
+# after the capturing edge, so the pulse keeps the bench's spacing.
+PULSE_FALL = STORE_EDGE + SETTLE
+PULSE_START = STORE_EDGE + 1.5 * SETTLE + FULL
+
+PROBE_DECK = """* sg13g2_dfrbp_1 boundary probe
+.lib cornerMOSlv.lib mos_ss
+.include {netlist}
+.temp 125
+.option method=gear reltol=1e-4
+vdd VDD 0 1.08
+vss VSS 0 0
+vclk CLK 0 pwl({clk})
+vd D 0 pwl({d})
+vr RESET_B 0 pwl({reset})
+x1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1
+cq Q 0 {load}p
+cqn Q_N 0 {load}p
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p {stop:.6f}n 0 2p
+wrdata waves.txt v(clk) v(reset_b) v(q) v(q_n)
+quit
+.endc
+.end
+"""
+
+
+def run_probe(folder, clk, d, reset, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Kit()
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(PROBE_DECK.format(netlist=kit.spice, clk=clk, d=d, reset=reset,
+                                                      load=LOAD_PF, stop=stop))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    data = np.loadtxt(folder / "waves.txt")
+    assert data[-1, 0] * 1e9 >= stop * 0.999, f"transient stopped at {data[-1, 0] * 1e9:.3f} ns"
+    time = data[:, 0] * 1e9
+    return time, dict(zip(("CLK", "RESET_B", "Q", "Q_N"), data[:, 1:].T))
+
+
+def first_crossing(time, value, rising, after):
+    """First 50 % crossing after the given time, or None."""
+    level = VDD / 2
+    for k in np.nonzero(time > after)[0]:
+        v0, v1 = value[k - 1], value[k]
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return time[k - 1] + (level - v0) * (time[k] - time[k - 1]) / (v1 - v0)
+    return None
+
+
+@dataclass
+class Check:
+    """A constraint experiment: stimulus at an offset and what the test edge must store."""
+
+    stimulus: Callable
+    pin: str
+    rising: bool
+    stored: int
+    relaxed: float
+    lowest: float
+
+
+def setup_check(level):
+    """The other level is stored first; D moves to level offset before the test edge."""
+    def stimulus(offset):
+        clk = levels(0, [(STORE_EDGE, 1), (STORE_FALL, 0), (TEST_EDGE, 1)])
+        d = levels(1 - level, [(TEST_EDGE - offset, level)])
+        return clk, d, levels(1, []), TEST_EDGE, TEST_EDGE + WINDOW
+    return Check(stimulus, "CLK", True, level, RELAXED, -RELAXED)
+
+
+def hold_check(level):
+    """The other level is stored first; D is back at level offset after the test edge."""
+    def stimulus(offset):
+        clk = levels(0, [(STORE_EDGE, 1), (STORE_FALL, 0), (TEST_EDGE, 1)])
+        d = levels(level, [(DATA_READY, 1 - level), (TEST_EDGE + offset, level)])
+        return clk, d, levels(1, []), TEST_EDGE, TEST_EDGE + WINDOW
+    return Check(stimulus, "CLK", True, 1 - level, RELAXED, -RELAXED)
+
+
+def recovery_check():
+    """D high, RESET_B low from the operating point and released offset before the edge."""
+    def stimulus(offset):
+        clk = levels(0, [(RELEASE_EDGE, 1)])
+        reset = levels(0, [(RELEASE_EDGE - offset, 1)])
+        return clk, levels(1, []), reset, RELEASE_EDGE, RELEASE_EDGE + WINDOW
+    return Check(stimulus, "CLK", True, 1, RELAXED, -RELAXED)
+
+
+def reset_pulse_check():
+    """Q stores 1, then RESET_B is low for the width, 50 % to 50 %."""
+    def stimulus(width):
+        clk = levels(0, [(STORE_EDGE, 1), (PULSE_FALL, 0)])
+        reset = levels(1, [(PULSE_START, 0), (PULSE_START + width, 1)])
+        return clk, levels(1, []), reset, PULSE_START, PULSE_START + width + FULL + SETTLE
+    return Check(stimulus, "RESET_B", False, 0, WIDE, 0.0)
+
+
+class Boundaries:
+    """Probes of one check, kept so that both criteria share them."""
+
+    def __init__(self, check, folder):
+        self.check, self.folder = check, folder
+        self.probes = {}
+
+    def probe(self, offset):
+        key = round(offset, 7)
+        if key not in self.probes:
+            clk, d, reset, edge, stop = self.check.stimulus(offset)
+            time, waves = run_probe(self.folder, clk, d, reset, stop)
+            targets = {"Q": self.check.stored * VDD, "Q_N": (1 - self.check.stored) * VDD}
+
+            # The last entry into the band must hold to the stop, so the final sample decides
+            settled = all(abs(waves[o][-1] - target) <= BAND for o, target in targets.items())
+
+            start = first_crossing(time, waves[self.check.pin], self.check.rising, edge - FULL)
+            delays = {}
+            for output, target in targets.items():
+                arrival = first_crossing(time, waves[output], target > 0, start)
+                delays[output] = None if arrival is None else arrival - start
+            self.probes[key] = settled, delays
+        return self.probes[key]
+
+    def relaxed_delays(self):
+        settled, delays = self.probe(self.check.relaxed)
+        assert settled and None not in delays.values(), "the relaxed deck does not store"
+        return delays
+
+    def passes(self, offset):
+        return offset > self.check.lowest and self.probe(offset)[0]
+
+    def pushes_little(self, offset):
+        if not self.passes(offset):
+            return False
+        delays, relaxed = self.probe(offset)[1], self.relaxed_delays()
+        if None in delays.values():
+            return False
+        return max(delays[o] / relaxed[o] for o in delays) <= PUSHOUT
+
+    def boundary(self, passes, committed, margin):
+        """Smallest passing offset, found from a bracket about the committed one."""
+        low, high, step = committed - margin, committed + margin, 2 * margin
+        while passes(low):
+            low, high, step = low - step, low, 2 * step
+            assert low > -self.check.relaxed, "no failing offset inside the deck's range"
+        while not passes(high):
+            low, high, step = high, high + step, 2 * step
+            assert high < self.check.relaxed, "no passing offset inside the deck's range"
+        while high - low > RESOLUTION * (1 + 1e-6):
+            middle = (low + high) / 2
+            if passes(middle):
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+
+BOUNDARY_CHECKS = {
+    "D setup_rising rise": setup_check(1),
+    "D setup_rising fall": setup_check(0),
+    "D hold_rising rise": hold_check(1),
+    "D hold_rising fall": hold_check(0),
+    "RESET_B recovery_rising rise": recovery_check(),
+    "RESET_B min_pulse_width fall": reset_pulse_check(),
+}
+BOUNDARY_IDS = [name.replace(" ", "-") for name in BOUNDARY_CHECKS]
+
+
+@pytest.fixture(scope="module")
+def boundaries(tmp_path_factory):
+    return {name: Boundaries(check, tmp_path_factory.mktemp(name.replace(" ", "-")))
+            for name, check in BOUNDARY_CHECKS.items()}
+
+
+@pytest.mark.parametrize("name", BOUNDARY_CHECKS, ids=BOUNDARY_IDS)
+def test_pass_fail_boundary(committed, boundaries, name):
+    assert name in committed, f"{CRITERIA.name} has no {name} table"
+    expected, _ = committed[name]
+    experiment = boundaries[name]
+    found = experiment.boundary(experiment.passes, expected, MARGIN_PASS_FAIL)
+    print(f"{name} pass-fail {found * 1e3:.2f} ps, committed {expected * 1e3:.2f} ps")
+    assert abs(found - expected) <= MARGIN_PASS_FAIL, \
+        f"second simulation {found * 1e3:.2f} ps against committed {expected * 1e3:.2f} ps"
+
+
+@pytest.mark.parametrize("name", BOUNDARY_CHECKS, ids=BOUNDARY_IDS)
+def test_pushout_boundary(committed, boundaries, name):
+    assert name in committed, f"{CRITERIA.name} has no {name} table"
+    _, expected = committed[name]
+    experiment = boundaries[name]
+    experiment.relaxed_delays()
+    found = experiment.boundary(experiment.pushes_little, expected, MARGIN_PUSHOUT)
+    print(f"{name} pushout {found * 1e3:.2f} ps, committed {expected * 1e3:.2f} ps")
+    assert abs(found - expected) <= MARGIN_PUSHOUT, \
+        f"second simulation {found * 1e3:.2f} ps against committed {expected * 1e3:.2f} ps"

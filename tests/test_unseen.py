@@ -112,3 +112,11 @@ def test_missing_key_fails(table):
 def test_no_points_fails(table):
     with pytest.raises(ValueError):
         compare({KEY: table}, {})
+
+
+def test_draw_is_log_uniform():
+    """The median lies at the geometric middle of each axis, not the arithmetic one."""
+    points = np.array(draw([[0.01, 1.0, 100.0], [0.5, 5.0]], 4000, "spread")[2:])
+    assert np.median(points[:, 0]) == pytest.approx(1.0, rel=0.15)
+    assert np.median(points[:, 1]) == pytest.approx(np.sqrt(0.5 * 5.0), rel=0.1)
+    assert np.mean(points[:, 0] < 0.1) == pytest.approx(0.25, abs=0.03)

@@ -43,7 +43,11 @@ Discovery classifies each input by long transients that move one pin at a time f
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
 
-Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay against a relaxed cycle of the same deck, and the Liberty holds the larger. Removal uses pass-fail alone. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
+Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
+
+The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. It takes secant steps between probes that carry a delay, follows the logarithmic rise of the delay next to a failing probe, and widens by a fixed factor while the bracket is open. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
+
+The history of the clear pin moves its checks by about 4 ps, because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
 
 Every table is checked at eight unseen points, drawn from a fixed seed with one in the last interval of each axis, by direct runs on the kit's own netlist file. A table whose worst error exceeds 5 % or 2 ps, the larger, is left out of the library and listed.
 
