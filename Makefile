@@ -14,7 +14,7 @@ ARC_CELLS ?= $(KIT_CELLS)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: library check tests discovery arcs sample signoff pending
+.PHONY: library check tests discovery arcs sample rewrite signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -49,6 +49,9 @@ arcs: $(VENV)/installed
 
 sample: $(VENV)/installed
 	$(PY) -m jigsaw sample $(SAMPLE)
+
+rewrite: $(VENV)/installed
+	$(PY) -m jigsaw rewrite $(SAMPLE)
 
 signoff:
 	signoff run signoff/jigsaw.toml

@@ -12,7 +12,7 @@ from jigsaw.arc_compare import CompareError
 from jigsaw.config import method
 from jigsaw.discovery import DiscoveryError
 from jigsaw.flow import (FlowError, capacitance, compare_arcs, discover_cells, library,
-                         over_budget, read_discovery, sample)
+                         over_budget, read_discovery, rewrite, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
 from jigsaw.sim import SimulationError
@@ -37,6 +37,8 @@ def main(argv=None):
     arcs = commands.add_parser("arcs", help="compare discovered arcs with the kit's")
     arcs.add_argument("cells", nargs="+")
     arcs.add_argument("--report", default=str(ROOT / "build" / "reports" / "arcs_vs_kit.md"))
+    again = commands.add_parser("rewrite", help="write the committed Liberty again with the current writer")
+    again.add_argument("cell")
     arguments = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(asctime)s %(message)s", datefmt="%H:%M:%S")
     command = "python -m jigsaw " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
@@ -64,6 +66,10 @@ def run(arguments, command):
     if arguments.command == "capacitance":
         for pin, value in capacitance(arguments.cell, command).items():
             print(f"{pin}: rise {value['rise'] * 1e3:.3f} fF, fall {value['fall'] * 1e3:.3f} fF")
+        return 0
+
+    if arguments.command == "rewrite":
+        print(f"rewrote {rewrite(arguments.cell, command)}")
         return 0
 
     if arguments.command == "discover":

@@ -156,7 +156,11 @@ def _pin_lines(pin, header):
         return lines + ["}"]
 
     if pin.direction in ("input", "inout"):
-        for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        # The mean is taken of the written values, so a file read back writes the same
+        if pin.capacitance is not None:
+            mean = 0.5 * (float(number(pin.rise_capacitance)) + float(number(pin.fall_capacitance)))
+            lines.append(f"{INDENT}capacitance : {number(mean)};")
+        for name in ("rise_capacitance", "fall_capacitance"):
             value = getattr(pin, name)
             if value is not None:
                 lines.append(f"{INDENT}{name} : {number(value)};")

@@ -47,3 +47,9 @@ def test_failed_run(capsys, monkeypatch, tmp_path):
     line = one_line(capsys)
     assert line.startswith("python -m jigsaw discover: sg13g2_dfrbp_1: discovery transient failed")
     assert "exited 3" in line
+
+
+def test_rewrite_without_committed_library(capsys):
+    assert main(["rewrite", "sg13g2_dfrbp_2"]) == 1
+    line = one_line(capsys)
+    assert line.startswith("python -m jigsaw rewrite: sg13g2_dfrbp_2 has no committed Liberty at ")

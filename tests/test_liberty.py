@@ -202,3 +202,12 @@ def test_yosys_reads_clean(written):
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "ERROR" not in result.stdout
+
+
+def test_rewrite_keeps_capacitance_of_many_digits(tmp_path, header):
+    model = dfrbp_model()
+    model.pin("D").rise_capacitance, model.pin("D").fall_capacitance = 0.00122945123, 0.00127496987
+    first = write_library(tmp_path / "first.lib", model, header, CORNER, GENERATOR)
+    again = library_text(read_cell(first), header, CORNER, GENERATOR)
+    assert again == first.read_text()
+    assert "capacitance : 0.00125221;" in again

@@ -18,6 +18,7 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw discover CELL...` | finds pins, function and arcs by simulation and writes `build/discovery/CELL.json` |
 | `python -m jigsaw arcs CELL...` | compares the discovered arcs with the kit's and writes `build/reports/arcs_vs_kit.md`, failing on any difference that `spec/kit_arc_differences.toml` does not explain |
 | `python -m jigsaw capacitance CELL` | measures pin capacitance again and writes it into the committed file, keeping every table |
+| `python -m jigsaw rewrite CELL` | writes the committed Liberty again with the current writer, keeping every value |
 
 A command that fails prints one line on standard error naming the cause and exits with status 1.
 
