@@ -11,7 +11,7 @@ import numpy as np
 
 from jigsaw.bench import FlopBench, Probe
 from jigsaw.config import accuracy, method
-from jigsaw.grid import Grid, refine
+from jigsaw.grid import Grid, nearest, refine
 from jigsaw.search import SearchError, Start, search
 from jigsaw.sim import SimulationError
 
@@ -279,7 +279,7 @@ def _pair(point):
 def _start(check, point, grid):
     """Predicted pushout and pass-fail offsets and the first step, in ns.
 
-    A complete grid predicts by bilinear interpolation, which is near the
+    A complete grid predicts quadratically in log slew, which is near the
     answer for a midpoint. A point on an inserted line takes its solved
     neighbours along that line, the first points of a table take the
     committed values where there are some, and otherwise the search starts
@@ -351,8 +351,7 @@ def _neighbours(grid, point, name):
                 best = (span, solved[below] + share * (solved[above] - solved[below]))
     if best is not None:
         return best[1]
-    nearest = min(solved, key=lambda p: sum(abs(np.log(a / b)) for a, b in zip(p, point)))
-    return solved[nearest]
+    return solved[nearest(solved, point)]
 
 
 # ------------------------------------------------------------------------------
@@ -388,11 +387,13 @@ def evaluate(pool, family, points, grid, outcome):
         if error is not None:
             raise TableFailure(f"{family.name} at {point}: {error}")
         found.setdefault(point, []).append(value)
-    try:
-        return {point: family.combine(values, list(family.tables)) for point, values in found.items()}
-    except TableFailure as error:
-        failed = next(p for p, values in found.items() if any("error" in v for v in values))
-        raise TableFailure(f"{family.name} at {failed}: {error}") from None
+    combined = {}
+    for point, values in found.items():
+        try:
+            combined[point] = family.combine(values, list(family.tables))
+        except TableFailure as error:
+            raise TableFailure(f"{family.name} at {point}: {error}") from None
+    return combined
 
 
 def run_family(pool, family, refined=True):

@@ -10,6 +10,11 @@ import numpy as np
 from jigsaw.table import Table
 
 
+def nearest(points, point):
+    """The point nearest in log distance, since index axes are geometric."""
+    return min(points, key=lambda p: sum(abs(np.log(a / b)) for a, b in zip(p, point)))
+
+
 def bound(value, pct, ps):
     """The larger of pct of the value and ps, in the value's unit (ns)."""
     return max(abs(value) * pct / 100, ps * 1e-3)

@@ -101,7 +101,7 @@ def _history_section(summary):
         alone, after = runs[0], runs[1]
         shifts = [f"{(after[key] - alone[key]) * 1e3:.2f}" if alone[key] is not None else ""
                   for key in ("pass_fail", "pushout")]
-        written = "preceding cycle" if "removal" in name else "start state alone"
+        written = "preceding cycle" if runs["written"] else "start state alone"
         where = ", ".join(f"{x * 1e3:.1f}" for x in point)
         lines.append(f"| {name} | {where} | {shifts[0]} | {shifts[1]} | {written} |")
     lines += [

@@ -202,15 +202,14 @@ class Criterion:
         """
         resolution = self.settings["resolution"]
         estimate = None
-        if self.streak >= 3 or self.target is None:
-            pass
-        elif _ratio(low) is not None and _ratio(high) is not None:
-            f_low = (_ratio(low) - self.target) * self.weights["low"]
-            f_high = (_ratio(high) - self.target) * self.weights["high"]
-            if f_high != f_low:
-                estimate = high.offset - f_high * (high.offset - low.offset) / (f_high - f_low)
-        else:
-            estimate = self.logarithmic(low)
+        if self.target is not None and self.streak < 3:
+            if _ratio(low) is None or _ratio(high) is None:
+                estimate = self.logarithmic(low)
+            else:
+                f_low = (_ratio(low) - self.target) * self.weights["low"]
+                f_high = (_ratio(high) - self.target) * self.weights["high"]
+                if f_high != f_low:
+                    estimate = high.offset - f_high * (high.offset - low.offset) / (f_high - f_low)
         if estimate is None:
             return 0.5 * (low.offset + high.offset)
         return _inside(estimate, low.offset, high.offset, resolution)

@@ -4,8 +4,6 @@
 
 from pathlib import Path
 
-import pytest
-
 from jigsaw.__main__ import main
 from jigsaw.kit import Kit
 

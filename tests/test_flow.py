@@ -547,3 +547,19 @@ def test_inserted_point_uses_midpoints_already_run():
     pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.15), grid)
     assert pass_fail == pytest.approx(7.0 + (0.05 / 0.3) * (5.0 - 7.0))
     assert pushout == pytest.approx(9.0 + (0.05 / 0.3) * (6.0 - 9.0))
+
+
+def test_history_section_shifts_and_written_history():
+    from jigsaw.report import _history_section
+
+    history = {
+        ("D setup_rising rise", (0.01, 0.01)):
+            {"written": 0, 0: {"pass_fail": 0.1617, "pushout": 0.2169},
+             1: {"pass_fail": 0.1617, "pushout": 0.2170}},
+        ("RESET_B removal_rising rise", (0.01, 0.084)):
+            {"written": 1, 0: {"pass_fail": -0.1730, "pushout": None},
+             1: {"pass_fail": -0.1686, "pushout": None}},
+    }
+    lines = _history_section({"history": history})
+    assert "| D setup_rising rise | 10.0, 10.0 | 0.00 | 0.10 | start state alone |" in lines
+    assert "| RESET_B removal_rising rise | 10.0, 84.0 | 4.40 |  | preceding cycle |" in lines

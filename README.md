@@ -48,7 +48,7 @@ Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is ru
 
 The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. It takes secant steps between probes that carry a delay, follows the logarithmic rise of the delay next to a failing probe, and widens by a fixed factor while the bracket is open. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
 
-The history of the clear pin moves its checks by about 4 ps, because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
+The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
 
 Every table is checked at eight unseen points, drawn from a fixed seed with one in the last interval of each axis, by direct runs on the kit's own netlist file. A table whose worst error exceeds 5 % or 2 ps, the larger, is left out of the library and listed.
 
