@@ -5,7 +5,7 @@
 PYTHON    ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
-CELLS     := sg13g2_dfrbp_1
+CELLS     := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1
 SAMPLE    := sg13g2_dfrbp_1
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 \
              sg13g2_slgcp_1
@@ -14,7 +14,9 @@ ARC_CELLS ?= $(KIT_CELLS)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: library check tests discovery arcs sample rewrite signoff pending
+REBUILT   := D setup_rising fall
+
+.PHONY: library check tests discovery arcs sample rewrite rebuild compare signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -52,6 +54,13 @@ sample: $(VENV)/installed
 
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)
+
+# One constraint table rebuilt into build/lib, and compared with the committed one
+rebuild: $(VENV)/installed
+	$(PY) -m jigsaw rebuild $(SAMPLE) "$(REBUILT)"
+
+compare: $(VENV)/installed
+	$(PY) -m jigsaw compare $(SAMPLE) "$(REBUILT)"
 
 signoff:
 	signoff run signoff/jigsaw.toml

@@ -45,7 +45,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The doubled-feedback fault was not caught, because direct runs used the prepared netlist.
      - high
      - Direct runs simulate the kit's own netlist file, and the fault is XP5 on D setup fall.
-     - Direct runs use the kit's netlist file (``jigsaw/flow.py``); the fault itself is not built yet.
+     - Direct runs use the kit's netlist file (``jigsaw/flow.py``). The ``[[fault]]`` entries ``doubled_feedback_length`` and ``doubled_feedback_length_compare`` (``tests/faults/doubled_feedback_length.patch``) rebuild the D setup fall table with ``make rebuild``, and signoff's ``rebuilt`` check and ``make compare`` must fail; ``reports/faults.md`` gives the margin of one run.
    * - 7
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -75,7 +75,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - A clear pin's pulse width never failed when the output was already cleared, and the latch enables and the clock gate's clock had no pulse-width arc.
      - high
      - A clear or set pin is tried only from the stored value opposite to the one it forces, a clock with both data values, and level enables and the clock gate's clock carry ``min_pulse_width``.
-     - ``tests/test_discovery.py`` (pulse-width arcs of GATE, GATE_N and the clock gate's CLK) and ``tests/test_second_simulation.py`` (RESET_B pulse width against a second simulation); the latch and clock-gate tables come with their benches.
+     - ``tests/test_discovery.py`` (pulse-width arcs of GATE, GATE_N and the clock gate's CLK), ``tests/test_second_simulation.py`` (RESET_B pulse width against a second simulation) and ``tests/test_latch_second_simulation.py`` (the GATE pulse width of sg13g2_dlhq_1 over both stored values); the clock gate's tables come with its bench.
    * - 13
      - The cost target and the CI budget disagreed with the measured runs.
      - medium
@@ -107,7 +107,7 @@ A second reading of the plan raised four cases. The table below gives each, in t
    * - 2
      - Recovery of a latch's clear pin was taken to the opening edge, where it protects nothing.
      - Latch recovery and removal are taken to the closing edge. Recovery passes when the output rises after release and holds the data after closing, with pushout on the release-to-output delay.
-     - Not built yet, because the latch benches are not built (``project:review2:2``).
+     - Built. ``LatchBench.recovery_deck`` in ``jigsaw/latch.py`` releases the clear before (recovery) or after (removal) the closing edge, ``tests/test_latch_bench.py`` checks those decks, and the tables of sg13g2_dllrq_1 are in ``reports/sg13g2_dllrq_1.md``.
    * - 3
      - The limiting pin was chosen from constraints taken at different slews.
      - Every constraint of a cell is simulated at the one slew pair of ``spec/method.toml`` ``[corners]``, at nominal and at each vertex, before the limiting arc is chosen.

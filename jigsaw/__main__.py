@@ -11,14 +11,16 @@ from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
 from jigsaw.config import method
 from jigsaw.discovery import DiscoveryError
-from jigsaw.flow import (FlowError, capacitance, compare_arcs, discover_cells, library,
-                         over_budget, read_discovery, rewrite, sample)
+from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, discover_cells,
+                         library, over_budget, read_discovery, rebuild, rewrite, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
+from jigsaw.report import ReportError
 from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
-KNOWN_ERRORS = (CompareError, DiscoveryError, FlowError, KitError, NetlistError, SimulationError)
+KNOWN_ERRORS = (CompareError, DiscoveryError, FlowError, KitError, NetlistError, ReportError,
+                SimulationError)
 
 
 def main(argv=None):
@@ -39,6 +41,18 @@ def main(argv=None):
     arcs.add_argument("--report", default=str(ROOT / "build" / "reports" / "arcs_vs_kit.md"))
     again = commands.add_parser("rewrite", help="write the committed Liberty again with the current writer")
     again.add_argument("cell")
+    anew = commands.add_parser("rebuild", help="rebuild constraint tables warm on their committed "
+                               "grids into build/lib, and report their change")
+    anew.add_argument("cell")
+    anew.add_argument("tables", nargs="+", help="family names, as 'D setup_rising fall'")
+    against = commands.add_parser("compare", help="fail where a table in build/lib misses the "
+                                  "committed one by more than the unseen-point bound")
+    against.add_argument("cell")
+    against.add_argument("tables", nargs="+")
+    seen = commands.add_parser("unseen-report", help="write reports/unseen_points.md from the cells' "
+                               "reports and signoff's reference entries")
+    seen.add_argument("cells", nargs="+")
+    seen.add_argument("--reference", default="build/signoff/jigsaw/models/reference.slow_1p08V_125C.csv")
     arguments = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(asctime)s %(message)s", datefmt="%H:%M:%S")
     command = "python -m jigsaw " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
@@ -70,6 +84,28 @@ def run(arguments, command):
 
     if arguments.command == "rewrite":
         print(f"rewrote {rewrite(arguments.cell, command)}")
+        return 0
+
+    if arguments.command == "rebuild":
+        summary = rebuild(arguments.cell, arguments.tables, command)
+        for name, rows in summary["comparisons"]:
+            share, change = rows[0][:2]
+            print(f"{name}: largest change {change * 1e3:+.2f} ps, {share:.2f} of the bound")
+        return 0
+
+    if arguments.command == "compare":
+        misses = compare_built(arguments.cell, arguments.tables)
+        for line in misses:
+            print("FAIL rebuilt table misses the committed one:", line)
+        print(f"{arguments.cell}: {len(misses)} entries of {', '.join(arguments.tables)} miss the committed tables")
+        return 1 if misses else 0
+
+    if arguments.command == "unseen-report":
+        from jigsaw.report import unseen_points_report
+
+        path = ROOT / "reports" / "unseen_points.md"
+        unseen_points_report(path, arguments.cells, ROOT / "reports", arguments.reference, command)
+        print(f"wrote {path.relative_to(ROOT)}")
         return 0
 
     if arguments.command == "discover":

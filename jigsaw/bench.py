@@ -56,13 +56,16 @@ class FlopBench:
         self.relaxed_base = settings["constraint"]["relaxed_ns"] * NS
         self.settle_base = settings["delay"]["settle_ns"] * NS
         self.settle_per_farad = settings["delay"]["settle_ns_per_pf"] * NS / 1e-12
-        clocks = behaviour.of_kind("edge_clock")
-        if len(clocks) != 1:
-            raise SimulationError(f"{behaviour.cell}: the flip-flop bench needs one edge clock")
-        self.clock = clocks[0]
+        self.clock = self.find_clock(behaviour)
         self.rising = behaviour.classes[self.clock].active == 1
         self.idle = 0 if self.rising else 1
         self.asyncs = {pin: behaviour.classes[pin] for pin in behaviour.of_kind("async")}
+
+    def find_clock(self, behaviour):
+        clocks = behaviour.of_kind("edge_clock")
+        if len(clocks) != 1:
+            raise SimulationError(f"{behaviour.cell}: the flip-flop bench needs one edge clock")
+        return clocks[0]
 
     # --------------------------------------------------------------------------
     # Timing helpers
@@ -156,7 +159,7 @@ class FlopBench:
         first = 0.2 * NS + sharp
         self.clock_edge(clock, first, self.sharp)
         self.clock_edge(clock, first + self.settle(load), self.sharp, active=False)
-        change = first + self.settle(load) / 2
+        change = self.data_change(first, self.settle(load), 2 * sharp)
         edges = []
         time = first + self.settle(load) + full + 0.5 * NS
         for levels in (rise_levels, fall_levels):
@@ -164,10 +167,18 @@ class FlopBench:
             self.clock_edge(clock, time, slew)
             self.clock_edge(clock, time + hold, slew, active=False)
             edges.append(time)
-            change = time + hold / 2
+            change = self.data_change(time, hold, full)
             time += 2 * hold + 0.5 * NS
         stop = edges[-1] + hold
-        return self.deck("clock to output", drives, load, stop), edges
+        return self.deck(self.clock_title, drives, load, stop), edges
+
+    clock_title = "clock to output"
+
+    def data_change(self, edge, high, full):
+        """When the data change for the next edge of the clock deck, after a pulse that
+        begins at edge, lasts high and has ramps full long: halfway through the pulse,
+        as the flip-flop stores on edges."""
+        return edge + high / 2
 
     def clock_measure(self, waves, edges, slew):
         edge = "rise" if self.rising else "fall"
@@ -203,11 +214,15 @@ class FlopBench:
         if clock_level == self.idle:
             self.clock_edge(clock, first + settle, self.sharp, active=False)
         side_change = {k: v for k, v in side.items() if k not in (self.clock, pin)}
-        self._set_levels(drives, side_change, first + settle / 2 + sharp)
+        self._set_levels(drives, side_change, self.side_change_time(first, settle))
         assert_time = first + 1.5 * settle + self.full(slew) / 2
         drives[pin].to(assert_time, cls.active, slew)
         stop = assert_time + self.full(slew) / 2 + settle
         return self.deck(f"{pin} to output", drives, load, stop), assert_time, forced
+
+    def side_change_time(self, first, settle):
+        """When the side levels of an asynchronous deck change after the state is stored."""
+        return first + settle / 2 + self.full(self.sharp)
 
     def async_measure(self, waves, pin, assert_time, slew, forced):
         cls = self.asyncs[pin]
@@ -276,27 +291,12 @@ class FlopBench:
         that level must be stored. Hold: the pin leaves its level offset after
         the edge and the old level must be stored.
         """
-        after = 1 if pin_edge == "rise" else 0
-        before = 1 - after
-        start_level, stored_level = (after, before) if hold else (before, after)
-        levels = dict(self.inactive_levels(), **side)
-        levels[self.clock] = self.idle
-        stored = self.state_after(dict(levels, **{pin: stored_level}))
-        if stored == self.state_after(dict(levels, **{pin: start_level})):
-            raise SimulationError(f"{pin} does not set the stored state in this side state")
         relaxed = self._in_range(offset, pin_slew, clock_slew)
         full_pin, full_clock = self.full(pin_slew), self.full(clock_slew)
         settle = self.settle(load)
-        drives = self.drives(dict(levels, **{pin: stored_level if preceding else start_level}))
+        start_level, stored_level, stored, drives, first = self.check_start(pin, pin_edge, side, hold,
+                                                                            preceding, settle)
         clock, data = drives[self.clock], drives[pin]
-
-        # Preceding cycle that stores the test edge's value
-        first = 0.2 * NS + self.full(self.sharp)
-        if preceding:
-            self.clock_edge(clock, first, self.sharp)
-            self.clock_edge(clock, first + settle, self.sharp, active=False)
-            data.to(first + 1.5 * settle, start_level, self.sharp)
-            first += 2 * settle
 
         # Start state
         self.clock_edge(clock, first, self.sharp)
@@ -316,6 +316,29 @@ class FlopBench:
         title = f"{pin} {'hold' if hold else 'setup'}"
         return self.constraint_deck(title, drives, load, stop), \
             Marks(test_edge, stored, self.clock, self.active_edge(), clock_slew)
+
+    def check_start(self, pin, pin_edge, side, hold, preceding, settle):
+        """Levels of a setup or hold deck, and its drivers up to the start state: the pin's
+        start level, the level to store, the state stored, the drivers, and the time of the
+        clock edge that stores the start state. A preceding cycle first stores the other
+        level and then sets the pin to its start level."""
+        after = 1 if pin_edge == "rise" else 0
+        before = 1 - after
+        start_level, stored_level = (after, before) if hold else (before, after)
+        levels = dict(self.inactive_levels(), **side)
+        levels[self.clock] = self.idle
+        stored = self.state_after(dict(levels, **{pin: stored_level}))
+        if stored == self.state_after(dict(levels, **{pin: start_level})):
+            raise SimulationError(f"{pin} does not set the stored state in this side state")
+        drives = self.drives(dict(levels, **{pin: stored_level if preceding else start_level}))
+        clock, data = drives[self.clock], drives[pin]
+        first = 0.2 * NS + self.full(self.sharp)
+        if preceding:
+            self.clock_edge(clock, first, self.sharp)
+            self.clock_edge(clock, first + settle, self.sharp, active=False)
+            data.to(first + 1.5 * settle, start_level, self.sharp)
+            first += 2 * settle
+        return start_level, stored_level, stored, drives, first
 
     def recovery_deck(self, pin, side, pin_slew, clock_slew, offset, load, removal=False,
                       preceding=0):

@@ -12,11 +12,13 @@ import numpy as np
 from jigsaw.bench import FlopBench, Probe
 from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, nearest, refine
-from jigsaw.search import SearchError, Start, search
+from jigsaw.latch import LatchBench
+from jigsaw.search import SearchError, Start, limits, search
 from jigsaw.sim import SimulationError
 
 NS = 1e-9
 PF = 1e-12
+PS = 1e-12
 LOG = logging.getLogger("jigsaw")
 
 
@@ -31,7 +33,9 @@ class Recipe:
     header: object
 
     def bench(self):
-        return FlopBench(self.behaviour, list(self.ports), self.netlist, self.corner, self.header)
+        """The bench of the cell's kind: a latch for a level enable, else a flip-flop."""
+        kind = LatchBench if self.behaviour.of_kind("level_enable") else FlopBench
+        return kind(self.behaviour, list(self.ports), self.netlist, self.corner, self.header)
 
     def on(self, netlist):
         return Recipe(self.behaviour, self.ports, Path(netlist), self.corner, self.header)
@@ -53,6 +57,18 @@ def async_task(simulator, recipe, pin, side, slew, load):
     return bench.async_measure(simulator.run(deck), pin, assert_time, slew * NS, forced)
 
 
+def transparent_task(simulator, recipe, pin, side, slew, load):
+    bench = recipe.bench()
+    deck, times, states = bench.transparent_deck(pin, side, slew * NS, load * PF)
+    return bench.transparent_measure(simulator.run(deck), pin, times, states, slew * NS)
+
+
+def release_task(simulator, recipe, pin, side, slew, load):
+    bench = recipe.bench()
+    deck, release, state = bench.release_deck(pin, side, slew * NS, load * PF)
+    return bench.release_measure(simulator.run(deck), pin, release, slew * NS, state)
+
+
 def constraint_task(simulator, recipe, check, constrained, related, start):
     """One entry: the relaxed deck where the check has pushout, then the searches.
 
@@ -72,20 +88,35 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
         if check["pushout"]:
             relaxed = bench.relaxed_delays(*waves_at(bench.relaxed_offset(check, constrained, related)))
 
+        # An offset tighter than the deck can hold is a failing probe, not a run
+        tightest = 0.0 if check["kind"] == "pulse" else -bench.relaxed(constrained, related)
+
         def run(offset):
-            if check["kind"] == "pulse" and offset <= 0:
+            if offset <= tightest:
                 return Probe(offset, False, None, None)
             waves, marks = waves_at(offset)
             return bench.check_probe(waves, marks, offset, relaxed)
 
-        result = search(run, Start(*(None if v is None else v * NS for v in start[:2]), start[2] * NS),
-                        pushout=check["pushout"])
+        slope, tau = (tuple(start[3:5]) + (None, None))[:2]
+        result = search(run, Start(*(None if v is None else v * NS for v in start[:2]), start[2] * NS,
+                                   None if slope is None else slope / NS,
+                                   None if tau is None else tau * NS), pushout=check["pushout"])
+        if result.value - tightest <= 2 * limits()["resolution"]:
+            raise SearchError(f"the boundary lies at the deck's tightest offset, {tightest / PS:.1f} ps")
     except (SearchError, SimulationError) as error:
         return {"error": f"{error} (start {start})", "transients": simulator.transients}
-    return {"pass_fail": result.pass_fail / NS,
+    return {"pass_fail": result.pass_fail / NS, "stored": check.get("stored"),
             "pushout": None if result.pushout is None else result.pushout / NS,
             "value": result.value / NS, "transients": result.transients + (relaxed is not None),
-            "probes": {"relaxed": int(relaxed is not None), **result.counts}}
+            "slope": None if result.slope is None else result.slope * NS,
+            "tau": None if result.tau is None else result.tau / NS,
+            "probes": {"relaxed": int(relaxed is not None), **result.counts},
+            "trace": {"check": {k: v for k, v in check.items() if k != "side"},
+                      "slews": (constrained / NS, related / NS), "start": list(start),
+                      "relaxed": None if relaxed is None else [d / NS for d in relaxed.values()]
+                      if isinstance(relaxed, dict) else relaxed / NS,
+                      "probes": [(p.offset / NS, p.passed, p.pushout_ratio) for p in result.probes],
+                      "counts": result.counts}}
 
 
 def capacitance_task(simulator, recipe, pin, levels, slew, load):
@@ -168,9 +199,13 @@ def _constraint_combine(results, keys):
     for result in results:
         for step, count in result.get("probes", {}).items():
             probes[step] = probes.get(step, 0) + count
-    return {key: governing["value"], "pass_fail": governing["pass_fail"],
-            "pushout": governing["pushout"], "transients": sum(r["transients"] for r in results),
-            "probes": probes}
+    # Each stored value's own criteria, so that its next search starts from them
+    own = {f"{name}@{r['stored']}": r[name] for r in results if r.get("stored") is not None
+           for name in ("pass_fail", "pushout", "slope", "tau")}
+    return {**own, key: governing["value"], "pass_fail": governing["pass_fail"],
+            "pushout": governing["pushout"], "slope": governing.get("slope"),
+            "tau": governing.get("tau"), "transients": sum(r["transients"] for r in results),
+            "probes": probes, "traces": [r["trace"] for r in results if "trace" in r]}
 
 
 CONSTRAINT_KINDS = {
@@ -198,9 +233,30 @@ def families(behaviour, recipe, header):
             lambda point, grid, pairs=pairs: [(clock_task, (recipe, r, f) + point) for r, f in pairs],
             _slowest))
 
-    # asynchronous pins to outputs
-    # A latch's release arc leaves the output opposite to the forced value, and has no family yet
+    # data to outputs through the open latch
+    for pin in behaviour.of_kind("data"):
+        arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.timing_type == "combinational"]
+        if not arcs:
+            continue
+        tables = {(a.pin, key): _address(a, key) for a in arcs
+                  for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        result.append(_side_family(f"{pin} to outputs", transparent_task, recipe, pin, arcs, tables,
+                                   delay_axes(header, start)))
+
+    # asynchronous pins to outputs, and a latch's release through the open latch,
+    # which leaves the output at the data opposite to the forced value
     for pin in behaviour.of_kind("async"):
+        forces = behaviour.classes[pin].forces
+        releases = [a for a in behaviour.arcs if a.related_pin == pin and a.pin in forces
+                    and a.timing_type == ("clear" if forces[a.pin] else "preset")]
+        if releases:
+            tables = {}
+            for arc in releases:
+                edge = "fall" if forces[arc.pin] else "rise"
+                for key in (f"cell_{edge}", f"{edge}_transition"):
+                    tables[(arc.pin, key)] = _address(arc, key)
+            result.append(_side_family(f"{pin} release to outputs", release_task, recipe, pin, releases,
+                                       tables, delay_axes(header, start)))
         forces = behaviour.classes[pin].forces
         arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.pin in forces
                 and a.timing_type == ("preset" if forces[a.pin] else "clear")]
@@ -228,11 +284,11 @@ def families(behaviour, recipe, header):
         for edge in _constraint_edges(arc, kind, behaviour):
             key = f"{edge}_constraint"
             check = {"kind": kind, "pin": arc.pin, "edge": edge, "side": side,
-                     "pushout": kind != "removal", "level": 1 if edge == "rise" else 0}
+                     "pushout": _has_pushout(kind, behaviour), "level": 1 if edge == "rise" else 0}
             if kind == "removal":
                 check["preceding"] = settings["constraint"]["removal_preceding_cycles"]
             checks = [check]
-            if kind == "pulse" and behaviour.classes[arc.pin].kind == "edge_clock":
+            if kind == "pulse" and behaviour.classes[arc.pin].kind in ("edge_clock", "level_enable"):
                 checks = [dict(check, stored=1), dict(check, stored=0)]
             result.append(Family(
                 f"{arc.pin} {arc.timing_type} {edge}", kind,
@@ -241,6 +297,18 @@ def families(behaviour, recipe, header):
                     [(constraint_task, (recipe, c) + _pair(point) + (_start(c, point, grid),)) for c in checks],
                 _constraint_combine, check))
     return result
+
+
+def _side_family(name, task, recipe, pin, arcs, tables, axes):
+    """A delay family that runs the task once in each side state of the arcs, slowest kept."""
+    sides = arcs[0].side_states or [{}]
+    return Family(name, "delay", axes, tables,
+                  lambda point, grid: [(task, (recipe, pin, _others(s, pin)) + point) for s in sides],
+                  _slowest)
+
+
+def _others(side, pin):
+    return {k: v for k, v in side.items() if k != pin}
 
 
 def _address(arc, key):
@@ -263,8 +331,18 @@ def _constraint_side(arc):
     return {k: v for k, v in sides[0].items() if k not in (arc.pin, arc.related_pin)}
 
 
+def _has_pushout(kind, behaviour):
+    """Removal never has an output edge to push out, and neither has a latch's hold,
+    whose output keeps its value (shared/architecture.md section 7)."""
+    if kind == "removal":
+        return False
+    return not (kind == "hold" and behaviour.of_kind("level_enable"))
+
+
 def _constraint_edges(arc, kind, behaviour):
     cls = behaviour.classes[arc.pin]
+    if kind == "pulse" and cls.kind == "level_enable":
+        return ["rise" if cls.active else "fall"]
     if kind in ("setup", "hold") or cls.kind != "async":
         return ["rise", "fall"]
     if kind == "pulse":
@@ -286,19 +364,40 @@ def _start(check, point, grid):
     cold from a wide step.
     """
     settings = method()["constraint"]
+    suffix = f"@{check['stored']}" if check.get("stored") is not None else ""
     names = ("pushout", "pass_fail") if check["pushout"] else ("pass_fail",)
+    shape = (_nearest_slope(grid, point, suffix) if check["pushout"] else None,
+             _median_tau(grid, suffix))
     if grid.values and not grid.missing():
-        found = {name: _estimate(grid, point, name) for name in names}
-        return found.get("pushout"), found["pass_fail"], settings["near_step_ps"] * 1e-3
+        found = {name: _estimate(grid, point, name + suffix) for name in names}
+        return (found.get("pushout"), found["pass_fail"], settings["near_step_ps"] * 1e-3) + shape
     if grid.values:
-        found = {name: _neighbours(grid, point, name) for name in names}
-        return found.get("pushout"), found["pass_fail"], settings["neighbour_step_ps"] * 1e-3
+        found = {name: _neighbours(grid, point, name + suffix) for name in names}
+        return (found.get("pushout"), found["pass_fail"], settings["neighbour_step_ps"] * 1e-3) + shape
     if grid.warm is not None:
         warm = grid.warm(point)
         if warm is not None:
-            return warm[1], warm[0], settings["warm_step_ps"] * 1e-3
+            return (warm[1], warm[0], settings["warm_step_ps"] * 1e-3) + shape
     cold = (settings["pulse_start_ps"] if check["kind"] == "pulse" else 0.0) * 1e-3
-    return (cold if check["pushout"] else None), cold, settings["cold_step_ps"] * 1e-3
+    # A cold start predicts one criterion only, so that no gap between them is assumed
+    if check["pushout"]:
+        return (cold, None, settings["cold_step_ps"] * 1e-3) + shape
+    return (None, cold, settings["cold_step_ps"] * 1e-3) + shape
+
+
+def _median_tau(grid, suffix=""):
+    """Median over the solved entries of the delay's time constant next to the pass-fail
+    boundary, in ns; the cell's regeneration sets it, so it varies little over a table."""
+    found = [v["tau" + suffix] for table in (grid.checked, grid.values) for v in table.values()
+             if v.get("tau" + suffix) is not None]
+    return float(np.median(found)) if found else None
+
+
+def _nearest_slope(grid, point, suffix=""):
+    """The pushout slope of the nearest solved entry, grid point or midpoint, in ratio per ns."""
+    solved = {p: v["slope" + suffix] for table in (grid.checked, grid.values) for p, v in table.items()
+              if v.get("slope" + suffix) is not None}
+    return solved[nearest(solved, point)] if solved else None
 
 
 def _estimate(grid, point, name):
@@ -307,7 +406,7 @@ def _estimate(grid, point, name):
     Constraints curve strongly in slew, so this predicts a midpoint several
     times closer than the bilinear table does; the table itself stays bilinear.
     """
-    if any(grid.values[p][name] is None for p in grid.points()):
+    if any(grid.values[p].get(name) is None for p in grid.points()):
         return None
     table = grid.table(name)
     values = np.atleast_2d(table.values) if table.index_2 is not None else table.values[:, None]

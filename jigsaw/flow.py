@@ -16,7 +16,7 @@ from jigsaw.arcs import Behaviour
 from jigsaw.characterise import (PF, Recipe, capacitance_task, constraint_task, evaluate,
                                  families, run_family)
 from jigsaw.config import accuracy, method
-from jigsaw.grid import nearest
+from jigsaw.grid import bound, nearest
 from jigsaw.kit import Kit
 from jigsaw.liberty import read_cell, read_generator, read_tables, write_library
 from jigsaw.model import CellModel, Pin, Sequential, TestCell, TimingArc
@@ -93,29 +93,40 @@ def run_all(workers, chosen, refined):
 
 def unseen(workers, direct_families, outcomes):
     """Direct runs on the kit's own netlist file at eight points per table."""
-
-    count = accuracy()["unseen"]["points_per_table"]
     by_name = {f.name: f for f in direct_families}
-    jobs = []
-    for outcome in outcomes:
-        if outcome.grid is None:
-            continue
-        family = by_name[outcome.family.name]
-        points = draw(outcome.grid.axes, count, family.name)
-        jobs.append((outcome, family, points))
-
-    def run(job):
-        outcome, family, points = job
-        ledger = type(outcome)(family)
-        values = evaluate(workers, family, points, outcome.grid, ledger)
-        tables = {key: outcome.grid.table(key) for key in family.tables}
-        return outcome.family.name, compare(tables, values), ledger.transients
-
+    jobs = [(o, by_name[o.family.name]) for o in outcomes if o.grid is not None]
     results = {}
     with ThreadPoolExecutor(max(len(jobs), 1)) as threads:
-        for name, errors, transients in threads.map(run, jobs):
-            results[name] = (errors, transients)
+        for name, found in zip([o.family.name for o, _ in jobs],
+                               threads.map(lambda job: unseen_one(workers, *job), jobs)):
+            results[name] = found
     return results
+
+
+def unseen_one(workers, outcome, family):
+    """(errors, transients) of one family's unseen points, run on the direct family."""
+    count = accuracy()["unseen"]["points_per_table"]
+    points = draw(outcome.grid.axes, count, family.name)
+    ledger = type(outcome)(family)
+    values = evaluate(workers, family, points, outcome.grid, ledger)
+    tables = {key: outcome.grid.table(key) for key in family.tables}
+    return compare(tables, values), ledger.transients
+
+
+def run_with_unseen(workers, chosen, direct_families):
+    """Each family refined and then checked at its unseen points in one thread, so that
+    the unseen points of a finished family fill the cores that others leave idle."""
+    by_name = {f.name: f for f in direct_families}
+
+    def one(family):
+        outcome = run_family(workers, family, refined=True)
+        if outcome.grid is None:
+            return outcome, None
+        return outcome, unseen_one(workers, outcome, by_name[family.name])
+
+    with ThreadPoolExecutor(max(len(chosen), 1)) as threads:
+        found = list(threads.map(one, chosen))
+    return [o for o, _ in found], {o.family.name: c for o, c in found if c is not None}
 
 
 # ------------------------------------------------------------------------------
@@ -215,6 +226,11 @@ def criteria_path(ctx):
     return ROOT / "reports" / f"{ctx.cell}_constraints.csv"
 
 
+def baseline_path(ctx):
+    """Criteria of an earlier build that a report compares with, where one is kept."""
+    return ROOT / "reports" / "baseline" / f"{ctx.cell}_constraints.csv"
+
+
 def write_criteria(path, outcomes):
     rows = []
     for outcome in outcomes:
@@ -273,7 +289,13 @@ def library(cell, command, copy=True):
     previous = None
     if criteria_path(ctx).is_file():
         previous = {"source": f"{criteria_path(ctx).relative_to(ROOT)} as it stood before this build",
+                    "title": "the previous build's criteria file",
                     "criteria": read_criteria(criteria_path(ctx))}
+    baseline = None
+    if baseline_path(ctx).is_file():
+        baseline = {"source": str(baseline_path(ctx).relative_to(ROOT)),
+                    "title": "the baseline build's criteria, whose first line names it",
+                    "criteria": read_criteria(baseline_path(ctx))}
     behaviour = discover(ctx)
     recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
     direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
@@ -282,8 +304,7 @@ def library(cell, command, copy=True):
         if family.kind != "delay" and previous is not None:
             family.warm = warm_from(previous["criteria"].get(family.name, {}))
     with pool(ctx, "library") as workers:
-        outcomes = run_all(workers, chosen, refined=True)
-        checks = unseen(workers, families(behaviour, direct, ctx.header), outcomes)
+        outcomes, checks = run_with_unseen(workers, chosen, families(behaviour, direct, ctx.header))
         caps = capacitances(workers, ctx, behaviour, recipe)
         history = history_shifts(workers, ctx, recipe, outcomes)
     tables, misses = {}, []
@@ -309,7 +330,7 @@ def library(cell, command, copy=True):
     summary = {"cell": cell, "command": command, "seconds": time.time() - began, "library": path,
                "ledger": dict(ctx.ledger), "misses": misses, "behaviour": behaviour,
                "outcomes": outcomes, "unseen": checks, "capacitance": caps, "previous": previous,
-               "history": history}
+               "history": history, "baseline": baseline}
     from jigsaw.report import library_report
 
     library_report(ROOT / "reports" / f"{cell}.md", summary)
@@ -350,9 +371,9 @@ SAMPLE = {"CLK to outputs": "ci_delay", "D setup_rising rise": "ci_constraint",
           "D hold_rising rise": "ci_constraint"}
 
 
-def sample(cell, command):
-    """Rebuild the sample tables warm from the committed ones and check unseen points."""
-    began = time.time()
+def committed_start(cell):
+    """What a warm rebuild on the committed grids needs: the context, the committed cell
+    and its tables, its criteria, the cell's behaviour and the recipe of its decks."""
     ctx = context(cell)
     committed_path = library_path(ctx, committed=True)
     committed = read_cell(committed_path)
@@ -360,6 +381,13 @@ def sample(cell, command):
     criteria = read_criteria(criteria_path(ctx))
     behaviour = discover(ctx)
     recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    return ctx, committed, tables, criteria, behaviour, recipe
+
+
+def sample(cell, command):
+    """Rebuild the sample tables warm from the committed ones and check unseen points."""
+    began = time.time()
+    ctx, committed, tables, criteria, behaviour, recipe = committed_start(cell)
     direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
     everything = families(behaviour, recipe, ctx.header)
     chosen = [f for f in everything if f.name in SAMPLE]
@@ -402,6 +430,102 @@ def sample(cell, command):
 
     sample_report(ctx.build / "reports" / f"{cell}_sample.md", summary)
     return summary
+
+
+# ------------------------------------------------------------------------------
+# One table rebuilt against the committed one
+# ------------------------------------------------------------------------------
+
+def rebuild(cell, names, command):
+    """Rebuild constraint tables warm on their committed grids, and write the committed
+    library with them in place to build/lib; the comparison goes to the report only."""
+    began = time.time()
+    ctx, committed, tables, criteria, behaviour, recipe = committed_start(cell)
+    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in names]
+    unknown = sorted(set(names) - {f.name for f in chosen})
+    if unknown:
+        raise FlowError(f"{cell} has no table family {unknown}")
+    for family in chosen:
+        if family.kind == "delay":
+            raise FlowError(f"{family.name} is not a constraint table")
+        table = tables[next(iter(family.tables.values()))]
+        family.axes = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        family.warm = warm_from(criteria.get(family.name, {}))
+    with pool(ctx, "rebuild") as workers:
+        outcomes = run_all(workers, chosen, refined=False)
+    comparisons = []
+    for outcome in outcomes:
+        if outcome.grid is None:
+            raise FlowError(f"{outcome.family.name}: {outcome.error}")
+        for key, address in outcome.family.tables.items():
+            rebuilt = outcome.grid.table(key)
+            comparisons.append((outcome.family.name, compare_table(tables[address], rebuilt)))
+            _replace(committed, address, rebuilt)
+    write_library(library_path(ctx), committed, ctx.header, ctx.corner.name, command)
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began,
+               "transients": sum(o.transients for o in outcomes), "comparisons": comparisons}
+    from jigsaw.report import rebuild_report
+
+    rebuild_report(rebuild_report_path(ctx), summary)
+    return summary
+
+
+def rebuild_report_path(ctx):
+    return ctx.build / "reports" / f"{ctx.cell}_rebuild.md"
+
+
+def compare_table(committed, rebuilt):
+    """Each entry's change against the unseen-point bound, the worst first.
+
+    Returns (share, change_ns, point, committed_ns, rebuilt_ns) rows, share
+    being the change over the larger of 5 % of the committed value and 2 ps.
+    """
+    bounds = accuracy()["unseen"]
+    old, new = np.atleast_2d(committed.values), np.atleast_2d(rebuilt.values)
+    axes = [list(committed.index_1)] + ([] if committed.index_2 is None else [list(committed.index_2)])
+    new_axes = [list(rebuilt.index_1)] + ([] if rebuilt.index_2 is None else [list(rebuilt.index_2)])
+    if axes != new_axes or old.shape != new.shape:
+        raise FlowError("the rebuilt table has another grid than the committed one")
+    rows = []
+    for index in np.ndindex(old.shape):
+        change = float(new[index] - old[index])
+        limit = bound(float(old[index]), bounds["error_pct"], bounds["error_ps"])
+        point = tuple(axis[i] for axis, i in zip(axes, index))
+        rows.append((abs(change) / limit, change, point, float(old[index]), float(new[index])))
+    return sorted(rows, key=lambda r: -r[0])
+
+
+def compare_built(cell, names):
+    """Lines for each entry of the named tables in build/lib that misses the committed
+    table by more than the unseen-point bound; no simulation."""
+    ctx = context(cell)
+    built_path, committed_path = library_path(ctx), library_path(ctx, committed=True)
+    if not built_path.is_file():
+        raise FlowError(f"{built_path} is missing; run the rebuild first")
+    built, committed = read_tables(built_path), read_tables(committed_path)
+    misses = []
+    for name in names:
+        addresses = _constraint_addresses(committed, name)
+        if not addresses:
+            raise FlowError(f"{committed_path} has no constraint table {name!r}")
+        for address in addresses:
+            if address not in built:
+                raise FlowError(f"{built_path} has no table {address}")
+            for share, change, point, old, new in compare_table(committed[address], built[address]):
+                if share > 1.0:
+                    slews = ", ".join(f"{x * 1e3:.1f}" for x in point)
+                    misses.append(f"{name} at slews {slews} ps: {old * 1e3:.2f} ps committed, "
+                                  f"{new * 1e3:.2f} ps rebuilt, {share:.2f} of the bound")
+    return misses
+
+
+def _constraint_addresses(tables, name):
+    """Addresses of a family named 'PIN TIMING_TYPE EDGE', as the families name them."""
+    words = name.split()
+    if len(words) != 3:
+        return []
+    pin, timing_type, edge = words
+    return [a for a in tables if a[0] == pin and a[2] == timing_type and a[4] == f"{edge}_constraint"]
 
 
 def over_budget(spent, budget):

@@ -24,6 +24,14 @@ def _unseen_rows(summary):
     return rows
 
 
+def entry_mean(outcomes):
+    """Transients of the constraint tables over their distinct searched points."""
+    constraint = [o for o in outcomes if o.grid is not None and o.family.kind != "delay"]
+    points = sum(len(set(o.grid.values) | set(o.grid.checked)) for o in constraint)
+    transients = sum(o.transients for o in constraint)
+    return transients, points
+
+
 def _constraint_rows(outcomes):
     rows = []
     for outcome in outcomes:
@@ -97,6 +105,7 @@ def _history_section(summary):
         "| Table | Slews (ps) | Pass-fail shift | Pushout shift | Written from |",
         "|---|---|---|---|---|",
     ]
+    notes = []
     for (name, point), runs in history.items():
         alone, after = runs[0], runs[1]
         shifts = [f"{(after[key] - alone[key]) * 1e3:.2f}" if alone[key] is not None else ""
@@ -104,22 +113,43 @@ def _history_section(summary):
         written = "preceding cycle" if runs["written"] else "start state alone"
         where = ", ".join(f"{x * 1e3:.1f}" for x in point)
         lines.append(f"| {name} | {where} | {shifts[0]} | {shifts[1]} | {written} |")
-    lines += [
-        "",
-        "A shift above 0.1 ps is the clear pin's, whose clear leaves a node that settles over tens",
-        "of ns. Recovery is written from RESET_B asserted at the operating point and removal after",
-        "a preceding cycle, because each of these needs the later release.",
-        "",
-    ]
+        notes += _history_note(name, alone, after, runs["written"])
+    lines.append("")
+    if notes:
+        lines += ["Shifts above 0.1 ps, where the written history decides the value:", ""] + notes
+    else:
+        lines.append("No shift exceeds 0.1 ps, so the start state alone serves every table.")
+    lines.append("")
     return lines
 
 
-def _previous_section(summary):
-    previous = summary.get("previous")
-    if not previous:
+def _history_note(name, alone, after, written):
+    """A line for a table whose written value moves by more than 0.1 ps with a preceding
+    cycle, saying whether its written history gives the larger, safer value."""
+    value_alone, value_after = alone["value"], after["value"]
+    shift = (value_after - value_alone) * 1e3
+    if abs(shift) <= 0.1:
         return []
+    kept, other = (value_after, value_alone) if written else (value_alone, value_after)
+    history = "a preceding cycle" if written else "the start state alone"
+    if kept >= other:
+        return [f"- {name}: a preceding cycle moves the written value by {shift:+.2f} ps; it is written "
+                f"from {history}, the larger value."]
+    return [f"- {name}: a preceding cycle moves the written value by {shift:+.2f} ps; it is written "
+            f"from {history}, {(other - kept) * 1e3:.2f} ps below the larger value."]
+
+
+def _previous_section(summary):
+    lines = []
+    for previous in (summary.get("baseline"), summary.get("previous")):
+        if previous:
+            lines += _change_section(summary, previous)
+    return lines
+
+
+def _change_section(summary, previous):
     return [
-        f"The table below compares each constraint table with the previous build's criteria file "
+        f"The table below compares each constraint table with {previous['title']} "
         f"({previous['source']}), at the index points that both builds ran. The change is that of",
         "the value written to the Liberty, the larger of the two criteria.",
         "",
@@ -169,6 +199,9 @@ def library_report(path, summary):
         "|---|---|---|---|---|---|---|",
         *_constraint_rows(outcomes),
         "",
+        "Over the whole build, the constraint tables ran {0} transients at {1} distinct points, "
+        "{2:.2f} an entry.".format(*entry_mean(outcomes), entry_mean(outcomes)[0] / max(entry_mean(outcomes)[1], 1)),
+        "",
         *_previous_section(summary),
         *_history_section(summary),
         "## 4 Unseen points",
@@ -198,8 +231,13 @@ def library_report(path, summary):
     else:
         lines.append("Every table passed and is in the written library.")
     lines += ["", "## 7 Transients by step", "", "| Step | Transients |", "|---|---|"]
-    for step, count in ledger.items():
+    steps = dict(ledger)
+    steps["delay tables"] = sum(o.transients for o in outcomes if o.family.kind == "delay")
+    steps["constraint tables"] = sum(o.transients for o in outcomes if o.family.kind != "delay")
+    steps["unseen points"] = sum(t for _, t in summary["unseen"].values())
+    for step, count in steps.items():
         lines.append(f"| {step} | {count} |")
+    lines.append(f"| all | {transients} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -314,5 +352,131 @@ def arcs_report(path, command, behaviours, result):
         lines += ["", "These explanations match no difference any more:", ""]
         lines += [f"- {d.text()}" for d in result["stale"]]
 
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def rebuild_report(path, summary):
+    bounds = accuracy()["unseen"]
+    lines = [f"# Rebuilt constraint tables of {summary['cell']}", "",
+             f"Made by `{summary['command']}` in {summary['seconds'] / 60:.1f} minutes and "
+             f"{summary['transients']} transients, warm from the committed criteria on the committed grid.",
+             f"Each entry is compared with the committed table; the bound is {bounds['error_pct']} % "
+             f"or {bounds['error_ps']} ps, the larger.", "",
+             "| Table | Slews (ps) | Committed (ps) | Rebuilt (ps) | Change (ps) | Share of bound |",
+             "|---|---|---|---|---|---|"]
+    for name, rows in summary["comparisons"]:
+        smallest = min(rows, key=lambda r: r[2])
+        for share, change, point, old, new in [rows[0], smallest]:
+            slews = ", ".join(f"{x * 1e3:.1f}" for x in point)
+            lines.append(f"| {name} | {slews} | {old * 1e3:.2f} | {new * 1e3:.2f} | "
+                         f"{change * 1e3:+.2f} | {share:.2f} |")
+    lines += ["", "Each table gives its worst entry, then its entry at the smallest slews."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Unseen points and kit medians over cells
+# ------------------------------------------------------------------------------
+
+class ReportError(ValueError):
+    pass
+
+
+def read_unseen_section(path):
+    """(family, table, error_ps, error_pct, share, result) rows of section 4 of a cell's report."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = lines.index("## 4 Unseen points")
+    except ValueError:
+        raise ReportError(f"{path} has no section 4 Unseen points") from None
+    rows, header = [], False
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        if not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells[0] == "Family":
+            header = True
+            continue
+        if set(line) <= set("|-"):
+            continue
+        if len(cells) != 6 or cells[5] not in ("pass", "miss"):
+            raise ReportError(f"{path}: cannot read the unseen-point row {line!r}")
+        try:
+            rows.append((cells[0], cells[1], float(cells[2]), float(cells[3]), float(cells[4]), cells[5]))
+        except ValueError:
+            raise ReportError(f"{path}: cannot read the unseen-point row {line!r}") from None
+    if not header or not rows:
+        raise ReportError(f"{path}: section 4 holds no unseen-point table")
+    return rows
+
+
+def kit_medians(path):
+    """Per cell, the median relative error of signoff's reference entries, in %, for the
+    delay and slew tables and for the constraints apart: {cell: (plain, constraints, count)}."""
+    import csv
+
+    constraint_types = ("setup", "hold", "recovery", "removal", "min_pulse_width", "non_seq")
+    errors = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"cell", "timing_type", "own_ps", "kit_ps"} <= set(reader.fieldnames):
+            raise ReportError(f"{path} lacks the columns cell, timing_type, own_ps and kit_ps")
+        for row in reader:
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}: cannot read the row {row}") from None
+            if kit == 0:
+                continue
+            kind = "constraints" if row["timing_type"].startswith(constraint_types) else "plain"
+            errors.setdefault(row["cell"], {}).setdefault(kind, []).append(abs(own - kit) / abs(kit) * 100)
+    if not errors:
+        raise ReportError(f"{path} holds no entry")
+    return {cell: (float(np.median(found["plain"])) if found.get("plain") else None,
+                   float(np.median(found["constraints"])) if found.get("constraints") else None,
+                   len(found.get("plain", [])))
+            for cell, found in errors.items()}
+
+
+def unseen_points_report(path, cells, reports, reference, command):
+    """Worst unseen-point error per table and per cell, with each cell's kit median."""
+    medians = kit_medians(reference)
+    lines = [
+        "# Unseen points and kit medians of the characterised cells",
+        "",
+        f"Made by `{command}` from section 4 of each cell's report in `reports/`, which its full build",
+        f"wrote, and from signoff's reference entries in `{reference}`, which the last `signoff run` wrote.",
+        "A share is the error over the bound, 5 % or 2 ps, the larger; at most 1.00 passes. A table",
+        "that misses is left out of the written library and stands on `signoff/pending` by name.",
+        "Each cell's kit median is taken over signoff's reference entries of that cell. signoff",
+        "judges the delays and slews; constraints, whose definitions differ from the kit's, are",
+        "given apart and are not judged.",
+        "",
+        "## 1 Per cell",
+        "",
+        "| Cell | Tables | Left out | Worst share | Worst table | Worst share written | Kit median, delays and slews (%) | Kit entries | Kit median, constraints (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    per_table = []
+    for cell in cells:
+        rows = read_unseen_section(Path(reports) / f"{cell}.md")
+        worst = max(rows, key=lambda r: r[4])
+        plain, constraints, count = medians.get(cell, (None, None, 0))
+        if plain is None:
+            raise ReportError(f"{reference} holds no delay or slew entry of {cell}")
+        written = [r[4] for r in rows if r[5] == "pass"]
+        lines.append(f"| {cell} | {len(rows)} | {len(rows) - len(written)} | {worst[4]:.2f} | "
+                     f"{worst[0]}: {worst[1]} | {max(written, default=0.0):.2f} | {plain:.2f} | "
+                     f"{count} | {'' if constraints is None else f'{constraints:.2f}'} |")
+        per_table += [(cell,) + r for r in rows]
+    lines += ["", "## 2 Per table", "",
+              "| Cell | Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |",
+              "|---|---|---|---|---|---|---|"]
+    for cell, family, table, ps, pct, share, result in per_table:
+        lines.append(f"| {cell} | {family} | {table} | {ps:.2f} | {pct:.2f} | {share:.2f} | {result} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")

@@ -9,6 +9,9 @@ from jigsaw.config import accuracy, method
 
 PS = 1e-12
 
+# The margin from the pass-fail boundary within which the delay follows the logarithmic law
+LAW_MARGIN_PS = 10.0
+
 
 class SearchError(RuntimeError):
     pass
@@ -28,6 +31,35 @@ class SearchResult:
         return len(self.probes)
 
     @property
+    def slope(self):
+        """Change of the pushout ratio per second at the pushout boundary, from the
+        two probes with delays nearest it, or None."""
+        if self.pushout is None:
+            return None
+        delayed = sorted((p for p in self.probes if _ratio(p) is not None),
+                         key=lambda p: abs(p.offset - self.pushout))[:2]
+        if len(delayed) < 2 or delayed[0].offset == delayed[1].offset:
+            return None
+        (x1, r1), (x2, r2) = [(p.offset, _ratio(p)) for p in delayed]
+        return (r1 - r2) / (x1 - x2)
+
+    @property
+    def tau(self):
+        """Time constant of delay = a - tau ln(offset - pass_fail), from the two passing
+        probes nearest the boundary whose margins are 0.3 to 10 ps, or None."""
+        if self.pass_fail is None:
+            return None
+        edge = self.pass_fail - 0.5 * accuracy()["constraints"]["resolution_ps"] * PS
+        near = sorted((p for p in self.probes if p.passed and p.delay is not None
+                       and 0.3 * PS <= p.offset - edge <= LAW_MARGIN_PS * PS),
+                      key=lambda p: p.offset)[:2]
+        if len(near) < 2 or near[0].offset == near[1].offset:
+            return None
+        (x1, d1), (x2, d2) = [(p.offset - edge, p.delay) for p in near]
+        tau = (d1 - d2) / math.log(x2 / x1)
+        return tau if tau > 0 else None
+
+    @property
     def value(self):
         values = [v for v in (self.pass_fail, self.pushout) if v is not None]
         if not values:
@@ -40,12 +72,18 @@ class Start:
     """Where each criterion's search begins, in seconds, and its first step.
 
     pushout and pass_fail are predictions; a missing one is taken from the
-    other. half is the first step away from the prediction.
+    other. half is the first step away from the prediction. slope, where a
+    solved neighbour gives it, is the change of the pushout ratio per second
+    of offset at that neighbour's boundary, for a Newton step from the first
+    probe. tau, where solved neighbours give it, is the time constant of the
+    logarithmic rise of the output delay next to the pass-fail boundary.
     """
 
     pushout: float | None
     pass_fail: float | None
     half: float
+    slope: float | None = None
+    tau: float | None = None
 
 
 def limits():
@@ -56,6 +94,9 @@ def limits():
         "pushout": 1 + bounds["pushout_pct"] / 100,
         "widen": settings["widen_factor"],
         "widenings": settings["max_widenings"],
+        "pass_fail_step": settings["pass_fail_step_ps"] * PS,
+        "pass_fail_widen": settings["pass_fail_widen_factor"],
+        "aim_past": settings["aim_past_share"] * bounds["resolution_ps"] * PS,
     }
 
 
@@ -77,17 +118,21 @@ def search(run, start, pushout=True, settings=None):
     found, counts = None, {}
     if pushout:
         first = start.pushout if start.pushout is not None else start.pass_fail
-        criterion = Criterion(run, probes, settings, passes_pushout, target)
+        criterion = Criterion(run, probes, settings, passes_pushout, target, start.slope)
         found = criterion.find(first, start.half)
         counts["pushout"] = criterion.count
 
-    # Pass-fail lies below the pushout result by about the predicted gap
-    guess = start.pass_fail
+    # Pass-fail lies below the pushout result by about the predicted gap, and a
+    # known gap starts it with the pass-fail step, a power of two times the resolution
+    guess, step = start.pass_fail, start.half
     if found is not None:
-        gap = 0.0 if None in (start.pushout, start.pass_fail) else start.pushout - start.pass_fail
+        known = None not in (start.pushout, start.pass_fail)
+        gap = start.pushout - start.pass_fail if known else 0.0
         guess = found - max(gap, 0.0)
-    criterion = Criterion(run, probes, settings, lambda p: p.passed)
-    pass_fail = criterion.find(guess, start.half)
+        if known:
+            step = settings["pass_fail_step"]
+    criterion = Criterion(run, probes, settings, lambda p: p.passed, tau=start.tau)
+    pass_fail = criterion.find(guess, step)
     counts["pass_fail"] = criterion.count
 
     # A pushout boundary below the pass-fail one means the delay grew by less than the target
@@ -106,9 +151,9 @@ class Criterion:
     logarithmic rise of the delay; every step is clamped inside the bracket.
     """
 
-    def __init__(self, run, probes, settings, passes, target=None):
+    def __init__(self, run, probes, settings, passes, target=None, slope=None, tau=None):
         self.run, self.probes, self.settings = run, probes, settings
-        self.passes, self.target = passes, target
+        self.passes, self.target, self.slope, self.tau = passes, target, slope, tau
         self.count = 0
         self.weights = {"low": 1.0, "high": 1.0}
         self.last, self.streak = None, 0
@@ -157,20 +202,22 @@ class Criterion:
             if low is not None and high is not None and high.offset - low.offset <= resolution:
                 return high.offset
             if low is None or high is None:
-                if widenings > self.settings["widenings"]:
+                # Doubling from a small pass-fail step needs twice the widenings to reach as far
+                if widenings > self.settings["widenings"] * (1 if self.target is not None else 2):
                     raise SearchError("no " + ("failing" if low is None else "passing") +
                                       " offset found after widening the bracket")
                 self.probe(self.outward(low, high, step))
-                step *= self.settings["widen"]
+                step *= self.settings["widen" if self.target is not None else "pass_fail_widen"]
                 widenings += 1
                 continue
 
-            # Without a delay to follow, step out from the guess before halving a wide bracket
-            if self.target is None and anchored and high.offset - low.offset > 2 * step:
+            # Without a delay to follow, step out from the guess, doubling, before
+            # halving a wide bracket, so that the bracket found is a step wide
+            if self.target is None and anchored and high.offset - low.offset > step:
                 last = self.probes[-1]
                 offset = last.offset + (-step if self.passes(last) else step)
                 self.probe(_inside(offset, low.offset, high.offset, resolution))
-                step *= self.settings["widen"]
+                step *= self.settings["pass_fail_widen"]
                 continue
             self.probe(self.inward(low, high))
 
@@ -179,18 +226,30 @@ class Criterion:
 
         Where two delays give the curve, the probe goes half as far again as
         the secant through them reaches, because the delay flattens away from
-        the boundary and the secant falls short, but never more than three
-        widenings at once.
+        the boundary and the secant falls short; where one delay and the
+        neighbours' slope give it, a Newton step goes just past the target;
+        neither goes more than three widenings at once.
         """
         end = high if low is None else low
         direction = -1.0 if low is None else 1.0
         reach = step
         if self.target is not None:
             delayed = self.delayed()
-            estimate = self.secant_through(delayed[:2] if low is None else delayed[-2:])
+            pair = delayed[:2] if low is None else delayed[-2:]
+            estimate = self.secant_through(pair) if self.pushed(pair) else None
             if estimate is not None and (estimate - end.offset) * direction > 0:
-                reach = min(max(1.5 * abs(estimate - end.offset), step),
+                reach = min(1.5 * abs(estimate - end.offset) + self.settings["aim_past"],
                             step * self.settings["widen"] ** 3)
+            estimate = self.newton(delayed)
+            if estimate is not None and (estimate - end.offset) * direction > 0:
+                reach = min(abs(estimate - end.offset) + self.settings["aim_past"],
+                            step * self.settings["widen"] ** 3)
+        elif self.tau and low is None:
+            # Past the boundary that two passing delays place, by a quarter, to fail
+            estimate = self.margin_law(None)
+            if estimate is not None and estimate < end.offset:
+                reach = min(1.25 * (end.offset - estimate) + self.settings["aim_past"],
+                            step * self.settings["pass_fail_widen"] ** 3)
         return end.offset + direction * reach
 
     def inward(self, low, high):
@@ -202,6 +261,8 @@ class Criterion:
         """
         resolution = self.settings["resolution"]
         estimate = None
+        if self.target is None and self.tau and self.streak < 3:
+            estimate = self.margin_law(low)
         if self.target is not None and self.streak < 3:
             if _ratio(low) is None or _ratio(high) is None:
                 estimate = self.logarithmic(low)
@@ -210,12 +271,54 @@ class Criterion:
                 f_high = (_ratio(high) - self.target) * self.weights["high"]
                 if f_high != f_low:
                     estimate = high.offset - f_high * (high.offset - low.offset) / (f_high - f_low)
+        # A pass-fail law that puts the boundary against the failing end of a wide bracket
+        # has lost the curve; halving gains more than probing just past that end
+        if (self.target is None and estimate is not None and estimate - low.offset < 2 * resolution
+                and high.offset - low.offset > 4 * resolution):
+            estimate = None
         if estimate is None:
             return 0.5 * (low.offset + high.offset)
+        if low.offset < estimate < high.offset:
+            # Aim just past the estimate, away from the nearer end, so that an
+            # accurate estimate leaves a bracket that end closes
+            nearer_high = high.offset - estimate < estimate - low.offset
+            estimate += -self.settings["aim_past"] if nearer_high else self.settings["aim_past"]
         return _inside(estimate, low.offset, high.offset, resolution)
+
+    def pushed(self, probes):
+        """True where a delay of the probes stands out of the solver's noise: half the
+        target's push above the relaxed delay, or more."""
+        return any(_ratio(p) is not None and _ratio(p) - 1 >= 0.5 * (self.target - 1)
+                   for p in probes)
 
     def delayed(self):
         return sorted((p for p in self.probes if _ratio(p) is not None), key=lambda p: p.offset)
+
+    def margin_law(self, low):
+        """Pass-fail boundary from the two passing probes nearest the failing end and
+        within 10 ps of it, or with no failing end the two lowest passing probes
+        within 10 ps of each other, where delay = a - tau ln(offset - boundary) with
+        tau from the neighbours; further out the delay leaves that law."""
+        reach = LAW_MARGIN_PS * PS
+        above = sorted((p for p in self.probes if p.passed and p.delay is not None
+                        and (low is None or 0 < p.offset - low.offset <= reach)),
+                       key=lambda p: p.offset)[:2]
+        if len(above) < 2 or above[0].offset == above[1].offset:
+            return None
+        near, far = above
+        if far.offset - near.offset > reach:
+            return None
+        k = math.exp((near.delay - far.delay) / self.tau)
+        if k <= 1.0:
+            return None
+        return (k * near.offset - far.offset) / (k - 1.0)
+
+    def newton(self, delayed):
+        """From the one probe with a delay, the offset where the predicted slope meets the target."""
+        if len(delayed) != 1 or not self.slope or self.slope >= 0:
+            return None
+        (only,) = delayed
+        return only.offset + (self.target - _ratio(only)) / self.slope
 
     def secant_through(self, pair):
         if len(pair) < 2:
@@ -232,6 +335,9 @@ class Criterion:
             return None
         (x1, r1), (x2, r2) = [(p.offset - low.offset, _ratio(p)) for p in above]
         if x1 <= 0 or x2 <= x1 or r1 <= r2:
+            return None
+        # Delays still within the solver's noise of the relaxed one carry no law
+        if r1 - 1 < 0.5 * (self.target - 1):
             return None
         slope = (r1 - r2) / math.log(x2 / x1)
         level = r1 + slope * math.log(x1)

@@ -5,13 +5,14 @@
 import copy
 import math
 import subprocess
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from jigsaw import flow
+from jigsaw import ROOT, flow
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.characterise import PF, Family, Outcome
 from jigsaw.config import method
@@ -496,7 +497,7 @@ def partial_grid():
 @pytest.mark.parametrize("point, axis", [((0.05, 0.15), 0), ((0.3, 0.1), 1), ((0.2, 0.1), 1)])
 def test_inserted_point_starts_between_neighbours(point, axis):
     grid, start = partial_grid()
-    pushout, pass_fail, step = start({"kind": "setup", "pushout": True}, point, grid)
+    pushout, pass_fail, step = start({"kind": "setup", "pushout": True}, point, grid)[:3]
     assert pass_fail == pytest.approx(1.0 * point[0] + 10.0 * point[1])
     assert pushout == pytest.approx(2.0 * point[0] + 20.0 * point[1] + 0.5)
     assert step == method()["constraint"]["neighbour_step_ps"] * 1e-3
@@ -504,7 +505,7 @@ def test_inserted_point_starts_between_neighbours(point, axis):
 
 def test_point_with_no_line_starts_from_nearest_in_log_distance():
     grid, start = partial_grid()
-    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.1), grid)
+    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.1), grid)[:3]
     assert (pass_fail, pushout) == (grid.values[(0.2, 0.15)]["pass_fail"],
                                     grid.values[(0.2, 0.15)]["pushout"])
 
@@ -522,7 +523,7 @@ def test_complete_grid_starts_quadratic_in_log_slew(point):
     for x in axes[0]:
         for y in axes[1]:
             grid.values[(x, y)] = {"pass_fail": curved(x, y), "pushout": curved(x, y) + 0.05}
-    pushout, pass_fail, step = _start({"kind": "hold", "pushout": True}, point, grid)
+    pushout, pass_fail, step = _start({"kind": "hold", "pushout": True}, point, grid)[:3]
     assert pass_fail == pytest.approx(curved(*point), abs=1e-12)
     assert pushout == pytest.approx(curved(*point) + 0.05, abs=1e-12)
     assert step == method()["constraint"]["near_step_ps"] * 1e-3
@@ -535,16 +536,37 @@ def test_cold_grid_starts_from_step():
     start = _start
     empty = Grid([[0.01, 0.3], [0.01, 0.4]])
     assert start({"kind": "removal", "pushout": False}, (0.01, 0.01), empty) == \
-        (None, 0.0, method()["constraint"]["cold_step_ps"] * 1e-3)
+        (None, 0.0, method()["constraint"]["cold_step_ps"] * 1e-3, None, None)
     assert start({"kind": "pulse", "pushout": True}, (0.01,), Grid([[0.01, 0.3]])) == \
-        (0.15, 0.15, method()["constraint"]["cold_step_ps"] * 1e-3)
+        (0.15, None, method()["constraint"]["cold_step_ps"] * 1e-3, None, None)
+
+
+def test_stored_value_starts_from_its_own_criteria_and_shape():
+    """A clock pulse width searched storing 1 and storing 0 takes each one's own values,
+    its nearest slope and the median time constant, not the governing search's."""
+    from jigsaw.characterise import _start
+
+    grid = Grid([[0.01, 0.1, 1.0]])
+    for x, (one, zero) in {0.01: (0.20, 0.17), 0.1: (0.22, 0.18), 1.0: (0.40, 0.30)}.items():
+        grid.values[(x,)] = {"pass_fail": one, "pushout": one + 0.01, "slope": -30.0, "tau": 0.1,
+                             "pass_fail@1": one, "pushout@1": one + 0.01, "slope@1": -30.0,
+                             "tau@1": 0.1, "pass_fail@0": zero, "pushout@0": zero + 0.02,
+                             "slope@0": -50.0 - x, "tau@0": 0.2 + x}
+    pushout, pass_fail, _, slope, tau = _start({"kind": "pulse", "pushout": True, "stored": 0},
+                                               (0.1,), grid)
+    assert (pushout, pass_fail) == (pytest.approx(0.20), pytest.approx(0.18))
+    assert slope == -50.1
+    assert tau == pytest.approx(0.3)
+    pushout, pass_fail, _, slope, tau = _start({"kind": "pulse", "pushout": True, "stored": 1},
+                                               (0.1,), grid)
+    assert (pushout, pass_fail, slope, tau) == (pytest.approx(0.23), pytest.approx(0.22), -30.0, 0.1)
 
 
 def test_inserted_point_uses_midpoints_already_run():
     grid, start = partial_grid()
     grid.checked[(0.05, 0.1)] = {"pass_fail": 7.0, "pushout": 9.0}
     grid.checked[(0.05, 0.4)] = {"pass_fail": 5.0, "pushout": 6.0}
-    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.15), grid)
+    pushout, pass_fail, _ = start({"kind": "setup", "pushout": True}, (0.05, 0.15), grid)[:3]
     assert pass_fail == pytest.approx(7.0 + (0.05 / 0.3) * (5.0 - 7.0))
     assert pushout == pytest.approx(9.0 + (0.05 / 0.3) * (6.0 - 9.0))
 
@@ -554,12 +576,118 @@ def test_history_section_shifts_and_written_history():
 
     history = {
         ("D setup_rising rise", (0.01, 0.01)):
-            {"written": 0, 0: {"pass_fail": 0.1617, "pushout": 0.2169},
-             1: {"pass_fail": 0.1617, "pushout": 0.2170}},
+            {"written": 0, 0: {"pass_fail": 0.1617, "pushout": 0.2169, "value": 0.2169},
+             1: {"pass_fail": 0.1617, "pushout": 0.2170, "value": 0.2170}},
         ("RESET_B removal_rising rise", (0.01, 0.084)):
-            {"written": 1, 0: {"pass_fail": -0.1730, "pushout": None},
-             1: {"pass_fail": -0.1686, "pushout": None}},
+            {"written": 1, 0: {"pass_fail": -0.1730, "pushout": None, "value": -0.1730},
+             1: {"pass_fail": -0.1686, "pushout": None, "value": -0.1686}},
+        ("RESET_B recovery_rising rise", (0.01, 0.01)):
+            {"written": 0, 0: {"pass_fail": 0.1700, "pushout": 0.2300, "value": 0.2300},
+             1: {"pass_fail": 0.1650, "pushout": 0.2330, "value": 0.2330}},
     }
     lines = _history_section({"history": history})
     assert "| D setup_rising rise | 10.0, 10.0 | 0.00 | 0.10 | start state alone |" in lines
     assert "| RESET_B removal_rising rise | 10.0, 84.0 | 4.40 |  | preceding cycle |" in lines
+    # 0.10 ps is no shift; removal keeps the larger value; recovery is written 3 ps low
+    notes = [line for line in lines if line.startswith("- ")]
+    assert notes == [
+        "- RESET_B removal_rising rise: a preceding cycle moves the written value by +4.40 ps; "
+        "it is written from a preceding cycle, the larger value.",
+        "- RESET_B recovery_rising rise: a preceding cycle moves the written value by +3.00 ps; "
+        "it is written from the start state alone, 3.00 ps below the larger value."]
+
+
+def test_history_section_without_shifts():
+    from jigsaw.report import _history_section
+
+    history = {("D hold_rising rise", (0.01, 0.01)):
+               {"written": 0, 0: {"pass_fail": 0.05, "pushout": None, "value": 0.05},
+                1: {"pass_fail": 0.05005, "pushout": None, "value": 0.05005}}}
+    lines = _history_section({"history": history})
+    assert "No shift exceeds 0.1 ps, so the start state alone serves every table." in lines
+
+
+# ------------------------------------------------------------------------------
+# Rebuilt table against the committed one
+# ------------------------------------------------------------------------------
+
+def _committed_table():
+    # corners all differ; 0.040 ns has a 2 ps bound, 0.300 ns a 5 % one of 15 ps
+    return Table([0.01, 0.1], np.array([[0.040, 0.300], [0.120, -0.060]]), [0.01, 0.5])
+
+
+@pytest.mark.parametrize("change, misses", [(0.00199, False), (0.00201, False), (0.01501, True)])
+def test_rebuilt_entry_at_the_bound(change, misses):
+    from jigsaw.flow import compare_table
+
+    committed = _committed_table()
+    values = committed.values.copy()
+    values[0, 1] += change
+    rows = compare_table(committed, Table(committed.index_1, values, committed.index_2))
+    share, found, point = rows[0][:3]
+    assert point == (0.01, 0.5) and found == pytest.approx(change)
+    assert (share > 1.0) == misses
+
+
+def test_rebuilt_two_point_change_just_past_two_ps_misses():
+    from jigsaw.flow import compare_table
+
+    committed = _committed_table()
+    values = committed.values.copy()
+    values[0, 0] += 0.00201
+    share = compare_table(committed, Table(committed.index_1, values, committed.index_2))[0][0]
+    assert share == pytest.approx(2.01 / 2.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rebuilt_worst_entry_comes_first_in_either_order(order):
+    from jigsaw.flow import compare_table
+
+    committed = _committed_table()
+    values = committed.values.copy()
+    small, large = (0, 0), (1, 1)
+    if order:
+        small, large = large, small
+    values[small] += 0.0005
+    values[large] -= 0.0030
+    rows = compare_table(committed, Table(committed.index_1, values, committed.index_2))
+    assert rows[0][1] == pytest.approx(-0.0030)
+    assert rows[0][2] == tuple(axis[i] for axis, i in zip(([0.01, 0.1], [0.01, 0.5]), large))
+
+
+def test_rebuilt_table_on_another_grid_fails():
+    from jigsaw.flow import FlowError, compare_table
+
+    committed = _committed_table()
+    other = Table([0.01, 0.2], committed.values, committed.index_2)
+    with pytest.raises(FlowError, match="another grid"):
+        compare_table(committed, other)
+
+
+def test_compare_without_a_built_library_fails(tmp_path):
+    from jigsaw.flow import FlowError, compare_built
+
+    with pytest.raises(FlowError, match="missing"):
+        compare_built_in(tmp_path, "D setup_rising fall")
+
+
+def compare_built_in(build, name):
+    from jigsaw import flow
+
+    original = flow.context
+    flow.context = lambda cell: original(cell, build=build)
+    try:
+        return flow.compare_built("sg13g2_dfrbp_1", [name])
+    finally:
+        flow.context = original
+
+
+def test_compare_names_an_unknown_table(tmp_path):
+    from jigsaw.flow import FlowError, library_path
+
+    built = tmp_path / "lib" / "slow_1p08V_125C"
+    built.mkdir(parents=True)
+    shutil.copy(ROOT / "liberty" / "slow_1p08V_125C" / "sg13g2_dfrbp_1.lib", built)
+    with pytest.raises(FlowError, match="no constraint table 'D nosuch_rising fall'"):
+        compare_built_in(tmp_path, "D nosuch_rising fall")
+    assert compare_built_in(tmp_path, "D setup_rising fall") == []

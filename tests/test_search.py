@@ -155,3 +155,76 @@ def test_value_is_larger_criterion():
     assert SearchResult(-10 * PS, None).value == -10 * PS
     with pytest.raises(SearchError):
         SearchResult(None, None).value
+
+
+# ------------------------------------------------------------------------------
+# Curve shape carried from solved neighbours
+# ------------------------------------------------------------------------------
+
+class Regenerating(Flop):
+    """Delay = relaxed level - tau ln(margin / 1 ps), never below the relaxed delay,
+    so tau is exact and the pushout target sits at a known margin."""
+
+    def __init__(self, boundary, tau, level):
+        super().__init__(boundary, 0.0)
+        self.tau, self.level = tau, level
+
+    def ratio(self, offset):
+        return max(self.level - self.tau / RELAXED * math.log((offset - self.boundary) / PS), 1.0)
+
+    @property
+    def pushout(self):
+        return self.boundary + PS * math.exp((self.level - 1.1) * RELAXED / self.tau)
+
+    def slope(self):
+        return -self.tau / RELAXED / (self.pushout - self.boundary)
+
+
+def test_slope_and_tau_read_from_probes_by_hand():
+    """Two probes 1 ps apart: slope is the ratio change over them, tau the delay change
+    over the log of the margins, each against a hand figure."""
+    probes = [Probe(5 * PS, True, 1.2 * RELAXED, RELAXED), Probe(6 * PS, True, 1.1 * RELAXED, RELAXED),
+              Probe(0.0, False, None, RELAXED)]
+    result = SearchResult(0.05 * PS, 6 * PS, probes)
+    assert result.slope == pytest.approx(-0.1 / PS)
+    # margins from the boundary less half the resolution, 0.05 - 0.05 ps: 5 and 6 ps
+    assert result.tau == pytest.approx(0.1 * RELAXED / math.log(6 / 5))
+    assert SearchResult(0.05 * PS, None, probes).slope is None
+    assert SearchResult(None, 6 * PS, probes).tau is None
+
+
+def test_tau_needs_two_probes_in_its_margin_band():
+    # one probe 0.2 ps above the boundary is below the 0.3 ps band, so one is left
+    probes = [Probe(0.25 * PS, True, 3 * RELAXED, RELAXED), Probe(2 * PS, True, 2 * RELAXED, RELAXED)]
+    assert SearchResult(0.05 * PS, None, probes).tau is None
+
+
+@pytest.mark.parametrize("error", [1 * PS, 3 * PS, -3 * PS])
+def test_newton_step_from_the_predicted_slope_saves_probes(error):
+    flop = Regenerating(40.0 * PS, 0.12 * RELAXED, 1.5)
+    without = search(flop, Start(flop.pushout + error, None, 0.5 * PS))
+    flop2 = Regenerating(40.0 * PS, 0.12 * RELAXED, 1.5)
+    with_slope = search(flop2, Start(flop2.pushout + error, None, 0.5 * PS, flop2.slope()))
+    found_right(with_slope, flop2)
+    assert with_slope.counts["pushout"] < without.counts["pushout"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_margin_law_from_tau_finds_pass_fail_in_fewer_probes(sign):
+    """A pass-fail prediction 2 ps off on either side, with and without tau."""
+    counts = {}
+    for tau in (None, 0.12 * RELAXED):
+        flop = Regenerating(40.0 * PS, 0.12 * RELAXED, 1.5)
+        start = Start(None, flop.boundary + sign * 2 * PS, 0.2 * PS, None, tau)
+        result = search(flop, start, pushout=False)
+        assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
+        counts[tau] = result.counts["pass_fail"]
+    assert counts[0.12 * RELAXED] <= counts[None]
+
+
+def test_margin_law_with_a_wrong_tau_still_converges():
+    """tau three times too large or too small only slows the search."""
+    for tau in (0.04 * RELAXED, 0.36 * RELAXED):
+        flop = Regenerating(-12.0 * PS, 0.12 * RELAXED, 1.5)
+        result = search(flop, Start(None, flop.boundary + 5 * PS, 0.2 * PS, None, tau), pushout=False)
+        assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION

@@ -8,7 +8,7 @@ The two commands below are all that a user needs. Both create the virtual enviro
 
 | Command | What it does |
 |---|---|
-| `make library` | runs discovery of the six cells and the arc comparison, characterises the cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
+| `make library` | runs discovery of the six cells and the arc comparison, characterises the cells that have a bench (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1) fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
 | `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
@@ -19,6 +19,10 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw arcs CELL...` | compares the discovered arcs with the kit's and writes `build/reports/arcs_vs_kit.md`, failing on any difference that `spec/kit_arc_differences.toml` does not explain |
 | `python -m jigsaw capacitance CELL` | measures pin capacitance again and writes it into the committed file, keeping every table |
 | `python -m jigsaw rewrite CELL` | writes the committed Liberty again with the current writer, keeping every value |
+| `python -m jigsaw rebuild CELL TABLE...` (`make rebuild`) | rebuilds constraint tables warm on their committed grids, writes the committed library with them in place to `build/lib/`, and reports each entry's change in `build/reports/CELL_rebuild.md` |
+| `python -m jigsaw compare CELL TABLE...` (`make compare`) | fails where a table in `build/lib/` misses the committed one by more than the unseen-point bound; runs no simulation |
+| `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
+| `yosys -c sta/map_regbank.tcl` | maps `designs/regbank.v` onto the written flip-flop and latch, and its logic onto the kit's Liberty (`tests/test_mapping.py`) |
 
 A command that fails prints one line on standard error naming the cause and exits with status 1.
 
@@ -44,9 +48,11 @@ Discovery classifies each input by long transients that move one pin at a time f
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
 
+Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Only the open level of a latch's enable has a pulse width.
+
 Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
 
-The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. It takes secant steps between probes that carry a delay, follows the logarithmic rise of the delay next to a failing probe, and widens by a fixed factor while the bracket is open. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
+The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe and widens by a fixed factor while the bracket is open. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
 
 The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
 
@@ -67,6 +73,8 @@ The repository is laid out by stage.
 | `liberty/slow_1p08V_125C/` | the committed library, generated by `make library` |
 | `reports/` | short reports, each naming the command that made it |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
+| `designs/`, `sta/` | small designs and the Yosys and Tcl scripts that map and time them |
+| `reports/baseline/` | the criteria of an earlier build that a cell's report compares with, its first line naming the build |
 | `tests/` | tests, own inputs in `tests/cases/` (small cells drawn from the kit's devices among them), planted faults in `tests/faults/` |
 
 Power and leakage are not characterised, so the Liberty holds no `internal_power` or `leakage_power` group and signoff does not judge energy.

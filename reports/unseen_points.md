@@ -1,0 +1,98 @@
+# Unseen points and kit medians of the characterised cells
+
+Made by `python -m jigsaw unseen-report sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1` from section 4 of each cell's report in `reports/`, which its full build
+wrote, and from signoff's reference entries in `build/signoff/jigsaw/models/reference.slow_1p08V_125C.csv`, which the last `signoff run` wrote.
+A share is the error over the bound, 5 % or 2 ps, the larger; at most 1.00 passes. A table
+that misses is left out of the written library and stands on `signoff/pending` by name.
+Each cell's kit median is taken over signoff's reference entries of that cell. signoff
+judges the delays and slews; constraints, whose definitions differ from the kit's, are
+given apart and are not judged.
+
+## 1 Per cell
+
+| Cell | Tables | Left out | Worst share | Worst table | Worst share written | Kit median, delays and slews (%) | Kit entries | Kit median, constraints (%) |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 21 | 0 | 0.68 | D setup_rising rise: D rise_constraint | 0.68 | 2.58 | 592 | 5.92 |
+| sg13g2_dfrbp_2 | 21 | 1 | 1.48 | D hold_rising rise: D rise_constraint | 0.84 | 4.08 | 496 | 4.68 |
+| sg13g2_dlhq_1 | 13 | 1 | 1.40 | D setup_falling fall: D fall_constraint | 0.99 | 2.27 | 192 | 5.97 |
+| sg13g2_dllrq_1 | 20 | 1 | 2.60 | RESET_B recovery_rising rise: RESET_B rise_constraint | 0.70 | 1.67 | 388 | 8.75 |
+
+## 2 Per table
+
+| Cell | Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | CLK to outputs | Q cell_rise | 3.69 | 0.82 | 0.16 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q rise_transition | 0.40 | 0.31 | 0.06 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q cell_fall | 4.47 | 1.07 | 0.21 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q fall_transition | 0.44 | 0.42 | 0.08 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q_N cell_rise | 6.64 | 1.65 | 0.33 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q_N rise_transition | 0.91 | 0.63 | 0.13 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q_N cell_fall | 8.21 | 1.89 | 0.38 | pass |
+| sg13g2_dfrbp_1 | CLK to outputs | Q_N fall_transition | 5.33 | 0.71 | 0.14 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall | 12.05 | 1.49 | 0.30 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition | 1.16 | 0.90 | 0.18 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise | 12.08 | 1.61 | 0.32 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition | 5.86 | 2.62 | 0.52 | pass |
+| sg13g2_dfrbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 6.88 | 2.17 | 0.43 | pass |
+| sg13g2_dfrbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 3.62 | 1.52 | 0.30 | pass |
+| sg13g2_dfrbp_1 | D setup_rising rise | D rise_constraint | 1.36 | 3.62 | 0.68 | pass |
+| sg13g2_dfrbp_1 | D setup_rising fall | D fall_constraint | 3.43 | 1.40 | 0.28 | pass |
+| sg13g2_dfrbp_1 | D hold_rising rise | D rise_constraint | 4.74 | 1.80 | 0.36 | pass |
+| sg13g2_dfrbp_1 | D hold_rising fall | D fall_constraint | 1.41 | 2.15 | 0.43 | pass |
+| sg13g2_dfrbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 4.33 | 2.37 | 0.47 | pass |
+| sg13g2_dfrbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 2.56 | 2.13 | 0.43 | pass |
+| sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 9.97 | 1.32 | 0.26 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q cell_rise | 2.64 | 0.56 | 0.11 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q rise_transition | 1.57 | 2.00 | 0.40 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q cell_fall | 4.15 | 0.97 | 0.19 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q fall_transition | 0.63 | 0.95 | 0.19 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q_N cell_rise | 6.34 | 1.74 | 0.35 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q_N rise_transition | 5.49 | 1.16 | 0.23 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q_N cell_fall | 6.96 | 1.73 | 0.35 | pass |
+| sg13g2_dfrbp_2 | CLK to outputs | Q_N fall_transition | 9.63 | 2.43 | 0.49 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall | 11.03 | 1.29 | 0.26 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition | 1.69 | 6.60 | 0.84 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise | 12.05 | 1.59 | 0.32 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition | 7.07 | 2.05 | 0.41 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width rise | CLK rise_constraint | 9.49 | 1.29 | 0.26 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width fall | CLK fall_constraint | 3.47 | 1.44 | 0.29 | pass |
+| sg13g2_dfrbp_2 | D setup_rising rise | D rise_constraint | 1.35 | 3.50 | 0.68 | pass |
+| sg13g2_dfrbp_2 | D setup_rising fall | D fall_constraint | 3.36 | 1.36 | 0.27 | pass |
+| sg13g2_dfrbp_2 | D hold_rising rise | D rise_constraint | 18.75 | 7.40 | 1.48 | miss |
+| sg13g2_dfrbp_2 | D hold_rising fall | D fall_constraint | 1.37 | 2.11 | 0.42 | pass |
+| sg13g2_dfrbp_2 | RESET_B recovery_rising rise | RESET_B rise_constraint | 4.35 | 2.38 | 0.48 | pass |
+| sg13g2_dfrbp_2 | RESET_B removal_rising rise | RESET_B rise_constraint | 2.59 | 2.12 | 0.42 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 3.59 | 2.06 | 0.41 | pass |
+| sg13g2_dlhq_1 | GATE to outputs | Q cell_rise | 8.55 | 1.47 | 0.29 | pass |
+| sg13g2_dlhq_1 | GATE to outputs | Q rise_transition | 0.76 | 1.55 | 0.31 | pass |
+| sg13g2_dlhq_1 | GATE to outputs | Q cell_fall | 8.91 | 1.56 | 0.31 | pass |
+| sg13g2_dlhq_1 | GATE to outputs | Q fall_transition | 0.47 | 0.87 | 0.17 | pass |
+| sg13g2_dlhq_1 | D to outputs | Q cell_rise | 7.98 | 1.17 | 0.23 | pass |
+| sg13g2_dlhq_1 | D to outputs | Q rise_transition | 0.87 | 1.57 | 0.31 | pass |
+| sg13g2_dlhq_1 | D to outputs | Q cell_fall | 8.46 | 1.39 | 0.28 | pass |
+| sg13g2_dlhq_1 | D to outputs | Q fall_transition | 0.40 | 0.84 | 0.17 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width rise | GATE rise_constraint | 10.03 | 1.60 | 0.32 | pass |
+| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.58 | 1.70 | 0.34 | pass |
+| sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 2.80 | 14.36 | 1.40 | miss |
+| sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.67 | 3.29 | 0.66 | pass |
+| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 3.57 | 4.95 | 0.99 | pass |
+| sg13g2_dllrq_1 | GATE_N to outputs | Q cell_rise | 4.58 | 1.08 | 0.22 | pass |
+| sg13g2_dllrq_1 | GATE_N to outputs | Q rise_transition | 0.16 | 0.47 | 0.08 | pass |
+| sg13g2_dllrq_1 | GATE_N to outputs | Q cell_fall | 4.14 | 1.16 | 0.23 | pass |
+| sg13g2_dllrq_1 | GATE_N to outputs | Q fall_transition | 0.14 | 0.49 | 0.07 | pass |
+| sg13g2_dllrq_1 | D to outputs | Q cell_rise | 8.39 | 1.18 | 0.24 | pass |
+| sg13g2_dllrq_1 | D to outputs | Q rise_transition | 0.52 | 0.84 | 0.17 | pass |
+| sg13g2_dllrq_1 | D to outputs | Q cell_fall | 8.39 | 1.34 | 0.27 | pass |
+| sg13g2_dllrq_1 | D to outputs | Q fall_transition | 1.13 | 0.55 | 0.11 | pass |
+| sg13g2_dllrq_1 | RESET_B release to outputs | Q cell_rise | 3.77 | 1.00 | 0.20 | pass |
+| sg13g2_dllrq_1 | RESET_B release to outputs | Q rise_transition | 0.71 | 0.92 | 0.18 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall | 3.03 | 0.62 | 0.12 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition | 4.69 | 0.94 | 0.19 | pass |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width fall | GATE_N fall_constraint | 9.31 | 1.32 | 0.26 | pass |
+| sg13g2_dllrq_1 | D setup_rising rise | D rise_constraint | 2.01 | 1.58 | 0.32 | pass |
+| sg13g2_dllrq_1 | D setup_rising fall | D fall_constraint | 2.45 | 1.95 | 0.39 | pass |
+| sg13g2_dllrq_1 | D hold_rising rise | D rise_constraint | 1.11 | 1.73 | 0.35 | pass |
+| sg13g2_dllrq_1 | D hold_rising fall | D fall_constraint | 3.47 | 3.48 | 0.70 | pass |
+| sg13g2_dllrq_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 13.49 | 12.98 | 2.60 | miss |
+| sg13g2_dllrq_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.16 | 6.74 | 0.58 | pass |
+| sg13g2_dllrq_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.29 | 1.36 | 0.27 | pass |
