@@ -225,9 +225,13 @@ class FlopBench:
         return first + settle / 2 + self.full(self.sharp)
 
     def async_measure(self, waves, pin, assert_time, slew, forced):
-        cls = self.asyncs[pin]
-        edge = "rise" if cls.active else "fall"
-        found = self.edge_delays(waves, pin, edge, assert_time - self.full(slew), forced)
+        edge = "rise" if self.asyncs[pin].active else "fall"
+        return self.pin_edge_measure(waves, pin, edge, assert_time, slew, forced)
+
+    def pin_edge_measure(self, waves, pin, edge, time, slew, state):
+        """{output: {edge: (delay, slew)}} from one edge of the pin at time, the outputs
+        going to state."""
+        found = self.edge_delays(waves, pin, edge, time - self.full(slew), state)
         return {output: {value[0]: value[1:]} for output, value in found.items()}
 
     def _forced_state(self, pin):

@@ -72,7 +72,8 @@ def release_task(simulator, recipe, pin, side, slew, load):
 def constraint_task(simulator, recipe, check, constrained, related, start):
     """One entry: the relaxed deck where the check has pushout, then the searches.
 
-    Offsets are in ns outside and seconds inside the bench; start is a Start in ns.
+    Offsets are in ns outside and seconds inside the bench; start is (pushout,
+    pass_fail, half, slope, tau) in ns, the slope in ratio per ns, as _start gives it.
     """
     bench = recipe.bench()
     load = method()["constraint"]["load_pf"] * PF
@@ -97,8 +98,9 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
             waves, marks = waves_at(offset)
             return bench.check_probe(waves, marks, offset, relaxed)
 
-        slope, tau = (tuple(start[3:5]) + (None, None))[:2]
-        result = search(run, Start(*(None if v is None else v * NS for v in start[:2]), start[2] * NS,
+        pushout, pass_fail, half, slope, tau = start
+        result = search(run, Start(None if pushout is None else pushout * NS,
+                                   None if pass_fail is None else pass_fail * NS, half * NS,
                                    None if slope is None else slope / NS,
                                    None if tau is None else tau * NS), pushout=check["pushout"])
         if result.value - tightest <= 2 * limits()["resolution"]:
@@ -110,13 +112,7 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
             "value": result.value / NS, "transients": result.transients + (relaxed is not None),
             "slope": None if result.slope is None else result.slope * NS,
             "tau": None if result.tau is None else result.tau / NS,
-            "probes": {"relaxed": int(relaxed is not None), **result.counts},
-            "trace": {"check": {k: v for k, v in check.items() if k != "side"},
-                      "slews": (constrained / NS, related / NS), "start": list(start),
-                      "relaxed": None if relaxed is None else [d / NS for d in relaxed.values()]
-                      if isinstance(relaxed, dict) else relaxed / NS,
-                      "probes": [(p.offset / NS, p.passed, p.pushout_ratio) for p in result.probes],
-                      "counts": result.counts}}
+            "probes": {"relaxed": int(relaxed is not None), **result.counts}}
 
 
 def capacitance_task(simulator, recipe, pin, levels, slew, load):
@@ -205,7 +201,7 @@ def _constraint_combine(results, keys):
     return {**own, key: governing["value"], "pass_fail": governing["pass_fail"],
             "pushout": governing["pushout"], "slope": governing.get("slope"),
             "tau": governing.get("tau"), "transients": sum(r["transients"] for r in results),
-            "probes": probes, "traces": [r["trace"] for r in results if "trace" in r]}
+            "probes": probes}
 
 
 CONSTRAINT_KINDS = {
@@ -250,29 +246,15 @@ def families(behaviour, recipe, header):
         releases = [a for a in behaviour.arcs if a.related_pin == pin and a.pin in forces
                     and a.timing_type == ("clear" if forces[a.pin] else "preset")]
         if releases:
-            tables = {}
-            for arc in releases:
-                edge = "fall" if forces[arc.pin] else "rise"
-                for key in (f"cell_{edge}", f"{edge}_transition"):
-                    tables[(arc.pin, key)] = _address(arc, key)
             result.append(_side_family(f"{pin} release to outputs", release_task, recipe, pin, releases,
-                                       tables, delay_axes(header, start)))
-        forces = behaviour.classes[pin].forces
+                                       _forced_tables(releases, forces, released=True),
+                                       delay_axes(header, start)))
         arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.pin in forces
                 and a.timing_type == ("preset" if forces[a.pin] else "clear")]
-        if not arcs:
-            continue
-        tables = {}
-        for arc in arcs:
-            edge = "rise" if behaviour.classes[pin].forces[arc.pin] else "fall"
-            for key in (f"cell_{edge}", f"{edge}_transition"):
-                tables[(arc.pin, key)] = _address(arc, key)
-        sides = arcs[0].side_states
-        result.append(Family(
-            f"{pin} to outputs", "delay", delay_axes(header, start), tables,
-            lambda point, grid, pin=pin, sides=sides: [(async_task, (recipe, pin, s) + point)
-                                                       for s in sides],
-            _slowest))
+        if arcs:
+            result.append(_side_family(f"{pin} to outputs", async_task, recipe, pin, arcs,
+                                       _forced_tables(arcs, forces, released=False),
+                                       delay_axes(header, start)))
 
     # constraints
     count = settings["constraint"]["start_points"]
@@ -305,6 +287,17 @@ def _side_family(name, task, recipe, pin, arcs, tables, axes):
     return Family(name, "delay", axes, tables,
                   lambda point, grid: [(task, (recipe, pin, _others(s, pin)) + point) for s in sides],
                   _slowest)
+
+
+def _forced_tables(arcs, forces, released):
+    """Delay and slew tables of each output that a pin forces: the edge to the forced
+    level when the pin asserts, the other edge when a release lets the data through."""
+    tables = {}
+    for arc in arcs:
+        edge = "rise" if bool(forces[arc.pin]) != released else "fall"
+        for key in (f"cell_{edge}", f"{edge}_transition"):
+            tables[(arc.pin, key)] = _address(arc, key)
+    return tables
 
 
 def _others(side, pin):

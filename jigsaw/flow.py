@@ -347,7 +347,8 @@ def history_shifts(workers, ctx, recipe, outcomes):
             continue
         point = outcome.grid.points()[0]
         entry = outcome.grid.values[point]
-        start = (entry["pushout"], entry["pass_fail"], method()["constraint"]["near_step_ps"] * 1e-3)
+        start = (entry["pushout"], entry["pass_fail"], method()["constraint"]["near_step_ps"] * 1e-3,
+                 None, None)
         for preceding in (0, 1):
             check = dict(outcome.family.check, preceding=preceding)
             tasks.append((constraint_task, (recipe, check) + tuple(point) + (start,)))
@@ -397,7 +398,7 @@ def sample(cell, command):
              and all(a in tables for a in f.tables.values())]
     for family in chosen + spots:
         table = tables[next(iter(family.tables.values()))]
-        family.axes = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        family.axes = table.axes()
         if family in spots:
             family.axes = [[axis[len(axis) // 2]] for axis in family.axes]
         if family.kind != "delay":
@@ -449,7 +450,7 @@ def rebuild(cell, names, command):
         if family.kind == "delay":
             raise FlowError(f"{family.name} is not a constraint table")
         table = tables[next(iter(family.tables.values()))]
-        family.axes = [list(table.index_1)] + ([] if table.index_2 is None else [list(table.index_2)])
+        family.axes = table.axes()
         family.warm = warm_from(criteria.get(family.name, {}))
     with pool(ctx, "rebuild") as workers:
         outcomes = run_all(workers, chosen, refined=False)
@@ -481,10 +482,8 @@ def compare_table(committed, rebuilt):
     being the change over the larger of 5 % of the committed value and 2 ps.
     """
     bounds = accuracy()["unseen"]
-    old, new = np.atleast_2d(committed.values), np.atleast_2d(rebuilt.values)
-    axes = [list(committed.index_1)] + ([] if committed.index_2 is None else [list(committed.index_2)])
-    new_axes = [list(rebuilt.index_1)] + ([] if rebuilt.index_2 is None else [list(rebuilt.index_2)])
-    if axes != new_axes or old.shape != new.shape:
+    old, new, axes = committed.values, rebuilt.values, committed.axes()
+    if axes != rebuilt.axes():
         raise FlowError("the rebuilt table has another grid than the committed one")
     rows = []
     for index in np.ndindex(old.shape):
@@ -555,7 +554,7 @@ def _spot(table, point, value):
     """The committed table with one grid entry set to a fresh value."""
     values = np.array(table.values, dtype=float)
     index = tuple(list(axis).index(x) for axis, x in
-                  zip([table.index_1] + ([] if table.index_2 is None else [table.index_2]), point))
+                  zip(table.axes(), point))
     values[index] = value
     return Table(table.index_1, values, table.index_2)
 

@@ -85,10 +85,8 @@ class LatchBench(FlopBench):
         return self.deck(f"{pin} release", drives, load, stop), release, 1 - forced
 
     def release_measure(self, waves, pin, release, slew, state):
-        cls = self.asyncs[pin]
-        edge = "fall" if cls.active else "rise"
-        found = self.edge_delays(waves, pin, edge, release - self.full(slew), state)
-        return {output: {value[0]: value[1:]} for output, value in found.items()}
+        edge = "fall" if self.asyncs[pin].active else "rise"
+        return self.pin_edge_measure(waves, pin, edge, release, slew, state)
 
     # --------------------------------------------------------------------------
     # Constraint decks, to the closing edge

@@ -337,7 +337,7 @@ class Criterion:
         if x1 <= 0 or x2 <= x1 or r1 <= r2:
             return None
         # Delays still within the solver's noise of the relaxed one carry no law
-        if r1 - 1 < 0.5 * (self.target - 1):
+        if not self.pushed(above[:1]):
             return None
         slope = (r1 - r2) / math.log(x2 / x1)
         level = r1 + slope * math.log(x1)

@@ -35,6 +35,10 @@ class Table:
         if not np.all(np.isfinite(self.values)):
             raise TableError("a table holds a value that is not finite")
 
+    def axes(self):
+        """The index values of each axis, as lists."""
+        return [list(self.index_1)] + ([] if self.index_2 is None else [list(self.index_2)])
+
     def interpolate(self, x, y=None):
         """Linear in each axis between the two nearest points, extrapolated past the ends."""
         if self.index_2 is None:

@@ -691,3 +691,14 @@ def test_compare_names_an_unknown_table(tmp_path):
     with pytest.raises(FlowError, match="no constraint table 'D nosuch_rising fall'"):
         compare_built_in(tmp_path, "D nosuch_rising fall")
     assert compare_built_in(tmp_path, "D setup_rising fall") == []
+
+
+def test_rebuilt_one_axis_table_names_its_own_point():
+    """A pulse-width table has one axis; the worst entry is named by its own slew."""
+    from jigsaw.flow import compare_table
+
+    committed = Table([0.01, 0.1, 1.0], np.array([0.150, 0.200, 0.600]))
+    rebuilt = Table([0.01, 0.1, 1.0], np.array([0.150, 0.2025, 0.600]))
+    rows = compare_table(committed, rebuilt)
+    assert rows[0][2] == (0.1,) and rows[0][1] == pytest.approx(0.0025)
+    assert rows[0][0] == pytest.approx(2.5 / 10.0)
