@@ -5,7 +5,9 @@
 PYTHON    ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
-CELLS     := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1
+CELLS     := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 \
+             sg13g2_slgcp_1
+SPOTS     := sg13g2_sdfbbp_1 sg13g2_slgcp_1
 SAMPLE    := sg13g2_dfrbp_1
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 \
              sg13g2_slgcp_1
@@ -16,7 +18,7 @@ export PDK      := ihp-sg13g2
 
 REBUILT   := D setup_rising fall
 
-.PHONY: library check tests discovery arcs sample rewrite rebuild compare signoff pending
+.PHONY: library check tests discovery arcs sample spots rewrite rebuild compare signoff pending
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +38,8 @@ check: $(VENV)/installed
 	$(MAKE) --no-print-directory discovery ARC_BUDGET=ci_arcs || status=1; \
 	$(MAKE) --no-print-directory arcs || status=1; \
 	$(MAKE) --no-print-directory sample || status=1; \
+	$(MAKE) --no-print-directory spots || status=1; \
+	$(MAKE) --no-print-directory paths || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -51,6 +55,16 @@ arcs: $(VENV)/installed
 
 sample: $(VENV)/installed
 	$(PY) -m jigsaw sample $(SAMPLE)
+
+# One grid point of every table of these cells run again into build/lib
+spots: $(VENV)/installed
+	@status=0; for cell in $(SPOTS); do $(PY) -m jigsaw sample $$cell --spots || status=1; done; \
+	exit $$status
+
+# Whole timed paths in OpenSTA against ngspice, writing reports/timed_paths.md
+.PHONY: paths
+paths: $(VENV)/installed
+	$(PY) -m jigsaw paths
 
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)

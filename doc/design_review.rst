@@ -40,7 +40,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The clock gate came out as a latch or a flip-flop.
      - high
      - A gated-clock experiment runs before the edge and level tests.
-     - ``tests/test_discovery.py`` classifies sg13g2_slgcp_1 as a gated clock with CLK to GCLK ``combinational``, ``positive_unate``, and ``make check`` runs discovery of the six cells and the arc comparison (``reports/arcs_vs_kit.md``), which finds the kit's arcs of sg13g2_slgcp_1 exactly. Its Liberty tables come with the clock-gate bench.
+     - ``tests/test_discovery.py`` classifies sg13g2_slgcp_1 as a gated clock with CLK to GCLK ``combinational``, ``positive_unate``, and ``make check`` runs discovery of the six cells and the arc comparison (``reports/arcs_vs_kit.md``), which finds the kit's arcs of sg13g2_slgcp_1 exactly. The clock-gate bench (``jigsaw/clockgate.py``, ``tests/test_clockgate_bench.py``) writes its ``statetable`` Liberty, on which signoff's ``liberty``, ``logic`` and ``arcs`` checks pass.
    * - 6
      - The doubled-feedback fault was not caught, because direct runs used the prepared netlist.
      - high
@@ -75,7 +75,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - A clear pin's pulse width never failed when the output was already cleared, and the latch enables and the clock gate's clock had no pulse-width arc.
      - high
      - A clear or set pin is tried only from the stored value opposite to the one it forces, a clock with both data values, and level enables and the clock gate's clock carry ``min_pulse_width``.
-     - ``tests/test_discovery.py`` (pulse-width arcs of GATE, GATE_N and the clock gate's CLK), ``tests/test_second_simulation.py`` (RESET_B pulse width against a second simulation) and ``tests/test_latch_second_simulation.py`` (the GATE pulse width of sg13g2_dlhq_1 over both stored values); the clock gate's tables come with its bench.
+     - ``tests/test_discovery.py`` (pulse-width arcs of GATE, GATE_N and the clock gate's CLK), ``tests/test_second_simulation.py`` (RESET_B pulse width against a second simulation) and ``tests/test_latch_second_simulation.py`` (the GATE pulse width of sg13g2_dlhq_1 over both stored values). The clock gate's CLK pulse width is searched high with the gate open and low with both enable values (``tests/test_clockgate_bench.py``).
    * - 13
      - The cost target and the CI budget disagreed with the measured runs.
      - medium

@@ -15,12 +15,13 @@ from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, di
                          library, over_budget, read_discovery, rebuild, rewrite, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
+from jigsaw.paths import PATHS, REPORT, PathError
 from jigsaw.report import ReportError
 from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
 KNOWN_ERRORS = (CompareError, DiscoveryError, FlowError, KitError, NetlistError, ReportError,
-                SimulationError)
+                SimulationError, PathError)
 
 
 def main(argv=None):
@@ -33,6 +34,8 @@ def main(argv=None):
     pins.add_argument("cell")
     check = commands.add_parser("sample", help="rebuild the CI sample warm and check its unseen points")
     check.add_argument("cell")
+    check.add_argument("--spots", action="store_true",
+                       help="run one grid point of every table again, and no unseen point")
     find = commands.add_parser("discover", help="find pins, function and arcs of cells by simulation")
     find.add_argument("cells", nargs="+")
     find.add_argument("--budget", help="step of spec/method.toml [budget] that bounds the transients")
@@ -53,6 +56,13 @@ def main(argv=None):
                                "reports and signoff's reference entries")
     seen.add_argument("cells", nargs="+")
     seen.add_argument("--reference", default="build/signoff/jigsaw/models/reference.slow_1p08V_125C.csv")
+
+    # Timed paths
+    timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and "
+                                "compare their arrivals")
+    timed.add_argument("names", nargs="*", help="paths of the paths file, all by default")
+    timed.add_argument("--paths", default=str(PATHS))
+    timed.add_argument("--report", default=str(REPORT))
     arguments = parser.parse_args(argv)
     logging.basicConfig(level=logging.INFO, format="%(asctime)s %(message)s", datefmt="%H:%M:%S")
     command = "python -m jigsaw " + " ".join(shlex.quote(a) for a in (argv or sys.argv[1:]))
@@ -111,10 +121,15 @@ def run(arguments, command):
     if arguments.command == "discover":
         return discover(arguments)
 
+    if arguments.command == "paths":
+        from jigsaw.paths import check_paths
+
+        return check_paths(arguments.names, arguments.paths, arguments.report, command)
+
     if arguments.command == "arcs":
         return compare(arguments, command)
 
-    summary = sample(arguments.cell, command)
+    summary = sample(arguments.cell, command, spots_only=arguments.spots)
     for step, count in summary["spent"].items():
         print(f"{step}: {count} transients")
     for line in summary["failures"]:

@@ -40,6 +40,7 @@ class Marks:
     pin_edge: str
     slew: float
     stays: bool = False
+    pulse_end: float | None = None
 
 
 class FlopBench:
@@ -282,6 +283,11 @@ class FlopBench:
         if kind in ("recovery", "removal"):
             return self.recovery_deck(pin, check["side"], constrained_slew, related_slew, offset,
                                       load, removal=kind == "removal", preceding=preceding)
+        if kind in ("non_seq_setup", "non_seq_hold"):
+            if preceding:
+                raise SimulationError("an ordering deck has no preceding cycle")
+            return self.ordering_deck(pin, check["related"], check["side"], constrained_slew,
+                                      related_slew, offset, load, hold=kind == "non_seq_hold")
         if preceding:
             raise SimulationError("a pulse-width deck has no preceding cycle")
         return self.pulse_deck(pin, check["level"], constrained_slew, offset, load,
@@ -374,6 +380,44 @@ class FlopBench:
         marks = Marks(edge, forced if removal else 1 - forced, self.clock, self.active_edge(),
                       clock_slew, stays=removal)
         return self.constraint_deck(title, drives, load, stop), marks
+
+    def ordering_deck(self, pin, related, side, pin_slew, related_slew, offset, load, hold=False):
+        """Both asynchronous pins asserted from the start, where the output takes the
+        value that the cell gives them together; then both release.
+
+        Setup: the pin releases offset before the related pin, and the related
+        pin's own forced value must be reached and kept. Hold: the pin releases
+        offset after the related pin, and the value of both together must be kept
+        throughout, with no glitch.
+        """
+        cls, other = self.asyncs[pin], self.asyncs[related]
+        both = self.both_asserted()
+        levels = {name: 0 for name in self.behaviour.inputs}
+        levels.update(side)
+        levels.update({self.clock: self.idle, pin: cls.active, related: other.active})
+        relaxed = self._in_range(offset, pin_slew, related_slew)
+        full_pin, full_related = self.full(pin_slew), self.full(related_slew)
+        drives = self.drives(levels)
+        edge = 0.2 * NS + full_pin + relaxed + full_related / 2
+        release = edge + offset if hold else edge - offset
+        drives[pin].to(release, 1 - cls.active, pin_slew)
+        drives[related].to(edge, 1 - other.active, related_slew)
+        stop = edge + self.window(pin_slew, related_slew, load)
+
+        # The judged span starts with the earlier ramp
+        first, slew = (release, pin_slew) if release < edge else (edge, related_slew)
+        marks = Marks(first, both if hold else self._forced_state(related), related,
+                      "rise" if not other.active else "fall", slew, stays=hold)
+        return self.constraint_deck(f"{pin} to {related} {'hold' if hold else 'setup'}", drives,
+                                    load, stop), marks
+
+    def both_asserted(self):
+        """The state that the clear and preset give together, from clear_preset_var1."""
+        value = self.behaviour.sequential.get("clear_preset_var1")
+        if value not in ("H", "L"):
+            raise SimulationError(f"{self.behaviour.cell}: no state is known with both "
+                                  f"asynchronous pins asserted")
+        return 1 if value == "H" else 0
 
     def pulse_deck(self, pin, level, slew, width, load, stored=1):
         """After the start state is stored, one pulse of the width, 50 % to 50 %, at level."""

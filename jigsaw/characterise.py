@@ -10,6 +10,7 @@ import logging
 import numpy as np
 
 from jigsaw.bench import FlopBench, Probe
+from jigsaw.clockgate import ClockGateBench
 from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, nearest, refine
 from jigsaw.latch import LatchBench
@@ -33,8 +34,12 @@ class Recipe:
     header: object
 
     def bench(self):
-        """The bench of the cell's kind: a latch for a level enable, else a flip-flop."""
-        kind = LatchBench if self.behaviour.of_kind("level_enable") else FlopBench
+        """The bench of the cell's kind: a clock gate, a latch or a flip-flop."""
+        kind = FlopBench
+        if self.behaviour.of_kind("gated_clock"):
+            kind = ClockGateBench
+        elif self.behaviour.of_kind("level_enable"):
+            kind = LatchBench
         return kind(self.behaviour, list(self.ports), self.netlist, self.corner, self.header)
 
     def on(self, netlist):
@@ -49,6 +54,12 @@ def clock_task(simulator, recipe, rise_levels, fall_levels, slew, load):
     bench = recipe.bench()
     deck, edges = bench.clock_deck(rise_levels, fall_levels, slew * NS, load * PF)
     return bench.clock_measure(simulator.run(deck), edges, slew * NS)
+
+
+def gate_task(simulator, recipe, pin, side, slew, load):
+    bench = recipe.bench()
+    deck, times = bench.gate_deck(side, slew * NS, load * PF)
+    return bench.gate_measure(simulator.run(deck), times, slew * NS)
 
 
 def async_task(simulator, recipe, pin, side, slew, load):
@@ -107,7 +118,7 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
             raise SearchError(f"the boundary lies at the deck's tightest offset, {tightest / PS:.1f} ps")
     except (SearchError, SimulationError) as error:
         return {"error": f"{error} (start {start})", "transients": simulator.transients}
-    return {"pass_fail": result.pass_fail / NS, "stored": check.get("stored"),
+    return {"pass_fail": result.pass_fail / NS, "variant": _variant(check),
             "pushout": None if result.pushout is None else result.pushout / NS,
             "value": result.value / NS, "transients": result.transients + (relaxed is not None),
             "slope": None if result.slope is None else result.slope * NS,
@@ -195,8 +206,8 @@ def _constraint_combine(results, keys):
     for result in results:
         for step, count in result.get("probes", {}).items():
             probes[step] = probes.get(step, 0) + count
-    # Each stored value's own criteria, so that its next search starts from them
-    own = {f"{name}@{r['stored']}": r[name] for r in results if r.get("stored") is not None
+    # Each variant's own criteria, so that its next search starts from them
+    own = {f"{name}@{r['variant']}": r[name] for r in results if r.get("variant") is not None
            for name in ("pass_fail", "pushout", "slope", "tau")}
     return {**own, key: governing["value"], "pass_fail": governing["pass_fail"],
             "pushout": governing["pushout"], "slope": governing.get("slope"),
@@ -208,6 +219,8 @@ CONSTRAINT_KINDS = {
     "setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold",
     "hold_falling": "hold", "recovery_rising": "recovery", "recovery_falling": "recovery",
     "removal_rising": "removal", "removal_falling": "removal", "min_pulse_width": "pulse",
+    "non_seq_setup_rising": "non_seq_setup", "non_seq_setup_falling": "non_seq_setup",
+    "non_seq_hold_rising": "non_seq_hold", "non_seq_hold_falling": "non_seq_hold",
 }
 
 
@@ -229,15 +242,14 @@ def families(behaviour, recipe, header):
             lambda point, grid, pairs=pairs: [(clock_task, (recipe, r, f) + point) for r, f in pairs],
             _slowest))
 
+    # gated clock to outputs, in the side states that open the gate
+    for pin in behaviour.of_kind("gated_clock"):
+        result += _through_family(behaviour, pin, gate_task, recipe, delay_axes(header, start),
+                                  bench.enabled)
+
     # data to outputs through the open latch
     for pin in behaviour.of_kind("data"):
-        arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.timing_type == "combinational"]
-        if not arcs:
-            continue
-        tables = {(a.pin, key): _address(a, key) for a in arcs
-                  for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        result.append(_side_family(f"{pin} to outputs", transparent_task, recipe, pin, arcs, tables,
-                                   delay_axes(header, start)))
+        result += _through_family(behaviour, pin, transparent_task, recipe, delay_axes(header, start))
 
     # asynchronous pins to outputs, and a latch's release through the open latch,
     # which leaves the output at the data opposite to the forced value
@@ -262,16 +274,27 @@ def families(behaviour, recipe, header):
         kind = CONSTRAINT_KINDS.get(arc.timing_type)
         if kind is None:
             continue
-        side = _constraint_side(arc)
         for edge in _constraint_edges(arc, kind, behaviour):
             key = f"{edge}_constraint"
-            check = {"kind": kind, "pin": arc.pin, "edge": edge, "side": side,
-                     "pushout": _has_pushout(kind, behaviour), "level": 1 if edge == "rise" else 0}
+            sides = _constraint_sides(arc, kind, edge, bench)
+            check = {"kind": kind, "pin": arc.pin, "related": arc.related_pin, "edge": edge,
+                     "side": sides[0], "pushout": _has_pushout(kind, behaviour),
+                     "level": 1 if edge == "rise" else 0}
             if kind == "removal":
                 check["preceding"] = settings["constraint"]["removal_preceding_cycles"]
+            if kind in ("setup", "hold") and behaviour.of_kind("gated_clock"):
+                check["pushout"] = _gate_pulses(bench, check, kind)
             checks = [check]
+            if len(sides) > 1:
+                checks = [dict(check, side=side, variant=f"side{k}") for k, side in enumerate(sides)]
+            gated = behaviour.classes[arc.pin].kind == "gated_clock"
             if kind == "pulse" and behaviour.classes[arc.pin].kind in ("edge_clock", "level_enable"):
                 checks = [dict(check, stored=1), dict(check, stored=0)]
+            elif kind == "pulse" and gated:
+                # A low pulse that lets a 0 in leaves the gated clock low, with no edge to push out
+                checks = [dict(check, stored=1)]
+                if edge == "fall":
+                    checks.append(dict(check, stored=0, pushout=False))
             result.append(Family(
                 f"{arc.pin} {arc.timing_type} {edge}", kind,
                 constraint_axes(header, count, kind != "pulse"), {(arc.pin, key): _address(arc, key)},
@@ -281,9 +304,32 @@ def families(behaviour, recipe, header):
     return result
 
 
-def _side_family(name, task, recipe, pin, arcs, tables, axes):
+def _through_family(behaviour, pin, task, recipe, axes, enabled=None):
+    """The delay family of the combinational arcs from the pin, as a list of none or one;
+    with enabled, only in the side states that it accepts."""
+    arcs = [a for a in behaviour.arcs if a.related_pin == pin and a.timing_type == "combinational"]
+    if not arcs:
+        return []
+    tables = {(a.pin, key): _address(a, key) for a in arcs
+              for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    sides = None
+    if enabled is not None:
+        sides = [s for s in arcs[0].side_states if enabled(_others(s, pin))]
+    return [_side_family(f"{pin} to outputs", task, recipe, pin, arcs, tables, axes, sides)]
+
+
+def _gate_pulses(bench, check, kind):
+    """True where the gated clock pulses after the test edge of an enable check, so that
+    its delay can be pushed out; where it must stay low, pass-fail alone applies."""
+    after = check["level"]
+    stored_level = 1 - after if kind == "hold" else after
+    levels = dict(check["side"], **{bench.clock: bench.idle, check["pin"]: stored_level})
+    return bench.state_after(levels) == 1
+
+
+def _side_family(name, task, recipe, pin, arcs, tables, axes, sides=None):
     """A delay family that runs the task once in each side state of the arcs, slowest kept."""
-    sides = arcs[0].side_states or [{}]
+    sides = (arcs[0].side_states if sides is None else sides) or [{}]
     return Family(name, "delay", axes, tables,
                   lambda point, grid: [(task, (recipe, pin, _others(s, pin)) + point) for s in sides],
                   _slowest)
@@ -319,15 +365,43 @@ def _edge_pairs(arc, bench):
     return [(rises[k % len(rises)], falls[k % len(falls)]) for k in range(count)]
 
 
-def _constraint_side(arc):
-    sides = arc.side_states or [{}]
-    return {k: v for k, v in sides[0].items() if k not in (arc.pin, arc.related_pin)}
+def _variant(check):
+    """The label of one of an entry's searches: its stored value or its side state."""
+    if check.get("variant") is not None:
+        return check["variant"]
+    return check.get("stored")
+
+
+def _constraint_sides(arc, kind, edge, bench):
+    """Side states of a check, one for each output transition that the pin's edge
+    can cause; the first side state for checks of other kinds.
+
+    A scan select moves the next state up or down as the data pins stand, so
+    each of those is searched and the larger value written. The data pin
+    that the select leaves out changes no transition, so it is searched once.
+    """
+    sides = [{k: v for k, v in s.items() if k not in (arc.pin, arc.related_pin)}
+             for s in arc.side_states] or [{}]
+    if kind not in ("setup", "hold"):
+        return sides[:1]
+    after = 1 if edge == "rise" else 0
+    chosen = {}
+    for side in sides:
+        levels = dict(bench.inactive_levels(), **side)
+        levels[bench.clock] = bench.idle
+        move = (bench.state_after(dict(levels, **{arc.pin: 1 - after})),
+                bench.state_after(dict(levels, **{arc.pin: after})))
+        if move[0] != move[1]:
+            chosen.setdefault(move, side)
+    if not chosen:
+        raise TableFailure(f"{arc.pin} {arc.timing_type}: no side state lets the pin move the state")
+    return list(chosen.values())
 
 
 def _has_pushout(kind, behaviour):
-    """Removal never has an output edge to push out, and neither has a latch's hold,
-    whose output keeps its value (shared/architecture.md section 7)."""
-    if kind == "removal":
+    """Removal and the ordering checks between two asynchronous pins have no output
+    edge to push out, and neither has a latch's hold, whose output keeps its value."""
+    if kind in ("removal", "non_seq_setup", "non_seq_hold"):
         return False
     return not (kind == "hold" and behaviour.of_kind("level_enable"))
 
@@ -357,7 +431,7 @@ def _start(check, point, grid):
     cold from a wide step.
     """
     settings = method()["constraint"]
-    suffix = f"@{check['stored']}" if check.get("stored") is not None else ""
+    suffix = f"@{_variant(check)}" if _variant(check) is not None else ""
     names = ("pushout", "pass_fail") if check["pushout"] else ("pass_fail",)
     shape = (_nearest_slope(grid, point, suffix) if check["pushout"] else None,
              _median_tau(grid, suffix))

@@ -385,17 +385,23 @@ def committed_start(cell):
     return ctx, committed, tables, criteria, behaviour, recipe
 
 
-def sample(cell, command):
-    """Rebuild the sample tables warm from the committed ones and check unseen points."""
+def sample(cell, command, spots_only=False):
+    """Rebuild the sample tables warm from the committed ones and check unseen points.
+
+    With spots_only, only one grid point of every table is run again, the
+    middle one of each axis, and written into the committed tables.
+    """
     began = time.time()
     ctx, committed, tables, criteria, behaviour, recipe = committed_start(cell)
     direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
     everything = families(behaviour, recipe, ctx.header)
-    chosen = [f for f in everything if f.name in SAMPLE]
-    if len(chosen) != len(SAMPLE):
+    chosen = [] if spots_only else [f for f in everything if f.name in SAMPLE]
+    if not spots_only and len(chosen) != len(SAMPLE):
         raise FlowError(f"discovery gave {[f.name for f in chosen]}, the sample needs {sorted(SAMPLE)}")
-    spots = [f for f in everything if f.name not in SAMPLE
+    spots = [f for f in everything if f not in chosen
              and all(a in tables for a in f.tables.values())]
+    if not spots and spots_only:
+        raise FlowError(f"{cell}: no committed table to run again")
     for family in chosen + spots:
         table = tables[next(iter(family.tables.values()))]
         family.axes = table.axes()
@@ -406,22 +412,23 @@ def sample(cell, command):
     with pool(ctx, "sample") as workers:
         outcomes = run_all(workers, chosen + spots, refined=False)
         checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
-                        [o for o in outcomes if o.family.name in SAMPLE])
+                        [o for o in outcomes if o.family in chosen])
     failures = []
     spent = {"ci_discovery": ctx.ledger["discovery"]}
     for outcome in outcomes:
-        step = SAMPLE.get(outcome.family.name, "ci_spot")
+        step = f"ci_spot_{cell}" if spots_only else SAMPLE.get(outcome.family.name, "ci_spot")
         spent[step] = spent.get(step, 0) + outcome.transients
         if outcome.grid is None:
             failures.append(f"{outcome.family.name}: {outcome.error}")
             continue
         for key, address in outcome.family.tables.items():
-            if outcome.family.name in SAMPLE:
+            if outcome.family in chosen:
                 _replace(committed, address, outcome.grid.table(key))
             else:
                 point, values = next(iter(outcome.grid.values.items()))
                 _replace(committed, address, _spot(tables[address], point, values[key]))
-    spent["ci_unseen"] = sum(t for _, t in checks.values())
+    if not spots_only:
+        spent["ci_unseen"] = sum(t for _, t in checks.values())
     failures += over_budget(spent, method()["budget"])
     failures += unseen_misses(checks)
     write_library(library_path(ctx), committed, ctx.header, ctx.corner.name, command)

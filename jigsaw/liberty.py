@@ -293,7 +293,7 @@ def _read_arc(group):
         tables[found.group_name] = Table(index_1, values, index_2)
 
     return TimingArc(related_pin=_plain(group["related_pin"]),
-                     timing_type=_plain(group["timing_type"]),
+                     timing_type=_plain(group.get("timing_type", "combinational")),
                      timing_sense=_optional(group.get("timing_sense")),
                      when=_optional(group.get("when")),
                      tables=tables)

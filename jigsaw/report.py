@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import platform
+import re
 from pathlib import Path
 
 import numpy as np
@@ -414,6 +415,39 @@ def read_unseen_section(path):
     return rows
 
 
+BUILD_LINE = re.compile(r"^Made by `(?P<command>[^`]+)` on \S+ with (?P<cores>\d+) cores\. It took "
+                        r"(?P<minutes>[0-9.]+) minutes and (?P<transients>\d+) transients\.$")
+
+
+def read_build_line(path):
+    """(command, cores, minutes, transients) from the first paragraph of a cell's report."""
+    for line in Path(path).read_text().splitlines()[:6]:
+        found = BUILD_LINE.match(line)
+        if found:
+            return (found["command"], int(found["cores"]), float(found["minutes"]),
+                    int(found["transients"]))
+    raise ReportError(f"{path} does not say which build made it, in how long and with how many transients")
+
+
+def read_left_out(path):
+    """The tables that section 6 of a cell's report lists as left out, by their lines."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        start = lines.index("## 6 Left out")
+    except ValueError:
+        raise ReportError(f"{path} has no section 6 Left out") from None
+    listed, whole = [], False
+    for line in lines[start + 1:]:
+        if line.startswith("## "):
+            break
+        if line.startswith("- "):
+            listed.append(line[2:])
+        whole = whole or line == "Every table passed and is in the written library."
+    if whole == bool(listed):
+        raise ReportError(f"{path}: section 6 neither lists tables nor says that every table passed")
+    return listed
+
+
 def kit_medians(path):
     """Per cell, the median relative error of signoff's reference entries, in %, for the
     delay and slew tables and for the constraints apart: {cell: (plain, constraints, count)}."""
@@ -461,18 +495,24 @@ def unseen_points_report(path, cells, reports, reference, command):
         "| Cell | Tables | Left out | Worst share | Worst table | Worst share written | Kit median, delays and slews (%) | Kit entries | Kit median, constraints (%) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
-    per_table = []
+    per_table, builds = [], []
     for cell in cells:
         rows = read_unseen_section(Path(reports) / f"{cell}.md")
+        builds.append((cell,) + read_build_line(Path(reports) / f"{cell}.md"))
         worst = max(rows, key=lambda r: r[4])
         plain, constraints, count = medians.get(cell, (None, None, 0))
         if plain is None:
             raise ReportError(f"{reference} holds no delay or slew entry of {cell}")
         written = [r[4] for r in rows if r[5] == "pass"]
-        lines.append(f"| {cell} | {len(rows)} | {len(rows) - len(written)} | {worst[4]:.2f} | "
+        left_out = read_left_out(Path(reports) / f"{cell}.md")
+        lines.append(f"| {cell} | {len(rows) + len(left_out) - (len(rows) - len(written))} | {len(left_out)} | {worst[4]:.2f} | "
                      f"{worst[0]}: {worst[1]} | {max(written, default=0.0):.2f} | {plain:.2f} | "
                      f"{count} | {'' if constraints is None else f'{constraints:.2f}'} |")
         per_table += [(cell,) + r for r in rows]
+    lines += ["", "Each cell's full build, as the first line of its report gives it:", "",
+              "| Cell | Build | Cores | Wall time (minutes) | Transients |", "|---|---|---|---|---|"]
+    for cell, build, cores, minutes, transients in builds:
+        lines.append(f"| {cell} | `{build}` | {cores} | {minutes:.1f} | {transients} |")
     lines += ["", "## 2 Per table", "",
               "| Cell | Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |",
               "|---|---|---|---|---|---|---|"]

@@ -94,19 +94,24 @@ class Deck:
     max_step: float | None = None
 
     def render(self, corner):
-        settings = method()
-        simulation = settings["simulation"]
-        drivers = [f"v{pin.lower()} {pin} 0 {drive.pwl(corner.vdd, corner.span)}"
-                   for pin, drive in self.drives.items()]
-        loads = [f"cload_{pin.lower()} {pin} 0 {value:.6e}" for pin, value in self.loads.items()]
-        max_step = self.max_step or simulation["max_step_ps"] * 1e-12
-        text = Template((TEMPLATES / self.template).read_text()).substitute(
-            title=self.title, models=settings["kit"]["models"], section=settings["kit"]["section"],
-            netlist=self.netlist, temperature=corner.temperature, options=simulation["options"],
-            vdd=corner.vdd, drivers="\n".join(drivers), ports=" ".join(self.ports), cell=self.cell,
-            loads="\n".join(loads), step=f"{max_step:.4e}", stop=f"{self.stop:.6e}",
-            max_step=f"{max_step:.4e}", raw="deck.raw", vectors=" ".join(self.vectors))
-        return text
+        return render_deck(self, corner, ports=" ".join(self.ports), cell=self.cell)
+
+
+def render_deck(deck, corner, **fields):
+    """Deck text from its template: drivers, loads, step and stop from the deck, and the
+    fields that place the circuit (one cell's ports, or a design's instances)."""
+    settings = method()
+    simulation = settings["simulation"]
+    drivers = [f"v{pin.lower()} {pin} 0 {drive.pwl(corner.vdd, corner.span)}"
+               for pin, drive in deck.drives.items()]
+    loads = [f"cload_{pin.lower()} {pin} 0 {value:.6e}" for pin, value in deck.loads.items()]
+    max_step = deck.max_step or simulation["max_step_ps"] * 1e-12
+    return Template((TEMPLATES / deck.template).read_text()).substitute(
+        title=deck.title, models=settings["kit"]["models"], section=settings["kit"]["section"],
+        netlist=deck.netlist, temperature=corner.temperature, options=simulation["options"],
+        vdd=corner.vdd, drivers="\n".join(drivers), loads="\n".join(loads),
+        step=f"{max_step:.4e}", stop=f"{deck.stop:.6e}", max_step=f"{max_step:.4e}",
+        raw="deck.raw", vectors=" ".join(deck.vectors), **fields)
 
 
 @dataclass(frozen=True)

@@ -143,7 +143,7 @@ def test_latch_families(recipe):
 
 def _search(stored, pass_fail, pushout):
     return {"pass_fail": pass_fail, "pushout": pushout, "value": max(pass_fail, pushout),
-            "stored": stored, "transients": 10, "slope": -1.0 - stored, "tau": 0.1 + stored,
+            "variant": stored, "transients": 10, "slope": -1.0 - stored, "tau": 0.1 + stored,
             "probes": {"relaxed": 1, "pushout": 4, "pass_fail": 5}}
 
 

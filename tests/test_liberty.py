@@ -211,3 +211,41 @@ def test_rewrite_keeps_capacitance_of_many_digits(tmp_path, header):
     again = library_text(read_cell(first), header, CORNER, GENERATOR)
     assert again == first.read_text()
     assert "capacitance : 0.00125221;" in again
+
+
+# ------------------------------------------------------------------------------
+# An arc with a when carries its slowest side state
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_when_arc_written_from_its_slowest_side_state(tmp_path, header, order):
+    from jigsaw.characterise import _slowest
+
+    keys = [("Q", "cell_rise"), ("Q", "rise_transition")]
+    fast = {"Q": {"rise": (300e-12, 90e-12)}}
+    slow = {"Q": {"rise": (340e-12, 80e-12)}}
+    found = _slowest([fast, slow] if order else [slow, fast], keys)
+    assert found[("Q", "cell_rise")] == pytest.approx(0.340)
+    assert found[("Q", "rise_transition")] == pytest.approx(0.080)
+
+    table = {name: Table(SLEWS, np.full((len(SLEWS), len(LOADS)), found[("Q", name)]), LOADS)
+             for _, name in keys}
+    model = dfrbp_model()
+    model.pin("Q").arcs.append(TimingArc("CLK", "rising_edge", "non_unate", "SCE", table))
+    path = write_library(tmp_path / f"{CELL}.lib", model, header, CORNER, GENERATOR)
+    tables = read_tables(path)
+    written = tables[("Q", "CLK", "rising_edge", "SCE", "cell_rise")]
+    assert np.allclose(written.values, 0.340)
+    # the arc without a when keeps its own tables
+    assert not np.allclose(tables[("Q", "CLK", "rising_edge", None, "cell_rise")].values, 0.340)
+
+
+def test_arc_without_timing_type_reads_as_combinational(tmp_path, header):
+    model = dlhq_model()
+    text = library_text(model, header, CORNER, GENERATOR)
+    assert text.count("timing_type : combinational;") == 1
+    path = tmp_path / "untyped.lib"
+    path.write_text(text.replace("timing_type : combinational;", ""))
+    tables = read_tables(path)
+    assert ("Q", "D", "combinational", None, "cell_rise") in tables
+    assert not [address for address in tables if address[2] in (None, "None")]

@@ -8,8 +8,8 @@ The two commands below are all that a user needs. Both create the virtual enviro
 
 | Command | What it does |
 |---|---|
-| `make library` | runs discovery of the six cells and the arc comparison, characterises the cells that have a bench (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1) fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
+| `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), times the whole paths, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -18,11 +18,14 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw discover CELL...` | finds pins, function and arcs by simulation and writes `build/discovery/CELL.json` |
 | `python -m jigsaw arcs CELL...` | compares the discovered arcs with the kit's and writes `build/reports/arcs_vs_kit.md`, failing on any difference that `spec/kit_arc_differences.toml` does not explain |
 | `python -m jigsaw capacitance CELL` | measures pin capacitance again and writes it into the committed file, keeping every table |
+| `python -m jigsaw sample CELL --spots` (`make spots`) | runs the middle grid point of every committed table of the cell again and writes the committed library with those entries in place to `build/lib/`, which signoff's `rebuilt` check compares with the committed file |
 | `python -m jigsaw rewrite CELL` | writes the committed Liberty again with the current writer, keeping every value |
 | `python -m jigsaw rebuild CELL TABLE...` (`make rebuild`) | rebuilds constraint tables warm on their committed grids, writes the committed library with them in place to `build/lib/`, and reports each entry's change in `build/reports/CELL_rebuild.md` |
 | `python -m jigsaw compare CELL TABLE...` (`make compare`) | fails where a table in `build/lib/` misses the committed one by more than the unseen-point bound; runs no simulation |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
+| `python -m jigsaw paths [PATH...]` (`make paths`) | times the paths of `designs/paths.toml` in OpenSTA on the written Liberty and in ngspice on the kit's netlist, writes `reports/timed_paths.md` and fails where an arrival misses by more than the bound |
 | `yosys -c sta/map_regbank.tcl` | maps `designs/regbank.v` onto the written flip-flop and latch, and its logic onto the kit's Liberty (`tests/test_mapping.py`) |
+| `yosys -c sta/map_allcells.tcl` | maps `designs/allcells.v` onto every written cell, with the clock gate, the scan flip-flop and sg13g2_dfrbp_2 instanced, and reports its area (`tests/test_mapping.py`) |
 
 A command that fails prints one line on standard error naming the cause and exits with status 1.
 
@@ -48,7 +51,11 @@ Discovery classifies each input by long transients that move one pin at a time f
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
 
-Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Only the open level of a latch's enable has a pulse width.
+Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Only the open level of a latch's enable has a pulse width.
+
+A clock gate's clock-to-gated-clock delay is taken in every side state that opens the gate, the slowest written. Setup and hold of its enables refer to the rising clock edge. They pass where the gated clock pulses, or stays low, as the latched enable says, and where it pulses the clock-to-gated-clock delay is pushed out as for a flip-flop. A high clock pulse passes where the gated clock reaches its rail and falls back, and a low pulse where it lets a new enable into the latch, tried with both enable values.
+
+The scan flip-flop's scan select moves the next state up or down as the two data pins stand, so each of its setup and hold entries is searched in one side state of each direction and the larger value written. The data pin that the select leaves out is searched once. The order in which the set and clear pins are released is checked with both asserted from the start, where the cell holds the value of `clear_preset_var1`. `non_seq_setup_rising` is the least time by which SET_B must release before RESET_B for the clear to win, and `non_seq_hold_rising` the least time after RESET_B's release before SET_B may release with the output kept, with no glitch. Both are pass-fail checks.
 
 Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
 
@@ -57,6 +64,8 @@ The pushout search starts at the value that the solved neighbours predict (quadr
 The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
 
 Every table is checked at eight unseen points, drawn from a fixed seed with one in the last interval of each axis, by direct runs on the kit's own netlist file. A table whose worst error exceeds 5 % or 2 ps, the larger, is left out of the library and listed.
+
+Whole timed paths are checked against ngspice on the small designs in `designs/`, which `designs/paths.toml` lists with their stimulus and endpoints: a shift register of two sg13g2_dfrbp_1, a clock gated by sg13g2_slgcp_1 into a sg13g2_dfrbp_1 and a sg13g2_dfrbp_2, a sg13g2_dlhq_1 feeding a sg13g2_dfrbp_1, and a sg13g2_sdfbbp_1 in scan mode feeding a sg13g2_dllrq_1. OpenSTA reads only the written Liberty and `sta/timed_paths.sdc`, whose clock is ideal at its port and propagated through the cells, so that the clock gate's delay counts. The testbench places the same instances of the kit's transistor subcircuits on ideal wires and takes the period, input slews, input delay and load from the same SDC. An arrival is measured from the 50 % crossing of the launching clock edge to the 50 % crossing at a data pin of the capturing cell or at the output port after it, rise and fall, in cycles after every register on the path has been loaded once. The worst error over paths and edges, (STA - ngspice) / ngspice, must lie within `spec/accuracy.toml` [paths], and a miss fails the command. A path whose cells are not all written is not run and must stand on `signoff/pending` by name, or the command fails. A listed path that runs also fails it until its row is removed.
 
 ## 4 Files
 

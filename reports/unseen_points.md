@@ -1,6 +1,6 @@
 # Unseen points and kit medians of the characterised cells
 
-Made by `python -m jigsaw unseen-report sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1` from section 4 of each cell's report in `reports/`, which its full build
+Made by `python -m jigsaw unseen-report sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1` from section 4 of each cell's report in `reports/`, which its full build
 wrote, and from signoff's reference entries in `build/signoff/jigsaw/models/reference.slow_1p08V_125C.csv`, which the last `signoff run` wrote.
 A share is the error over the bound, 5 % or 2 ps, the larger; at most 1.00 passes. A table
 that misses is left out of the written library and stands on `signoff/pending` by name.
@@ -14,8 +14,21 @@ given apart and are not judged.
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | 21 | 0 | 0.68 | D setup_rising rise: D rise_constraint | 0.68 | 2.58 | 592 | 5.92 |
 | sg13g2_dfrbp_2 | 21 | 1 | 1.48 | D hold_rising rise: D rise_constraint | 0.84 | 4.08 | 496 | 4.68 |
+| sg13g2_sdfbbp_1 | 38 | 2 | 2.15 | RESET_B removal_rising rise: RESET_B rise_constraint | 0.92 | 2.92 | 640 | 7.76 |
 | sg13g2_dlhq_1 | 13 | 1 | 1.40 | D setup_falling fall: D fall_constraint | 0.99 | 2.27 | 192 | 5.97 |
 | sg13g2_dllrq_1 | 20 | 1 | 2.60 | RESET_B recovery_rising rise: RESET_B rise_constraint | 0.70 | 1.67 | 388 | 8.75 |
+| sg13g2_slgcp_1 | 14 | 2 | 0.81 | CLK min_pulse_width rise: CLK rise_constraint | 0.81 | 1.46 | 224 | 11.67 |
+
+Each cell's full build, as the first line of its report gives it:
+
+| Cell | Build | Cores | Wall time (minutes) | Transients |
+|---|---|---|---|---|
+| sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 16.2 | 12241 |
+| sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 16.8 | 12242 |
+| sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 8 | 77.1 | 44767 |
+| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 7.1 | 6199 |
+| sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 8.5 | 10147 |
+| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 8 | 11.5 | 10245 |
 
 ## 2 Per table
 
@@ -63,6 +76,44 @@ given apart and are not judged.
 | sg13g2_dfrbp_2 | RESET_B recovery_rising rise | RESET_B rise_constraint | 4.35 | 2.38 | 0.48 | pass |
 | sg13g2_dfrbp_2 | RESET_B removal_rising rise | RESET_B rise_constraint | 2.59 | 2.12 | 0.42 | pass |
 | sg13g2_dfrbp_2 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 3.59 | 2.06 | 0.41 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q cell_rise | 4.10 | 0.67 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q rise_transition | 0.45 | 0.38 | 0.08 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q cell_fall | 3.80 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q fall_transition | 0.50 | 0.47 | 0.09 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q_N cell_rise | 5.52 | 1.09 | 0.22 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q_N rise_transition | 1.00 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q_N cell_fall | 7.97 | 1.38 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | CLK to outputs | Q_N fall_transition | 3.99 | 0.53 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition | 3.35 | 1.56 | 0.31 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition | 0.48 | 0.97 | 0.19 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall | 2.65 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition | 0.72 | 1.06 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 5.75 | 1.90 | 0.38 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 1.92 | 0.36 | 0.07 | pass |
+| sg13g2_sdfbbp_1 | D setup_rising rise | D rise_constraint | 0.93 | 1.81 | 0.36 | pass |
+| sg13g2_sdfbbp_1 | D setup_rising fall | D fall_constraint | 3.76 | 1.23 | 0.25 | pass |
+| sg13g2_sdfbbp_1 | D hold_rising rise | D rise_constraint | 7.16 | 1.48 | 0.30 | pass |
+| sg13g2_sdfbbp_1 | D hold_rising fall | D fall_constraint | 1.35 | 6.48 | 0.68 | pass |
+| sg13g2_sdfbbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 1.81 | 2.49 | 0.50 | pass |
+| sg13g2_sdfbbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 4.31 | 25.28 | 2.15 | miss |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 12.00 | 1.52 | 0.30 | pass |
+| sg13g2_sdfbbp_1 | SCD setup_rising rise | SCD rise_constraint | 5.84 | 2.15 | 0.43 | pass |
+| sg13g2_sdfbbp_1 | SCD setup_rising fall | SCD fall_constraint | 0.75 | 2.12 | 0.38 | pass |
+| sg13g2_sdfbbp_1 | SCD hold_rising rise | SCD rise_constraint | 1.84 | 4.02 | 0.80 | pass |
+| sg13g2_sdfbbp_1 | SCD hold_rising fall | SCD fall_constraint | 1.03 | 7.76 | 0.52 | pass |
+| sg13g2_sdfbbp_1 | SCE setup_rising rise | SCE rise_constraint | 8.38 | 1.35 | 0.27 | pass |
+| sg13g2_sdfbbp_1 | SCE setup_rising fall | SCE fall_constraint | 2.84 | 0.88 | 0.18 | pass |
+| sg13g2_sdfbbp_1 | SCE hold_rising rise | SCE rise_constraint | 5.37 | 6.36 | 1.27 | miss |
+| sg13g2_sdfbbp_1 | SCE hold_rising fall | SCE fall_constraint | 1.32 | 59.23 | 0.66 | pass |
+| sg13g2_sdfbbp_1 | SET_B recovery_rising rise | SET_B rise_constraint | 1.84 | 15.61 | 0.92 | pass |
+| sg13g2_sdfbbp_1 | SET_B removal_rising rise | SET_B rise_constraint | 5.92 | 1.40 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width fall | SET_B fall_constraint | 2.69 | 1.62 | 0.32 | pass |
+| sg13g2_sdfbbp_1 | SET_B non_seq_setup_rising rise | SET_B rise_constraint | 3.44 | 1.85 | 0.37 | pass |
+| sg13g2_sdfbbp_1 | SET_B non_seq_hold_rising rise | SET_B rise_constraint | 1.70 | 1.44 | 0.29 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q cell_rise | 8.55 | 1.47 | 0.29 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q rise_transition | 0.76 | 1.55 | 0.31 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q cell_fall | 8.91 | 1.56 | 0.31 | pass |
@@ -96,3 +147,15 @@ given apart and are not judged.
 | sg13g2_dllrq_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 13.49 | 12.98 | 2.60 | miss |
 | sg13g2_dllrq_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.16 | 6.74 | 0.58 | pass |
 | sg13g2_dllrq_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.29 | 1.36 | 0.27 | pass |
+| sg13g2_slgcp_1 | CLK to outputs | GCLK cell_rise | 2.24 | 0.47 | 0.09 | pass |
+| sg13g2_slgcp_1 | CLK to outputs | GCLK rise_transition | 0.87 | 0.65 | 0.13 | pass |
+| sg13g2_slgcp_1 | CLK to outputs | GCLK cell_fall | 1.71 | 0.70 | 0.14 | pass |
+| sg13g2_slgcp_1 | CLK to outputs | GCLK fall_transition | 0.78 | 0.79 | 0.16 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width rise | CLK rise_constraint | 4.89 | 4.03 | 0.81 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width fall | CLK fall_constraint | 1.82 | 1.03 | 0.21 | pass |
+| sg13g2_slgcp_1 | GATE setup_rising rise | GATE rise_constraint | 1.56 | 0.90 | 0.18 | pass |
+| sg13g2_slgcp_1 | GATE setup_rising fall | GATE fall_constraint | 3.67 | 3.48 | 0.70 | pass |
+| sg13g2_slgcp_1 | GATE hold_rising rise | GATE rise_constraint | 1.73 | 3.87 | 0.77 | pass |
+| sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 4.15 | 1.60 | 0.32 | pass |
+| sg13g2_slgcp_1 | SCE setup_rising fall | SCE fall_constraint | 6.19 | 1.97 | 0.39 | pass |
+| sg13g2_slgcp_1 | SCE hold_rising rise | SCE rise_constraint | 1.42 | 2.92 | 0.58 | pass |
