@@ -228,3 +228,17 @@ def test_margin_law_with_a_wrong_tau_still_converges():
         flop = Regenerating(-12.0 * PS, 0.12 * RELAXED, 1.5)
         result = search(flop, Start(None, flop.boundary + 5 * PS, 0.2 * PS, None, tau), pushout=False)
         assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
+
+
+def test_margin_law_with_tau_six_times_too_small_converges():
+    """A gated clock whose delay grows far more slowly than the neighbours' tau says:
+    each law step lands just short of the boundary it predicts, so the steps shrink."""
+    flop = Regenerating(-20.0 * PS, 0.12 * RELAXED, 1.5)
+    try:
+        result = search(flop, Start(None, flop.boundary + 2 * PS, 0.2 * PS, None, 0.02 * RELAXED),
+                        pushout=False)
+    except SearchError as error:
+        result = None
+        stopped = str(error)
+    assert result is not None, f"the search stopped: {stopped}"
+    assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
