@@ -155,6 +155,7 @@ class Criterion:
         self.run, self.probes, self.settings = run, probes, settings
         self.passes, self.target, self.slope, self.tau = passes, target, slope, tau
         self.count = 0
+        self.law_short = False
         self.weights = {"low": 1.0, "high": 1.0}
         self.last, self.streak = None, 0
 
@@ -244,12 +245,14 @@ class Criterion:
             if estimate is not None and (estimate - end.offset) * direction > 0:
                 reach = min(abs(estimate - end.offset) + self.settings["aim_past"],
                             step * self.settings["widen"] ** 3)
-        elif self.tau and low is None:
-            # Past the boundary that two passing delays place, by a quarter, to fail
+        elif self.tau and low is None and not self.law_short:
+            # Past the boundary that two passing delays place, by a quarter, to fail; a
+            # law probe that still passes had the wrong tau, so the doubling step goes on
             estimate = self.margin_law(None)
             if estimate is not None and estimate < end.offset:
                 reach = min(1.25 * (end.offset - estimate) + self.settings["aim_past"],
                             step * self.settings["pass_fail_widen"] ** 3)
+                self.law_short = True
         return end.offset + direction * reach
 
     def inward(self, low, high):

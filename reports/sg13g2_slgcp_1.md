@@ -1,6 +1,6 @@
 # sg13g2_slgcp_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_slgcp_1` on vm with 8 cores. It took 11.5 minutes and 10245 transients.
+Made by `python -m jigsaw library sg13g2_slgcp_1` on vm with 8 cores. It took 12.2 minutes and 13883 transients.
 
 The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 0.8 % over 196 kit entries (bound 25 %).
 
@@ -13,16 +13,16 @@ grid (first round) and on the final grid.
 | Family | Grid | Inserted | First-round midpoint | Final midpoint | Transients | Failure |
 |---|---|---|---|---|---|---|
 | CLK to outputs | 9x8 | 7 | 1.32 | 0.38 | 435 |  |
-| CLK min_pulse_width rise | 7 | 4 | 3.07 | 0.48 | 132 |  |
-| CLK min_pulse_width fall | 8 | 5 | 2.88 | 0.28 | 306 |  |
-| GATE setup_rising rise | 7x8 | 9 | 3.21 | 0.28 | 1460 |  |
+| CLK min_pulse_width rise | 7 | 4 | 3.07 | 0.48 | 131 |  |
+| CLK min_pulse_width fall | 8 | 5 | 2.88 | 0.28 | 308 |  |
+| GATE setup_rising rise | 7x8 | 9 | 3.21 | 0.28 | 1467 |  |
 | GATE setup_rising fall | 9x9 | 12 | 19.20 | 1.22 | 1437 |  |
 | GATE hold_rising rise | 7x8 | 9 | 8.23 | 0.33 | 1038 |  |
-| GATE hold_rising fall | failed |  | 13.41 |  | 586 | GATE hold_rising fall at (0.7456107889835698, 0.04708692966118995): no failing offset found after widening the bracket (start (-0.32740829909180275, -0.36582475838551165, 0.0005, -3.0380901291473354, 0.020486331148094027)) |
-| SCE setup_rising rise | 6x8 | 8 | 3.08 | 0.48 | 1294 |  |
+| GATE hold_rising fall | 9x9 | 12 | 13.41 | 1.37 | 2208 |  |
+| SCE setup_rising rise | 6x8 | 8 | 3.08 | 0.48 | 1296 |  |
 | SCE setup_rising fall | 8x9 | 11 | 17.29 | 0.61 | 1230 |  |
 | SCE hold_rising rise | 7x8 | 9 | 6.93 | 0.43 | 1068 |  |
-| SCE hold_rising fall | failed |  | 15.23 |  | 501 | SCE hold_rising fall at (0.7456107889835698, 0.0841738593223799): no failing offset found after widening the bracket (start (-0.3246027990703199, -0.3439442658757522, 0.0005, -3.603753650422624, 0.007337163055957598)) |
+| SCE hold_rising fall | 9x9 | 12 | 15.23 | 0.80 | 2276 |  |
 
 ## 2 Constraint criteria
 
@@ -35,15 +35,17 @@ point after an insertion counts in both roles.
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |
 |---|---|---|---|---|---|---|
 | CLK min_pulse_width rise | 7 | pushout 7 of 7 | 0.0 to 12.1 | 10.9 | 1.0 / 5.5 / 4.4 | 18.0 |
-| CLK min_pulse_width fall | 8 | pushout 8 of 8 | 10.9 to 62.3 | 21.2 | 1.0 / 4.9 / 15.3 | 34.0 |
-| GATE setup_rising rise | 7x8 | pushout 56 of 56 | 33.9 to 110.1 | 11.8 | 1.0 / 4.3 / 6.5 | 22.0 |
+| CLK min_pulse_width fall | 8 | pushout 8 of 8 | 10.9 to 62.3 | 21.4 | 1.0 / 4.9 / 15.4 | 34.0 |
+| GATE setup_rising rise | 7x8 | pushout 56 of 56 | 33.9 to 110.1 | 11.9 | 1.0 / 4.3 / 6.6 | 22.0 |
 | GATE setup_rising fall | 9x9 | pass-fail only |  | 7.6 | 0.0 / 0.0 / 7.6 | 17.0 |
 | GATE hold_rising rise | 7x8 | pass-fail only |  | 8.3 | 0.0 / 0.0 / 8.3 | 15.0 |
-| SCE setup_rising rise | 6x8 | pushout 48 of 48 | 34.2 to 109.2 | 12.3 | 1.0 / 4.5 / 6.8 | 22.0 |
+| GATE hold_rising fall | 9x9 | pushout 81 of 81 | 0.0 to 110.5 | 11.8 | 1.0 / 6.9 / 3.9 | 28.0 |
+| SCE setup_rising rise | 6x8 | pushout 48 of 48 | 34.2 to 109.2 | 12.4 | 1.0 / 4.5 / 6.9 | 22.0 |
 | SCE setup_rising fall | 8x9 | pass-fail only |  | 7.8 | 0.0 / 0.0 / 7.8 | 15.0 |
 | SCE hold_rising rise | 7x8 | pass-fail only |  | 8.6 | 0.0 / 0.0 / 8.6 | 17.0 |
+| SCE hold_rising fall | 9x9 | pushout 81 of 81 | 0.0 to 93.2 | 12.0 | 1.0 / 8.1 / 2.9 | 28.0 |
 
-Over the whole build, the constraint tables ran 7965 transients at 886 distinct points, 8.99 an entry.
+Over the whole build, the constraint tables ran 12459 transients at 1262 distinct points, 9.87 an entry.
 
 The table below compares each constraint table with the previous build's criteria file (reports/sg13g2_slgcp_1_constraints.csv as it stood before this build), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
@@ -55,9 +57,11 @@ the value written to the Liberty, the larger of the two criteria.
 | GATE setup_rising rise | 20 | 0.00 | 745.6, 10.0 | 407.37 to 407.37 |
 | GATE setup_rising fall | 30 | 0.00 | 452.0, 2507.4 | 19.27 to 19.27 |
 | GATE hold_rising rise | 20 | 0.00 | 2507.4, 84.2 | -574.84 to -574.84 |
-| SCE setup_rising rise | 20 | 0.01 | 452.0, 2507.4 | 263.37 to 263.36 |
+| GATE hold_rising fall | 0 | | | |
+| SCE setup_rising rise | 20 | 0.00 | 452.0, 2507.4 | 263.36 to 263.36 |
 | SCE setup_rising fall | 20 | 0.00 | 452.0, 2507.4 | 24.64 to 24.64 |
 | SCE hold_rising rise | 20 | 0.00 | 2507.4, 84.2 | -627.88 to -627.88 |
+| SCE hold_rising fall | 0 | | | |
 
 ## 3 History
 
@@ -70,9 +74,11 @@ edge. The shift is the value with the cycle less the value without, in ps.
 | GATE setup_rising rise | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | GATE setup_rising fall | 10.0, 10.0 | 0.00 |  | start state alone |
 | GATE hold_rising rise | 10.0, 10.0 | 0.00 |  | start state alone |
+| GATE hold_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | SCE setup_rising rise | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | SCE setup_rising fall | 10.0, 10.0 | -1.69 |  | start state alone |
 | SCE hold_rising rise | 10.0, 10.0 | 0.00 |  | start state alone |
+| SCE hold_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 
 Shifts above 0.1 ps, where the written history decides the value:
 
@@ -94,9 +100,11 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | GATE setup_rising rise | GATE rise_constraint | 1.56 | 0.90 | 0.18 | pass |
 | GATE setup_rising fall | GATE fall_constraint | 3.67 | 3.48 | 0.70 | pass |
 | GATE hold_rising rise | GATE rise_constraint | 1.73 | 3.87 | 0.77 | pass |
+| GATE hold_rising fall | GATE fall_constraint | 0.90 | 2.69 | 0.45 | pass |
 | SCE setup_rising rise | SCE rise_constraint | 4.15 | 1.60 | 0.32 | pass |
 | SCE setup_rising fall | SCE fall_constraint | 6.19 | 1.97 | 0.39 | pass |
 | SCE hold_rising rise | SCE rise_constraint | 1.42 | 2.92 | 0.58 | pass |
+| SCE hold_rising fall | SCE fall_constraint | 1.25 | 22.49 | 0.62 | pass |
 
 ## 5 Pin capacitance
 
@@ -110,10 +118,7 @@ Charge over swing with the outputs at 1 fF, the geometric mean of the extremes o
 
 ## 6 Left out
 
-These tables are not in the written library.
-
-- GATE hold_rising fall: GATE hold_rising fall at (0.7456107889835698, 0.04708692966118995): no failing offset found after widening the bracket (start (-0.32740829909180275, -0.36582475838551165, 0.0005, -3.0380901291473354, 0.020486331148094027))
-- SCE hold_rising fall: SCE hold_rising fall at (0.7456107889835698, 0.0841738593223799): no failing offset found after widening the bracket (start (-0.3246027990703199, -0.3439442658757522, 0.0005, -3.603753650422624, 0.007337163055957598))
+Every table passed and is in the written library.
 
 ## 7 Transients by step
 
@@ -121,8 +126,8 @@ These tables are not in the written library.
 |---|---|
 | discovery | 3 |
 | capacitance | 12 |
-| history | 72 |
+| history | 106 |
 | delay tables | 435 |
-| constraint tables | 9052 |
-| unseen points | 671 |
-| all | 10245 |
+| constraint tables | 12459 |
+| unseen points | 868 |
+| all | 13883 |

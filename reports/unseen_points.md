@@ -17,7 +17,7 @@ given apart and are not judged.
 | sg13g2_sdfbbp_1 | 38 | 2 | 2.15 | RESET_B removal_rising rise: RESET_B rise_constraint | 0.92 | 2.92 | 640 | 7.76 |
 | sg13g2_dlhq_1 | 13 | 1 | 1.40 | D setup_falling fall: D fall_constraint | 0.99 | 2.27 | 192 | 5.97 |
 | sg13g2_dllrq_1 | 20 | 1 | 2.60 | RESET_B recovery_rising rise: RESET_B rise_constraint | 0.70 | 1.67 | 388 | 8.75 |
-| sg13g2_slgcp_1 | 14 | 2 | 0.81 | CLK min_pulse_width rise: CLK rise_constraint | 0.81 | 1.46 | 224 | 11.67 |
+| sg13g2_slgcp_1 | 14 | 0 | 0.81 | CLK min_pulse_width rise: CLK rise_constraint | 0.81 | 1.46 | 224 | 14.30 |
 
 Each cell's full build, as the first line of its report gives it:
 
@@ -28,7 +28,7 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 8 | 77.1 | 44767 |
 | sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 7.1 | 6199 |
 | sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 8.5 | 10147 |
-| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 8 | 11.5 | 10245 |
+| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 8 | 12.2 | 13883 |
 
 ## 2 Per table
 
@@ -156,6 +156,8 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_slgcp_1 | GATE setup_rising rise | GATE rise_constraint | 1.56 | 0.90 | 0.18 | pass |
 | sg13g2_slgcp_1 | GATE setup_rising fall | GATE fall_constraint | 3.67 | 3.48 | 0.70 | pass |
 | sg13g2_slgcp_1 | GATE hold_rising rise | GATE rise_constraint | 1.73 | 3.87 | 0.77 | pass |
+| sg13g2_slgcp_1 | GATE hold_rising fall | GATE fall_constraint | 0.90 | 2.69 | 0.45 | pass |
 | sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 4.15 | 1.60 | 0.32 | pass |
 | sg13g2_slgcp_1 | SCE setup_rising fall | SCE fall_constraint | 6.19 | 1.97 | 0.39 | pass |
 | sg13g2_slgcp_1 | SCE hold_rising rise | SCE rise_constraint | 1.42 | 2.92 | 0.58 | pass |
+| sg13g2_slgcp_1 | SCE hold_rising fall | SCE fall_constraint | 1.25 | 22.49 | 0.62 | pass |
