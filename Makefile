@@ -39,6 +39,7 @@ check: $(VENV)/installed
 	$(MAKE) --no-print-directory arcs || status=1; \
 	$(MAKE) --no-print-directory sample || status=1; \
 	$(MAKE) --no-print-directory spots || status=1; \
+	$(MAKE) --no-print-directory rebuild || status=1; \
 	$(MAKE) --no-print-directory paths || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
@@ -69,12 +70,13 @@ paths: $(VENV)/installed
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)
 
-# One constraint table rebuilt into build/lib, and compared with the committed one
+# Smallest-slews row of one constraint table rebuilt into build/views, and compared
+# with the committed criteria file
 rebuild: $(VENV)/installed
-	$(PY) -m jigsaw rebuild $(SAMPLE) "$(REBUILT)"
+	$(PY) -m jigsaw rebuild $(SAMPLE) "$(REBUILT)" --row
 
 compare: $(VENV)/installed
-	$(PY) -m jigsaw compare $(SAMPLE) "$(REBUILT)"
+	$(PY) -m jigsaw compare $(SAMPLE) "$(REBUILT)" --row
 
 signoff:
 	signoff run signoff/jigsaw.toml

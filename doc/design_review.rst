@@ -5,7 +5,7 @@ jigsaw-corners design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets, and its changes to searches and starts were reviewed once more (findings 10 to 14). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), and its changes to the off-grid gate, the precision of boundaries and the fault entries a third time (findings 15 to 17). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - Constraint axes capped at 5 points missed 5 % or 2 ps where D setup crosses zero at large clock slews.
      - high
      - Constraint axes grow to 9 points, each new point at the arithmetic midpoint of the failing interval.
-     - ``tests/test_grid.py`` and the full build of sg13g2_dfrbp_1 (``reports/sg13g2_dfrbp_1.md``, sections 1 and 3).
+     - ``tests/test_grid.py`` and the full build of sg13g2_dfrbp_1 (``reports/sg13g2_dfrbp_1.md``, sections 1 and 3). Families that end with 9 points and a final midpoint beyond the bound are left out of the library by the off-grid gate and stand on ``signoff/pending``.
    * - 3
      - The sensitivity sigma held the pushout target fixed and overstated sigma by about 75 %.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The doubled-feedback fault was not caught, because direct runs used the prepared netlist.
      - high
      - Direct runs simulate the kit's own netlist file, and the fault is XP5 on D setup fall.
-     - Direct runs use the kit's netlist file (``jigsaw/flow.py``). The ``[[fault]]`` entries ``doubled_feedback_length`` and ``doubled_feedback_length_compare`` (``tests/faults/doubled_feedback_length.patch``) rebuild the D setup fall table with ``make rebuild``, and signoff's ``rebuilt`` check and ``make compare`` must fail; ``reports/faults.md`` gives the margin of one run.
+     - Direct runs use the kit's netlist file (``jigsaw/flow.py``). The ``[[fault]]`` entries ``doubled_feedback_length`` and ``doubled_feedback_length_compare`` (``tests/faults/doubled_feedback_length.patch``) rebuild the smallest-slews row of the D setup fall table with ``make rebuild``, and signoff's ``rebuilt`` check on the row's view and ``make compare`` must fail (finding 15). ``reports/faults.md`` gives the margin of one run.
    * - 7
      - CI did not fit 60 minutes on 2 cores.
      - high
@@ -86,6 +86,21 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - The reference point is the one slew pair of ``spec/method.toml`` ``[corners]``, and the relaxed delay of an entry is measured once in its own deck.
      - The relaxed deck is ``constraint_task`` in ``jigsaw/characterise.py``; the corners that use the slew pair are not built yet (``project:review2:3``).
+   * - 15
+     - Both doubled-feedback fault entries rebuilt all 63 entries of sg13g2_dfrbp_1 D setup_rising fall, a table that the off-grid gate leaves out, so the faults check would have crashed, and the two entries took 16.3 of the 31.3 minutes of CI.
+     - high
+     - Each entry rebuilds only the smallest-slews row, on the grid of the committed criteria file and independent of the written library. ``make compare --row`` compares it with that file at the unseen-point bound, and signoff's ``rebuilt`` check compares its Liberty view with the committed view written from the same file (``reports/views/``). A CI step that names a table the library leaves out stops with one line.
+     - ``tests/test_fault_row.py`` (entries just inside and past the bound in both orders, a garbled and a missing criteria row, a row rebuilt with its table left out of the library) and both ``[[fault]]`` entries, caught in each ``signoff run`` (``reports/faults.md``).
+   * - 16
+     - The precision target was set on boundary values and not on the differences that the corners and the residual compare, and its cost was not in the budget.
+     - high
+     - ``python -m jigsaw precision sg13g2_dfrbp_1`` measures every constraint at the corners' slew pair, the residual's second point and a flat entry, at the present and four tighter settings, with the shift of every boundary for every device 9 nm longer. Each kind of deck takes the cheapest setting that meets its target, stated in ``spec/method.toml`` ``[options]``, and the study's cost goes into the CI budget.
+     - ``reports/boundary_precision.md`` and ``tests/test_precision.py`` (the choice just inside and past each target, the cheapest setting in both orders, and the stated options against the committed study).
+   * - 17
+     - Tighter options in the last probes of a search would have put a step inside it, since a looser probe then bounds the bracket.
+     - medium
+     - Every deck of one search, the relaxed deck included, takes the options of its kind. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, where it formerly ran with half the step.
+     - ``tests/test_search_options.py``, which also applies ``tests/faults/tightened_last_probes.patch`` to a copy and must then fail.
 
 2 Cases of the second review
 ============================
@@ -103,7 +118,7 @@ A second reading of the plan raised four cases. The table below gives each, in t
    * - 1
      - signoff judged the committed library, so a broken deck for an arc outside the CI sample went unseen.
      - ``make sample`` re-simulates one grid point of every table that is not in the sample, writes the cell with the current writer, and ``[[rebuilt]]`` holds it to the committed file.
-     - Built for sg13g2_dfrbp_1, the only cell characterised so far.
+     - Built for the six cells in two parts. ``make sample`` runs one grid point of every table of sg13g2_dfrbp_1 outside its sample, and ``make spots`` one of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1, each held to its committed file by ``[[rebuilt]]``. The tables of sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 have no spot run in CI and are judged by signoff's ``arcs`` check alone.
    * - 2
      - Recovery of a latch's clear pin was taken to the opening edge, where it protects nothing.
      - Latch recovery and removal are taken to the closing edge. Recovery passes when the output rises after release and holds the data after closing, with pushout on the release-to-output delay.
@@ -111,7 +126,7 @@ A second reading of the plan raised four cases. The table below gives each, in t
    * - 3
      - The limiting pin was chosen from constraints taken at different slews.
      - Every constraint of a cell is simulated at the one slew pair of ``spec/method.toml`` ``[corners]``, at nominal and at each vertex, before the limiting arc is chosen.
-     - Not built yet, because the corners are not built (``project:review2:3``).
+     - Not built yet, because the corners are not built (``project:review2:3``). The slew pair is stated in ``spec/method.toml`` ``[corners]``, and the precision study measures every constraint of sg13g2_dfrbp_1 there.
    * - 4
      - Pulse width was set at the edge of failure with no limit on added delay.
      - Pulse width uses pass-fail and at most 10 % pushout of the clock-to-output or clear-to-output delay against a wide pulse, taking the larger width over both data values.

@@ -9,19 +9,21 @@ import sys
 
 from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
-from jigsaw.config import method
+from jigsaw.config import ConfigError, method, options
 from jigsaw.discovery import DiscoveryError
 from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, discover_cells,
-                         library, over_budget, read_discovery, rebuild, rewrite, sample)
+                         library, over_budget, read_discovery, rebuild, rebuild_rows, rewrite,
+                         row_views, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
 from jigsaw.paths import PATHS, REPORT, PathError
+from jigsaw.precision import PrecisionError
 from jigsaw.report import ReportError
 from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
-KNOWN_ERRORS = (CompareError, DiscoveryError, FlowError, KitError, NetlistError, ReportError,
-                SimulationError, PathError)
+KNOWN_ERRORS = (CompareError, ConfigError, DiscoveryError, FlowError, KitError, NetlistError,
+                ReportError, SimulationError, PathError, PrecisionError)
 
 
 def main(argv=None):
@@ -44,18 +46,44 @@ def main(argv=None):
     arcs.add_argument("--report", default=str(ROOT / "build" / "reports" / "arcs_vs_kit.md"))
     again = commands.add_parser("rewrite", help="write the committed Liberty again with the current writer")
     again.add_argument("cell")
+    again.add_argument("--options", help="kind of deck in spec/method.toml whose options built a "
+                       "file that does not name them")
     anew = commands.add_parser("rebuild", help="rebuild constraint tables warm on their committed "
                                "grids into build/lib, and report their change")
     anew.add_argument("cell")
     anew.add_argument("tables", nargs="+", help="family names, as 'D setup_rising fall'")
+    anew.add_argument("--row", action="store_true",
+                      help="only the smallest-slews row, on the criteria file's grid, into build/views")
     against = commands.add_parser("compare", help="fail where a table in build/lib misses the "
                                   "committed one by more than the unseen-point bound")
     against.add_argument("cell")
     against.add_argument("tables", nargs="+")
+    against.add_argument("--row", action="store_true",
+                         help="the rows in build/views against the committed criteria file")
+    view = commands.add_parser("row-view", help="write the committed Liberty view of each table's "
+                               "smallest-slews row from the criteria file into reports/views")
+    view.add_argument("cell")
+    view.add_argument("tables", nargs="+")
     seen = commands.add_parser("unseen-report", help="write reports/unseen_points.md from the cells' "
                                "reports and signoff's reference entries")
     seen.add_argument("cells", nargs="+")
     seen.add_argument("--reference", default="build/signoff/jigsaw/models/reference.slow_1p08V_125C.csv")
+    between = commands.add_parser("offgrid", help="run the midpoints and unseen points of the committed "
+                                  "tables on the kit's netlist into reports/offgrid/")
+    between.add_argument("cells", nargs="+")
+    gated = commands.add_parser("gate", help="write the committed Liberty again without the tables "
+                                "that miss or failed their off-grid points")
+    gated.add_argument("cells", nargs="+")
+
+    # Boundary precision
+    precise = commands.add_parser("precision", help="boundaries of every constraint of a cell at "
+                                  "several simulator settings, into reports/boundary_precision.md")
+    precise.add_argument("cell")
+    precise.add_argument("--report", default=str(ROOT / "reports" / "boundary_precision.md"))
+    precise.add_argument("--again", help="rows of an earlier run, whose searches without a value "
+                         "run again while the others are kept")
+    precise.add_argument("--rows", help="rows of earlier runs to write the report from, with no "
+                         "simulation")
 
     # Timed paths
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and "
@@ -93,22 +121,30 @@ def run(arguments, command):
         return 0
 
     if arguments.command == "rewrite":
-        print(f"rewrote {rewrite(arguments.cell, command)}")
+        chosen = None if arguments.options is None else options(arguments.options)
+        print(f"rewrote {rewrite(arguments.cell, command, chosen)}")
         return 0
 
     if arguments.command == "rebuild":
-        summary = rebuild(arguments.cell, arguments.tables, command)
+        step = rebuild_rows if arguments.row else rebuild
+        summary = step(arguments.cell, arguments.tables, command)
         for name, rows in summary["comparisons"]:
             share, change = rows[0][:2]
             print(f"{name}: largest change {change * 1e3:+.2f} ps, {share:.2f} of the bound")
         return 0
 
     if arguments.command == "compare":
-        misses = compare_built(arguments.cell, arguments.tables)
+        misses = compare_built(arguments.cell, arguments.tables, row=arguments.row)
         for line in misses:
             print("FAIL rebuilt table misses the committed one:", line)
-        print(f"{arguments.cell}: {len(misses)} entries of {', '.join(arguments.tables)} miss the committed tables")
+        source = "criteria" if arguments.row else "tables"
+        print(f"{arguments.cell}: {len(misses)} entries of {', '.join(arguments.tables)} miss the committed {source}")
         return 1 if misses else 0
+
+    if arguments.command == "row-view":
+        for path in row_views(arguments.cell, arguments.tables, command):
+            print(f"wrote {path.relative_to(ROOT)}")
+        return 0
 
     if arguments.command == "unseen-report":
         from jigsaw.report import unseen_points_report
@@ -120,6 +156,21 @@ def run(arguments, command):
 
     if arguments.command == "discover":
         return discover(arguments)
+
+    if arguments.command in ("offgrid", "gate"):
+        return offgrid(arguments, command)
+
+    if arguments.command == "precision":
+        from jigsaw.precision import study
+
+        summary = study(arguments.cell, command, report=arguments.report, again=arguments.again,
+                        rows=arguments.rows)
+        for line in summary["failed"]:
+            print(f"FAIL {line.family} {line.point[0]} {line.setting} {line.netlist}: "
+                  f"{line.result['error'].splitlines()[0]}")
+        print(f"precision of {arguments.cell}: {summary['transients']} transients, "
+              f"{summary['seconds'] / 60:.1f} minutes, report {arguments.report}")
+        return 1 if summary["failed"] else 0
 
     if arguments.command == "paths":
         from jigsaw.paths import check_paths
@@ -151,6 +202,33 @@ def discover(arguments):
     for line in failures:
         print("FAIL", line)
     return 1 if failures else 0
+
+
+def offgrid(arguments, command):
+    from jigsaw import offgrid as record
+
+    if arguments.command == "gate":
+        for cell in arguments.cells:
+            summary = record.gate(cell, command)
+            print(f"{cell}: kept {summary['kept']} tables, removed {len(summary['removed'])}; "
+                  f"pending lines in {summary['listing'].relative_to(ROOT)}")
+            for line in summary["lines"]:
+                print(line)
+        return 0
+
+    failed = False
+    for cell in arguments.cells:
+        summary = record.offgrid(cell, command)
+        points = summary["points"]
+        print(f"{cell}: {points['constraint']} constraint and {points['delay']} delay points, "
+              f"{summary['transients']} transients, {summary['seconds'] / 60:.1f} minutes; "
+              f"record {summary['record'].relative_to(ROOT)}")
+        for family, error in summary["failed"]:
+            print(f"FAIL {cell} {family}: {error}")
+        for verdict in summary["misses"]:
+            print(f"miss {cell} {record.label(verdict.address)}: {verdict.reason()}")
+        failed = failed or bool(summary["failed"])
+    return 1 if failed else 0
 
 
 def compare(arguments, command):

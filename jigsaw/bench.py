@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from jigsaw import measure
 from jigsaw.arcs import evaluate
-from jigsaw.config import method
+from jigsaw.config import method, options as deck_options
 from jigsaw.sim import Deck, Drive, SimulationError
 
 NS = 1e-9
@@ -46,12 +46,13 @@ class Marks:
 class FlopBench:
     """Decks and measurements of one edge-triggered cell, from its behaviour."""
 
-    def __init__(self, behaviour, ports, netlist, corner, header):
+    def __init__(self, behaviour, ports, netlist, corner, header, options=None):
         self.behaviour = behaviour
         self.ports = ports
         self.netlist = netlist
         self.corner = corner
         self.header = header
+        self.options = options or deck_options("nominal")
         settings = method()
         self.sharp = settings["simulation"]["side_slew_ps"] * PS
         self.relaxed_base = settings["constraint"]["relaxed_ns"] * NS
@@ -100,11 +101,11 @@ class FlopBench:
         outputs = self.behaviour.outputs
         vectors = [f"v({pin.lower()})" for pin in list(drives) + outputs]
         return Deck(title, self.behaviour.cell, self.ports, self.netlist, drives,
-                    {pin: loads for pin in outputs}, stop, vectors, max_step=max_step)
+                    {pin: loads for pin in outputs}, stop, vectors,
+                    max_step=max_step or self.options.delay_step, options=self.options)
 
     def constraint_deck(self, title, drives, loads, stop):
-        step = method()["constraint"]["max_step_ps"] * PS
-        return self.deck(title, drives, loads, stop, max_step=step)
+        return self.deck(title, drives, loads, stop, max_step=self.options.constraint_step)
 
     def clock_edge(self, drive, time, slew, active=True):
         level = (1 - self.idle) if active else self.idle

@@ -2,7 +2,7 @@
 # characterise.py   Delay, constraint and capacitance tables of a cell
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import logging
@@ -32,6 +32,7 @@ class Recipe:
     netlist: Path
     corner: object
     header: object
+    options: object = None
 
     def bench(self):
         """The bench of the cell's kind: a clock gate, a latch or a flip-flop."""
@@ -40,10 +41,14 @@ class Recipe:
             kind = ClockGateBench
         elif self.behaviour.of_kind("level_enable"):
             kind = LatchBench
-        return kind(self.behaviour, list(self.ports), self.netlist, self.corner, self.header)
+        return kind(self.behaviour, list(self.ports), self.netlist, self.corner, self.header,
+                    self.options)
 
     def on(self, netlist):
-        return Recipe(self.behaviour, self.ports, Path(netlist), self.corner, self.header)
+        return replace(self, netlist=Path(netlist))
+
+    def using(self, options):
+        return replace(self, options=options)
 
 
 # ------------------------------------------------------------------------------
@@ -80,6 +85,30 @@ def release_task(simulator, recipe, pin, side, slew, load):
     return bench.release_measure(simulator.run(deck), pin, release, slew * NS, state)
 
 
+def check_waves(simulator, bench, check, constrained, related, offset, load, direction=1.0):
+    """(offset, waves, marks) of one constraint deck, in seconds.
+
+    A deck whose solver stops on a time step too small is run once more a
+    fifth of the resolution away, with the same options, because every deck
+    of a search must share them; the offset that was run is returned. Such
+    stops come where the largest step lands a rounding error short of a ramp's
+    corner. The relaxed deck sits at the end of the deck's range, so it moves
+    inward (direction -1).
+    """
+    def waves_at(offset):
+        deck, marks = bench.check_deck(check, constrained, related, offset, load,
+                                       check.get("preceding", 0))
+        return simulator.run(deck), marks
+
+    try:
+        return (offset,) + waves_at(offset)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    offset += direction * 0.2 * limits()["resolution"]
+    return (offset,) + waves_at(offset)
+
+
 def constraint_task(simulator, recipe, check, constrained, related, start):
     """One entry: the relaxed deck where the check has pushout, then the searches.
 
@@ -89,16 +118,16 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
     bench = recipe.bench()
     load = method()["constraint"]["load_pf"] * PF
     constrained, related = constrained * NS, related * NS
+    began = simulator.transients
 
-    def waves_at(offset):
-        deck, marks = bench.check_deck(check, constrained, related, offset, load,
-                                       check.get("preceding", 0))
-        return simulator.run(deck), marks
+    def attempt(offset, direction=1.0):
+        return check_waves(simulator, bench, check, constrained, related, offset, load, direction)
 
     relaxed = None
     try:
         if check["pushout"]:
-            relaxed = bench.relaxed_delays(*waves_at(bench.relaxed_offset(check, constrained, related)))
+            _, *found = attempt(bench.relaxed_offset(check, constrained, related), -1.0)
+            relaxed = bench.relaxed_delays(*found)
 
         # An offset tighter than the deck can hold is a failing probe, not a run
         tightest = 0.0 if check["kind"] == "pulse" else -bench.relaxed(constrained, related)
@@ -106,7 +135,7 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
         def run(offset):
             if offset <= tightest:
                 return Probe(offset, False, None, None)
-            waves, marks = waves_at(offset)
+            offset, waves, marks = attempt(offset)
             return bench.check_probe(waves, marks, offset, relaxed)
 
         pushout, pass_fail, half, slope, tau = start
@@ -117,10 +146,10 @@ def constraint_task(simulator, recipe, check, constrained, related, start):
         if result.value - tightest <= 2 * limits()["resolution"]:
             raise SearchError(f"the boundary lies at the deck's tightest offset, {tightest / PS:.1f} ps")
     except (SearchError, SimulationError) as error:
-        return {"error": f"{error} (start {start})", "transients": simulator.transients}
+        return {"error": f"{error} (start {start})", "transients": simulator.transients - began}
     return {"pass_fail": result.pass_fail / NS, "variant": _variant(check),
             "pushout": None if result.pushout is None else result.pushout / NS,
-            "value": result.value / NS, "transients": result.transients + (relaxed is not None),
+            "value": result.value / NS, "transients": simulator.transients - began,
             "slope": None if result.slope is None else result.slope * NS,
             "tau": None if result.tau is None else result.tau / NS,
             "probes": {"relaxed": int(relaxed is not None), **result.counts}}
@@ -278,12 +307,10 @@ def families(behaviour, recipe, header):
             key = f"{edge}_constraint"
             sides = _constraint_sides(arc, kind, edge, bench)
             check = {"kind": kind, "pin": arc.pin, "related": arc.related_pin, "edge": edge,
-                     "side": sides[0], "pushout": _has_pushout(kind, behaviour),
-                     "level": 1 if edge == "rise" else 0}
+                     "side": sides[0], "level": 1 if edge == "rise" else 0}
+            check["pushout"] = _has_pushout(bench, check, sides)
             if kind == "removal":
                 check["preceding"] = settings["constraint"]["removal_preceding_cycles"]
-            if kind in ("setup", "hold") and behaviour.of_kind("gated_clock"):
-                check["pushout"] = _gate_pulses(bench, check, kind)
             checks = [check]
             if len(sides) > 1:
                 checks = [dict(check, side=side, variant=f"side{k}") for k, side in enumerate(sides)]
@@ -398,12 +425,24 @@ def _constraint_sides(arc, kind, edge, bench):
     return list(chosen.values())
 
 
-def _has_pushout(kind, behaviour):
-    """Removal and the ordering checks between two asynchronous pins have no output
-    edge to push out, and neither has a latch's hold, whose output keeps its value."""
+def _has_pushout(bench, check, sides):
+    """Whether the searches of a check push out an output delay.
+
+    Removal and the ordering checks between asynchronous pins have no output
+    edge to push out, nor has a latch's hold, whose output keeps its value. A
+    clock gate's enable check takes pushout only where the gated clock pulses
+    after the test edge in every side state searched: the family's searches
+    share one check, and a side state that keeps the gated clock low leaves
+    its relaxed deck no edge to measure.
+    """
+    kind = check["kind"]
     if kind in ("removal", "non_seq_setup", "non_seq_hold"):
         return False
-    return not (kind == "hold" and behaviour.of_kind("level_enable"))
+    if kind == "hold" and bench.behaviour.of_kind("level_enable"):
+        return False
+    if kind in ("setup", "hold") and bench.behaviour.of_kind("gated_clock"):
+        return all(_gate_pulses(bench, dict(check, side=side), kind) for side in sides)
+    return True
 
 
 def _constraint_edges(arc, kind, behaviour):

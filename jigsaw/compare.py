@@ -21,16 +21,9 @@ def kit_tables(kit, cell, corner):
         return read_tables(path)
 
 
-def _typed(tables):
-    """Tables keyed with Liberty's default timing type, combinational, where none is written."""
-    return {(pin, related, kind or "combinational", when, key): table
-            for (pin, related, kind, when, key), table in tables.items()}
-
-
 def kit_errors(own, kit):
     """Percentage errors of own delay and slew tables at the kit's index points inside own range."""
     errors = []
-    own, kit = _typed(own), _typed(kit)
     for address, table in own.items():
         if address[4] not in DELAY_KEYS or address not in kit:
             continue

@@ -13,12 +13,13 @@ import numpy as np
 
 from jigsaw import ROOT
 from jigsaw.arcs import Behaviour
-from jigsaw.characterise import (PF, Recipe, capacitance_task, constraint_task, evaluate,
-                                 families, run_family)
-from jigsaw.config import accuracy, method
+from jigsaw.characterise import (PF, Recipe, TableFailure, capacitance_task, constraint_task,
+                                 evaluate, families, run_family)
+from jigsaw.config import ConfigError, accuracy, method, options as deck_options
 from jigsaw.grid import bound, nearest
 from jigsaw.kit import Kit
-from jigsaw.liberty import read_cell, read_generator, read_tables, write_library
+from jigsaw.liberty import (CONSTRAINT_VARIABLES, PULSE_VARIABLES, library_text, read_cell,
+                            read_generator, read_options, read_tables, template, write_library)
 from jigsaw.model import CellModel, Pin, Sequential, TestCell, TimingArc
 from jigsaw.netlist import read_subcircuit
 from jigsaw.table import Table
@@ -115,18 +116,26 @@ def unseen_one(workers, outcome, family):
 
 def run_with_unseen(workers, chosen, direct_families):
     """Each family refined and then checked at its unseen points in one thread, so that
-    the unseen points of a finished family fill the cores that others leave idle."""
+    the unseen points of a finished family fill the cores that others leave idle.
+
+    Returns the outcomes, the unseen checks by family and the error of each family
+    whose unseen points failed to run.
+    """
     by_name = {f.name: f for f in direct_families}
 
     def one(family):
         outcome = run_family(workers, family, refined=True)
         if outcome.grid is None:
-            return outcome, None
-        return outcome, unseen_one(workers, outcome, by_name[family.name])
+            return outcome, None, None
+        try:
+            return outcome, unseen_one(workers, outcome, by_name[family.name]), None
+        except TableFailure as error:
+            return outcome, None, str(error)
 
     with ThreadPoolExecutor(max(len(chosen), 1)) as threads:
         found = list(threads.map(one, chosen))
-    return [o for o, _ in found], {o.family.name: c for o, c in found if c is not None}
+    return ([o for o, _, _ in found], {o.family.name: c for o, c, _ in found if c is not None},
+            {o.family.name: e for o, _, e in found if e is not None})
 
 
 # ------------------------------------------------------------------------------
@@ -297,40 +306,50 @@ def library(cell, command, copy=True):
                     "title": "the baseline build's criteria, whose first line names it",
                     "criteria": read_criteria(baseline_path(ctx))}
     behaviour = discover(ctx)
-    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
-    direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    deck_options("nominal"))
+    direct = recipe.on(ctx.kit.spice)
     chosen = families(behaviour, recipe, ctx.header)
     for family in chosen:
         if family.kind != "delay" and previous is not None:
             family.warm = warm_from(previous["criteria"].get(family.name, {}))
     with pool(ctx, "library") as workers:
-        outcomes, checks = run_with_unseen(workers, chosen, families(behaviour, direct, ctx.header))
+        outcomes, checks, failed = run_with_unseen(workers, chosen, families(behaviour, direct, ctx.header))
         caps = capacitances(workers, ctx, behaviour, recipe)
         history = history_shifts(workers, ctx, recipe, outcomes)
-    tables, misses = {}, []
+
+    # Tables that pass every off-grid point
+    from jigsaw.offgrid import outcome_rows, record_path, taken_out, verdicts, write_record
+
+    tables, misses, rows = {}, [], []
     for outcome in outcomes:
+        found = outcome_rows(outcome, checks.get(outcome.family.name), failed.get(outcome.family.name))
+        rows += found
         if outcome.grid is None:
             misses.append((outcome.family.name, outcome.error))
             continue
-        errors = checks[outcome.family.name][0]
+        left_out = taken_out(verdicts(found))
         for key, address in outcome.family.tables.items():
-            if errors[key].passed:
-                tables[address] = outcome.grid.table(key)
+            if address in left_out:
+                misses.append((f"{outcome.family.name}: {' '.join(map(str, key))}", left_out[address]))
             else:
-                misses.append((f"{outcome.family.name}: {' '.join(map(str, key))}", f"unseen-point error {errors[key].error * 1e3:.2f} ps"
-                               f" ({errors[key].worst:.2f} of the bound)"))
+                tables[address] = outcome.grid.table(key)
+
     model = cell_model(ctx, behaviour, tables, caps)
+    model.options = recipe.options
     path = library_path(ctx)
     write_library(path, model, ctx.header, ctx.corner.name, command)
+    record = write_record(record_path(cell, ctx.build), command, rows)
     if copy:
         committed = library_path(ctx, committed=True)
         committed.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(path, committed)
         write_criteria(criteria_path(ctx), outcomes)
+        record = write_record(record_path(cell), command, rows)
     summary = {"cell": cell, "command": command, "seconds": time.time() - began, "library": path,
                "ledger": dict(ctx.ledger), "misses": misses, "behaviour": behaviour,
                "outcomes": outcomes, "unseen": checks, "capacitance": caps, "previous": previous,
-               "history": history, "baseline": baseline}
+               "history": history, "baseline": baseline, "offgrid": rows, "record": record}
     from jigsaw.report import library_report
 
     library_report(ROOT / "reports" / f"{cell}.md", summary)
@@ -374,30 +393,54 @@ SAMPLE = {"CLK to outputs": "ci_delay", "D setup_rising rise": "ci_constraint",
 
 def committed_start(cell):
     """What a warm rebuild on the committed grids needs: the context, the committed cell
-    and its tables, its criteria, the cell's behaviour and the recipe of its decks."""
+    and its tables, its criteria, the cell's behaviour and the recipe of its decks.
+
+    The built library of an earlier run is removed first, so that a check
+    cannot pass it once this run has failed.
+    """
     ctx = context(cell)
+    library_path(ctx).unlink(missing_ok=True)
     committed_path = library_path(ctx, committed=True)
     committed = read_cell(committed_path)
     tables = read_tables(committed_path)
     criteria = read_criteria(criteria_path(ctx))
     behaviour = discover(ctx)
-    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    committed_options(ctx))
     return ctx, committed, tables, criteria, behaviour, recipe
+
+
+def committed_options(ctx):
+    """The deck options that the committed Liberty names, which every run that is held to
+    it must share, since the stated nominal options may since have changed."""
+    path = library_path(ctx, committed=True)
+    if not path.is_file():
+        raise FlowError(f"{ctx.cell} has no committed Liberty at {path}")
+    try:
+        found = read_options(path.read_text(), path)
+    except (ValueError, ConfigError) as error:
+        raise FlowError(str(error)) from None
+    if found is None:
+        raise FlowError(f"{path} names no deck options in its leading comment")
+    return found
 
 
 def sample(cell, command, spots_only=False):
     """Rebuild the sample tables warm from the committed ones and check unseen points.
 
     With spots_only, only one grid point of every table is run again, the
-    middle one of each axis, and written into the committed tables.
+    middle one of each axis, and written into the committed tables. Where a
+    run fails, no library is written.
     """
     began = time.time()
     ctx, committed, tables, criteria, behaviour, recipe = committed_start(cell)
-    direct = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header)
+    direct = recipe.on(ctx.kit.spice)
     everything = families(behaviour, recipe, ctx.header)
     chosen = [] if spots_only else [f for f in everything if f.name in SAMPLE]
     if not spots_only and len(chosen) != len(SAMPLE):
         raise FlowError(f"discovery gave {[f.name for f in chosen]}, the sample needs {sorted(SAMPLE)}")
+    for family in chosen:
+        _require_committed(ctx, family, tables, "which the sample rebuilds")
     spots = [f for f in everything if f not in chosen
              and all(a in tables for a in f.tables.values())]
     if not spots and spots_only:
@@ -411,8 +454,11 @@ def sample(cell, command, spots_only=False):
             family.warm = warm_from(criteria.get(family.name, {}))
     with pool(ctx, "sample") as workers:
         outcomes = run_all(workers, chosen + spots, refined=False)
-        checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
-                        [o for o in outcomes if o.family in chosen])
+        try:
+            checks = unseen(workers, [f for f in families(behaviour, direct, ctx.header) if f.name in SAMPLE],
+                            [o for o in outcomes if o.family in chosen])
+        except TableFailure as error:
+            raise FlowError(f"{cell}: no library written, an unseen point failed: {error}") from None
     failures = []
     spent = {"ci_discovery": ctx.ledger["discovery"]}
     for outcome in outcomes:
@@ -431,12 +477,17 @@ def sample(cell, command, spots_only=False):
         spent["ci_unseen"] = sum(t for _, t in checks.values())
     failures += over_budget(spent, method()["budget"])
     failures += unseen_misses(checks)
-    write_library(library_path(ctx), committed, ctx.header, ctx.corner.name, command)
+    failed = [o for o in outcomes if o.grid is None]
+    if not failed:
+        write_library(library_path(ctx), committed, ctx.header, ctx.corner.name, command)
     summary = {"cell": cell, "command": command, "seconds": time.time() - began, "spent": spent,
                "ledger": dict(ctx.ledger), "outcomes": outcomes, "unseen": checks, "failures": failures}
     from jigsaw.report import sample_report
 
     sample_report(ctx.build / "reports" / f"{cell}_sample.md", summary)
+    if failed:
+        raise FlowError(f"{cell}: no library written, {len(failed)} of {len(outcomes)} families "
+                        f"failed to run, first {failed[0].family.name}: {failed[0].error}")
     return summary
 
 
@@ -449,13 +500,9 @@ def rebuild(cell, names, command):
     library with them in place to build/lib; the comparison goes to the report only."""
     began = time.time()
     ctx, committed, tables, criteria, behaviour, recipe = committed_start(cell)
-    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in names]
-    unknown = sorted(set(names) - {f.name for f in chosen})
-    if unknown:
-        raise FlowError(f"{cell} has no table family {unknown}")
+    chosen = _constraint_families(ctx, behaviour, recipe, names)
     for family in chosen:
-        if family.kind == "delay":
-            raise FlowError(f"{family.name} is not a constraint table")
+        _require_committed(ctx, family, tables, "so rebuild its smallest-slews row with --row")
         table = tables[next(iter(family.tables.values()))]
         family.axes = table.axes()
         family.warm = warm_from(criteria.get(family.name, {}))
@@ -482,29 +529,193 @@ def rebuild_report_path(ctx):
     return ctx.build / "reports" / f"{ctx.cell}_rebuild.md"
 
 
+def _constraint_families(ctx, behaviour, recipe, names):
+    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in names]
+    unknown = sorted(set(names) - {f.name for f in chosen})
+    if unknown:
+        raise FlowError(f"{ctx.cell} has no table family {unknown}")
+    for family in chosen:
+        if family.kind == "delay":
+            raise FlowError(f"{family.name} is not a constraint table")
+    return chosen
+
+
+def _require_committed(ctx, family, tables, then):
+    left_out = [a for a in family.tables.values() if a not in tables]
+    if left_out:
+        pin, related, timing_type, _, key = left_out[0]
+        raise FlowError(f"{ctx.cell}: the committed library leaves out {family.name} ({pin} {key} "
+                        f"of {timing_type} to {related}), {then}")
+
+
+# ------------------------------------------------------------------------------
+# Smallest-slews row of a table rebuilt against the criteria file
+# ------------------------------------------------------------------------------
+
+def rebuild_rows(cell, names, command):
+    """Rebuild the smallest-slews row of constraint tables warm on the committed criteria's
+    grid, and write a Liberty view of each row to build/views; the committed Liberty,
+    which may leave the table out, is not read."""
+    began = time.time()
+    ctx = context(cell)
+    for name in names:
+        row_view_path(ctx, name).unlink(missing_ok=True)
+    criteria, rows = _committed_rows(ctx, names)
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    committed_options(ctx))
+    chosen = _constraint_families(ctx, behaviour, recipe, names)
+    for family in chosen:
+        points = sorted(rows[family.name], key=lambda p: p[1])
+        family.axes = [[points[0][0]], [p[1] for p in points]]
+        family.warm = warm_from(criteria[family.name])
+    with pool(ctx, "rebuild") as workers:
+        outcomes = run_all(workers, chosen, refined=False)
+    for outcome in outcomes:
+        if outcome.grid is None:
+            raise FlowError(f"{outcome.family.name}: {outcome.error}")
+    comparisons = []
+    for outcome in outcomes:
+        ((key, address),) = outcome.family.tables.items()
+        rebuilt = {point: values[key] for point, values in outcome.grid.values.items()}
+        comparisons.append((outcome.family.name, compare_entries(rows[outcome.family.name], rebuilt)))
+        write_row_view(row_view_path(ctx, outcome.family.name), ctx, behaviour, address, rebuilt,
+                       command, recipe.options)
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began,
+               "transients": sum(o.transients for o in outcomes), "comparisons": comparisons}
+    from jigsaw.report import rebuild_report
+
+    rebuild_report(rebuild_report_path(ctx), summary)
+    return summary
+
+
+def row_views(cell, names, command):
+    """Write the committed Liberty view of each table's smallest-slews row from the
+    criteria file to reports/views; only discovery runs."""
+    ctx = context(cell)
+    _, rows = _committed_rows(ctx, names)
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    committed_options(ctx))
+    written = []
+    for family in _constraint_families(ctx, behaviour, recipe, names):
+        ((_, address),) = family.tables.items()
+        path = row_view_path(ctx, family.name, committed=True)
+        written.append(write_row_view(path, ctx, behaviour, address, rows[family.name],
+                                      f"{command}, from {criteria_path(ctx).relative_to(ROOT)}",
+                                      recipe.options))
+    return written
+
+
+def row_view_path(ctx, name, committed=False):
+    base = ROOT / "reports" / "views" if committed else ctx.build / "views"
+    return base / f"{ctx.cell}_{'_'.join(name.split())}_row.lib"
+
+
+def _committed_rows(ctx, names):
+    path = criteria_path(ctx)
+    if not path.is_file():
+        raise FlowError(f"{ctx.cell} has no criteria file at {path}")
+    criteria = read_criteria(path)
+    return criteria, {name: row_entries(criteria, name, path) for name in names}
+
+
+def row_entries(criteria, name, source):
+    """{(constrained, related): value} of a family's entries at its smallest constrained
+    slew, each the larger of pass-fail and pushout, as the Liberty holds it."""
+    entries = criteria.get(name)
+    if not entries:
+        raise FlowError(f"{source} has no entry of {name!r}")
+    if any(len(point) != 2 for point in entries):
+        raise FlowError(f"{name} has one index in {source}, so it has no row")
+    smallest = min(point[0] for point in entries)
+    row = {point: max(pass_fail, pass_fail if pushout is None else pushout)
+           for point, (pass_fail, pushout) in entries.items() if point[0] == smallest}
+    if len(row) < 2:
+        raise FlowError(f"{source} holds one entry of {name!r} at its smallest slew, too few for a row")
+    return row
+
+
+def write_row_view(path, ctx, behaviour, address, entries, generator, options):
+    """A one-cell Liberty of the row alone: the constrained pin with its one arc, a table
+    over the related slews, and the related pin, naming the deck options of its runs."""
+    pin, related, timing_type, when, key = address
+    points = sorted(entries, key=lambda p: p[1])
+    table = Table([p[1] for p in points], [entries[p] for p in points])
+    clock = behaviour.classes[related].kind in ("edge_clock", "level_enable", "gated_clock")
+    model = CellModel(ctx.cell, ctx.kit.area(ctx.cell),
+                      [Pin(pin, "input", arcs=[TimingArc(related, timing_type, None, when, {key: table})]),
+                       Pin(related, "input", clock=clock)], options=options)
+    text = library_text(model, ctx.header, ctx.corner.name,
+                        f"{generator}; the row at a {pin} slew of {points[0][0]:g} ns")
+
+    # The writer takes a one-axis constraint table for a pulse width, over the constrained
+    # slew; the row runs over the related slew, so its template is renamed and says so
+    name, _ = template(key, table)
+    wrong = f"variable_1 : {PULSE_VARIABLES[0]};"
+    if text.count(wrong) != 1 or text.count(f"({name})") != 2:
+        raise FlowError(f"the Liberty writer no longer gives the row of {pin} {timing_type} "
+                        f"the template {name} over {PULSE_VARIABLES[0]}")
+    text = text.replace(wrong, f"variable_1 : {CONSTRAINT_VARIABLES[1]};")
+    text = text.replace(f"({name})", f"(constraint_row_{len(points)})")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def read_row_view(path, name, constrained):
+    """{(constrained, related): value} of the row of a family in a view."""
+    try:
+        tables = read_tables(path)
+    except ValueError as error:
+        raise FlowError(f"{path}: {error}") from None
+    addresses = _constraint_addresses(tables, name)
+    if len(addresses) != 1 or tables[addresses[0]].index_2 is not None:
+        raise FlowError(f"{path} holds no row of {name!r}")
+    table = tables[addresses[0]]
+    return {(constrained, float(x)): float(v) for x, v in zip(table.index_1, table.values)}
+
+
 def compare_table(committed, rebuilt):
+    """Each entry's change against the unseen-point bound, the worst first, as
+    compare_entries gives it for two tables on one grid."""
+    if committed.axes() != rebuilt.axes():
+        raise FlowError("the rebuilt table has another grid than the committed one")
+    return compare_entries(_entries(committed), _entries(rebuilt))
+
+
+def compare_entries(committed, rebuilt):
     """Each entry's change against the unseen-point bound, the worst first.
 
-    Returns (share, change_ns, point, committed_ns, rebuilt_ns) rows, share
-    being the change over the larger of 5 % of the committed value and 2 ps.
+    Both sides are {point: value} in ns. Returns (share, change_ns, point,
+    committed_ns, rebuilt_ns) rows, share being the change over the larger of
+    5 % of the committed value and 2 ps.
     """
+    if set(committed) != set(rebuilt):
+        raise FlowError("the rebuilt entries lie at other slews than the committed ones")
     bounds = accuracy()["unseen"]
-    old, new, axes = committed.values, rebuilt.values, committed.axes()
-    if axes != rebuilt.axes():
-        raise FlowError("the rebuilt table has another grid than the committed one")
     rows = []
-    for index in np.ndindex(old.shape):
-        change = float(new[index] - old[index])
-        limit = bound(float(old[index]), bounds["error_pct"], bounds["error_ps"])
-        point = tuple(axis[i] for axis, i in zip(axes, index))
-        rows.append((abs(change) / limit, change, point, float(old[index]), float(new[index])))
+    for point, old in committed.items():
+        change = rebuilt[point] - old
+        limit = bound(old, bounds["error_pct"], bounds["error_ps"])
+        rows.append((abs(change) / limit, change, point, old, rebuilt[point]))
     return sorted(rows, key=lambda r: -r[0])
 
 
-def compare_built(cell, names):
+def _entries(table):
+    axes = table.axes()
+    return {tuple(axis[i] for axis, i in zip(axes, index)): float(table.values[index])
+            for index in np.ndindex(table.values.shape)}
+
+
+def compare_built(cell, names, row=False):
     """Lines for each entry of the named tables in build/lib that misses the committed
-    table by more than the unseen-point bound; no simulation."""
+    table by more than the unseen-point bound; no simulation. With row, the rows in
+    build/views are compared with the committed criteria file instead."""
     ctx = context(cell)
+    if row:
+        return _compare_rows(ctx, names)
     built_path, committed_path = library_path(ctx), library_path(ctx, committed=True)
     if not built_path.is_file():
         raise FlowError(f"{built_path} is missing; run the rebuild first")
@@ -517,12 +728,30 @@ def compare_built(cell, names):
         for address in addresses:
             if address not in built:
                 raise FlowError(f"{built_path} has no table {address}")
-            for share, change, point, old, new in compare_table(committed[address], built[address]):
-                if share > 1.0:
-                    slews = ", ".join(f"{x * 1e3:.1f}" for x in point)
-                    misses.append(f"{name} at slews {slews} ps: {old * 1e3:.2f} ps committed, "
-                                  f"{new * 1e3:.2f} ps rebuilt, {share:.2f} of the bound")
+            misses += _misses(name, compare_table(committed[address], built[address]))
     return misses
+
+
+def _compare_rows(ctx, names):
+    _, rows = _committed_rows(ctx, names)
+    misses = []
+    for name in names:
+        path = row_view_path(ctx, name)
+        if not path.is_file():
+            raise FlowError(f"{path} is missing; run the rebuild with --row first")
+        constrained = next(iter(rows[name]))[0]
+        misses += _misses(name, compare_entries(rows[name], read_row_view(path, name, constrained)))
+    return misses
+
+
+def _misses(name, rows):
+    lines = []
+    for share, change, point, old, new in rows:
+        if share > 1.0:
+            slews = ", ".join(f"{x * 1e3:.1f}" for x in point)
+            lines.append(f"{name} at slews {slews} ps: {old * 1e3:.2f} ps committed, "
+                         f"{new * 1e3:.2f} ps rebuilt, {share:.2f} of the bound")
+    return lines
 
 
 def _constraint_addresses(tables, name):
@@ -588,7 +817,8 @@ def capacitance(cell, command):
     committed_path = library_path(ctx, committed=True)
     model = read_cell(committed_path)
     behaviour = discover(ctx)
-    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    committed_options(ctx))
     with pool(ctx, "capacitance") as workers:
         caps = capacitances(workers, ctx, behaviour, recipe)
     for name, value in caps.items():
@@ -661,8 +891,12 @@ def compare_arcs(behaviours, explained_path):
 # Rewriting the committed Liberty
 # ------------------------------------------------------------------------------
 
-def rewrite(cell, command):
-    """Write the committed Liberty again with the current writer, keeping every value."""
+def rewrite(cell, command, options=None):
+    """Write the committed Liberty again with the current writer, keeping every value.
+
+    options names the deck options of a file built before the leading comment
+    named them; a file that names other options is refused.
+    """
     ctx = context(cell)
     path = library_path(ctx, committed=True)
     if not path.is_file():
@@ -671,6 +905,17 @@ def rewrite(cell, command):
     if generator is None:
         raise FlowError(f"{path} does not name its generator on its first line")
     generator = generator.split(", rewritten by ")[0]
-    write_library(path, read_cell(path), ctx.header, ctx.corner.name,
-                  f"{generator}, rewritten by {command}")
+    model = read_cell(path)
+    if options is not None:
+        if model.options is not None and not same_options(model.options, options):
+            raise FlowError(f"{path} names the deck options {model.options.spice!r} with steps of "
+                            f"{model.options.delay_step / 1e-12:g} and "
+                            f"{model.options.constraint_step / 1e-12:g} ps, not those given")
+        model.options = options
+    write_library(path, model, ctx.header, ctx.corner.name, f"{generator}, rewritten by {command}")
     return path
+
+
+def same_options(first, second):
+    return (first.spice, first.delay_step, first.constraint_step) == \
+        (second.spice, second.delay_step, second.constraint_step)

@@ -59,6 +59,7 @@ class CellModel:
     sequential: Sequential | None = None
     attributes: dict[str, str] = field(default_factory=dict)
     test_cell: TestCell | None = None
+    options: object = None
 
     def pin(self, name):
         for pin in self.pins:

@@ -447,6 +447,7 @@ class PathDeck:
     vectors: list[str]
     template: str = "timed_path.sp"
     max_step: float | None = None
+    options: object = None
 
     def render(self, corner):
         return render_deck(self, corner, instances="\n".join(self.instances))

@@ -226,6 +226,10 @@ def library_report(path, summary):
                      f"{value['rise_range'][0] * 1e3:.3f} to {value['rise_range'][1] * 1e3:.3f} | "
                      f"{value['fall_range'][0] * 1e3:.3f} to {value['fall_range'][1] * 1e3:.3f} |")
     lines += ["", "## 6 Left out", ""]
+    if summary.get("record") is not None:
+        lines += [f"A table is written only where every midpoint of its final grid and every unseen point "
+                  f"lies within the bound; `{Path(summary['record']).relative_to(ROOT)}` holds each of "
+                  f"those points.", ""]
     if summary["misses"]:
         lines += ["These tables are not in the written library.", ""]
         lines += [f"- {name}: {reason}" for name, reason in summary["misses"]]

@@ -93,7 +93,6 @@ def limits():
         "max_transients": bounds["max_transients"],
         "pushout": 1 + bounds["pushout_pct"] / 100,
         "widen": settings["widen_factor"],
-        "widenings": settings["max_widenings"],
         "pass_fail_step": settings["pass_fail_step_ps"] * PS,
         "pass_fail_widen": settings["pass_fail_widen_factor"],
         "aim_past": settings["aim_past_share"] * bounds["resolution_ps"] * PS,
@@ -197,19 +196,21 @@ class Criterion:
         anchored = guess is not None and _inside_ends(guess, low, high)
         if anchored:
             self.probe(guess)
-        step, widenings = half, 0
+        step = half
+        widen = self.settings["widen" if self.target is not None else "pass_fail_widen"]
         while True:
             low, high = self.ends()
             if low is not None and high is not None and high.offset - low.offset <= resolution:
                 return high.offset
+
+            # Open bracket, widened up to the transient count
             if low is None or high is None:
-                # Doubling from a small pass-fail step needs twice the widenings to reach as far
-                if widenings > self.settings["widenings"] * (1 if self.target is not None else 2):
+                if self.count >= self.settings["max_transients"]:
                     raise SearchError("no " + ("failing" if low is None else "passing") +
-                                      " offset found after widening the bracket")
+                                      " offset found after widening the bracket for "
+                                      f"{self.settings['max_transients']} transients")
                 self.probe(self.outward(low, high, step))
-                step *= self.settings["widen" if self.target is not None else "pass_fail_widen"]
-                widenings += 1
+                step *= widen
                 continue
 
             # Without a delay to follow, step out from the guess, doubling, before
@@ -229,7 +230,10 @@ class Criterion:
         the secant through them reaches, because the delay flattens away from
         the boundary and the secant falls short; where one delay and the
         neighbours' slope give it, a Newton step goes just past the target;
-        neither goes more than three widenings at once.
+        neither goes more than three widenings at once. A pushout probe goes
+        no less than the step, even where the curve ends nearer, because from
+        far on the tight side the secant falls short probe after probe and
+        the bracket would grow more slowly than the widening factor.
         """
         end = high if low is None else low
         direction = -1.0 if low is None else 1.0
@@ -245,6 +249,7 @@ class Criterion:
             if estimate is not None and (estimate - end.offset) * direction > 0:
                 reach = min(abs(estimate - end.offset) + self.settings["aim_past"],
                             step * self.settings["widen"] ** 3)
+            reach = max(reach, step)
         elif self.tau and low is None and not self.law_short:
             # Past the boundary that two passing delays place, by a quarter, to fail; a
             # law probe that still passes had the wrong tau, so the doubling step goes on

@@ -7,14 +7,14 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
 from jigsaw import ROOT
-from jigsaw.config import method
+from jigsaw.config import method, options as deck_options
 from jigsaw.raw import RawError, read_raw
 
 TEMPLATES = Path(__file__).resolve().parent / "spice"
@@ -92,6 +92,7 @@ class Deck:
     vectors: list[str]
     template: str = "transient.sp"
     max_step: float | None = None
+    options: object = None
 
     def render(self, corner):
         return render_deck(self, corner, ports=" ".join(self.ports), cell=self.cell)
@@ -99,16 +100,20 @@ class Deck:
 
 def render_deck(deck, corner, **fields):
     """Deck text from its template: drivers, loads, step and stop from the deck, and the
-    fields that place the circuit (one cell's ports, or a design's instances)."""
+    fields that place the circuit (one cell's ports, or a design's instances).
+
+    The options are those of the deck's kind, and the largest step is the
+    deck's own or else the delay step of that kind.
+    """
     settings = method()
-    simulation = settings["simulation"]
+    chosen = deck.options or deck_options("nominal")
     drivers = [f"v{pin.lower()} {pin} 0 {drive.pwl(corner.vdd, corner.span)}"
                for pin, drive in deck.drives.items()]
     loads = [f"cload_{pin.lower()} {pin} 0 {value:.6e}" for pin, value in deck.loads.items()]
-    max_step = deck.max_step or simulation["max_step_ps"] * 1e-12
+    max_step = deck.max_step or chosen.delay_step
     return Template((TEMPLATES / deck.template).read_text()).substitute(
         title=deck.title, models=settings["kit"]["models"], section=settings["kit"]["section"],
-        netlist=deck.netlist, temperature=corner.temperature, options=simulation["options"],
+        netlist=deck.netlist, temperature=corner.temperature, options=chosen.spice,
         vdd=corner.vdd, drivers="\n".join(drivers), loads="\n".join(loads),
         step=f"{max_step:.4e}", stop=f"{deck.stop:.6e}", max_step=f"{max_step:.4e}",
         raw="deck.raw", vectors=" ".join(deck.vectors), **fields)
@@ -137,22 +142,7 @@ class Simulator:
         self.transients = 0
 
     def run(self, deck):
-        """Waveforms of one deck.
-
-        A run that stops on a time step too small is run once more with half
-        the largest step. Bisection drives the cell into metastability on
-        purpose, where gear integration now and then fails on one step
-        sequence and passes on another.
-        """
-        try:
-            return self._run(deck)
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-        step = deck.max_step or method()["simulation"]["max_step_ps"] * 1e-12
-        return self._run(replace(deck, max_step=step / 2))
-
-    def _run(self, deck):
+        """Waveforms of one deck, or a SimulationError that names the cause."""
         settings = method()["simulation"]
         deck_path = self.folder / "deck.sp"
         raw_path = self.folder / "deck.raw"
@@ -174,7 +164,7 @@ class Simulator:
         log_path.write_text(log)
         if result.returncode != 0:
             raise SimulationError(f"{deck.title}: ngspice exited {result.returncode}\n{_tail(log)}")
-        found = ERROR_PATTERN.search(log)
+        found = ERROR_PATTERN.search(_without_last_step(log, deck.stop))
         if found:
             raise SimulationError(f"{deck.title}: ngspice log holds {found.group(0)!r}\n{_tail(log)}")
         try:
@@ -185,9 +175,27 @@ class Simulator:
         missing = [v for v in wanted if v not in waves]
         if missing:
             raise SimulationError(f"{deck.title}: raw file lacks {missing}")
-        if waves["time"][-1] < deck.stop * 0.999:
+        if waves["time"][-1] < deck.stop * (1 - 1e-5):
             raise SimulationError(f"{deck.title}: transient stopped at {waves['time'][-1]:.4g} s")
         return waves
+
+
+LAST_STEP = re.compile(r"^.*timestep too small; time = ([0-9.eE+-]+), timestep = ([0-9.eE+-]+).*$",
+                       re.IGNORECASE | re.MULTILINE)
+
+
+def _without_last_step(log, stop):
+    """The log less a time-step failure at the stop time itself.
+
+    The solver can land a rounding error short of the stop time and then
+    abort on a step of about one ulp; every point of the window has been
+    computed by then, so the run is complete. A failure anywhere else stays.
+    """
+    def keep(found):
+        time, step = float(found.group(1)), float(found.group(2))
+        return "" if abs(time - stop) <= 1e-5 * stop and step < 1e-20 else found.group(0)
+
+    return LAST_STEP.sub(keep, log)
 
 
 def _tail(log, lines=12):

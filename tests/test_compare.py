@@ -116,12 +116,3 @@ def test_no_matching_table_fails(reference, addresses):
     with pytest.raises(ValueError, match="no delay or slew table"):
         kit_errors(own, reference)
 
-
-def test_unwritten_timing_type_is_combinational(reference):
-    # the kit leaves out timing_type on a clock gate's arc, where Liberty means combinational
-    (pin, related, kind, when, key) = CLK_RISE
-    theirs = {(pin, related, None, when, key): reference[CLK_RISE]}
-    own = {(pin, related, "combinational", when, key): scaled(reference[CLK_RISE], 1.1)}
-    assert kit_errors(own, theirs) == pytest.approx(np.full(49, 10.0))
-    with pytest.raises(ValueError, match="no delay or slew table"):
-        kit_errors({(pin, related, "rising_edge", when, key): reference[CLK_RISE]}, theirs)

@@ -690,7 +690,7 @@ def test_compare_names_an_unknown_table(tmp_path):
     shutil.copy(ROOT / "liberty" / "slow_1p08V_125C" / "sg13g2_dfrbp_1.lib", built)
     with pytest.raises(FlowError, match="no constraint table 'D nosuch_rising fall'"):
         compare_built_in(tmp_path, "D nosuch_rising fall")
-    assert compare_built_in(tmp_path, "D setup_rising fall") == []
+    assert compare_built_in(tmp_path, "D setup_rising rise") == []
 
 
 def test_rebuilt_one_axis_table_names_its_own_point():

@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from jigsaw.config import ConfigError, Options
 from jigsaw.kit import Kit
 from jigsaw.liberty import library_text, read_cell, read_tables, write_library
 from jigsaw.model import CellModel, Pin, Sequential, TimingArc
@@ -145,6 +146,34 @@ def test_cell_round_trip(flop, header):
     assert back.pin("Q").function == "IQ"
     arc = back.pin("Q_N").arcs[1]
     assert (arc.related_pin, arc.timing_type, arc.timing_sense, arc.when) == ("RESET_B", "preset", "negative_unate", None)
+
+
+def test_deck_options_round_trip(tmp_path, header):
+    model = dfrbp_model()
+    model.options = Options("made", "method=gear reltol=1e-4", 2e-12, 0.5e-12)
+    path = write_library(tmp_path / "options.lib", model, header, CORNER, GENERATOR)
+    back = read_cell(path).options
+    assert (back.spice, back.delay_step, back.constraint_step) == ("method=gear reltol=1e-4", 2e-12, 0.5e-12)
+    assert library_text(read_cell(path), header, CORNER, GENERATOR) == path.read_text()
+
+
+def test_file_without_deck_options_reads_none(flop):
+    assert read_cell(flop).options is None
+
+
+@pytest.mark.parametrize("line", [
+    "   Its decks ran with .option method=gear reltol=1e-3, a largest step of 5 ps.",
+    "   Its decks ran with .option method=euler, a largest step of 5 ps in delay decks and 10 ps in constraint decks.",
+])
+def test_garbled_deck_options_fail(tmp_path, header, line):
+    model = dfrbp_model()
+    model.options = Options("made", "method=gear reltol=1e-3", 5e-12, 10e-12)
+    path = write_library(tmp_path / "garbled.lib", model, header, CORNER, GENERATOR)
+    lines = path.read_text().splitlines()
+    lines[1] = line
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises((ValueError, ConfigError)):
+        read_cell(path)
 
 
 def test_rewrite_is_identical(written, header):

@@ -125,6 +125,71 @@ def test_pass_fail_only(guess):
 
 
 # ------------------------------------------------------------------------------
+# Far starts
+# ------------------------------------------------------------------------------
+
+CAP = limits()["max_transients"]
+
+
+def dfrbp2_setup_fall():
+    """A logarithmic stand-in for sg13g2_dfrbp_2 D setup_rising fall at 14.5 ps of D slew
+    and 69.7 ps of clock slew: the pushout boundary at 173.4 ps and a ratio of 1.114 at
+    169.9 ps. The pass-fail boundary, 132.5 ps, is chosen."""
+    return LogFlop(132.5 * PS, 40.9 * PS, 0.16)
+
+
+FAR_CURVES = {"logarithmic": dfrbp2_setup_fall, "hyperbolic": lambda: Flop(37.3 * PS, 1.7 * PS)}
+
+
+def within_cap(result):
+    assert all(count <= CAP for count in result.counts.values()), result.counts
+
+
+@pytest.mark.parametrize("pass_fail", [None, 125 * PS])
+def test_far_start_on_the_tight_side(pass_fail):
+    """44 ps below the pushout boundary from a first step of 0.3 ps, where the secant
+    through the delays falls short of each widening step."""
+    flop = dfrbp2_setup_fall()
+    assert flop.ratio(169.9 * PS) == pytest.approx(1.114, abs=1e-3)
+    result = search(flop, Start(129.4 * PS, pass_fail, 0.3 * PS))
+    found_right(result, flop)
+    within_cap(result)
+
+    # both criteria and the relaxed deck
+    assert result.transients + 1 <= CAP
+
+
+@pytest.mark.parametrize("curve", FAR_CURVES)
+@pytest.mark.parametrize("distance", [300 * PS, 600 * PS])
+def test_far_start_on_the_relaxed_side(curve, distance):
+    flop = FAR_CURVES[curve]()
+    result = search(flop, Start(flop.pushout + distance, None, 0.3 * PS))
+    found_right(result, flop)
+    within_cap(result)
+
+
+@pytest.mark.parametrize("curve", FAR_CURVES)
+def test_start_at_the_tight_end_of_the_deck(curve):
+    """-2.5 ns, which a deck of large slews still holds, over 2.5 ns below the boundaries."""
+    flop = FAR_CURVES[curve]()
+    result = search(flop, Start(-2.5e-9, None, 0.3 * PS))
+    found_right(result, flop)
+    within_cap(result)
+
+
+def test_open_bracket_widens_up_to_the_transient_count():
+    offsets = []
+
+    def fails(offset):
+        offsets.append(offset)
+        return never(offset)
+
+    with pytest.raises(SearchError, match="no passing offset"):
+        search(fails, Start(0.0, 0.0, 0.3 * PS))
+    assert len(offsets) == CAP
+
+
+# ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
 

@@ -135,3 +135,32 @@ def test_raw_lacking_vector_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(jigsaw.sim, "read_raw", without_q_n)
     with pytest.raises(SimulationError, match="v\\(q_n\\)"):
         Simulator(tmp_path, SPICEINIT, CORNER).run(flop_deck())
+
+
+# ------------------------------------------------------------------------------
+# Time-step failure at the stop time
+# ------------------------------------------------------------------------------
+
+STOP = 1.33444e-08
+FAILURE = 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = {step}: trouble with node "vvss#branch"'
+
+
+@pytest.mark.parametrize("time, step, kept", [
+    ("1.33444e-08", "1.25e-24", False),
+    ("1.33443e-08", "2.5e-24", False),
+    ("1.33430e-08", "2.5e-24", True),
+    ("6.747e-09", "2.5e-24", True),
+    ("1.33444e-08", "3.2e-19", True),
+])
+def test_only_a_failure_at_the_stop_time_is_complete(time, step, kept):
+    from jigsaw.sim import ERROR_PATTERN, _without_last_step
+
+    log = "Reference value :  1.2e-08\n" + FAILURE.format(time=time, step=step) + "\n"
+    assert bool(ERROR_PATTERN.search(_without_last_step(log, STOP))) == kept
+
+
+def test_garbled_failure_line_is_kept():
+    from jigsaw.sim import ERROR_PATTERN, _without_last_step
+
+    log = "doAnalyses: TRAN:  Timestep too small; time = soon, timestep = 1e-24\n"
+    assert ERROR_PATTERN.search(_without_last_step(log, STOP))

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# test_search_options.py   One set of simulator options in a search
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from jigsaw import ROOT
+from jigsaw.arcs import Behaviour, PinClass
+from jigsaw.bench import FlopBench, Probe
+from jigsaw.characterise import Recipe, constraint_task
+from jigsaw.config import Options, method, options
+from jigsaw.search import limits
+from jigsaw.sim import Corner, SimulationError
+
+NS       = 1e-9
+PS       = 1e-12
+RELAXED  = 300 * PS
+BOUNDARY = 20 * PS
+GROWTH   = 1.7 * PS
+PATCH    = ROOT / "tests" / "faults" / "tightened_last_probes.patch"
+CORNER   = Corner(method()["kit"]["corner"], 1.08, 125.0, 0.6)
+CHECK    = {"kind": "setup", "pin": "D", "related": "CLK", "edge": "rise", "side": {},
+            "pushout": True, "level": 1}
+SLEWS    = (0.0145, 0.0697)
+START    = (0.0, None, 0.040, None, None)   # cold, in ns
+SETS     = {"nominal": options("nominal"),
+            "made": Options("made", "method=trap maxord=2", 4 * PS, 8 * PS)}
+
+
+def flop():
+    """A D flip-flop on the rising edge of CLK, with one output Q."""
+    classes = {"CLK": PinClass("CLK", "edge_clock", 1), "D": PinClass("D", "data")}
+    return Behaviour("made_flop", ["CLK", "D"], ["Q"], classes, "ff", "D", {"Q": 1}, {}, [])
+
+
+def recipe(chosen=None):
+    # The netlist is only named in the deck text, and no measurement reads the header
+    return Recipe(flop(), ("CLK", "D", "Q", "VDD", "VSS"), Path("made_flop.sp"), CORNER, None,
+                  chosen)
+
+
+def offset_of(deck):
+    """Setup offset of a deck, from the edge of D to the test edge of CLK."""
+    def last(pin):
+        return max(time for time, _, _ in deck.drives[pin].edges)
+
+    return last("CLK") - last("D")
+
+
+@dataclass
+class Run:
+    offset: float
+    options: Options
+    max_step: float
+    line: str
+
+
+class Recorder:
+    """Stands in for the simulator: keeps what each deck runs with, and stops the runs
+    numbered in stops as ngspice stops on a time step too small."""
+
+    def __init__(self, stops=()):
+        self.stops = set(stops)
+        self.runs = []
+        self.transients = 0
+
+    def run(self, deck):
+        self.transients += 1
+        line = next(text for text in deck.render(CORNER).splitlines() if text.startswith(".option"))
+        self.runs.append(Run(offset_of(deck), deck.options, deck.max_step, line))
+        if len(self.runs) in self.stops:
+            raise SimulationError(f"{deck.title}: ngspice log holds 'timestep too small'")
+        return {}
+
+
+@pytest.fixture
+def curve(monkeypatch):
+    """Probes from a made-up curve in place of waveforms; every deck is still built by
+    the bench. The delay grows as GROWTH / (offset - BOUNDARY) above the boundary."""
+    def check_probe(self, waves, marks, offset, relaxed=None):
+        if offset <= BOUNDARY:
+            return Probe(offset, False, None, None)
+        return Probe(offset, True, RELAXED * (1 + GROWTH / (offset - BOUNDARY)), relaxed["Q"])
+
+    monkeypatch.setattr(FlopBench, "check_probe", check_probe)
+    monkeypatch.setattr(FlopBench, "relaxed_delays", lambda self, waves, marks: {"Q": RELAXED})
+
+
+def sets_of(runs):
+    return {(run.options, run.max_step, run.line) for run in runs}
+
+
+# ------------------------------------------------------------------------------
+# Decks of one search
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", SETS)
+def test_every_deck_of_a_search_shares_one_set_of_options(curve, name):
+    chosen = SETS[name]
+    simulator = Recorder()
+    found = constraint_task(simulator, recipe(chosen), CHECK, *SLEWS, START)
+    assert "value" in found, found
+    assert len(simulator.runs) >= 8
+
+    # the relaxed deck first
+    bench = recipe(chosen).bench()
+    relaxed = bench.relaxed_offset(CHECK, SLEWS[0] * NS, SLEWS[1] * NS)
+    assert simulator.runs[0].offset == pytest.approx(relaxed, abs=1e-18)
+
+    seen = sets_of(simulator.runs)
+    assert seen == {(chosen, chosen.constraint_step, f".option {chosen.spice}")}, \
+        f"{len(seen)} sets of options over {len(simulator.runs)} decks: {sorted(seen, key=str)}"
+
+
+def test_time_step_stop_runs_the_probe_again_further_out(curve):
+    simulator = Recorder(stops={4})
+    found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
+    assert "value" in found, found
+
+    stopped, again = simulator.runs[3], simulator.runs[4]
+    assert again.offset - stopped.offset == pytest.approx(0.2 * limits()["resolution"], abs=1e-18)
+    assert len(sets_of(simulator.runs)) == 1
+
+
+def test_time_step_stop_of_the_relaxed_deck_moves_it_inward(curve):
+    simulator = Recorder(stops={1})
+    found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
+    assert "value" in found, found
+
+    stopped, again = simulator.runs[0], simulator.runs[1]
+    assert stopped.offset - again.offset == pytest.approx(0.2 * limits()["resolution"], abs=1e-18)
+    assert found["transients"] == len(simulator.runs)
+
+
+def test_second_time_step_stop_gives_no_value(curve):
+    simulator = Recorder(stops={4, 5})
+    found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
+    assert "value" not in found and "timestep too small" in found["error"], found
+    assert len(simulator.runs) == 5 and len(sets_of(simulator.runs)) == 1
+    assert found["transients"] == 5
+
+
+# ------------------------------------------------------------------------------
+# Planted fault
+# ------------------------------------------------------------------------------
+
+def test_tightened_last_probes_fail_the_options_test(tmp_path):
+    tool = shutil.which("patch")
+    if tool is None:
+        pytest.fail("patch is not on PATH, so tests/faults/tightened_last_probes.patch cannot be applied")
+    copy = tmp_path / "project"
+    for name in ("jigsaw", "spec"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "pyproject.toml", copy)
+    (copy / "tests").mkdir()
+    shutil.copy(Path(__file__), copy / "tests")
+    applied = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # The copy's own package comes first, so that its ROOT is the copy
+    test = f"tests/{Path(__file__).name}::test_every_deck_of_a_search_shares_one_set_of_options"
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test],
+                          cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "2 failed" in done.stdout and "sets of options over" in done.stdout, done.stdout

@@ -9,7 +9,7 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | Command | What it does |
 |---|---|
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), times the whole paths, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -19,9 +19,14 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw arcs CELL...` | compares the discovered arcs with the kit's and writes `build/reports/arcs_vs_kit.md`, failing on any difference that `spec/kit_arc_differences.toml` does not explain |
 | `python -m jigsaw capacitance CELL` | measures pin capacitance again and writes it into the committed file, keeping every table |
 | `python -m jigsaw sample CELL --spots` (`make spots`) | runs the middle grid point of every committed table of the cell again and writes the committed library with those entries in place to `build/lib/`, which signoff's `rebuilt` check compares with the committed file |
-| `python -m jigsaw rewrite CELL` | writes the committed Liberty again with the current writer, keeping every value |
-| `python -m jigsaw rebuild CELL TABLE...` (`make rebuild`) | rebuilds constraint tables warm on their committed grids, writes the committed library with them in place to `build/lib/`, and reports each entry's change in `build/reports/CELL_rebuild.md` |
-| `python -m jigsaw compare CELL TABLE...` (`make compare`) | fails where a table in `build/lib/` misses the committed one by more than the unseen-point bound; runs no simulation |
+| `python -m jigsaw rewrite CELL [--options KIND]` | writes the committed Liberty again with the current writer, keeping every value; `--options` names the deck options of a file built before its header named them |
+| `python -m jigsaw rebuild CELL TABLE...` | rebuilds constraint tables warm on their committed grids, writes the committed library with them in place to `build/lib/`, and reports each entry's change in `build/reports/CELL_rebuild.md` |
+| `python -m jigsaw rebuild CELL TABLE... --row` (`make rebuild`) | rebuilds the smallest-slews row of each table on the grid of the committed criteria file, whether or not the library holds the table, and writes its Liberty view to `build/views/` |
+| `python -m jigsaw row-view CELL TABLE...` | writes the committed view of each row from the criteria file to `reports/views/`, which signoff's `rebuilt` check compares with the rebuilt one |
+| `python -m jigsaw compare CELL TABLE... [--row]` (`make compare`) | fails where a table in `build/lib/`, or with `--row` a row in `build/views/` against the criteria file, misses the committed one by more than the unseen-point bound; runs no simulation |
+| `python -m jigsaw offgrid CELL...` | runs every off-grid point of every committed table (each cell midpoint of its grid and its eight unseen points) on the kit's netlist and writes the record `reports/offgrid/CELL.csv` |
+| `python -m jigsaw gate CELL...` | writes the committed Liberty again without every table that has a recorded miss or a failed off-grid run, and prints each such table's row for `signoff/pending` |
+| `python -m jigsaw precision CELL` | searches every constraint of the cell at the corners' slew pair, the residual's second point and a flat entry at five simulator settings, nominal and with every gate 9 nm longer, and writes `reports/boundary_precision.md`; `--again ROWS` runs only the searches without a value, `--rows ROWS` writes the report from recorded rows |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
 | `python -m jigsaw paths [PATH...]` (`make paths`) | times the paths of `designs/paths.toml` in OpenSTA on the written Liberty and in ngspice on the kit's netlist, writes `reports/timed_paths.md` and fails where an arrival misses by more than the bound |
 | `yosys -c sta/map_regbank.tcl` | maps `designs/regbank.v` onto the written flip-flop and latch, and its logic onto the kit's Liberty (`tests/test_mapping.py`) |
@@ -57,13 +62,15 @@ A clock gate's clock-to-gated-clock delay is taken in every side state that open
 
 The scan flip-flop's scan select moves the next state up or down as the two data pins stand, so each of its setup and hold entries is searched in one side state of each direction and the larger value written. The data pin that the select leaves out is searched once. The order in which the set and clear pins are released is checked with both asserted from the start, where the cell holds the value of `clear_preset_var1`. `non_seq_setup_rising` is the least time by which SET_B must release before RESET_B for the clear to win, and `non_seq_hold_rising` the least time after RESET_B's release before SET_B may release with the output kept, with no glitch. Both are pass-fail checks.
 
-Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
+Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis. An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
 
-The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe and widens by a fixed factor while the bracket is open. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
+The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
 
 The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
 
-Every table is checked at eight unseen points, drawn from a fixed seed with one in the last interval of each axis, by direct runs on the kit's own netlist file. A table whose worst error exceeds 5 % or 2 ps, the larger, is left out of the library and listed.
+Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
+
+Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 
 Whole timed paths are checked against ngspice on the small designs in `designs/`, which `designs/paths.toml` lists with their stimulus and endpoints: a shift register of two sg13g2_dfrbp_1, a clock gated by sg13g2_slgcp_1 into a sg13g2_dfrbp_1 and a sg13g2_dfrbp_2, a sg13g2_dlhq_1 feeding a sg13g2_dfrbp_1, and a sg13g2_sdfbbp_1 in scan mode feeding a sg13g2_dllrq_1. OpenSTA reads only the written Liberty and `sta/timed_paths.sdc`, whose clock is ideal at its port and propagated through the cells, so that the clock gate's delay counts. The testbench places the same instances of the kit's transistor subcircuits on ideal wires and takes the period, input slews, input delay and load from the same SDC. An arrival is measured from the 50 % crossing of the launching clock edge to the 50 % crossing at a data pin of the capturing cell or at the output port after it, rise and fall, in cycles after every register on the path has been loaded once. The worst error over paths and edges, (STA - ngspice) / ngspice, must lie within `spec/accuracy.toml` [paths], and a miss fails the command. A path whose cells are not all written is not run and must stand on `signoff/pending` by name, or the command fails. A listed path that runs also fails it until its row is removed.
 
@@ -75,12 +82,15 @@ The repository is laid out by stage.
 |---|---|
 | `jigsaw/` | the package: kit access, netlist, simulation layer, measurement, discovery, searches, tables, Liberty writer, flow |
 | `jigsaw/spice/` | deck templates |
-| `spec/method.toml` | grids, search settings, seeds and transient budgets |
+| `spec/method.toml` | grids, search settings, simulator options of each kind of deck, seeds and transient budgets |
 | `spec/kit_arc_differences.toml` | differences from the kit's arcs, each with its reason |
 | `spec/accuracy.toml`, `signoff/jigsaw.limits.toml` | the specification's bounds, locked |
 | `signoff/jigsaw.toml`, `signoff/pending` | signoff configuration and the open items |
 | `liberty/slow_1p08V_125C/` | the committed library, generated by `make library` |
 | `reports/` | short reports, each naming the command that made it |
+| `reports/offgrid/` | the record of every off-grid run of the written tables, one file a cell |
+| `reports/views/` | Liberty views of single rows, written from a criteria file, that the doubled-feedback fault entries rebuild |
+| `reports/boundary_precision.md`, `reports/boundary_precision.csv` | the precision study of constraint boundaries and its recorded rows |
 | `doc/design_review.rst` | review findings and the test or run that covers each |
 | `designs/`, `sta/` | small designs and the Yosys and Tcl scripts that map and time them |
 | `reports/baseline/` | the criteria of an earlier build that a cell's report compares with, its first line naming the build |
