@@ -324,6 +324,9 @@ LAUNCH  = re.compile(r"^\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+clock (\w+) \((rise|fal
 ROW     = re.compile(r"^\s*(?P<cap>-?\d+\.\d+)?\s+(?P<slew>-?\d+\.\d+)\s+(?P<delay>-?\d+\.\d+)\s+"
                      r"(?P<time>-?\d+\.\d+)\s+(?P<edge>[v^])\s+(?P<pin>\S+)\s+\((?P<cell>[^)]+)\)$")
 ARRIVAL = re.compile(r"^\s+(-?\d+\.\d+)\s+data arrival time$")
+UNCONSTRAINED = re.compile(r"^Path Group: unconstrained$")
+STARTPOINT = re.compile(r"^Startpoint: \S+ \((rising edge-triggered|falling edge-triggered|positive "
+                        r"level-sensitive|negative level-sensitive) \S+ clocked by (\w+)\)$")
 
 
 def sta_script(folder, timed, libraries, command):
@@ -399,6 +402,8 @@ def _read_section(lines, endpoint, edge):
     """
     name = f"{endpoint.end} {edge}"
     launch, rows, arrival = None, [], None
+    if any(UNCONSTRAINED.match(line) for line in lines):
+        launch, lines = _unconstrained_launch(lines, name)
     for line in lines:
         if launch is None:
             match = LAUNCH.match(line)
@@ -430,6 +435,26 @@ def _read_section(lines, endpoint, edge):
     if abs(last["time"] - arrival) > 1e-9:
         raise PathError(f"OpenSTA report of {name} gives an arrival other than its last row")
     return StaArrival((arrival - launch[0]) * NS, launch[0] * NS, launch[1], rows)
+
+
+def _unconstrained_launch(lines, name):
+    """The launch of a path that no check ends, and the report from its first row on.
+
+    A table left out of the library can leave an endpoint with no setup
+    check, and its report then has no launch clock line. The clock is ideal
+    at its port, so the port's row stands for the launch edge, and the
+    Startpoint line gives that edge.
+    """
+    start = next((STARTPOINT.match(line) for line in lines if STARTPOINT.match(line)), None)
+    first = next((k for k, line in enumerate(lines) if ROW.match(line)), None)
+    if start is None or first is None:
+        raise PathError(f"OpenSTA report of unconstrained {name} lacks its startpoint or rows")
+    row = ROW.match(lines[first]).groupdict()
+    edge = "rise" if start.group(1).startswith(("rising", "positive")) else "fall"
+    if row["cell"] != "in" or row["edge"] != ("^" if edge == "rise" else "v"):
+        raise PathError(f"OpenSTA report of unconstrained {name} does not start at the "
+                        f"{edge} of a clock port")
+    return (float(row["time"]), edge), lines[first:]
 
 
 # ------------------------------------------------------------------------------

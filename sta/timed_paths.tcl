@@ -23,7 +23,7 @@ foreach endpoint $endpoints {
     }
     foreach edge {rise fall} {
         puts "@@ begin $start $end $edge"
-        report_checks -from [get_pins $start] -${edge}_to $target -path_delay max \
+        report_checks -from [get_pins $start] -${edge}_to $target -path_delay max -unconstrained \
             -format full_clock_expanded -fields {capacitance slew input_pin} -digits 4
         puts "@@ end $start $end $edge"
     }

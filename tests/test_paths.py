@@ -101,14 +101,51 @@ def _cut_short(log):
     return log[:log.rindex("@@ end")]
 
 
+def _section(log, edge):
+    return re.search(rf"^@@ begin first/CLK second/D {edge}$.*?^@@ end first/CLK second/D {edge}$",
+                     log, flags=re.M | re.S).group(0)
+
+
+def _unconstrained(log, edge="rise"):
+    """The log with the second/D section of the edge as OpenSTA prints a path that no check
+    ends: no launch clock line, and the path group unconstrained."""
+    section = _section(log, edge)
+    changed = re.sub(r"^Path Group: \w+$", "Path Group: unconstrained", section, flags=re.M)
+    changed = re.sub(r"^.*clock (\w+ \((rise|fall) edge\)|source latency)\n", "", changed, flags=re.M)
+    return log.replace(section, changed)
+
+
+def _unconstrained_without_startpoint(log):
+    changed = _unconstrained(log)
+    section = _section(changed, "rise")
+    return changed.replace(section, re.sub(r"^Startpoint: .*\n", "", section, flags=re.M))
+
+
+def _unconstrained_from_a_pin(log):
+    changed = _unconstrained(log)
+    section = _section(changed, "rise")
+    return changed.replace(section, section.replace("clk (in)", "clk (sg13g2_dfrbp_1)", 1))
+
+
 @pytest.mark.parametrize("garble", [_drop_section, _drop_arrival, _swap_edge, _garble_number,
-                                    _cut_short])
+                                    _cut_short, _unconstrained_without_startpoint,
+                                    _unconstrained_from_a_pin])
 def test_garbled_report_fails(shift, garble):
     timed, log = shift
     changed = garble(log)
     assert changed != log
     with pytest.raises(PathError):
         read_sta(changed, timed.endpoints)
+
+
+def test_unconstrained_path_launches_at_the_clock_port(shift):
+    timed, log = shift
+    changed = _unconstrained(log)
+    assert "Path Group: unconstrained" in _section(changed, "rise")
+    assert "(rise edge)" not in _section(changed, "rise")
+    before = read_sta(log, timed.endpoints)[("second/D", "rise")]
+    after = read_sta(changed, timed.endpoints)[("second/D", "rise")]
+    assert (after.arrival, after.launch, after.clock) == (before.arrival, before.launch, before.clock)
 
 
 def test_sdc_line_the_testbench_cannot_repeat_fails(tmp_path):
@@ -233,3 +270,19 @@ def test_design_that_does_not_parse(capsys):
     assert main(["paths", "--paths", str(CASES / "paths_garbled.toml")]) == 1
     assert one_line(capsys) == ("python -m jigsaw paths: path_garbled.v line 12: cannot read the "
                                 "connection '.Q_N(' of second")
+
+
+@pytest.mark.parametrize("kind, row_edge, launch_edge", [
+    ("rising edge-triggered flip-flop", "^", "rise"), ("falling edge-triggered flip-flop", "v", "fall"),
+    ("positive level-sensitive latch", "^", "rise"), ("negative level-sensitive latch", "v", "fall"),
+])
+def test_unconstrained_launch_edge_of_each_startpoint(kind, row_edge, launch_edge):
+    from jigsaw.paths import _unconstrained_launch
+
+    lines = [f"Startpoint: front ({kind} clocked by clk)", "Path Group: unconstrained", "",
+             f"   0.0066    0.0500    0.0000    2.0000 {row_edge} clk (in)",
+             f"             0.0500    0.0000    2.0000 {row_edge} front/GATE (sg13g2_dlhq_1)"]
+    launch, rest = _unconstrained_launch(lines, "capture/D fall")
+    assert launch == (2.0, launch_edge) and rest == lines[3:]
+    with pytest.raises(PathError):
+        _unconstrained_launch([lines[0].replace("clocked by", "clocked as")] + lines[1:], "capture/D fall")

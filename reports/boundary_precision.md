@@ -356,11 +356,11 @@ The table below gives the CI steps that run these decks, with their transients f
 
 | Step | Deck kind | Transients | Minutes at the present setting | Minutes at the chosen setting |
 |---|---|---|---|---|
-| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1352 | 5.8 | 10.0 |
-| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 390 | 1.7 | 2.9 |
+| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1359 | 5.9 | 10.0 |
+| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 301 | 1.3 | 2.2 |
 | corners of sg13g2_dfrbp_1 at one arc and the slew pair | corners | 450 | 1.9 | 6.5 |
 | Monte Carlo and sensitivity decks at the nominal vertex | residual | 400 | 1.7 | 11.9 |
-| total | | | 11.2 | 31.2 |
+| total | | | 10.8 | 30.6 |
 
 ## 7 Searches without a value
 
