@@ -5,7 +5,7 @@ jigsaw-corners design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), and its changes to the off-grid gate, the precision of boundaries and the fault entries a third time (findings 15 to 17). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), and its changes to the off-grid gate, the precision of boundaries, the fault entries, conditional arcs and refinement a third time (findings 15 to 19). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +101,16 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - Every deck of one search, the relaxed deck included, takes the options of its kind. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, where it formerly ran with half the step.
      - ``tests/test_search_options.py``, which also applies ``tests/faults/tightened_last_probes.patch`` to a copy and must then fail.
+   * - 18
+     - Conditional arcs decided from a measured step would have escaped the arc comparison with the kit, and the unseen points would have compared each side state's table with the slowest state's direct value.
+     - medium
+     - Discovery writes one conditional arc for each side state of every delay arc with more than one, by rule, each kind of split is explained once against the kit, and each conditional table is run in its own state.
+     - Not built yet (``project:review:18``). Until then the RESET_B and SET_B arcs whose slowest side state changes inside their range are left out of the library.
+   * - 19
+     - A continuity check on table values cannot tell a step from a steep curve, since correct tables change by up to 1,478 ps between neighbours.
+     - medium
+     - Refinement reads its own record. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, and the family fails with that cause. Two halvings are needed, because a kink in the outer quarter of an interval keeps its error through the first.
+     - ``tests/test_grid.py`` (a step and a kink each halved twice on one and two axes, the ratio just inside and past 0.75, growth past 9 points, the worst interval first in both orders, and a family that a step ends). No build has run with it yet.
 
 2 Cases of the second review
 ============================

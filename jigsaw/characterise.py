@@ -12,7 +12,7 @@ import numpy as np
 from jigsaw.bench import FlopBench, Probe
 from jigsaw.clockgate import ClockGateBench
 from jigsaw.config import accuracy, method
-from jigsaw.grid import Grid, nearest, refine
+from jigsaw.grid import Grid, GridFailure, nearest, refine
 from jigsaw.latch import LatchBench
 from jigsaw.search import SearchError, Start, limits, search
 from jigsaw.sim import SimulationError
@@ -616,7 +616,7 @@ def run_family(pool, family, refined=True):
             refine(grid, run, limit, bounds["error_pct"], bounds["error_ps"], outcome.midpoints)
         else:
             grid.values.update(run(grid.missing(), grid))
-    except TableFailure as error:
+    except (TableFailure, GridFailure) as error:
         outcome.error = str(error)
         return outcome
     outcome.grid = grid

@@ -891,12 +891,8 @@ def compare_arcs(behaviours, explained_path):
 # Rewriting the committed Liberty
 # ------------------------------------------------------------------------------
 
-def rewrite(cell, command, options=None):
-    """Write the committed Liberty again with the current writer, keeping every value.
-
-    options names the deck options of a file built before the leading comment
-    named them; a file that names other options is refused.
-    """
+def committed_generator(cell):
+    """The context, the committed Liberty's path and the generator that its first line names."""
     ctx = context(cell)
     path = library_path(ctx, committed=True)
     if not path.is_file():
@@ -904,6 +900,16 @@ def rewrite(cell, command, options=None):
     generator = read_generator(path)
     if generator is None:
         raise FlowError(f"{path} does not name its generator on its first line")
+    return ctx, path, generator
+
+
+def rewrite(cell, command, options=None):
+    """Write the committed Liberty again with the current writer, keeping every value.
+
+    options names the deck options of a file built before the leading comment
+    named them; a file that names other options is refused.
+    """
+    ctx, path, generator = committed_generator(cell)
     generator = generator.split(", rewritten by ")[0]
     model = read_cell(path)
     if options is not None:

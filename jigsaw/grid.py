@@ -10,6 +10,41 @@ import numpy as np
 from jigsaw.table import Table
 
 
+# Step test
+# A smooth curve's midpoint error falls by four when its interval is halved, a kink's by
+# about two and a step's not at all; a worse half above this share has not fallen.
+STEP_RATIO = 0.75
+# A kink in the outer quarter of an interval keeps its whole error through one halving,
+# so a step is named only after this many halvings in a row without a fall.
+STEP_HALVINGS = 2
+
+
+class GridFailure(ValueError):
+    pass
+
+
+class StepFound(GridFailure):
+    """An interval whose midpoint error held through STEP_HALVINGS halvings in a row."""
+
+    def __init__(self, axis, low, high, errors, within):
+        self.axis, self.low, self.high, self.errors, self.within = axis, low, high, errors, within
+        after = ", ".join(f"{e:.3g}" for e in errors[1:])
+        super().__init__(
+            f"step or discontinuity on axis {axis} between {low:.6g} and {high:.6g}: midpoint error "
+            f"{errors[0]:.3g} of the bound before halving and {after} after {len(errors) - 1} halvings, "
+            f"now between {within[0]:.6g} and {within[1]:.6g}")
+
+
+@dataclass
+class Halving:
+    """A run of halvings in which the midpoint error did not fall, from its first interval."""
+
+    low: float
+    high: float
+    errors: list
+    held: int = 0
+
+
 def nearest(points, point):
     """The point nearest in log distance, since index axes are geometric."""
     return min(points, key=lambda p: sum(abs(np.log(a / b)) for a, b in zip(p, point)))
@@ -58,9 +93,12 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
     evaluate(points, grid) returns {point: {key: value}} for the points, in ns.
     A cell whose midpoint misses the bilinear value by more than half the
     bound gets its edge midpoints run; the axis whose edge misses takes the
-    arithmetic midpoint, or both axes where neither edge alone misses.
+    arithmetic midpoint, or both axes where neither edge alone misses. Each
+    round the failing intervals take the room of their axis worst first, and
+    one whose error holds through STEP_HALVINGS halvings raises StepFound.
     """
     log = log if log is not None else []
+    halved = {}
     round_number = 0
     while True:
         for point in grid.missing():
@@ -68,36 +106,50 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
                 grid.values[point] = grid.checked[point]
         missing = grid.missing()
         if missing:
-            grid.values.update(evaluate(missing, grid))
+            grid.values.update(_complete(evaluate(missing, grid), missing, grid.table_keys))
         cells = [c for c in grid.cells() if grid.midpoint(c) not in grid.checked]
         if not cells:
             return grid
+
+        # Cell midpoints
         midpoints = [grid.midpoint(c) for c in cells]
-        found = evaluate(midpoints, grid)
+        found = _complete(evaluate(midpoints, grid), midpoints, grid.table_keys)
         grid.checked.update(found)
-        failing = []
+        failing = {}
         for cell, point in zip(cells, midpoints):
             worst = _worst(grid, point, found[point], pct, ps)
             log.append((round_number, point, worst))
             if worst > 0.5:
-                failing.append(cell)
+                failing[cell] = worst
         round_number += 1
-        insert = [set() for _ in grid.axes]
-        if failing:
-            edges = _edge_checks(grid, failing, evaluate, pct, ps)
-            for cell in failing:
-                axes = [k for k in range(len(grid.axes)) if edges.get((cell, k), 0) > 0.5]
-                for axis in axes or range(len(grid.axes)):
-                    insert[axis].add(0.5 * (grid.axes[axis][cell[axis]] + grid.axes[axis][cell[axis] + 1]))
+
+        # Failing intervals, worst first
+        intervals = _intervals(grid, failing, evaluate, pct, ps)
+        order = sorted(intervals, key=lambda interval: (-intervals[interval], interval))
+        runs = {interval: _held(halved.get(interval), interval, intervals[interval]) for interval in order}
+
+        # Insertion while the axis has room
         added = False
-        for axis, values in enumerate(insert):
-            room = max_points - len(grid.axes[axis])
-            for value in sorted(values)[:max(room, 0)]:
-                grid.axes[axis] = sorted(grid.axes[axis] + [value])
-                grid.inserted.append((axis, value))
-                added = True
+        for interval in order:
+            axis, low, high = interval
+            if len(grid.axes[axis]) >= max_points:
+                continue
+            middle = 0.5 * (low + high)
+            grid.axes[axis] = sorted(grid.axes[axis] + [middle])
+            grid.inserted.append((axis, middle))
+            halved[(axis, low, middle)] = halved[(axis, middle, high)] = runs[interval]
+            added = True
         if not added:
             return grid
+
+
+def _complete(found, points, keys):
+    """The values run at the points, once each point holds every table key."""
+    for point in points:
+        for key in keys:
+            if found.get(point, {}).get(key) is None:
+                raise GridFailure(f"the run at {point} gave no value for {key}")
+    return found
 
 
 def _worst(grid, point, direct, pct, ps):
@@ -110,10 +162,35 @@ def _worst(grid, point, direct, pct, ps):
     return worst
 
 
+def _intervals(grid, failing, evaluate, pct, ps):
+    """The worst midpoint error of each failing interval, keyed by axis and bounds.
+
+    An edge that misses names its axis with its own error, and a cell where
+    neither edge alone misses names both axes with the error of its midpoint.
+    """
+    edges = _edge_checks(grid, list(failing), evaluate, pct, ps) if len(grid.axes) > 1 else {}
+    intervals = {}
+    for cell, worst in failing.items():
+        missed = {k: edges[(cell, k)] for k in range(len(grid.axes)) if edges.get((cell, k), 0) > 0.5}
+        for axis in missed or range(len(grid.axes)):
+            key = (axis, grid.axes[axis][cell[axis]], grid.axes[axis][cell[axis] + 1])
+            intervals[key] = max(intervals.get(key, 0.0), missed.get(axis, worst))
+    return intervals
+
+
+def _held(run, interval, error):
+    """The run of halvings that the interval carries on, or StepFound where it is long enough."""
+    axis, low, high = interval
+    if run is None or error <= STEP_RATIO * run.errors[-1]:
+        return Halving(low, high, [error])
+    run = Halving(run.low, run.high, run.errors + [error], run.held + 1)
+    if run.held >= STEP_HALVINGS:
+        raise StepFound(axis, run.low, run.high, run.errors, (low, high))
+    return run
+
+
 def _edge_checks(grid, cells, evaluate, pct, ps):
     """Errors at the midpoint of each failing cell's lower edge along each axis."""
-    if len(grid.axes) == 1:
-        return {(cell, 0): 1.0 for cell in cells}
     wanted = {}
     for cell in cells:
         for axis in range(len(grid.axes)):
@@ -122,7 +199,7 @@ def _edge_checks(grid, cells, evaluate, pct, ps):
             wanted[(cell, axis)] = tuple(point)
     points = sorted(set(wanted.values()) - set(grid.checked))
     if points:
-        grid.checked.update(evaluate(points, grid))
+        grid.checked.update(_complete(evaluate(points, grid), points, grid.table_keys))
     return {key: _worst(grid, point, grid.checked[point], pct, ps) for key, point in wanted.items()}
 
 

@@ -13,11 +13,10 @@ from pathlib import Path
 from jigsaw import ROOT
 from jigsaw.characterise import LOG, Outcome, Recipe, TableFailure, _variant, evaluate, families
 from jigsaw.config import accuracy
-from jigsaw.flow import (FlowError, committed_options, context, criteria_path, discover,
-                         library_path, pool, read_criteria)
+from jigsaw.flow import (FlowError, committed_generator, committed_options, context,
+                         criteria_path, discover, library_path, pool, read_criteria)
 from jigsaw.grid import Grid, bound
-from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, read_cell, read_generator, read_tables, \
-    write_library
+from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, read_cell, read_tables, write_library
 from jigsaw.unseen import draw
 
 COLUMNS = ("family", "pin", "related_pin", "timing_type", "when", "table", "kind",
@@ -441,13 +440,7 @@ def strike(model, rows, source="the record"):
 def gate(cell, command):
     """Write the committed Liberty again without each table whose record shows a miss or
     a failed run, and the signoff/pending line of each table taken out."""
-    ctx = context(cell)
-    path = library_path(ctx, committed=True)
-    if not path.is_file():
-        raise OffgridError(f"{cell} has no committed Liberty at {path}")
-    generator = read_generator(path)
-    if generator is None:
-        raise OffgridError(f"{path} does not name its generator on its first line")
+    ctx, path, generator = committed_generator(cell)
     record = record_path(cell)
     made_by, rows = read_record(record)
     model = read_cell(path)

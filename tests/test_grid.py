@@ -5,11 +5,13 @@
 import numpy as np
 import pytest
 
-from jigsaw.grid import Grid, bound, final_midpoints, refine
+from jigsaw.grid import STEP_RATIO, Grid, GridFailure, StepFound, bound, final_midpoints, refine
 
 SLEWS = list(np.geomspace(0.01, 2.5, 5))
 LOADS = list(np.geomspace(0.0005, 0.3, 5))
 PCT, PS = 1.0, 0.5
+UNSEEN_PCT, UNSEEN_PS = 5.0, 2.0
+KINK = SLEWS[2] + 0.2 * (SLEWS[3] - SLEWS[2])
 
 
 def smooth(slew, load):
@@ -36,6 +38,24 @@ def run(function, max_points=9, axes=None, pct=PCT, ps=PS):
     log = []
     refine(grid, evaluate, max_points, pct, ps, log)
     return grid, evaluate, log
+
+
+def hat(x, low, high):
+    """Unit tent over [low, high]; it adds its height to that interval's midpoint error alone."""
+    middle = 0.5 * (low + high)
+    return max(0.0, 1 - abs(x - middle) / (middle - low))
+
+
+def step(slew):
+    return (0.0535 if slew < 0.2 else 0.0359) + 0.1 * slew
+
+
+def kink(slew):
+    return 0.05 + 0.1 * abs(slew - KINK)
+
+
+def concave(slew, load):
+    return 0.05 + 0.1 * np.log(1 + slew / 0.01) + load + slew * load
 
 
 def misses(function, slews, loads, pct=PCT, ps=PS):
@@ -130,3 +150,123 @@ def test_final_midpoints_after_insertion():
     final = final_midpoints(grid, PCT, PS)
     assert len(final) == len(grid.cells())
     assert max(final) <= 0.5 < max(share for _, _, share in log)
+
+
+# ------------------------------------------------------------------------------
+# Steps and kinks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("function, axes", [(step, (SLEWS,)),
+                                            (lambda slew, load: step(slew) + 2 * load, (SLEWS, LOADS))])
+def test_step_fails_after_two_halvings(function, axes):
+    grid = Grid([list(a) for a in axes], ["delay"])
+    with pytest.raises(StepFound) as found:
+        refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
+    error = found.value
+    assert (error.axis, error.low, error.high) == (0, SLEWS[2], SLEWS[3])
+    assert error.within[0] < 0.2 < error.within[1]
+    assert len(error.errors) == 3
+    assert all(after > STEP_RATIO * before for before, after in zip(error.errors, error.errors[1:]))
+    assert f"between {SLEWS[2]:.6g} and {SLEWS[3]:.6g}" in str(error)
+    assert [axis for axis, _ in grid.inserted] == [0, 0]
+    assert grid.axes[1:] == [list(a) for a in axes[1:]]
+
+
+@pytest.mark.parametrize("function, axes", [(kink, (SLEWS,)),
+                                            (lambda slew, load: kink(slew) + 2 * load, (SLEWS, LOADS))])
+def test_kink_passes_within_bound(function, axes):
+    # The kink sits in the outer quarter of its interval, so the first halving keeps its error
+    grid, _, log = run(function, axes=axes, pct=UNSEEN_PCT, ps=UNSEEN_PS)
+    first = [max(share for number, _, share in log if number == n) for n in (0, 1)]
+    assert first[1] > STEP_RATIO * first[0] > 0.5
+    assert len([v for axis, v in grid.inserted if axis == 0 and SLEWS[2] < v < SLEWS[3]]) >= 2
+    assert max(final_midpoints(grid, UNSEEN_PCT, UNSEEN_PS)) <= 0.5
+
+
+@pytest.mark.parametrize("ratio, stepped", [(STEP_RATIO + 0.01, True), (STEP_RATIO - 0.01, False)])
+def test_step_ratio_edge(ratio, stepped):
+    # Midpoint errors of 4, 4 r and 4 r^2 bounds down the left halves; 2 ps wins over 5 %
+    height = 0.008
+    function = lambda x: (0.01 + height * hat(x, 0.0, 1.0) + height * ratio * hat(x, 0.0, 0.5)
+                          + height * ratio ** 2 * hat(x, 0.0, 0.25))
+    grid = Grid([[0.0, 1.0]], ["delay"])
+    if stepped:
+        with pytest.raises(StepFound) as found:
+            refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
+        assert found.value.errors == pytest.approx([4, 4 * ratio, 4 * ratio ** 2])
+        assert (found.value.low, found.value.high, found.value.within) == (0.0, 1.0, (0.0, 0.25))
+        return
+    refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
+    assert grid.axes[0] == [0.0, 0.125, 0.25, 0.5, 1.0]
+    assert max(final_midpoints(grid, UNSEEN_PCT, UNSEEN_PS)) <= 0.5
+
+
+# ------------------------------------------------------------------------------
+# Growth and placement
+# ------------------------------------------------------------------------------
+
+def test_growth_past_nine_points():
+    capped, _, _ = run(concave, max_points=9, pct=UNSEEN_PCT, ps=UNSEEN_PS)
+    assert max(final_midpoints(capped, UNSEEN_PCT, UNSEEN_PS)) > 0.5
+
+    grid, _, log = run(concave, max_points=13, pct=UNSEEN_PCT, ps=UNSEEN_PS)
+    assert 9 < len(grid.axes[0]) <= 13
+    assert max(final_midpoints(grid, UNSEEN_PCT, UNSEEN_PS)) <= 0.5
+
+    # Every insertion halves an interval that missed
+    axes = [list(SLEWS), list(LOADS)]
+    for axis, value in grid.inserted:
+        low = max(v for v in axes[axis] if v < value)
+        high = min(v for v in axes[axis] if v > value)
+        assert value == 0.5 * (low + high)
+        assert any(point[axis] == value and share > 0.5 for _, point, share in log)
+        axes[axis] = sorted(axes[axis] + [value])
+
+
+@pytest.mark.parametrize("left, right, taken", [(0.004, 0.006, 1.5), (0.006, 0.004, 0.5)])
+def test_worst_interval_takes_last_slot(left, right, taken):
+    function = lambda x: 0.01 + left * hat(x, 0.0, 1.0) + right * hat(x, 1.0, 2.0)
+    grid, _, log = run(function, max_points=4, axes=([0.0, 1.0, 2.0],), pct=UNSEEN_PCT, ps=UNSEEN_PS)
+    assert sorted(share for number, _, share in log if number == 0) == pytest.approx([2, 3])
+    assert grid.inserted == [(0, taken)]
+
+
+# ------------------------------------------------------------------------------
+# Missing values
+# ------------------------------------------------------------------------------
+
+def test_midpoint_without_key_fails():
+    def evaluate(points, grid):
+        return {p: {"delay": smooth(*p)} if p in grid.points() else {"slew": 0.1} for p in points}
+
+    grid = Grid([list(SLEWS), list(LOADS)], ["delay"])
+    with pytest.raises(GridFailure, match="gave no value for delay"):
+        refine(grid, evaluate, 9, PCT, PS)
+
+
+# ------------------------------------------------------------------------------
+# A step ends the family
+# ------------------------------------------------------------------------------
+
+class InlinePool:
+    """Runs each task in this process, one transient each."""
+
+    def run(self, tasks, each=None):
+        return [(function(None, *arguments), None, 1) for function, arguments in tasks]
+
+
+def _stepped(simulator, point):
+    return 0.050 if point[0] < 0.4 else 0.030
+
+
+def test_step_ends_the_family_with_its_cause():
+    from jigsaw.characterise import Family, run_family
+
+    key = ("Q", "rise_transition")
+    family = Family("made step", "delay", [[0.01, 0.04, 0.158, 0.629, 2.5]],
+                    {key: ("Q", "R", "clear", None, "rise_transition")},
+                    lambda point, grid: [(_stepped, (point,))],
+                    lambda values, keys: {keys[0]: values[0]})
+    outcome = run_family(InlinePool(), family)
+    assert outcome.grid is None
+    assert "step or discontinuity" in outcome.error and "0.158" in outcome.error

@@ -119,23 +119,17 @@ def test_every_deck_of_a_search_shares_one_set_of_options(curve, name):
         f"{len(seen)} sets of options over {len(simulator.runs)} decks: {sorted(seen, key=str)}"
 
 
-def test_time_step_stop_runs_the_probe_again_further_out(curve):
-    simulator = Recorder(stops={4})
+# The relaxed deck, the first run, sits at the end of the deck's range and moves inward
+@pytest.mark.parametrize("stop, direction", [(4, 1.0), (1, -1.0)])
+def test_time_step_stop_runs_the_deck_again_a_fifth_of_the_resolution_away(curve, stop, direction):
+    simulator = Recorder(stops={stop})
     found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
     assert "value" in found, found
 
-    stopped, again = simulator.runs[3], simulator.runs[4]
-    assert again.offset - stopped.offset == pytest.approx(0.2 * limits()["resolution"], abs=1e-18)
+    stopped, again = simulator.runs[stop - 1], simulator.runs[stop]
+    assert (again.offset - stopped.offset) * direction == \
+        pytest.approx(0.2 * limits()["resolution"], abs=1e-18)
     assert len(sets_of(simulator.runs)) == 1
-
-
-def test_time_step_stop_of_the_relaxed_deck_moves_it_inward(curve):
-    simulator = Recorder(stops={1})
-    found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
-    assert "value" in found, found
-
-    stopped, again = simulator.runs[0], simulator.runs[1]
-    assert stopped.offset - again.offset == pytest.approx(0.2 * limits()["resolution"], abs=1e-18)
     assert found["transients"] == len(simulator.runs)
 
 
