@@ -50,6 +50,11 @@ class Options:
     delay_step: float
     constraint_step: float
 
+    def same_as(self, other):
+        """True where both sets simulate alike, whatever their names."""
+        return (self.spice, self.delay_step, self.constraint_step) == \
+            (other.spice, other.delay_step, other.constraint_step)
+
 
 def options(kind="nominal", settings=None):
     """The options of a kind of deck (nominal, corners, residual) from spec/method.toml."""

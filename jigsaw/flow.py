@@ -913,7 +913,7 @@ def rewrite(cell, command, options=None):
     generator = generator.split(", rewritten by ")[0]
     model = read_cell(path)
     if options is not None:
-        if model.options is not None and not same_options(model.options, options):
+        if model.options is not None and not model.options.same_as(options):
             raise FlowError(f"{path} names the deck options {model.options.spice!r} with steps of "
                             f"{model.options.delay_step / 1e-12:g} and "
                             f"{model.options.constraint_step / 1e-12:g} ps, not those given")
@@ -921,7 +921,3 @@ def rewrite(cell, command, options=None):
     write_library(path, model, ctx.header, ctx.corner.name, f"{generator}, rewritten by {command}")
     return path
 
-
-def same_options(first, second):
-    return (first.spice, first.delay_step, first.constraint_step) == \
-        (second.spice, second.delay_step, second.constraint_step)

@@ -249,8 +249,9 @@ def read_options(text, source):
 
 def read_cell(path):
     path = Path(path)
+    text = path.read_text()
     try:
-        library = parse_liberty(path.read_text())
+        library = parse_liberty(text)
     except LibertyParserError as error:
         raise ValueError(f"Liberty {path} does not parse: {error}") from None
     cells = library.get_groups("cell")
@@ -269,7 +270,7 @@ def read_cell(path):
                      sequential=_read_sequential(group),
                      attributes={item.name: _plain(item.value) for item in group.attributes
                                  if item.name != "area"},
-                     test_cell=test_cell, options=read_options(path.read_text(), path))
+                     test_cell=test_cell, options=read_options(text, path))
 
 
 def _read_sequential(group):

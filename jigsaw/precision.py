@@ -10,8 +10,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from jigsaw import ROOT
 from jigsaw.characterise import NS, PS, Recipe, check_waves, constraint_task, families
 from jigsaw.config import Options, accuracy, method
@@ -262,16 +260,6 @@ def summarise(entries, settings=SETTINGS):
         runs = sum(r["runs"] for r in chosen)
         costs[setting.name] = (sum(r["cpu_seconds"] for r in chosen) / runs) if runs else None
     return rows, costs
-
-
-def worst_by_setting(rows, field, point=None):
-    """Largest magnitude of a row field for each setting, over the rows of one point."""
-    worst = {}
-    for row in rows:
-        if row[field] is None or (point is not None and row["point"] != point):
-            continue
-        worst[row["setting"]] = max(worst.get(row["setting"], 0.0), abs(row[field]))
-    return worst
 
 
 def study(cell, command, names=None, report=None, again=None, rows=None):

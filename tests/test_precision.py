@@ -185,13 +185,12 @@ def committed_files():
 
 @pytest.mark.parametrize("path", committed_files(), ids=lambda path: path.name)
 def test_committed_file_built_with_the_stated_options_or_listed(path):
-    from jigsaw.flow import same_options
     from jigsaw.liberty import read_cell
 
     model = read_cell(path)
     found, cell = model.options, model.name
     assert found is not None, f"{path} names no deck options"
-    if same_options(found, options("nominal")):
+    if found.same_as(options("nominal")):
         assert cell not in listed_cells(), f"{cell} is built with the stated options but stands listed"
     else:
         assert cell in listed_cells(), (f"{path} was built with {found.spice!r} and a "
