@@ -104,13 +104,13 @@ The plan was reviewed once before design work, by three readers who hunted ordin
    * - 18
      - Conditional arcs decided from a measured step would have escaped the arc comparison with the kit, and the unseen points would have compared each side state's table with the slowest state's direct value.
      - medium
-     - Discovery writes one conditional arc for each side state of every delay arc with more than one, by rule, each kind of split is explained once against the kit, and each conditional table is run in its own state.
-     - Not built yet (``project:review:18``). Until then the RESET_B and SET_B arcs whose slowest side state changes inside their range are left out of the library.
+     - Discovery writes a clear or preset arc once for every side state, with the state's levels as its when, by rule. An asynchronous pin acts whatever the clock does, so the side state decides its path, while edge and gated-clock arcs fire once the clock has closed the input stage and keep one arc. One rule in ``spec/kit_arc_differences.toml`` explains the split against the kit for each cell, and each conditional table, its midpoints and unseen points included, is run in its own state.
+     - ``tests/test_discovery.py`` (the rule, the split of sg13g2_dfrbp_1 from its transients, and the six cells against the kit), ``tests/test_arc_compare.py`` (a split told from overlapping whens and from another sense, the rule going stale) and ``tests/test_conditional.py``, which also applies ``tests/faults/slowest_state_unseen.patch`` to a copy and must then fail.
    * - 19
      - A continuity check on table values cannot tell a step from a steep curve, since correct tables change by up to 1,478 ps between neighbours.
      - medium
-     - Refinement reads its own record. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, and the family fails with that cause. Two halvings are needed, because a kink in the outer quarter of an interval keeps its error through the first.
-     - ``tests/test_grid.py`` (a step and a kink each halved twice on one and two axes, the ratio just inside and past 0.75, growth past 9 points, the worst interval first in both orders, and a family that a step ends). No build has run with it yet.
+     - Refinement reads its own record. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, and the family fails with that cause. Two halvings are needed, because a kink in the outer quarter of an interval keeps its error through the first. Halvings count only from an interval no wider than its low end, where the curvature is even enough for a smooth curve's error to fall by about four.
+     - ``tests/test_grid.py`` (a step and a kink each halved twice on one and two axes, the ratio just inside and past 0.75, growth past 9 points, the worst interval first in both orders, and a family that a step ends), and the builds named in each cell's report.
 
 2 Cases of the second review
 ============================

@@ -11,9 +11,9 @@ from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
 from jigsaw.config import ConfigError, method, options
 from jigsaw.discovery import DiscoveryError
-from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, discover_cells,
-                         library, over_budget, read_discovery, rebuild, rebuild_rows, rewrite,
-                         row_views, sample)
+from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, delay_families,
+                         discover_cells, library, over_budget, read_discovery, rebuild,
+                         rebuild_rows, rewrite, row_views, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
 from jigsaw.paths import PATHS, REPORT, PathError
@@ -54,6 +54,10 @@ def main(argv=None):
     anew.add_argument("tables", nargs="+", help="family names, as 'D setup_rising fall'")
     anew.add_argument("--row", action="store_true",
                       help="only the smallest-slews row, on the criteria file's grid, into build/views")
+    fresh = commands.add_parser("families", help="build delay families afresh into the committed "
+                                "Liberty, in place of their arcs")
+    fresh.add_argument("cell")
+    fresh.add_argument("families", nargs="+", help="family names, as 'RESET_B to outputs'")
     against = commands.add_parser("compare", help="fail where a table in build/lib misses the "
                                   "committed one by more than the unseen-point bound")
     against.add_argument("cell")
@@ -131,6 +135,14 @@ def run(arguments, command):
         for name, rows in summary["comparisons"]:
             share, change = rows[0][:2]
             print(f"{name}: largest change {change * 1e3:+.2f} ps, {share:.2f} of the bound")
+        return 0
+
+    if arguments.command == "families":
+        summary = delay_families(arguments.cell, arguments.families, command)
+        for name, reason in summary["misses"]:
+            print(f"left out: {arguments.cell} {name}: {reason}")
+        print(f"{arguments.cell}: {summary['seconds'] / 60:.1f} minutes, {summary['transients']} "
+              f"transients, left out {len(summary['misses'])} tables")
         return 0
 
     if arguments.command == "compare":

@@ -12,7 +12,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 
 from jigsaw.arcs import evaluate
 
-KINDS = ("missing arc", "extra arc", "wrong sense", "wrong when")
+KINDS = ("missing arc", "extra arc", "wrong sense", "wrong when", "split arc")
 
 
 class CompareError(ValueError):
@@ -118,6 +118,10 @@ def differences(cell, kit, own):
     for (pin, related, timing_type), sides in sorted(groups.items()):
         kit_left = sorted(sides["kit"] - sides["own"], key=str)
         own_left = sorted(sides["own"] - sides["kit"], key=str)
+        split = _split(kit_left, own_left)
+        if split is not None:
+            found.append(Difference(cell, "split arc", pin, related, timing_type, kit_left[0], split))
+            continue
         if len(kit_left) == 1 and len(own_left) == 1:
             (kit_sense, kit_when), (own_sense, own_when) = kit_left[0], own_left[0]
             if kit_when == own_when:
@@ -133,6 +137,22 @@ def differences(cell, kit, own):
         found += [Difference(cell, "extra arc", pin, related, timing_type, None, pair)
                   for pair in own_left]
     return found
+
+
+def _split(kit_left, own_left):
+    """(sense, when of all) where one kit arc with no when stands against several own arcs
+    of its sense whose whens are disjoint, else None."""
+    if len(kit_left) != 1 or len(own_left) < 2 or kit_left[0][1] is not None:
+        return None
+    sense = kit_left[0][0]
+    whens = [when for own_sense, when in own_left if own_sense == sense and when is not None]
+    if len(whens) != len(own_left):
+        return None
+    names = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", " ".join(whens))))
+    for levels in product((0, 1), repeat=len(names)):
+        if sum(evaluate(when, dict(zip(names, levels))) for when in whens) > 1:
+            return None
+    return sense, canonical_when("|".join(f"({when})" for when in whens))
 
 
 # ------------------------------------------------------------------------------
@@ -165,6 +185,18 @@ def read_explained(path):
         if key in explained:
             raise CompareError(f"{path} entry {number} repeats an earlier entry")
         explained[key] = entry["reason"].strip()
+    for number, entry in enumerate(data.get("split", []), 1):
+        try:
+            cells, types, reason = entry["cells"], entry["timing_types"], entry["reason"].strip()
+        except KeyError as error:
+            raise CompareError(f"{path} split entry {number} lacks {error}") from None
+        if not reason or not cells or not types:
+            raise CompareError(f"{path} split entry {number}: empty cells, timing types or reason")
+        for cell, timing_type in product(cells, types):
+            key = Split(cell, timing_type)
+            if key in explained:
+                raise CompareError(f"{path} split entry {number} repeats {cell} {timing_type}")
+            explained[key] = reason
     if not explained:
         raise CompareError(f"{path} holds no [[difference]] entry")
     return explained
@@ -175,8 +207,25 @@ def _pair(entry, side):
     return (sense, canonical_when(entry.get(f"{side}_when") or None))
 
 
+@dataclass(frozen=True)
+class Split:
+    """A rule that explains every split arc of one timing type in one cell."""
+
+    cell: str
+    timing_type: str
+
+
+def reason(explained, difference):
+    if difference.kind == "split arc":
+        return explained.get(Split(difference.cell, difference.timing_type))
+    return explained.get(difference)
+
+
 def judge(found, explained, cells):
     """Unexplained differences, and explanations of the cells compared that match none."""
-    unexplained = [d for d in found if d not in explained]
-    stale = [d for d in explained if d.cell in cells and d not in found]
+    unexplained = [d for d in found if reason(explained, d) is None]
+    # A split rule is stale for a cell that it names and in which nothing splits
+    split_cells = {d.cell for d in found if d.kind == "split arc"}
+    stale = [d for d in explained if d.cell in cells
+             and (d.cell not in split_cells if isinstance(d, Split) else d not in found)]
     return unexplained, stale

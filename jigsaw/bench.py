@@ -58,6 +58,7 @@ class FlopBench:
         self.relaxed_base = settings["constraint"]["relaxed_ns"] * NS
         self.settle_base = settings["delay"]["settle_ns"] * NS
         self.settle_per_farad = settings["delay"]["settle_ns_per_pf"] * NS / 1e-12
+        self.pulse_spacing = settings["constraint"]["pulse_spacing_ns"] * NS
         self.clock = self.find_clock(behaviour)
         self.rising = behaviour.classes[self.clock].active == 1
         self.idle = 0 if self.rising else 1
@@ -464,7 +465,12 @@ class FlopBench:
         time = 0.2 * NS + self.full(self.sharp)
         self.clock_edge(clock, time, self.sharp)
         self.clock_edge(clock, time + settle, self.sharp, active=False)
-        edge = time + 1.5 * settle + full
+
+        # The pulse comes a long hold after the clock that stores the state, because a
+        # short one leaves internal nodes that ease the force (reports/reset_pulse_history.md)
+        if self.pulse_spacing <= 0:
+            raise SimulationError(f"pulse spacing {self.pulse_spacing / NS:.4g} ns is not positive")
+        edge = time + settle + self.pulse_spacing
         drive.to(edge, cls.active, slew)
         drive.to(edge + width, 1 - cls.active, slew)
         stop = edge + width + full + settle

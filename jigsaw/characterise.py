@@ -355,21 +355,54 @@ def _gate_pulses(bench, check, kind):
 
 
 def _side_family(name, task, recipe, pin, arcs, tables, axes, sides=None):
-    """A delay family that runs the task once in each side state of the arcs, slowest kept."""
+    """A delay family that runs the task once in each side state of the arcs, slowest kept,
+    or, for arcs with one side state each, each state into the tables of its own arcs."""
+    states = _conditional_states(arcs)
+    if states:
+        return Family(name, "delay", axes, tables,
+                      lambda point, grid: [(task, (recipe, pin, _others(s, pin)) + point)
+                                           for s in states.values()],
+                      lambda results, keys: _by_state(results, keys, list(states)))
     sides = (arcs[0].side_states if sides is None else sides) or [{}]
     return Family(name, "delay", axes, tables,
                   lambda point, grid: [(task, (recipe, pin, _others(s, pin)) + point) for s in sides],
                   _slowest)
 
 
+def _conditional_states(arcs):
+    """{when: side state} where every arc holds one state under its when, else None."""
+    if not arcs or any(a.when is None or len(a.side_states) != 1 for a in arcs):
+        return None
+    states = {}
+    for arc in arcs:
+        if states.setdefault(arc.when, arc.side_states[0]) != arc.side_states[0]:
+            raise TableFailure(f"{arc.pin}: when {arc.when} names two side states")
+    return states
+
+
+def _by_state(results, keys, whens):
+    """Each conditional table from the run in its own side state."""
+    flat = [_delay_keys(r) for r in results]
+    values = {}
+    for key in keys:
+        output, name, when = key
+        own = flat[whens.index(when)]
+        if (output, name) not in own:
+            raise TableFailure(f"side state {when} gave no {output} {name}")
+        values[key] = own[(output, name)]
+    return values
+
+
 def _forced_tables(arcs, forces, released):
     """Delay and slew tables of each output that a pin forces: the edge to the forced
-    level when the pin asserts, the other edge when a release lets the data through."""
+    level when the pin asserts, the other edge when a release lets the data through.
+    A conditional arc's tables carry its when in their keys."""
     tables = {}
+    conditional = _conditional_states(arcs) is not None
     for arc in arcs:
         edge = "rise" if bool(forces[arc.pin]) != released else "fall"
         for key in (f"cell_{edge}", f"{edge}_transition"):
-            tables[(arc.pin, key)] = _address(arc, key)
+            tables[(arc.pin, key, arc.when) if conditional else (arc.pin, key)] = _address(arc, key)
     return tables
 
 

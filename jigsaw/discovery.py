@@ -872,6 +872,31 @@ def statetable_arcs(machine, classes):
 ARC_RULES = {"ff": ff_arcs, "latch": latch_arcs, "statetable": statetable_arcs}
 
 
+def minterm(state):
+    """The when of one side state, each pin at its level."""
+    return "&".join(pin if level else f"!{pin}" for pin, level in sorted(state.items()))
+
+
+def conditional_arcs(arcs):
+    """Clear and preset arcs as one arc for each side state, with the state as its when.
+
+    An asynchronous pin acts whatever the clock does, so the clock and data levels at
+    the time decide which latches it must force and over which path the force reaches
+    the output, and the slowest state changes along the table. Edge and gated-clock
+    arcs fire once the clock has closed the input stage, so their side states choose
+    only the value stored and keep one arc.
+    """
+    split = []
+    for arc in arcs:
+        if arc.timing_type not in ("clear", "preset") or len(arc.side_states) < 2:
+            split.append(arc)
+            continue
+        for state in arc.side_states:
+            split.append(ArcSpec(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
+                                 minterm(state), [dict(state)]))
+    return split
+
+
 def scan_when(arc, classes):
     """The scan-select levels under which the arc exists, where that is not every level."""
     selects = [pin for pin, cls in classes.items() if cls.kind == "scan_select"
@@ -1016,12 +1041,14 @@ def behaviour_of(machine, transients=0):
     for pin in scan_selects(reference, data):
         classes[pin] = PinClass(pin, "scan_select")
 
-    # Arcs, with a when only where one scan mode lacks the arc
+    # Arcs, with a when where one scan mode lacks the arc, and one arc for each side
+    # state of a clear or preset
     arcs = ARC_RULES[group](machine, classes)
     if group != "statetable":
         arcs += ordering_arcs(machine, classes)
     for arc in arcs:
         arc.when = scan_when(arc, classes)
+    arcs = conditional_arcs(arcs)
 
     if group == "statetable":
         view = gate_view(machine, classes, data)

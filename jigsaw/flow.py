@@ -318,23 +318,9 @@ def library(cell, command, copy=True):
         caps = capacitances(workers, ctx, behaviour, recipe)
         history = history_shifts(workers, ctx, recipe, outcomes)
 
-    # Tables that pass every off-grid point
-    from jigsaw.offgrid import outcome_rows, record_path, taken_out, verdicts, write_record
+    from jigsaw.offgrid import record_path, write_record
 
-    tables, misses, rows = {}, [], []
-    for outcome in outcomes:
-        found = outcome_rows(outcome, checks.get(outcome.family.name), failed.get(outcome.family.name))
-        rows += found
-        if outcome.grid is None:
-            misses.append((outcome.family.name, outcome.error))
-            continue
-        left_out = taken_out(verdicts(found))
-        for key, address in outcome.family.tables.items():
-            if address in left_out:
-                misses.append((f"{outcome.family.name}: {' '.join(map(str, key))}", left_out[address]))
-            else:
-                tables[address] = outcome.grid.table(key)
-
+    tables, misses, rows = gated(outcomes, checks, failed)
     model = cell_model(ctx, behaviour, tables, caps)
     model.options = recipe.options
     path = library_path(ctx)
@@ -354,6 +340,89 @@ def library(cell, command, copy=True):
 
     library_report(ROOT / "reports" / f"{cell}.md", summary)
     return summary
+
+
+def gated(outcomes, checks, failed):
+    """({address: Table} of the tables that pass every off-grid point, [(name, reason)] of
+    those left out, and the off-grid rows of the record)."""
+    from jigsaw.offgrid import outcome_rows, taken_out, verdicts
+
+    tables, misses, rows = {}, [], []
+    for outcome in outcomes:
+        found = outcome_rows(outcome, checks.get(outcome.family.name), failed.get(outcome.family.name))
+        rows += found
+        if outcome.grid is None:
+            misses.append((outcome.family.name, outcome.error))
+            continue
+        left_out = taken_out(verdicts(found))
+        for key, address in outcome.family.tables.items():
+            if address in left_out:
+                misses.append((f"{outcome.family.name}: {' '.join(map(str, key))}", left_out[address]))
+            else:
+                tables[address] = outcome.grid.table(key)
+    return tables, misses, rows
+
+
+# ------------------------------------------------------------------------------
+# Delay families built afresh into the committed Liberty
+# ------------------------------------------------------------------------------
+
+def delay_families(cell, names, command):
+    """Characterise delay families afresh, refined and gated as a full build does, and put
+    their tables into the committed Liberty in place of every arc of the same pins, related
+    pins and timing types. The other tables, the criteria and the cell report stay as they
+    are; the off-grid record takes the new families' rows in place of their old ones."""
+    from jigsaw.offgrid import read_record, record_path, write_record
+
+    began = time.time()
+    ctx, committed, _, _, behaviour, recipe = committed_start(cell)
+    read_record(record_path(cell))
+    chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in names]
+    unknown = sorted(set(names) - {f.name for f in chosen})
+    if unknown:
+        raise FlowError(f"{cell} has no table family {unknown}")
+    for family in chosen:
+        if family.kind != "delay":
+            raise FlowError(f"{family.name} is not a delay family")
+    direct = [f for f in families(behaviour, recipe.on(ctx.kit.spice), ctx.header) if f.name in names]
+    with pool(ctx, "families") as workers:
+        outcomes, checks, failed = run_with_unseen(workers, chosen, direct)
+    tables, misses, rows = gated(outcomes, checks, failed)
+
+    kinds = {address[:3] for family in chosen for address in family.tables.values()}
+    replace_arcs(committed, behaviour, kinds, tables)
+    path = library_path(ctx)
+    _, _, generator = committed_generator(cell)
+    write_library(path, committed, ctx.header, ctx.corner.name, f"{generator}, families by {command}")
+    shutil.copy(path, library_path(ctx, committed=True))
+
+    made_by, before = read_record(record_path(cell))
+    kept = [row for row in before if row.family not in names]
+    record = write_record(record_path(cell), f"{made_by}; {command}", kept + rows)
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "outcomes": outcomes,
+               "unseen": checks, "misses": misses, "record": record,
+               "transients": sum(o.transients for o in outcomes)
+               + sum(count for _, count in checks.values()) + ctx.ledger["discovery"]}
+    from jigsaw.report import families_report
+
+    families_report(ROOT / "reports" / f"{cell}_families.md", summary)
+    return summary
+
+
+def replace_arcs(model, behaviour, kinds, tables):
+    """Every arc of the kinds (pin, related pin, timing type) leaves the model, and the
+    discovered arcs of those kinds come back with their tables; an arc with none stays out."""
+    for pin in model.pins:
+        pin.arcs = [a for a in pin.arcs if (pin.name, a.related_pin, a.timing_type) not in kinds]
+    for arc in behaviour.arcs:
+        if (arc.pin, arc.related_pin, arc.timing_type) not in kinds:
+            continue
+        found = {address[4]: table for address, table in tables.items()
+                 if address[:4] == (arc.pin, arc.related_pin, arc.timing_type, arc.when)}
+        if found:
+            model.pin(arc.pin).arcs.append(
+                TimingArc(arc.related_pin, arc.timing_type, arc.timing_sense, arc.when, found))
+    return model
 
 
 def history_shifts(workers, ctx, recipe, outcomes):

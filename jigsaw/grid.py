@@ -17,6 +17,11 @@ STEP_RATIO = 0.75
 # A kink in the outer quarter of an interval keeps its whole error through one halving,
 # so a step is named only after this many halvings in a row without a fall.
 STEP_HALVINGS = 2
+# The fall by four needs an even curvature over the interval. Slew and load tables curve
+# most near zero, so a wide interval halved towards its low end can keep most of its
+# error while smooth; halvings count only from an interval no wider than this share of
+# its low end.
+STEP_WIDTH = 1.0
 
 
 class GridFailure(ValueError):
@@ -181,12 +186,16 @@ def _intervals(grid, failing, evaluate, pct, ps):
 def _held(run, interval, error):
     """The run of halvings that the interval carries on, or StepFound where it is long enough."""
     axis, low, high = interval
-    if run is None or error <= STEP_RATIO * run.errors[-1]:
+    if run is None or error <= STEP_RATIO * run.errors[-1] or not _narrow(run.low, run.high):
         return Halving(low, high, [error])
     run = Halving(run.low, run.high, run.errors + [error], run.held + 1)
     if run.held >= STEP_HALVINGS:
         raise StepFound(axis, run.low, run.high, run.errors, (low, high))
     return run
+
+
+def _narrow(low, high):
+    return low > 0 and high - low <= STEP_WIDTH * low
 
 
 def _edge_checks(grid, cells, evaluate, pct, ps):

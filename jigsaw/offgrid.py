@@ -10,13 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from jigsaw import ROOT
 from jigsaw.characterise import LOG, Outcome, Recipe, TableFailure, _variant, evaluate, families
 from jigsaw.config import accuracy
 from jigsaw.flow import (FlowError, committed_generator, committed_options, context,
                          criteria_path, discover, library_path, pool, read_criteria)
 from jigsaw.grid import Grid, bound
-from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, read_cell, read_tables, write_library
+from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, number, read_cell, read_tables, write_library
+from jigsaw.table import Table
 from jigsaw.unseen import draw
 
 COLUMNS = ("family", "pin", "related_pin", "timing_type", "when", "table", "kind",
@@ -302,7 +305,7 @@ def outcome_rows(outcome, check, failure=None):
     grid = outcome.grid
     rows = []
     for key, address in family.tables.items():
-        table = grid.table(key)
+        table = as_written(grid.table(key))
         for cell in grid.cells():
             point = grid.midpoint(cell)
             if point not in grid.checked:
@@ -310,9 +313,17 @@ def outcome_rows(outcome, check, failure=None):
                 continue
             rows.append(value_row(family.name, address, "midpoint", point, table.interpolate(*point),
                                   grid.checked[point][key]))
-        rows += [value_row(family.name, address, "unseen", point, estimate, direct)
-                 for point, estimate, direct, _ in check[0][key].rows]
+        rows += [value_row(family.name, address, "unseen", point, table.interpolate(*point), direct)
+                 for point, _, direct, _ in check[0][key].rows]
     return rows
+
+
+def as_written(table):
+    """The table as the Liberty file holds it, each number rounded as the writer prints it,
+    so that the record gives the values that a reader of the file interpolates."""
+    def rounded(values):
+        return None if values is None else np.vectorize(lambda v: float(number(v)))(np.asarray(values))
+    return Table(rounded(table.index_1), rounded(table.values), rounded(table.index_2))
 
 
 def committed_grid(family, present, entries, source):

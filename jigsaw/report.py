@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jigsaw import ROOT
+from jigsaw.arc_compare import reason as explained_reason
 from jigsaw.compare import kit_median
 from jigsaw.config import accuracy
 from jigsaw.grid import final_midpoints
@@ -247,6 +248,41 @@ def library_report(path, summary):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def families_report(path, summary):
+    """Delay families built afresh into a committed Liberty."""
+    lines = [
+        f"# {summary['cell']} delay families at slow_1p08V_125C",
+        "",
+        f"Made by `{summary['command']}` on {platform.node()} with "
+        f"{len(__import__('os').sched_getaffinity(0))} cores. It took {summary['seconds'] / 60:.1f} "
+        f"minutes and {summary['transients']} transients. Only these families were built again, and "
+        f"the other tables of the cell stay as its report gives them.",
+        "",
+        "## 1 Tables",
+        "",
+        "A midpoint error is the worst cell midpoint against bilinear interpolation, as a share of the",
+        "unseen-point bound, on the start grid (first round) and on the final grid.",
+        "",
+        "| Family | Grid | Inserted | First-round midpoint | Final midpoint | Transients | Failure |",
+        "|---|---|---|---|---|---|---|",
+        *_table_rows(summary["outcomes"]),
+        "",
+        "## 2 Unseen points",
+        "",
+        "Eight direct runs per table on the kit's own netlist file, each in the side state of its table.",
+        "",
+        "| Family | Table | Worst error (ps) | Worst error (%) | Share of bound | Result |",
+        "|---|---|---|---|---|---|",
+        *_unseen_rows(summary),
+        "",
+        "## 3 Left out",
+        "",
+    ]
+    misses = summary["misses"]
+    lines += [f"- {name}: {reason}" for name, reason in misses] if misses else ["None."]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def sample_report(path, summary):
     lines = [
         f"# CI sample of {summary['cell']}",
@@ -347,7 +383,7 @@ def arcs_report(path, command, behaviours, result):
         "|---|---|---|---|---|---|---|---|",
     ]
     for difference in result["differences"]:
-        reason = result["explained"].get(difference, "**unexplained**")
+        reason = explained_reason(result["explained"], difference) or "**unexplained**"
         lines.append(f"| {difference.cell} | {difference.kind} | {difference.pin} | "
                      f"{difference.related_pin} | {difference.timing_type} | {_side(difference.kit)} | "
                      f"{_side(difference.own)} | {reason} |")

@@ -177,6 +177,9 @@ class Criterion:
                               f"transients")
         self.count += 1
         found = self.run(offset)
+        ratio = found.pushout_ratio
+        if found.passed and ratio is not None and not math.isfinite(ratio):
+            raise SearchError(f"the probe at {offset / PS:.3f} ps gave a delay ratio of {ratio}")
         self.probes.append(found)
         side = "high" if self.passes(found) else "low"
         self.weights[side] = 1.0

@@ -8,8 +8,8 @@ import sys
 import pytest
 
 from jigsaw import ROOT
-from jigsaw.arc_compare import (CompareError, Difference, canonical_when, differences, judge,
-                                kit_arcs, read_explained)
+from jigsaw.arc_compare import (CompareError, Difference, Split, canonical_when, differences,
+                                judge, kit_arcs, read_explained, reason)
 from jigsaw.kit import Kit
 
 CORNER = "slow_1p08V_125C"
@@ -177,7 +177,64 @@ def test_missing_explanation_file_fails(tmp_path):
 def test_committed_table_reads():
     table = read_explained(ROOT / "spec" / "kit_arc_differences.toml")
     assert all(reason.endswith(".") for reason in table.values())
-    assert {d.cell for d in table} == {"sg13g2_sdfbbp_1"}
+    assert {d.cell for d in table} == {"sg13g2_sdfbbp_1", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2",
+                                       "sg13g2_dllrq_1"}
+    assert Split("sg13g2_dfrbp_1", "clear") in table
+
+
+# ------------------------------------------------------------------------------
+# Arcs split by side state
+# ------------------------------------------------------------------------------
+
+SPLIT = '''
+[[split]]
+cells        = ["sg13g2_dfrbp_1"]
+timing_types = ["clear", "preset"]
+reason       = "one arc for each side state"
+'''
+
+KIT_CLEAR = {("Q", "RESET_B", "clear", "positive_unate", None)}
+
+
+def own_clears(whens, sense="positive_unate"):
+    return {("Q", "RESET_B", "clear", sense, canonical_when(w)) for w in whens}
+
+
+def test_disjoint_whens_are_one_split():
+    (found,) = differences(CELL, KIT_CLEAR, own_clears(["!CLK&D", "CLK&D", "!D"]))
+    assert found.kind == "split arc"
+    assert found.own == ("positive_unate", "!CLK&!D|!CLK&D|CLK&!D|CLK&D")
+
+
+@pytest.mark.parametrize("whens, sense", [
+    (["!CLK", "!CLK&D"], "positive_unate"),
+    (["!CLK", "CLK"], "negative_unate"),
+])
+def test_overlap_or_other_sense_is_no_split(whens, sense):
+    found = differences(CELL, KIT_CLEAR, own_clears(whens, sense))
+    assert {d.kind for d in found} == {"missing arc", "extra arc"}
+
+
+def test_split_rule_explains_and_goes_stale(tmp_path):
+    table = read_explained(explained(tmp_path, ENTRY + SPLIT))
+    found = differences(CELL, KIT_CLEAR, own_clears(["!CLK", "CLK"]))
+    assert reason(table, found[0]) == "one arc for each side state"
+    unexplained, stale = judge(found, table, {CELL})
+    assert unexplained == [] and Split(CELL, "clear") not in stale
+    other = differences("sg13g2_dfrbp_2", KIT_CLEAR, own_clears(["!CLK", "CLK"]))
+    assert judge(other, table, {"sg13g2_dfrbp_2"})[0] == other
+    _, stale = judge([], table, {CELL})
+    assert Split(CELL, "clear") in stale and Split(CELL, "preset") in stale
+
+
+@pytest.mark.parametrize("text, message", [
+    (SPLIT.replace('reason       = "one arc for each side state"', ""), "lacks 'reason'"),
+    (SPLIT.replace('["clear", "preset"]', "[]"), "empty cells, timing types or reason"),
+    (SPLIT + SPLIT, "repeats sg13g2_dfrbp_1 clear"),
+])
+def test_garbled_split_rules_fail(tmp_path, text, message):
+    with pytest.raises(CompareError, match=message):
+        read_explained(explained(tmp_path, ENTRY + text))
 
 
 # ------------------------------------------------------------------------------

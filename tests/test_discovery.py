@@ -12,7 +12,8 @@ import pytest
 from jigsaw import ROOT
 from jigsaw.arcs import ArcSpec, PinClass
 from jigsaw.discovery import (KIND_ORDER, DiscoveryError, Machine, behaviour_of, classify,
-                              first_fit, flip, minimise, ordering_arcs, scan_selects, scan_when)
+                              conditional_arcs, first_fit, flip, minimise, minterm, ordering_arcs,
+                              scan_selects, scan_when)
 from jigsaw.flow import compare_arcs
 from jigsaw.netlist import NetlistError, read_subcircuit
 from jigsaw.report import arcs_report
@@ -108,7 +109,9 @@ def test_dfrbp_side_states(behaviours):
     assert arc(found, "Q", "CLK", "rising_edge").side_states == running
     assert arc(found, "CLK", "CLK", "min_pulse_width").side_states == running
     assert arc(found, "D", "CLK", "setup_rising").side_states == [{"RESET_B": 1}]
-    assert arc(found, "Q", "RESET_B", "clear").side_states == every
+    clears = [a for a in found.arcs if (a.pin, a.related_pin, a.timing_type) == ("Q", "RESET_B", "clear")]
+    assert [a.side_states for a in clears] == [[state] for state in every]
+    assert [a.when for a in clears] == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
     assert arc(found, "RESET_B", "CLK", "recovery_rising").side_states == [{"D": 1}]
 
 
@@ -373,6 +376,29 @@ def test_when_names_the_scan_mode():
                      {"D": PinClass("D", "data")}) is None
 
 
+def test_clear_and_preset_split_by_side_state():
+    clear = ArcSpec("Q", "R", "clear", "positive_unate",
+                    side_states=[{"D": 1, "C": 0}, {"D": 0, "C": 1}])
+    lone = ArcSpec("Q", "S", "preset", "negative_unate", side_states=[{"D": 1, "C": 0}])
+    edge = ArcSpec("Q", "C", "rising_edge", "non_unate", side_states=[{"D": 0}, {"D": 1}])
+    through = ArcSpec("Q", "D", "combinational", "positive_unate",
+                      side_states=[{"G": 1, "S": 0}, {"G": 1, "S": 1}])
+    found = conditional_arcs([clear, lone, edge, through])
+    assert [(a.timing_type, a.when, a.side_states) for a in found] == [
+        ("clear", "!C&D", [{"D": 1, "C": 0}]),
+        ("clear", "C&!D", [{"D": 0, "C": 1}]),
+        ("preset", None, [{"D": 1, "C": 0}]),
+        ("rising_edge", None, [{"D": 0}, {"D": 1}]),
+        ("combinational", None, [{"G": 1, "S": 0}, {"G": 1, "S": 1}]),
+    ]
+    assert all(a.timing_sense == "positive_unate" for a in found[:2])
+
+
+def test_minterm_names_every_side_pin():
+    assert minterm({"SCE": 1, "D": 0, "CLK": 0}) == "!CLK&!D&SCE"
+    assert minterm({"A": 1}) == "A"
+
+
 # ------------------------------------------------------------------------------
 # Broken cells
 # ------------------------------------------------------------------------------
@@ -444,7 +470,13 @@ def test_six_cells_differ_only_as_explained(behaviours, tmp_path):
     kit_cells = {cell: behaviours[cell] for cell in CELLS}
     result = compare_arcs(kit_cells, EXPLAINED)
     assert result["unexplained"] == [] and result["stale"] == []
-    assert len(result["differences"]) == len(result["explained"]) == 6
+    splits = [(d.cell, d.pin, d.timing_type) for d in result["differences"] if d.kind == "split arc"]
+    assert sorted(splits) == sorted(
+        [(cell, "Q", "clear") for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1",
+                                           "sg13g2_dllrq_1")]
+        + [(cell, "Q_N", "preset") for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_sdfbbp_1")]
+        + [("sg13g2_sdfbbp_1", "Q", "preset"), ("sg13g2_sdfbbp_1", "Q_N", "clear")])
+    assert len(result["differences"]) - len(splits) == 6
 
     path = tmp_path / "arcs_vs_kit.md"
     arcs_report(path, "python -m jigsaw arcs", kit_cells, result)
@@ -452,6 +484,7 @@ def test_six_cells_differ_only_as_explained(behaviours, tmp_path):
     for heading in ("## 1 Pin classes", "## 2 Arc counts", "## 3 Differences"):
         assert heading in text
     assert text.count("| sg13g2_sdfbbp_1 | wrong when |") == 4
+    assert text.count("| split arc |") == 9
     assert "**unexplained**" not in text
 
 

@@ -92,8 +92,8 @@ def without_table(root, address):
 
 def test_row_is_the_committed_view_row():
     row = committed_row()
-    assert sorted(p[1] for p in row) == [0.01, 0.158348, 0.451979, 0.745611, 1.03924, 1.33287,
-                                         1.62651, 1.92014, 2.5074]
+    assert sorted(p[1] for p in row) == [0.01, 0.158348, 0.305163, 0.451979, 0.598795, 0.745611,
+                                         1.03924, 1.33287, 1.62651, 1.92014, 2.5074]
     assert {p[0] for p in row} == {0.01}
     table = read_tables(VIEW)[ADDRESS]
     assert [row[(0.01, x)] for x in table.index_1] == pytest.approx(table.values, abs=1e-6)
@@ -159,7 +159,7 @@ def edit_criteria(root, change):
                  "other slews", id="missing_entry"),
     pytest.param(lambda line: None if line.startswith(f"{NAME},") else line,
                  "has no entry of 'D setup_rising fall'", id="missing_family"),
-    pytest.param(lambda line: line.replace(f"{NAME},0.01,0.451979,0.003681",
+    pytest.param(lambda line: line.replace(f"{NAME},0.01,0.451979,0.003968",
                                            f"{NAME},0.01,0.451979,fast"),
                  "cannot read the row", id="garbled_value"),
     pytest.param(lambda line: line + ",3" if line.startswith(f"{NAME},0.01,0.01,") else line,
@@ -201,11 +201,11 @@ def test_row_rebuild_moved_past_the_bound_misses(project, monkeypatch, capsys):
     monkeypatch.setattr(flow, "run_all", warm_runs(0.0025))
     assert main(["rebuild", CELL, NAME, "--row"]) == 0
     assert main(["compare", CELL, NAME, "--row"]) == 1
-    # only 37.45 and -20.41 ps lie under 40 ps, where 2 ps is the larger bound
+    # only 38.19, 7.00 and -19.78 ps lie under 40 ps, where 2 ps is the larger bound
     printed = capsys.readouterr().out
-    assert printed.count("FAIL rebuilt table misses the committed one") == 2
-    assert "at slews 10.0, 452.0 ps" in printed and "at slews 10.0, 745.6 ps" in printed
-    assert "2 entries of D setup_rising fall miss" in printed
+    assert printed.count("FAIL rebuilt table misses the committed one") == 3
+    assert all(f"at slews 10.0, {slew} ps" in printed for slew in ("452.0", "598.8", "745.6"))
+    assert "3 entries of D setup_rising fall miss" in printed
 
 
 def test_row_rebuild_without_the_family_in_the_criteria_fails(project, capsys):

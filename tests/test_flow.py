@@ -6,6 +6,7 @@ import copy
 import math
 import subprocess
 import shutil
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -702,3 +703,44 @@ def test_rebuilt_one_axis_table_names_its_own_point():
     rows = compare_table(committed, rebuilt)
     assert rows[0][2] == (0.1,) and rows[0][1] == pytest.approx(0.0025)
     assert rows[0][0] == pytest.approx(2.5 / 10.0)
+
+
+# ------------------------------------------------------------------------------
+# Delay families built afresh
+# ------------------------------------------------------------------------------
+
+def made_model():
+    from jigsaw.model import CellModel, Pin, TimingArc
+
+    one = Table([0.01, 0.1], [[0.2, 0.25], [0.3, 0.35]], [0.001, 0.01])
+    clear = TimingArc("R", "clear", "positive_unate", None, {"cell_fall": one, "fall_transition": one})
+    edge = TimingArc("C", "rising_edge", "non_unate", None, {"cell_rise": one, "rise_transition": one})
+    return CellModel("made_flop", 1.0, [Pin("Q", "output", arcs=[clear, edge])])
+
+
+def test_replaced_arcs_come_back_by_state():
+    split = [ArcSpec("Q", "R", "clear", "positive_unate", when, [state])
+             for when, state in (("!C", {"C": 0}), ("C", {"C": 1}))]
+    behaviour = SimpleNamespace(arcs=split + [ArcSpec("Q", "C", "rising_edge", "non_unate")])
+    table = Table([0.01, 0.1], [[0.4, 0.45], [0.5, 0.55]], [0.001, 0.01])
+    tables = {("Q", "R", "clear", "C", "cell_fall"): table,
+              ("Q", "R", "clear", "C", "fall_transition"): table}
+    model = flow.replace_arcs(made_model(), behaviour, {("Q", "R", "clear")}, tables)
+    arcs = model.pin("Q").arcs
+    assert [(a.timing_type, a.when) for a in arcs] == [("rising_edge", None), ("clear", "C")]
+    assert arcs[1].tables["cell_fall"] is table and arcs[1].timing_sense == "positive_unate"
+
+
+def test_families_of_another_kind_fail():
+    result = subprocess.run([sys.executable, "-m", "jigsaw", "families", "sg13g2_dlhq_1",
+                             "D setup_falling fall", "GATE to nowhere"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [
+        "python -m jigsaw families: sg13g2_dlhq_1 has no table family ['GATE to nowhere']"]
+    result = subprocess.run([sys.executable, "-m", "jigsaw", "families", "sg13g2_dlhq_1",
+                             "D setup_falling fall"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [
+        "python -m jigsaw families: D setup_falling fall is not a delay family"]

@@ -162,13 +162,15 @@ def test_step_fails_after_two_halvings(function, axes):
     grid = Grid([list(a) for a in axes], ["delay"])
     with pytest.raises(StepFound) as found:
         refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
+    # Halvings count from the first interval no wider than its low end, a quarter of the first
     error = found.value
-    assert (error.axis, error.low, error.high) == (0, SLEWS[2], SLEWS[3])
+    narrow = SLEWS[2] + 0.25 * (SLEWS[3] - SLEWS[2])
+    assert (error.axis, error.low, error.high) == (0, SLEWS[2], pytest.approx(narrow))
     assert error.within[0] < 0.2 < error.within[1]
     assert len(error.errors) == 3
     assert all(after > STEP_RATIO * before for before, after in zip(error.errors, error.errors[1:]))
-    assert f"between {SLEWS[2]:.6g} and {SLEWS[3]:.6g}" in str(error)
-    assert [axis for axis, _ in grid.inserted] == [0, 0]
+    assert f"between {SLEWS[2]:.6g} and {narrow:.6g}" in str(error)
+    assert [axis for axis, _ in grid.inserted] == [0, 0, 0, 0]
     assert grid.axes[1:] == [list(a) for a in axes[1:]]
 
 
@@ -187,17 +189,17 @@ def test_kink_passes_within_bound(function, axes):
 def test_step_ratio_edge(ratio, stepped):
     # Midpoint errors of 4, 4 r and 4 r^2 bounds down the left halves; 2 ps wins over 5 %
     height = 0.008
-    function = lambda x: (0.01 + height * hat(x, 0.0, 1.0) + height * ratio * hat(x, 0.0, 0.5)
-                          + height * ratio ** 2 * hat(x, 0.0, 0.25))
-    grid = Grid([[0.0, 1.0]], ["delay"])
+    function = lambda x: (0.01 + height * hat(x, 1.0, 2.0) + height * ratio * hat(x, 1.0, 1.5)
+                          + height * ratio ** 2 * hat(x, 1.0, 1.25))
+    grid = Grid([[1.0, 2.0]], ["delay"])
     if stepped:
         with pytest.raises(StepFound) as found:
             refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
         assert found.value.errors == pytest.approx([4, 4 * ratio, 4 * ratio ** 2])
-        assert (found.value.low, found.value.high, found.value.within) == (0.0, 1.0, (0.0, 0.25))
+        assert (found.value.low, found.value.high, found.value.within) == (1.0, 2.0, (1.0, 1.25))
         return
     refine(grid, Evaluate(function), 9, UNSEEN_PCT, UNSEEN_PS)
-    assert grid.axes[0] == [0.0, 0.125, 0.25, 0.5, 1.0]
+    assert grid.axes[0] == [1.0, 1.125, 1.25, 1.5, 2.0]
     assert max(final_midpoints(grid, UNSEEN_PCT, UNSEEN_PS)) <= 0.5
 
 
@@ -269,4 +271,4 @@ def test_step_ends_the_family_with_its_cause():
                     lambda values, keys: {keys[0]: values[0]})
     outcome = run_family(InlinePool(), family)
     assert outcome.grid is None
-    assert "step or discontinuity" in outcome.error and "0.158" in outcome.error
+    assert "step or discontinuity" in outcome.error and "between 0.3935 and 0.629" in outcome.error

@@ -346,3 +346,17 @@ def test_listed_table_is_not_in_the_committed_library(key):
     tables = read_tables(ROOT / "liberty" / "slow_1p08V_125C" / f"{cell}.lib")
     written = [a for a in tables if pending_key(cell, a) == key]
     assert not written, f"{key} stands on signoff/pending, but the committed library holds {written}"
+
+
+def test_record_gives_the_value_that_the_written_file_interpolates(tmp_path):
+    from jigsaw.liberty import number
+    from jigsaw.offgrid import as_written
+
+    table = Table(np.array([0.0123456789, 0.123456789]), np.array([[1.23456789, 2.34567891],
+                                                                   [3.45678912, 4.56789123]]),
+                  np.array([0.00123456789, 0.0123456789]))
+    written = as_written(table)
+    assert written.values[0, 0] == float(number(1.23456789)) != 1.23456789
+    point = (0.05, 0.005)
+    assert written.interpolate(*point) != table.interpolate(*point)
+    assert abs(written.interpolate(*point) - table.interpolate(*point)) < 1e-5

@@ -2,10 +2,6 @@
 # test_search_options.py   One set of simulator options in a search
 # ------------------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +14,7 @@ from jigsaw.characterise import Recipe, constraint_task
 from jigsaw.config import Options, method, options
 from jigsaw.search import limits
 from jigsaw.sim import Corner, SimulationError
+from planted import run_planted
 
 NS       = 1e-9
 PS       = 1e-12
@@ -146,23 +143,7 @@ def test_second_time_step_stop_gives_no_value(curve):
 # ------------------------------------------------------------------------------
 
 def test_tightened_last_probes_fail_the_options_test(tmp_path):
-    tool = shutil.which("patch")
-    if tool is None:
-        pytest.fail("patch is not on PATH, so tests/faults/tightened_last_probes.patch cannot be applied")
-    copy = tmp_path / "project"
-    for name in ("jigsaw", "spec"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(ROOT / "pyproject.toml", copy)
-    (copy / "tests").mkdir()
-    shutil.copy(Path(__file__), copy / "tests")
-    applied = subprocess.run([tool, "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=copy,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-
-    # The copy's own package comes first, so that its ROOT is the copy
-    test = f"tests/{Path(__file__).name}::test_every_deck_of_a_search_shares_one_set_of_options"
-    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", test],
-                          cwd=copy, env=dict(os.environ, PYTHONPATH=str(copy)),
-                          capture_output=True, text=True, timeout=300)
+    done = run_planted(PATCH, __file__, "test_every_deck_of_a_search_shares_one_set_of_options",
+                       tmp_path)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "2 failed" in done.stdout and "sets of options over" in done.stdout, done.stdout

@@ -219,10 +219,10 @@ TEST_EDGE = 2.6
 DATA_READY = 1.3
 RELEASE_EDGE = 1.5
 
-# The clear pin's pulse width moves by about 4 ps between 0.3 ns and 30 ns
-# after the capturing edge, so the pulse keeps the bench's spacing.
+# The clear pin's pulse width grows with the hold after the capturing clock
+# (reports/reset_pulse_history.md), so the pulse keeps the bench's spacing.
 PULSE_FALL = STORE_EDGE + SETTLE
-PULSE_START = STORE_EDGE + 1.5 * SETTLE + FULL
+PULSE_START = PULSE_FALL + METHOD["constraint"]["pulse_spacing_ns"]
 
 PROBE_DECK = """* sg13g2_dfrbp_1 boundary probe
 .lib cornerMOSlv.lib mos_ss

@@ -26,6 +26,8 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw compare CELL TABLE... [--row]` (`make compare`) | fails where a table in `build/lib/`, or with `--row` a row in `build/views/` against the criteria file, misses the committed one by more than the unseen-point bound; runs no simulation |
 | `python -m jigsaw offgrid CELL...` | runs every off-grid point of every committed table (each cell midpoint of its grid and its eight unseen points) on the kit's netlist and writes the record `reports/offgrid/CELL.csv` |
 | `python -m jigsaw gate CELL...` | writes the committed Liberty again without every table that has a recorded miss or a failed off-grid run, and prints each such table's row for `signoff/pending` |
+| `python -m jigsaw families CELL FAMILY...` | characterises delay families afresh, refined and gated as a full build does, puts their tables into the committed Liberty in place of every arc of the same pins and timing types, replaces their rows in the off-grid record and writes `reports/CELL_families.md`; the other tables and the criteria stay as they are |
+| `python -m jigsaw.pulse_history CELL...` | searches the pulse width of every asynchronous pin at the smallest and largest slews, 0.75, 3 and 30 ns after the clock that stores the state, and writes `reports/reset_pulse_history.md` |
 | `python -m jigsaw precision CELL` | searches every constraint of the cell at the corners' slew pair, the residual's second point and a flat entry at five simulator settings, nominal and with every gate 9 nm longer, and writes `reports/boundary_precision.md`; `--again ROWS` runs only the searches without a value, `--rows ROWS` writes the report from recorded rows |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
 | `python -m jigsaw paths [PATH...]` (`make paths`) | times the paths of `designs/paths.toml` in OpenSTA on the written Liberty and in ngspice on the kit's netlist, writes `reports/timed_paths.md` and fails where an arrival misses by more than the bound |
@@ -52,7 +54,7 @@ Python packages come from PyPI through `pyproject.toml`: NumPy, SciPy, pandas, M
 
 ## 3 Method
 
-Discovery classifies each input by long transients that move one pin at a time from every state reached, sampling the outputs at each step's end. An input takes the first class whose experiment it fits, in this order: asynchronous clear or set, gated clock, edge clock, level enable, data. A data pin whose two levels hand the next state to different data pins is a scan select. The next state is reduced to a sum of products, and the arcs follow from the classes. Two inputs that the function treats alike (the two data inputs of a scan multiplexer, the enable and test pin of a clock gate) are told apart only by their names, and `reports/arcs_vs_kit.md` says so. A `when` is written only on an arc that exists in one scan mode and not the other. The discovered arcs of every cell are compared with the kit's Liberty, read in place, and each difference must be explained in `spec/kit_arc_differences.toml`.
+Discovery classifies each input by long transients that move one pin at a time from every state reached, sampling the outputs at each step's end. An input takes the first class whose experiment it fits, in this order: asynchronous clear or set, gated clock, edge clock, level enable, data. A data pin whose two levels hand the next state to different data pins is a scan select. The next state is reduced to a sum of products, and the arcs follow from the classes. Two inputs that the function treats alike (the two data inputs of a scan multiplexer, the enable and test pin of a clock gate) are told apart only by their names, and `reports/arcs_vs_kit.md` says so. A `when` is written on an arc that exists in one scan mode and not the other, and on each arc of a clear or preset, which is written once for every side state that discovery finds, with the state's levels as its `when`. An asynchronous pin acts whatever the clock does, so the clock and data levels decide which latches it must force and over which path the force reaches the output, and the slowest state changes inside the table's range. Edge and gated-clock arcs fire once the clock has closed the input stage, so their side states choose only the value stored, and each keeps one arc at its slowest side state. The discovered arcs of every cell are compared with the kit's Liberty, read in place, and each difference must be explained in `spec/kit_arc_differences.toml`, where one rule explains the split of the clear and preset arcs of each cell.
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
 
@@ -62,11 +64,11 @@ A clock gate's clock-to-gated-clock delay is taken in every side state that open
 
 The scan flip-flop's scan select moves the next state up or down as the two data pins stand, so each of its setup and hold entries is searched in one side state of each direction and the larger value written. The data pin that the select leaves out is searched once. The order in which the set and clear pins are released is checked with both asserted from the start, where the cell holds the value of `clear_preset_var1`. `non_seq_setup_rising` is the least time by which SET_B must release before RESET_B for the clear to win, and `non_seq_hold_rising` the least time after RESET_B's release before SET_B may release with the output kept, with no glitch. Both are pass-fail checks.
 
-Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 9 an axis, into the intervals that miss most first over both axes. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, not a kink, and the family fails with that cause instead of spending its points there (`tests/test_grid.py`). An arc carries the delay of its slowest side state. Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
+Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 13 an axis, into the intervals that miss most first over both axes. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, not a kink, and the family fails with that cause instead of spending its points there (`tests/test_grid.py`). Halvings count only from an interval no wider than its low end, because slew and load tables curve most near zero, and a wide interval halved towards its low end keeps most of its error while smooth: the first `python -m jigsaw library` of five cells with the rule named steps in 14 constraint families, all in the 158 to 2507 ps interval of the start grid, whose errors held or rose over two halvings towards 746 ps. An edge or gated-clock arc carries the delay of its slowest side state with that state's slew, and each table of a conditional arc, its unseen points included, is run in the state that its `when` names (`tests/test_conditional.py`). Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
 
 The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
 
-The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle.
+The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 

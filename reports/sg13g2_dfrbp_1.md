@@ -1,8 +1,8 @@
 # sg13g2_dfrbp_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` on vm with 8 cores. It took 16.2 minutes and 12241 transients.
+Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 7 cores. It took 34.4 minutes and 13855 transients.
 
-The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.8 % over 588 kit entries (bound 25 %).
+The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 2.1 % over 392 kit entries (bound 25 %).
 
 ## 1 Tables
 
@@ -13,16 +13,16 @@ grid (first round) and on the final grid.
 | Family | Grid | Inserted | First-round midpoint | Final midpoint | Transients | Failure |
 |---|---|---|---|---|---|---|
 | CLK to outputs | 8x7 | 5 | 0.96 | 0.38 | 117 |  |
-| RESET_B to outputs | 9x9 | 8 | 4.42 | 4.35 | 792 |  |
-| CLK min_pulse_width rise | 7 | 4 | 3.19 | 0.47 | 346 |  |
-| CLK min_pulse_width fall | 6 | 3 | 2.94 | 0.28 | 267 |  |
-| D setup_rising rise | 7x9 | 10 | 8.32 | 0.38 | 1576 |  |
-| D setup_rising fall | 7x9 | 10 | 17.27 | 1.26 | 1530 |  |
-| D hold_rising rise | 9x9 | 12 | 6.22 | 0.40 | 2134 |  |
-| D hold_rising fall | 9x9 | 12 | 6.11 | 0.84 | 2127 |  |
-| RESET_B recovery_rising rise | 6x7 | 7 | 6.33 | 0.43 | 1113 |  |
-| RESET_B removal_rising rise | 6x8 | 8 | 6.93 | 0.42 | 1011 |  |
-| RESET_B min_pulse_width fall | 9 | 6 | 3.33 | 0.27 | 187 |  |
+| RESET_B to outputs | 7x7 | 4 | 0.99 | 0.45 | 392 |  |
+| CLK min_pulse_width rise | 7 | 4 | 3.20 | 0.47 | 355 |  |
+| CLK min_pulse_width fall | 6 | 3 | 2.95 | 0.30 | 280 |  |
+| D setup_rising rise | 7x9 | 10 | 8.19 | 0.36 | 1622 |  |
+| D setup_rising fall | 7x11 | 12 | 17.29 | 0.48 | 1992 |  |
+| D hold_rising rise | 9x10 | 13 | 5.78 | 0.48 | 2401 |  |
+| D hold_rising fall | 12x11 | 17 | 6.11 | 0.42 | 3130 |  |
+| RESET_B recovery_rising rise | 6x8 | 8 | 6.26 | 0.42 | 1287 |  |
+| RESET_B removal_rising rise | 6x8 | 8 | 6.75 | 0.47 | 1001 |  |
+| RESET_B min_pulse_width fall | 9 | 6 | 3.33 | 0.28 | 187 |  |
 
 ## 2 Constraint criteria
 
@@ -34,47 +34,47 @@ point after an insertion counts in both roles.
 
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |
 |---|---|---|---|---|---|---|
-| CLK min_pulse_width rise | 7 | pushout 7 of 7 | 1.6 to 114.2 | 27.3 | 2.0 / 11.5 / 13.8 | 35.0 |
-| CLK min_pulse_width fall | 6 | pushout 6 of 6 | 2.1 to 40.9 | 24.1 | 2.0 / 10.6 / 11.5 | 34.0 |
-| D setup_rising rise | 7x9 | pushout 63 of 63 | 13.6 to 114.5 | 11.1 | 1.0 / 4.3 / 5.8 | 25.0 |
-| D setup_rising fall | 7x9 | pushout 63 of 63 | 27.9 to 60.2 | 10.5 | 1.0 / 4.5 / 5.0 | 27.0 |
-| D hold_rising rise | 9x9 | pushout 81 of 81 | 23.5 to 260.1 | 11.5 | 1.0 / 4.0 / 6.5 | 29.0 |
-| D hold_rising fall | 9x9 | pushout 81 of 81 | 21.7 to 309.6 | 11.1 | 1.0 / 3.9 / 6.1 | 25.0 |
-| RESET_B recovery_rising rise | 6x7 | pushout 42 of 42 | 13.8 to 105.4 | 12.3 | 1.0 / 5.2 / 6.1 | 27.0 |
-| RESET_B removal_rising rise | 6x8 | pass-fail only |  | 9.9 | 0.0 / 0.0 / 9.9 | 17.0 |
-| RESET_B min_pulse_width fall | 9 | pushout 9 of 9 | 10.7 to 121.8 | 11.9 | 1.0 / 5.5 / 5.4 | 19.0 |
+| CLK min_pulse_width rise | 7 | pushout 7 of 7 | 1.2 to 114.4 | 27.6 | 2.0 / 11.8 / 13.8 | 40.0 |
+| CLK min_pulse_width fall | 6 | pushout 6 of 6 | 2.1 to 41.4 | 25.0 | 2.0 / 10.9 / 12.1 | 42.0 |
+| D setup_rising rise | 7x9 | pushout 63 of 63 | 13.8 to 115.0 | 11.4 | 1.0 / 4.7 / 5.7 | 25.0 |
+| D setup_rising fall | 7x11 | pushout 77 of 77 | 28.1 to 61.6 | 11.4 | 1.0 / 5.3 / 5.1 | 30.0 |
+| D hold_rising rise | 9x10 | pushout 90 of 90 | 23.7 to 264.2 | 11.9 | 1.0 / 4.5 / 6.4 | 28.0 |
+| D hold_rising fall | 12x11 | pushout 132 of 132 | 21.6 to 308.3 | 10.8 | 1.0 / 4.1 / 5.6 | 25.0 |
+| RESET_B recovery_rising rise | 6x8 | pushout 48 of 48 | 13.9 to 105.5 | 12.5 | 1.0 / 5.4 / 6.1 | 26.0 |
+| RESET_B removal_rising rise | 6x8 | pass-fail only |  | 9.8 | 0.0 / 0.0 / 9.8 | 17.0 |
+| RESET_B min_pulse_width fall | 9 | pushout 9 of 9 | 11.1 to 122.1 | 11.9 | 1.0 / 5.7 / 5.2 | 21.0 |
 
-Over the whole build, the constraint tables ran 10291 transients at 916 distinct points, 11.23 an entry.
+Over the whole build, the constraint tables ran 12255 transients at 1066 distinct points, 11.50 an entry.
 
 The table below compares each constraint table with the baseline build's criteria, whose first line names it (reports/baseline/sg13g2_dfrbp_1_constraints.csv), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
 
 | Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |
 |---|---|---|---|---|
-| CLK min_pulse_width rise | 5 | 0.10 | 452.0 | 375.06 to 375.16 |
-| CLK min_pulse_width fall | 4 | 0.68 | 2507.4 | 663.25 to 663.92 |
-| D setup_rising rise | 20 | 0.36 | 2507.4, 10.0 | 848.73 to 848.36 |
-| D setup_rising fall | 16 | 0.13 | 2507.4, 10.0 | 887.94 to 887.81 |
-| D hold_rising rise | 25 | 1.09 | 745.6, 10.0 | -232.33 to -233.42 |
-| D hold_rising fall | 20 | 0.15 | 10.0, 452.0 | 97.03 to 96.88 |
-| RESET_B recovery_rising rise | 16 | 3.14 | 745.6, 10.0 | 489.88 to 493.03 |
-| RESET_B removal_rising rise | 20 | 6.02 | 745.6, 10.0 | -428.38 to -422.36 |
-| RESET_B min_pulse_width fall | 6 | 7.42 | 10.0 | 145.36 to 152.78 |
+| CLK min_pulse_width rise | 5 | 0.52 | 84.2 | 183.25 to 182.73 |
+| CLK min_pulse_width fall | 4 | 0.78 | 2507.4 | 663.25 to 664.03 |
+| D setup_rising rise | 20 | 0.77 | 2507.4, 84.2 | 808.40 to 807.62 |
+| D setup_rising fall | 16 | 0.69 | 10.0, 452.0 | 37.50 to 38.19 |
+| D hold_rising rise | 25 | 5.05 | 2507.4, 452.0 | -437.04 to -431.99 |
+| D hold_rising fall | 20 | 1.85 | 2507.4, 452.0 | -426.86 to -425.01 |
+| RESET_B recovery_rising rise | 16 | 3.13 | 745.6, 2507.4 | 238.72 to 241.85 |
+| RESET_B removal_rising rise | 20 | 6.01 | 745.6, 10.0 | -428.38 to -422.37 |
+| RESET_B min_pulse_width fall | 6 | 9.77 | 10.0 | 145.36 to 155.12 |
 
 The table below compares each constraint table with the previous build's criteria file (reports/sg13g2_dfrbp_1_constraints.csv as it stood before this build), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
 
 | Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |
 |---|---|---|---|---|
-| CLK min_pulse_width rise | 5 | 0.04 | 84.2 | 183.34 to 183.29 |
-| CLK min_pulse_width fall | 4 | 0.00 | 745.6 | 427.52 to 427.52 |
-| D setup_rising rise | 20 | 0.00 | 745.6, 452.0 | 363.64 to 363.64 |
-| D setup_rising fall | 16 | 0.00 | 2507.4, 745.6 | 670.10 to 670.10 |
-| D hold_rising rise | 25 | 0.00 | 745.6, 745.6 | -211.52 to -211.52 |
-| D hold_rising fall | 24 | 0.00 | 10.0, 452.0 | 96.88 to 96.88 |
-| RESET_B recovery_rising rise | 16 | 0.06 | 452.0, 2507.4 | 159.26 to 159.32 |
-| RESET_B removal_rising rise | 20 | 0.00 | 2507.4, 84.2 | -741.00 to -741.01 |
-| RESET_B min_pulse_width fall | 6 | 0.00 | 452.0 | 398.02 to 398.02 |
+| CLK min_pulse_width rise | 5 | 0.00 | 745.6 | 485.98 to 485.98 |
+| CLK min_pulse_width fall | 4 | 0.00 | 452.0 | 352.09 to 352.09 |
+| D setup_rising rise | 20 | 0.00 | 10.0, 452.0 | 109.40 to 109.40 |
+| D setup_rising fall | 0 | | | |
+| D hold_rising rise | 0 | | | |
+| D hold_rising fall | 0 | | | |
+| RESET_B recovery_rising rise | 20 | 0.00 | 2507.4, 745.6 | 701.03 to 701.03 |
+| RESET_B removal_rising rise | 20 | 0.00 | 745.6, 2507.4 | -222.97 to -222.97 |
+| RESET_B min_pulse_width fall | 6 | 0.02 | 745.6 | 516.57 to 516.55 |
 
 ## 3 History
 
@@ -88,13 +88,13 @@ edge. The shift is the value with the cycle less the value without, in ps.
 | D setup_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | D hold_rising rise | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | D hold_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
-| RESET_B recovery_rising rise | 10.0, 10.0 | -4.45 | -2.35 | start state alone |
-| RESET_B removal_rising rise | 10.0, 10.0 | 4.19 |  | preceding cycle |
+| RESET_B recovery_rising rise | 10.0, 10.0 | -4.39 | -2.29 | start state alone |
+| RESET_B removal_rising rise | 10.0, 10.0 | 4.38 |  | preceding cycle |
 
 Shifts above 0.1 ps, where the written history decides the value:
 
-- RESET_B recovery_rising rise: a preceding cycle moves the written value by -2.35 ps; it is written from the start state alone, the larger value.
-- RESET_B removal_rising rise: a preceding cycle moves the written value by +4.19 ps; it is written from a preceding cycle, the larger value.
+- RESET_B recovery_rising rise: a preceding cycle moves the written value by -2.29 ps; it is written from the start state alone, the larger value.
+- RESET_B removal_rising rise: a preceding cycle moves the written value by +4.38 ps; it is written from a preceding cycle, the larger value.
 
 ## 4 Unseen points
 
@@ -111,19 +111,31 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | CLK to outputs | Q_N rise_transition | 0.91 | 0.63 | 0.13 | pass |
 | CLK to outputs | Q_N cell_fall | 8.21 | 1.89 | 0.38 | pass |
 | CLK to outputs | Q_N fall_transition | 5.33 | 0.71 | 0.14 | pass |
-| RESET_B to outputs | Q cell_fall | 12.05 | 1.49 | 0.30 | pass |
-| RESET_B to outputs | Q fall_transition | 1.16 | 0.90 | 0.18 | pass |
-| RESET_B to outputs | Q_N cell_rise | 12.08 | 1.61 | 0.32 | pass |
-| RESET_B to outputs | Q_N rise_transition | 5.86 | 2.62 | 0.52 | pass |
-| CLK min_pulse_width rise | CLK rise_constraint | 6.88 | 2.17 | 0.43 | pass |
-| CLK min_pulse_width fall | CLK fall_constraint | 3.62 | 1.52 | 0.30 | pass |
-| D setup_rising rise | D rise_constraint | 1.36 | 3.62 | 0.68 | pass |
-| D setup_rising fall | D fall_constraint | 3.43 | 1.40 | 0.28 | pass |
-| D hold_rising rise | D rise_constraint | 4.74 | 1.80 | 0.36 | pass |
-| D hold_rising fall | D fall_constraint | 1.41 | 2.15 | 0.43 | pass |
-| RESET_B recovery_rising rise | RESET_B rise_constraint | 4.33 | 2.37 | 0.47 | pass |
-| RESET_B removal_rising rise | RESET_B rise_constraint | 2.56 | 2.13 | 0.43 | pass |
-| RESET_B min_pulse_width fall | RESET_B fall_constraint | 9.97 | 1.32 | 0.26 | pass |
+| RESET_B to outputs | Q cell_fall !CLK&!D | 8.21 | 1.14 | 0.23 | pass |
+| RESET_B to outputs | Q fall_transition !CLK&!D | 0.23 | 0.70 | 0.11 | pass |
+| RESET_B to outputs | Q cell_fall !CLK&D | 8.19 | 1.14 | 0.23 | pass |
+| RESET_B to outputs | Q fall_transition !CLK&D | 0.67 | 0.52 | 0.10 | pass |
+| RESET_B to outputs | Q cell_fall CLK&!D | 12.06 | 1.49 | 0.30 | pass |
+| RESET_B to outputs | Q fall_transition CLK&!D | 0.14 | 0.50 | 0.07 | pass |
+| RESET_B to outputs | Q cell_fall CLK&D | 12.07 | 1.49 | 0.30 | pass |
+| RESET_B to outputs | Q fall_transition CLK&D | 0.14 | 0.50 | 0.07 | pass |
+| RESET_B to outputs | Q_N cell_rise !CLK&!D | 8.43 | 1.31 | 0.26 | pass |
+| RESET_B to outputs | Q_N rise_transition !CLK&!D | 1.65 | 0.89 | 0.18 | pass |
+| RESET_B to outputs | Q_N cell_rise !CLK&D | 8.41 | 1.31 | 0.26 | pass |
+| RESET_B to outputs | Q_N rise_transition !CLK&D | 1.64 | 0.89 | 0.18 | pass |
+| RESET_B to outputs | Q_N cell_rise CLK&!D | 12.18 | 1.62 | 0.32 | pass |
+| RESET_B to outputs | Q_N rise_transition CLK&!D | 1.48 | 0.89 | 0.18 | pass |
+| RESET_B to outputs | Q_N cell_rise CLK&D | 12.19 | 1.62 | 0.32 | pass |
+| RESET_B to outputs | Q_N rise_transition CLK&D | 1.48 | 0.89 | 0.18 | pass |
+| CLK min_pulse_width rise | CLK rise_constraint | 6.99 | 2.20 | 0.44 | pass |
+| CLK min_pulse_width fall | CLK fall_constraint | 3.45 | 1.44 | 0.29 | pass |
+| D setup_rising rise | D rise_constraint | 0.87 | 2.25 | 0.43 | pass |
+| D setup_rising fall | D fall_constraint | 5.63 | 1.09 | 0.22 | pass |
+| D hold_rising rise | D rise_constraint | 5.97 | 2.28 | 0.46 | pass |
+| D hold_rising fall | D fall_constraint | 2.00 | 1.57 | 0.31 | pass |
+| RESET_B recovery_rising rise | RESET_B rise_constraint | 2.81 | 1.63 | 0.33 | pass |
+| RESET_B removal_rising rise | RESET_B rise_constraint | 1.65 | 1.37 | 0.27 | pass |
+| RESET_B min_pulse_width fall | RESET_B fall_constraint | 10.06 | 1.32 | 0.26 | pass |
 
 ## 5 Pin capacitance
 
@@ -137,6 +149,8 @@ Charge over swing with the outputs at 1 fF, the geometric mean of the extremes o
 
 ## 6 Left out
 
+A table is written only where every midpoint of its final grid and every unseen point lies within the bound; `reports/offgrid/sg13g2_dfrbp_1.csv` holds each of those points.
+
 Every table passed and is in the written library.
 
 ## 7 Transients by step
@@ -145,8 +159,8 @@ Every table passed and is in the written library.
 |---|---|
 | discovery | 3 |
 | capacitance | 12 |
-| history | 102 |
-| delay tables | 909 |
-| constraint tables | 10291 |
-| unseen points | 924 |
-| all | 12241 |
+| history | 104 |
+| delay tables | 509 |
+| constraint tables | 12255 |
+| unseen points | 972 |
+| all | 13855 |

@@ -1,6 +1,6 @@
 # sg13g2_dlhq_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` on vm with 8 cores. It took 7.1 minutes and 6199 transients.
+Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 6 cores. It took 6.6 minutes and 4494 transients.
 
 The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.3 % over 392 kit entries (bound 25 %).
 
@@ -14,11 +14,11 @@ grid (first round) and on the final grid.
 |---|---|---|---|---|---|---|
 | GATE to outputs | 7x5 | 2 | 0.89 | 0.42 | 72 |  |
 | D to outputs | 7x5 | 2 | 0.81 | 0.38 | 72 |  |
-| GATE min_pulse_width rise | 9 | 6 | 3.70 | 0.32 | 380 |  |
-| D setup_falling rise | 6x6 | 6 | 2.11 | 0.42 | 1229 |  |
-| D setup_falling fall | 9x9 | 12 | 6.53 | 3.25 | 1789 |  |
-| D hold_falling rise | 7x6 | 7 | 2.23 | 0.28 | 801 |  |
-| D hold_falling fall | 9x9 | 12 | 5.75 | 2.89 | 1357 |  |
+| GATE min_pulse_width rise | 9 | 6 | 3.70 | 0.31 | 398 |  |
+| D setup_falling rise | 6x6 | 6 | 2.11 | 0.48 | 1161 |  |
+| D setup_falling fall | failed |  | 6.60 |  | 961 | step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 8.19 of the bound before halving and 9.62, 7.79 after 2 halvings, now between 0.158348 and 0.745611 |
+| D hold_falling rise | 7x6 | 7 | 2.23 | 0.21 | 801 |  |
+| D hold_falling fall | failed |  | 5.80 |  | 671 | step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 7.18 of the bound before halving and 7.89, 7.5 after 2 halvings, now between 0.158348 and 0.745611 |
 
 ## 2 Constraint criteria
 
@@ -30,24 +30,20 @@ point after an insertion counts in both roles.
 
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |
 |---|---|---|---|---|---|---|
-| GATE min_pulse_width rise | 9 | pushout 9 of 9 | 4.7 to 113.1 | 22.9 | 2.0 / 10.0 / 10.9 | 39.0 |
-| D setup_falling rise | 6x6 | pushout 36 of 36 | 2.7 to 280.0 | 15.6 | 1.0 / 7.0 / 7.6 | 28.0 |
-| D setup_falling fall | 9x9 | pushout 81 of 81 | 7.3 to 24.0 | 8.9 | 1.0 / 3.7 / 4.1 | 25.0 |
+| GATE min_pulse_width rise | 9 | pushout 9 of 9 | 4.7 to 113.5 | 23.7 | 2.0 / 10.6 / 11.2 | 45.0 |
+| D setup_falling rise | 6x6 | pushout 36 of 36 | 2.6 to 282.2 | 15.0 | 1.0 / 6.3 / 7.8 | 29.0 |
 | D hold_falling rise | 7x6 | pass-fail only |  | 8.7 | 0.0 / 0.0 / 8.7 | 15.0 |
-| D hold_falling fall | 9x9 | pass-fail only |  | 6.9 | 0.0 / 0.0 / 6.9 | 15.0 |
 
-Over the whole build, the constraint tables ran 5556 transients at 602 distinct points, 9.23 an entry.
+Over the whole build, the constraint tables ran 2360 transients at 192 distinct points, 12.29 an entry.
 
 The table below compares each constraint table with the previous build's criteria file (reports/sg13g2_dlhq_1_constraints.csv as it stood before this build), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
 
 | Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |
 |---|---|---|---|---|
-| GATE min_pulse_width rise | 6 | 0.00 | 47.1 | 126.93 to 126.93 |
-| D setup_falling rise | 0 | | | |
-| D setup_falling fall | 30 | 0.00 | 84.2, 745.6 | -94.02 to -94.02 |
-| D hold_falling rise | 16 | 0.00 | 2507.4, 84.2 | -517.58 to -517.58 |
-| D hold_falling fall | 30 | 0.00 | 2507.4, 745.6 | -190.19 to -190.19 |
+| GATE min_pulse_width rise | 6 | 0.64 | 745.6 | 419.96 to 420.60 |
+| D setup_falling rise | 16 | 2.19 | 10.0, 2507.4 | 315.88 to 318.07 |
+| D hold_falling rise | 16 | 0.80 | 452.0, 84.2 | -261.43 to -260.62 |
 
 ## 3 History
 
@@ -57,14 +53,12 @@ edge. The shift is the value with the cycle less the value without, in ps.
 
 | Table | Slews (ps) | Pass-fail shift | Pushout shift | Written from |
 |---|---|---|---|---|
-| D setup_falling rise | 10.0, 10.0 | -3.34 | -0.59 | start state alone |
-| D setup_falling fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
+| D setup_falling rise | 10.0, 10.0 | -3.38 | -0.58 | start state alone |
 | D hold_falling rise | 10.0, 10.0 | 0.00 |  | start state alone |
-| D hold_falling fall | 10.0, 10.0 | 0.06 |  | start state alone |
 
 Shifts above 0.1 ps, where the written history decides the value:
 
-- D setup_falling rise: a preceding cycle moves the written value by -0.59 ps; it is written from the start state alone, the larger value.
+- D setup_falling rise: a preceding cycle moves the written value by -0.58 ps; it is written from the start state alone, the larger value.
 
 ## 4 Unseen points
 
@@ -81,11 +75,9 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | D to outputs | Q rise_transition | 0.87 | 1.57 | 0.31 | pass |
 | D to outputs | Q cell_fall | 8.46 | 1.39 | 0.28 | pass |
 | D to outputs | Q fall_transition | 0.40 | 0.84 | 0.17 | pass |
-| GATE min_pulse_width rise | GATE rise_constraint | 10.03 | 1.60 | 0.32 | pass |
-| D setup_falling rise | D rise_constraint | 4.58 | 1.70 | 0.34 | pass |
-| D setup_falling fall | D fall_constraint | 2.80 | 14.36 | 1.40 | miss |
-| D hold_falling rise | D rise_constraint | 1.67 | 3.29 | 0.66 | pass |
-| D hold_falling fall | D fall_constraint | 3.57 | 4.95 | 0.99 | pass |
+| GATE min_pulse_width rise | GATE rise_constraint | 9.97 | 1.59 | 0.32 | pass |
+| D setup_falling rise | D rise_constraint | 4.51 | 1.68 | 0.34 | pass |
+| D hold_falling rise | D rise_constraint | 1.11 | 2.15 | 0.43 | pass |
 
 ## 5 Pin capacitance
 
@@ -98,9 +90,12 @@ Charge over swing with the outputs at 1 fF, the geometric mean of the extremes o
 
 ## 6 Left out
 
+A table is written only where every midpoint of its final grid and every unseen point lies within the bound; `reports/offgrid/sg13g2_dlhq_1.csv` holds each of those points.
+
 These tables are not in the written library.
 
-- D setup_falling fall: D fall_constraint: unseen-point error 2.80 ps (1.40 of the bound)
+- D setup_falling fall: step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 8.19 of the bound before halving and 9.62, 7.79 after 2 halvings, now between 0.158348 and 0.745611
+- D hold_falling fall: step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 7.18 of the bound before halving and 7.89, 7.5 after 2 halvings, now between 0.158348 and 0.745611
 
 ## 7 Transients by step
 
@@ -108,8 +103,8 @@ These tables are not in the written library.
 |---|---|
 | discovery | 3 |
 | capacitance | 4 |
-| history | 60 |
+| history | 35 |
 | delay tables | 144 |
-| constraint tables | 5556 |
-| unseen points | 432 |
-| all | 6199 |
+| constraint tables | 3992 |
+| unseen points | 316 |
+| all | 4494 |
