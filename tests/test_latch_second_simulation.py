@@ -202,8 +202,10 @@ def committed():
     return found
 
 
-@pytest.mark.parametrize("name, level", [("D setup_falling rise", 1), ("D setup_falling fall", 0)])
+@pytest.mark.parametrize("name, level", [("D setup_falling rise", 1), ("D setup_falling fall", 0)],
+                         ids=["D-setup_falling-rise", "D-setup_falling-fall"])
 def test_latch_setup_pushout(tmp_path, committed, name, level):
+    assert name in committed, f"the criteria file holds no entry of {name}"
     pass_fail, pushout = committed[name]
     experiment = Boundary(setup(level), tmp_path)
     found = experiment.find(experiment.pushes_little, pushout, MARGIN_PUSHOUT)
@@ -211,8 +213,10 @@ def test_latch_setup_pushout(tmp_path, committed, name, level):
     assert abs(found - pushout) <= MARGIN_PUSHOUT
 
 
-@pytest.mark.parametrize("name, level", [("D hold_falling rise", 0), ("D hold_falling fall", 1)])
+@pytest.mark.parametrize("name, level", [("D hold_falling rise", 0), ("D hold_falling fall", 1)],
+                         ids=["D-hold_falling-rise", "D-hold_falling-fall"])
 def test_latch_hold(tmp_path, committed, name, level):
+    assert name in committed, f"the criteria file holds no entry of {name}"
     expected, pushout = committed[name]
     assert pushout is None, "a latch hold has no pushout"
     experiment = Boundary(hold(level), tmp_path)
