@@ -1,6 +1,6 @@
 # sg13g2_dllrq_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 6 cores. It took 17.9 minutes and 11253 transients.
+Made by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 2 cores. It took 207.7 minutes and 14955 transients.
 
 The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.1 % over 490 kit entries (bound 25 %).
 
@@ -16,14 +16,14 @@ grid (first round) and on the final grid.
 | D to outputs | 7x5 | 2 | 0.76 | 0.37 | 72 |  |
 | RESET_B release to outputs | 8x7 | 5 | 1.17 | 0.35 | 117 |  |
 | RESET_B to outputs | 9x8 | 7 | 1.34 | 0.36 | 435 |  |
-| GATE_N min_pulse_width fall | 8 | 5 | 3.54 | 0.26 | 377 |  |
-| D setup_rising rise | failed |  | 12.49 |  | 775 | step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 2.88 of the bound before halving and 7.68, 6.04 after 2 halvings, now between 0.158348 and 0.745611 |
-| D setup_rising fall | 6x7 | 7 | 2.27 | 0.41 | 1229 |  |
-| D hold_rising rise | 11x13 | 18 | 10.34 | 0.64 | 2328 |  |
-| D hold_rising fall | 7x6 | 7 | 2.42 | 0.25 | 715 |  |
-| RESET_B recovery_rising rise | 12x13 | 19 | 5.31 | 0.47 | 3408 |  |
-| RESET_B removal_rising rise | failed |  | 6.55 |  | 901 | step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 3.96 of the bound before halving and 8.05, 6.67 after 2 halvings, now between 0.158348 and 0.745611 |
-| RESET_B min_pulse_width fall | 9 | 6 | 3.48 | 0.29 | 161 |  |
+| GATE_N min_pulse_width fall | 8 | 5 | 3.54 | 0.26 | 363 |  |
+| D setup_rising rise | 10x13 | 17 | 12.49 | 0.64 | 2756 |  |
+| D setup_rising fall | 6x7 | 7 | 2.27 | 0.41 | 1207 |  |
+| D hold_rising rise | 11x13 | 18 | 10.34 | 0.64 | 2308 |  |
+| D hold_rising fall | 7x6 | 7 | 2.42 | 0.25 | 709 |  |
+| RESET_B recovery_rising rise | 12x13 | 19 | 5.31 | 0.47 | 3395 |  |
+| RESET_B removal_rising rise | 13x13 | 20 | 6.54 | 0.38 | 2586 |  |
+| RESET_B min_pulse_width fall | 9 | 6 | 3.49 | 0.29 | 136 |  |
 
 ## 2 Constraint criteria
 
@@ -35,26 +35,30 @@ point after an insertion counts in both roles.
 
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |
 |---|---|---|---|---|---|---|
-| GATE_N min_pulse_width fall | 8 | pushout 8 of 8 | 6.0 to 103.2 | 25.1 | 2.0 / 12.1 / 11.0 | 45.0 |
-| D setup_rising fall | 6x7 | pushout 42 of 42 | 7.2 to 241.3 | 13.6 | 1.0 / 5.3 / 7.2 | 25.0 |
+| GATE_N min_pulse_width fall | 8 | pushout 8 of 8 | 6.0 to 103.2 | 24.4 | 2.0 / 11.8 / 10.6 | 36.0 |
+| D setup_rising rise | 10x13 | pushout 130 of 130 | 5.6 to 17.8 | 9.1 | 1.0 / 4.7 / 3.5 | 23.0 |
+| D setup_rising fall | 6x7 | pushout 42 of 42 | 7.2 to 241.3 | 13.4 | 1.0 / 5.3 / 7.1 | 28.0 |
 | D hold_rising rise | 11x13 | pass-fail only |  | 7.1 | 0.0 / 0.0 / 7.1 | 15.0 |
-| D hold_rising fall | 7x6 | pass-fail only |  | 7.6 | 0.0 / 0.0 / 7.6 | 15.0 |
-| RESET_B recovery_rising rise | 12x13 | pushout 156 of 156 | 21.5 to 68.1 | 9.4 | 1.0 / 4.1 / 4.3 | 21.0 |
-| RESET_B min_pulse_width fall | 9 | pushout 9 of 9 | 0.0 to 0.0 | 9.5 | 1.0 / 8.5 / 0.0 | 14.0 |
+| D hold_rising fall | 7x6 | pass-fail only |  | 7.5 | 0.0 / 0.0 / 7.5 | 15.0 |
+| RESET_B recovery_rising rise | 12x13 | pushout 156 of 156 | 21.5 to 68.1 | 9.3 | 1.0 / 4.0 / 4.3 | 21.0 |
+| RESET_B removal_rising rise | 13x13 | pass-fail only |  | 6.6 | 0.0 / 0.0 / 6.6 | 17.0 |
+| RESET_B min_pulse_width fall | 9 | pushout 9 of 9 | 0.0 to 0.0 | 8.2 | 1.0 / 7.2 / 0.0 | 14.0 |
 
-Over the whole build, the constraint tables ran 8218 transients at 928 distinct points, 8.86 an entry.
+Over the whole build, the constraint tables ran 13460 transients at 1637 distinct points, 8.22 an entry.
 
 The table below compares each constraint table with the previous build's criteria file (reports/sg13g2_dllrq_1_constraints.csv as it stood before this build), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
 
 | Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |
 |---|---|---|---|---|
-| GATE_N min_pulse_width fall | 5 | 0.55 | 745.6 | 473.81 to 474.35 |
-| D setup_rising fall | 20 | 1.26 | 10.0, 2507.4 | 324.50 to 325.76 |
-| D hold_rising rise | 25 | 1.70 | 84.2, 10.0 | -141.10 to -139.40 |
-| D hold_rising fall | 16 | 1.11 | 452.0, 84.2 | -248.75 to -247.64 |
-| RESET_B recovery_rising rise | 20 | 2.71 | 84.2, 10.0 | 20.59 to 17.89 |
-| RESET_B min_pulse_width fall | 6 | 2.22 | 2507.4 | 704.59 to 706.80 |
+| GATE_N min_pulse_width fall | 5 | 0.09 | 452.0 | 371.39 to 371.49 |
+| D setup_rising rise | 0 | | | |
+| D setup_rising fall | 20 | 0.05 | 2507.4, 10.0 | 483.46 to 483.41 |
+| D hold_rising rise | 35 | 0.00 | 2507.4, 84.2 | -466.74 to -466.74 |
+| D hold_rising fall | 16 | 0.00 | 10.0, 745.6 | -85.81 to -85.81 |
+| RESET_B recovery_rising rise | 42 | 0.03 | 2507.4, 598.8 | 58.53 to 58.50 |
+| RESET_B removal_rising rise | 0 | | | |
+| RESET_B min_pulse_width fall | 6 | 0.07 | 84.2 | 158.36 to 158.29 |
 
 ## 3 History
 
@@ -64,14 +68,18 @@ edge. The shift is the value with the cycle less the value without, in ps.
 
 | Table | Slews (ps) | Pass-fail shift | Pushout shift | Written from |
 |---|---|---|---|---|
+| D setup_rising rise | 10.0, 10.0 | -0.31 | -0.41 | start state alone |
 | D setup_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | D hold_rising rise | 10.0, 10.0 | 0.00 |  | start state alone |
 | D hold_rising fall | 10.0, 10.0 | 0.00 |  | start state alone |
 | RESET_B recovery_rising rise | 10.0, 10.0 | -3.27 | -12.47 | start state alone |
+| RESET_B removal_rising rise | 10.0, 10.0 | 3.19 |  | preceding cycle |
 
 Shifts above 0.1 ps, where the written history decides the value:
 
+- D setup_rising rise: a preceding cycle moves the written value by -0.41 ps; it is written from the start state alone, the larger value.
 - RESET_B recovery_rising rise: a preceding cycle moves the written value by -12.47 ps; it is written from the start state alone, the larger value.
+- RESET_B removal_rising rise: a preceding cycle moves the written value by +3.19 ps; it is written from a preceding cycle, the larger value.
 
 ## 4 Unseen points
 
@@ -97,11 +105,13 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | RESET_B to outputs | Q cell_fall D&GATE_N | 3.03 | 0.62 | 0.12 | pass |
 | RESET_B to outputs | Q fall_transition D&GATE_N | 4.68 | 0.94 | 0.19 | pass |
 | GATE_N min_pulse_width fall | GATE_N fall_constraint | 9.25 | 1.31 | 0.26 | pass |
+| D setup_rising rise | D rise_constraint | 1.31 | 1.03 | 0.21 | pass |
 | D setup_rising fall | D fall_constraint | 2.36 | 1.88 | 0.38 | pass |
 | D hold_rising rise | D rise_constraint | 0.45 | 5.40 | 0.23 | pass |
 | D hold_rising fall | D fall_constraint | 3.08 | 3.08 | 0.62 | pass |
-| RESET_B recovery_rising rise | RESET_B rise_constraint | 1.21 | 2.54 | 0.51 | pass |
-| RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.30 | 1.36 | 0.27 | pass |
+| RESET_B recovery_rising rise | RESET_B rise_constraint | 1.22 | 2.54 | 0.51 | pass |
+| RESET_B removal_rising rise | RESET_B rise_constraint | 0.51 | 3.59 | 0.25 | pass |
+| RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.31 | 1.36 | 0.27 | pass |
 
 ## 5 Pin capacitance
 
@@ -117,10 +127,7 @@ Charge over swing with the outputs at 1 fF, the geometric mean of the extremes o
 
 A table is written only where every midpoint of its final grid and every unseen point lies within the bound; `reports/offgrid/sg13g2_dllrq_1.csv` holds each of those points.
 
-These tables are not in the written library.
-
-- D setup_rising rise: step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 2.88 of the bound before halving and 7.68, 6.04 after 2 halvings, now between 0.158348 and 0.745611
-- RESET_B removal_rising rise: step or discontinuity on axis 1 between 0.158348 and 2.5074: midpoint error 3.96 of the bound before halving and 8.05, 6.67 after 2 halvings, now between 0.158348 and 0.745611
+Every table passed and is in the written library.
 
 ## 7 Transients by step
 
@@ -128,8 +135,8 @@ These tables are not in the written library.
 |---|---|
 | discovery | 3 |
 | capacitance | 12 |
-| history | 69 |
+| history | 99 |
 | delay tables | 696 |
-| constraint tables | 9894 |
-| unseen points | 579 |
-| all | 11253 |
+| constraint tables | 13460 |
+| unseen points | 685 |
+| all | 14955 |
