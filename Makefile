@@ -67,6 +67,11 @@ spots: $(VENV)/installed
 paths: $(VENV)/installed
 	$(PY) -m jigsaw paths
 
+# Systematic gate-length corners of the first cell, not part of make check yet
+.PHONY: corners
+corners: $(VENV)/installed
+	$(PY) -m jigsaw corners $(SAMPLE)
+
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)
 

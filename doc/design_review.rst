@@ -35,7 +35,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The linearity check could not fail and could not see a flipped component.
      - high
      - Recomputed coordinates must equal each point's label within 1e-6, and interior points and face centres use an absolute 1 ps bound.
-     - The linearity check, not built yet.
+     - The coordinate part is built. ``coordinate_errors`` in ``jigsaw/corners/model.py`` runs on every written corner netlist before any simulation, and ``tests/test_corners.py::test_flipped_component_seen_by_coordinates`` shows a flipped component 6 sigma from its label. The interior points, the face check and the planted fault are not built yet (``project:linearity:interior``, ``project:linearity:faces``, ``project:fault:flipped_component``).
    * - 5
      - The clock gate came out as a latch or a flip-flop.
      - high
@@ -85,7 +85,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The reference point of the corners had two definitions, and a clause still took the relaxed delay from an earlier cycle of the same deck.
      - medium
      - The reference point is the one slew pair of ``spec/method.toml`` ``[corners]``, and the relaxed delay of an entry is measured once in its own deck.
-     - The relaxed deck is ``constraint_task`` in ``jigsaw/characterise.py``; the corners that use the slew pair are not built yet (``project:review2:3``).
+     - The relaxed deck is ``constraint_task`` in ``jigsaw/characterise.py``, and the corner study of ``jigsaw/corners/study.py`` takes every entry at the slew pair.
    * - 15
      - Both doubled-feedback fault entries rebuilt all 63 entries of sg13g2_dfrbp_1 D setup_rising fall, a table that the off-grid gate leaves out, so the faults check would have crashed, and the two entries took 16.3 of the 31.3 minutes of CI.
      - high
@@ -136,7 +136,7 @@ A second reading of the plan raised four cases. The table below gives each, in t
    * - 3
      - The limiting pin was chosen from constraints taken at different slews.
      - Every constraint of a cell is simulated at the one slew pair of ``spec/method.toml`` ``[corners]``, at nominal and at each vertex, before the limiting arc is chosen.
-     - Not built yet, because the corners are not built (``project:review2:3``). The slew pair is stated in ``spec/method.toml`` ``[corners]``, and the precision study measures every constraint of sg13g2_dfrbp_1 there.
+     - Built. ``jigsaw/corners/study.py`` searches every constraint of the cell at the slew pair at nominal, every vertex and every face centre, and ``limiting`` chooses among those values only (``tests/test_corners.py``). Section 5 of ``reports/sg13g2_dfrbp_1_corners.md`` gives the limiting arcs of sg13g2_dfrbp_1.
    * - 4
      - Pulse width was set at the edge of failure with no limit on added delay.
      - Pulse width uses pass-fail and at most 10 % pushout of the clock-to-output or clear-to-output delay against a wide pulse, taking the larger width over both data values.

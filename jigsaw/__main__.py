@@ -10,6 +10,7 @@ import sys
 from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
 from jigsaw.config import ConfigError, method, options
+from jigsaw.corners import CornerError
 from jigsaw.discovery import DiscoveryError
 from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, delay_families,
                          discover_cells, library, over_budget, read_discovery, rebuild,
@@ -23,7 +24,7 @@ from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
 KNOWN_ERRORS = (CompareError, ConfigError, DiscoveryError, FlowError, KitError, NetlistError,
-                ReportError, SimulationError, PathError, PrecisionError)
+                ReportError, SimulationError, PathError, PrecisionError, CornerError)
 
 
 def main(argv=None):
@@ -88,6 +89,13 @@ def main(argv=None):
                          "run again while the others are kept")
     precise.add_argument("--rows", help="rows of earlier runs to write the report from, with no "
                          "simulation")
+
+    # Systematic corners
+    corner = commands.add_parser("corners", help="constraints and delays of a cell at its systematic "
+                                 "gate-length corners, into reports/CELL_corners.md")
+    corner.add_argument("cell")
+    corner.add_argument("--rows", help="rows of an earlier run to write the report from, with no "
+                        "simulation")
 
     # Timed paths
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and "
@@ -182,6 +190,18 @@ def run(arguments, command):
                   f"{line.result['error'].splitlines()[0]}")
         print(f"precision of {arguments.cell}: {summary['transients']} transients, "
               f"{summary['seconds'] / 60:.1f} minutes, report {arguments.report}")
+        return 1 if summary["failed"] else 0
+
+    if arguments.command == "corners":
+        from jigsaw.corners.study import run as corners
+
+        summary = corners(arguments.cell, command, rows=arguments.rows)
+        for point, errors in summary["failed"].items():
+            for family, error in errors.items():
+                print(f"FAIL {arguments.cell} {point} {family}: {error}")
+        print(f"corners of {arguments.cell}: n = {summary['setting'].found.kept}, "
+              f"{len(summary['setting'].points)} points, {sum(summary['spent'].values())} transients, "
+              f"{summary['seconds'] / 60:.1f} minutes; report {summary['report'].relative_to(ROOT)}")
         return 1 if summary["failed"] else 0
 
     if arguments.command == "paths":

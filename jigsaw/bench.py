@@ -46,8 +46,9 @@ class Marks:
 class FlopBench:
     """Decks and measurements of one edge-triggered cell, from its behaviour."""
 
-    def __init__(self, behaviour, ports, netlist, corner, header, options=None):
+    def __init__(self, behaviour, ports, netlist, corner, header, options=None, label=None):
         self.behaviour = behaviour
+        self.label = label
         self.ports = ports
         self.netlist = netlist
         self.corner = corner
@@ -101,6 +102,8 @@ class FlopBench:
     def deck(self, title, drives, loads, stop, max_step=None):
         outputs = self.behaviour.outputs
         vectors = [f"v({pin.lower()})" for pin in list(drives) + outputs]
+        if self.label:
+            title = f"{title} {self.label}"
         return Deck(title, self.behaviour.cell, self.ports, self.netlist, drives,
                     {pin: loads for pin in outputs}, stop, vectors,
                     max_step=max_step or self.options.delay_step, options=self.options)

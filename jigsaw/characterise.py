@@ -33,6 +33,7 @@ class Recipe:
     corner: object
     header: object
     options: object = None
+    label: str | None = None
 
     def bench(self):
         """The bench of the cell's kind: a clock gate, a latch or a flip-flop."""
@@ -42,7 +43,7 @@ class Recipe:
         elif self.behaviour.of_kind("level_enable"):
             kind = LatchBench
         return kind(self.behaviour, list(self.ports), self.netlist, self.corner, self.header,
-                    self.options)
+                    self.options, self.label)
 
     def on(self, netlist):
         return replace(self, netlist=Path(netlist))
@@ -514,8 +515,11 @@ def _start(check, point, grid):
         found = {name: _neighbours(grid, point, name + suffix) for name in names}
         return (found.get("pushout"), found["pass_fail"], settings["neighbour_step_ps"] * 1e-3) + shape
     if grid.warm is not None:
-        warm = grid.warm(point)
+        warm = grid.warm(point, _variant(check))
         if warm is not None:
+            # A warm start of four values brings its own slope and time constant
+            if len(warm) == 4:
+                shape = (warm[2] if check["pushout"] else None, warm[3])
             return (warm[1], warm[0], settings["warm_step_ps"] * 1e-3) + shape
     cold = (settings["pulse_start_ps"] if check["kind"] == "pulse" else 0.0) * 1e-3
     # A cold start predicts one criterion only, so that no gap between them is assumed

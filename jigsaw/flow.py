@@ -61,10 +61,11 @@ def context(cell, build=None, lengths=None):
     return Context(cell, kit, header, corner, subcircuit, prepared, build)
 
 
-def prepare(subcircuit, path, lengths=None):
+def prepare(subcircuit, path, lengths=None, title=None):
     """The netlist that characterisation simulates, written by the project."""
     path = Path(path)
-    text = f"* {subcircuit.name} prepared by jigsaw-corners\n" + subcircuit.text(lengths)
+    title = title or f"* {subcircuit.name} prepared by jigsaw-corners"
+    text = title + "\n" + subcircuit.text(lengths)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -280,7 +281,7 @@ def read_criteria(path):
 
 
 def warm_from(entries):
-    def warm(point):
+    def warm(point, variant=None):
         if not entries:
             return None
         return entries[nearest(entries, point)]
@@ -293,7 +294,7 @@ def warm_from(entries):
 
 def library(cell, command, copy=True):
     """Characterise a cell fully, write its Liberty and its reports."""
-    began = time.time()
+    began, count = time.time(), cores()
     ctx = context(cell)
     previous = None
     if criteria_path(ctx).is_file():
@@ -332,7 +333,8 @@ def library(cell, command, copy=True):
         shutil.copy(path, committed)
         write_criteria(criteria_path(ctx), outcomes)
         record = write_record(record_path(cell), command, rows)
-    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "library": path,
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "cores": count,
+               "library": path,
                "ledger": dict(ctx.ledger), "misses": misses, "behaviour": behaviour,
                "outcomes": outcomes, "unseen": checks, "capacitance": caps, "previous": previous,
                "history": history, "baseline": baseline, "offgrid": rows, "record": record}
@@ -374,9 +376,11 @@ def delay_families(cell, names, command):
     are; the off-grid record takes the new families' rows in place of their old ones."""
     from jigsaw.offgrid import read_record, record_path, write_record
 
-    began = time.time()
+    began, count = time.time(), cores()
     ctx, committed, _, _, behaviour, recipe = committed_start(cell)
-    read_record(record_path(cell))
+
+    # Read before any run, so that a garbled record stops the command early
+    made_by, before = read_record(record_path(cell))
     chosen = [f for f in families(behaviour, recipe, ctx.header) if f.name in names]
     unknown = sorted(set(names) - {f.name for f in chosen})
     if unknown:
@@ -396,10 +400,10 @@ def delay_families(cell, names, command):
     write_library(path, committed, ctx.header, ctx.corner.name, f"{generator}, families by {command}")
     shutil.copy(path, library_path(ctx, committed=True))
 
-    made_by, before = read_record(record_path(cell))
     kept = [row for row in before if row.family not in names]
     record = write_record(record_path(cell), f"{made_by}; {command}", kept + rows)
-    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "outcomes": outcomes,
+    summary = {"cell": cell, "command": command, "seconds": time.time() - began, "cores": count,
+               "outcomes": outcomes,
                "unseen": checks, "misses": misses, "record": record,
                "transients": sum(o.transients for o in outcomes)
                + sum(count for _, count in checks.values()) + ctx.ledger["discovery"]}

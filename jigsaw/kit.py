@@ -230,7 +230,8 @@ class Kit:
             self._headers[corner] = parse_header(self.liberty(corner))
         return self._headers[corner]
 
-    def area(self, cell):
+    def size(self, cell):
+        """Width and height of the cell's LEF macro in um, which must sit at the origin."""
         name = re.escape(cell)
         macro = re.search(rf"^MACRO\s+{name}\s*$(.*?)^END\s+{name}\s*$", _text(self.lef), re.M | re.S)
         if not macro:
@@ -240,6 +241,13 @@ class Kit:
             width, height = float(size.group(1)), float(size.group(2))
         except (AttributeError, ValueError):
             raise KitError(f"LEF MACRO {cell} has no readable SIZE") from None
+        origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", macro.group(1), re.M)
+        if origin and (float(origin.group(1)), float(origin.group(2))) != (0.0, 0.0):
+            raise KitError(f"LEF MACRO {cell} has its ORIGIN away from 0 0")
+        return width, height
+
+    def area(self, cell):
+        width, height = self.size(cell)
 
         # LEF sizes sit on a 5 nm grid, so six decimals drop only float noise.
         return round(width * height, 6)

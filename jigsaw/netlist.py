@@ -83,7 +83,8 @@ class Subcircuit:
         for t in self.transistors:
             params = dict(t.params)
             if t.name in lengths:
-                params["l"] = f"{lengths[t.name] * 1e9:.6f}n"
+                # Nine decimals in nm, so that a corner's coordinates read back within 1e-6
+                params["l"] = f"{lengths[t.name] * 1e9:.9f}n"
             values = " ".join(f"{k}={v}" for k, v in params.items())
             lines.append(f"{t.name} {t.drain} {t.gate} {t.source} {t.bulk} {t.model} {values}")
         lines.append(".ends")

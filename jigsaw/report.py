@@ -173,7 +173,7 @@ def library_report(path, summary):
     lines = [
         f"# {summary['cell']} at slow_1p08V_125C",
         "",
-        f"Made by `{summary['command']}` on {platform.node()} with {len(__import__('os').sched_getaffinity(0))} "
+        f"Made by `{summary['command']}` on {platform.node()} with {summary['cores']} "
         f"cores. It took {summary['seconds'] / 60:.1f} minutes and {transients} transients.",
         "",
         f"The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is "
@@ -254,7 +254,7 @@ def families_report(path, summary):
         f"# {summary['cell']} delay families at slow_1p08V_125C",
         "",
         f"Made by `{summary['command']}` on {platform.node()} with "
-        f"{len(__import__('os').sched_getaffinity(0))} cores. It took {summary['seconds'] / 60:.1f} "
+        f"{summary['cores']} cores. It took {summary['seconds'] / 60:.1f} "
         f"minutes and {summary['transients']} transients. Only these families were built again, and "
         f"the other tables of the cell stay as its report gives them.",
         "",

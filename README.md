@@ -29,6 +29,7 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw families CELL FAMILY...` | characterises delay families afresh, refined and gated as a full build does, puts their tables into the committed Liberty in place of every arc of the same pins and timing types, replaces their rows in the off-grid record and writes `reports/CELL_families.md`; the other tables and the criteria stay as they are |
 | `python -m jigsaw.pulse_history CELL...` | searches the pulse width of every asynchronous pin at the smallest and largest slews, 0.75, 3 and 30 ns after the clock that stores the state, and writes `reports/reset_pulse_history.md` |
 | `python -m jigsaw precision CELL` | searches every constraint of the cell at the corners' slew pair, the residual's second point and a flat entry at five simulator settings, nominal and with every gate 9 nm longer, and writes `reports/boundary_precision.md`; `--again ROWS` runs only the searches without a value, `--rows ROWS` writes the report from recorded rows |
+| `python -m jigsaw corners CELL` (`make corners` on sg13g2_dfrbp_1) | builds the cell's CD model and principal components, writes one netlist for the nominal point, every vertex and every face centre, checks their recomputed coordinates, searches every constraint and the clock-to-output delays at each, and writes `reports/CELL_corners.md`, its rows and its plot; `--rows ROWS` writes the report from recorded rows; not part of `make check` yet |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
 | `python -m jigsaw paths [PATH...]` (`make paths`) | times the paths of `designs/paths.toml` in OpenSTA on the written Liberty and in ngspice on the kit's netlist, writes `reports/timed_paths.md` and fails where an arrival misses by more than the bound |
 | `yosys -c sta/map_regbank.tcl` | maps `designs/regbank.v` onto the written flip-flop and latch, and its logic onto the kit's Liberty (`tests/test_mapping.py`) |
@@ -73,6 +74,8 @@ The history of the clear pin moves its checks by about 4 ps (section 3 of `repor
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
 Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
+
+Systematic gate-length corners follow Bashir and Milor, "Determining the Impact of Within-Die Variation on Circuit Timing" (the workflow of the overview, steps 3 to 7). Each transistor's class is its stack position (alone, at the rail, inner, at the output node) and its finger count, read from the netlist, where a series stack is traced through internal nets that join exactly two channels and reach no gate. Gate positions come from the kit's KLayout LVS deck, run in deep mode with the kit's whole CDL file and the cell as top, whose cross-reference pairs every netlist device with a layout device (CDL MN11 is SPICE XN11). The deck exits 0 on a mismatch too, so a cross-reference status other than Match, or any device without a partner, stops the study with no default position. The covariance of the gate lengths is a bias shared by each class, correlated between classes, plus x and y gradients times the positions scaled to -1 to 1 across the cell. No CD data exist for this kit, so these values are assumptions stated in `spec/method.toml` `[corners]`. The fewest principal components that hold 90 % of the trace are kept, and each point writes its own netlist with its label in the title line and every deck's title. Every point's coordinates are recomputed from the lengths in its netlist before any simulation, and the limiting arc is chosen among constraints taken at the one slew pair of `[corners]`.
 
 Whole timed paths are checked against ngspice on the small designs in `designs/`, which `designs/paths.toml` lists with their stimulus and endpoints: a shift register of two sg13g2_dfrbp_1, a clock gated by sg13g2_slgcp_1 into a sg13g2_dfrbp_1 and a sg13g2_dfrbp_2, a sg13g2_dlhq_1 feeding a sg13g2_dfrbp_1, and a sg13g2_sdfbbp_1 in scan mode feeding a sg13g2_dllrq_1. OpenSTA reads only the written Liberty and `sta/timed_paths.sdc`, whose clock is ideal at its port and propagated through the cells, so that the clock gate's delay counts. An endpoint that no check ends, because its setup table is left out of the library, is reported as unconstrained, and its launch is read from the clock port's row. The testbench places the same instances of the kit's transistor subcircuits on ideal wires and takes the period, input slews, input delay and load from the same SDC. An arrival is measured from the 50 % crossing of the launching clock edge to the 50 % crossing at a data pin of the capturing cell or at the output port after it, rise and fall, in cycles after every register on the path has been loaded once. The worst error over paths and edges, (STA - ngspice) / ngspice, must lie within `spec/accuracy.toml` [paths], and a miss fails the command. A path whose cells are not all written is not run and must stand on `signoff/pending` by name, or the command fails. A listed path that runs also fails it until its row is removed.
 

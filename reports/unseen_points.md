@@ -12,23 +12,23 @@ given apart and are not judged.
 
 | Cell | Tables | Left out | Worst share | Worst table | Worst share written | Kit median, delays and slews (%) | Kit entries | Kit median, constraints (%) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 21 | 0 | 0.68 | D setup_rising rise: D rise_constraint | 0.68 | 2.58 | 592 | 5.92 |
-| sg13g2_dfrbp_2 | 21 | 1 | 1.48 | D hold_rising rise: D rise_constraint | 0.84 | 4.08 | 496 | 4.68 |
-| sg13g2_sdfbbp_1 | 38 | 2 | 2.15 | RESET_B removal_rising rise: RESET_B rise_constraint | 0.92 | 2.92 | 640 | 7.76 |
-| sg13g2_dlhq_1 | 13 | 1 | 1.40 | D setup_falling fall: D fall_constraint | 0.99 | 2.27 | 192 | 5.97 |
-| sg13g2_dllrq_1 | 20 | 1 | 2.60 | RESET_B recovery_rising rise: RESET_B rise_constraint | 0.70 | 1.67 | 388 | 8.75 |
-| sg13g2_slgcp_1 | 14 | 0 | 0.81 | CLK min_pulse_width rise: CLK rise_constraint | 0.81 | 1.46 | 224 | 14.30 |
+| sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.27 |
+| sg13g2_dfrbp_2 | 33 | 0 | 0.49 | CLK to outputs: Q_N fall_transition | 0.49 | 4.60 | 912 | 6.78 |
+| sg13g2_sdfbbp_1 | 38 | 2 | 2.15 | RESET_B removal_rising rise: RESET_B rise_constraint | 0.92 | 2.71 | 6432 | 7.03 |
+| sg13g2_dlhq_1 | 13 | 0 | 0.61 | D setup_falling fall: D fall_constraint | 0.61 | 2.27 | 192 | 9.03 |
+| sg13g2_dllrq_1 | 24 | 0 | 0.62 | D hold_rising fall: D fall_constraint | 0.62 | 1.67 | 612 | 16.41 |
+| sg13g2_slgcp_1 | 14 | 4 | 0.55 | SCE hold_rising rise: SCE rise_constraint | 0.55 | 1.46 | 224 | 12.85 |
 
 Each cell's full build, as the first line of its report gives it:
 
 | Cell | Build | Cores | Wall time (minutes) | Transients |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 16.2 | 12241 |
-| sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 16.8 | 12242 |
+| sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 34.4 | 13855 |
+| sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 38.3 | 14473 |
 | sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 8 | 77.1 | 44767 |
-| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 7.1 | 6199 |
-| sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_dfrbp_2` | 8 | 8.5 | 10147 |
-| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 8 | 12.2 | 13883 |
+| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1` | 3 | 85.9 | 9283 |
+| sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 2 | 207.7 | 14955 |
+| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 6 | 17.8 | 10476 |
 
 ## 2 Per table
 
@@ -42,19 +42,31 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dfrbp_1 | CLK to outputs | Q_N rise_transition | 0.91 | 0.63 | 0.13 | pass |
 | sg13g2_dfrbp_1 | CLK to outputs | Q_N cell_fall | 8.21 | 1.89 | 0.38 | pass |
 | sg13g2_dfrbp_1 | CLK to outputs | Q_N fall_transition | 5.33 | 0.71 | 0.14 | pass |
-| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall | 12.05 | 1.49 | 0.30 | pass |
-| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition | 1.16 | 0.90 | 0.18 | pass |
-| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise | 12.08 | 1.61 | 0.32 | pass |
-| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition | 5.86 | 2.62 | 0.52 | pass |
-| sg13g2_dfrbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 6.88 | 2.17 | 0.43 | pass |
-| sg13g2_dfrbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 3.62 | 1.52 | 0.30 | pass |
-| sg13g2_dfrbp_1 | D setup_rising rise | D rise_constraint | 1.36 | 3.62 | 0.68 | pass |
-| sg13g2_dfrbp_1 | D setup_rising fall | D fall_constraint | 3.43 | 1.40 | 0.28 | pass |
-| sg13g2_dfrbp_1 | D hold_rising rise | D rise_constraint | 4.74 | 1.80 | 0.36 | pass |
-| sg13g2_dfrbp_1 | D hold_rising fall | D fall_constraint | 1.41 | 2.15 | 0.43 | pass |
-| sg13g2_dfrbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 4.33 | 2.37 | 0.47 | pass |
-| sg13g2_dfrbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 2.56 | 2.13 | 0.43 | pass |
-| sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 9.97 | 1.32 | 0.26 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall !CLK&!D | 8.21 | 1.14 | 0.23 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition !CLK&!D | 0.23 | 0.70 | 0.11 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall !CLK&D | 8.19 | 1.14 | 0.23 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition !CLK&D | 0.67 | 0.52 | 0.10 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall CLK&!D | 12.06 | 1.49 | 0.30 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition CLK&!D | 0.14 | 0.50 | 0.07 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q cell_fall CLK&D | 12.07 | 1.49 | 0.30 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q fall_transition CLK&D | 0.14 | 0.50 | 0.07 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&!D | 8.43 | 1.31 | 0.26 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&!D | 1.65 | 0.89 | 0.18 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&D | 8.41 | 1.31 | 0.26 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&D | 1.64 | 0.89 | 0.18 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise CLK&!D | 12.18 | 1.62 | 0.32 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition CLK&!D | 1.48 | 0.89 | 0.18 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N cell_rise CLK&D | 12.19 | 1.62 | 0.32 | pass |
+| sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D | 1.48 | 0.89 | 0.18 | pass |
+| sg13g2_dfrbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 6.99 | 2.20 | 0.44 | pass |
+| sg13g2_dfrbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 3.45 | 1.44 | 0.29 | pass |
+| sg13g2_dfrbp_1 | D setup_rising rise | D rise_constraint | 0.87 | 2.25 | 0.43 | pass |
+| sg13g2_dfrbp_1 | D setup_rising fall | D fall_constraint | 5.63 | 1.09 | 0.22 | pass |
+| sg13g2_dfrbp_1 | D hold_rising rise | D rise_constraint | 5.97 | 2.28 | 0.46 | pass |
+| sg13g2_dfrbp_1 | D hold_rising fall | D fall_constraint | 2.00 | 1.57 | 0.31 | pass |
+| sg13g2_dfrbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 2.81 | 1.63 | 0.33 | pass |
+| sg13g2_dfrbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.65 | 1.37 | 0.27 | pass |
+| sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 10.06 | 1.32 | 0.26 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q cell_rise | 2.64 | 0.56 | 0.11 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q rise_transition | 1.57 | 2.00 | 0.40 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q cell_fall | 4.15 | 0.97 | 0.19 | pass |
@@ -63,19 +75,31 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dfrbp_2 | CLK to outputs | Q_N rise_transition | 5.49 | 1.16 | 0.23 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q_N cell_fall | 6.96 | 1.73 | 0.35 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q_N fall_transition | 9.63 | 2.43 | 0.49 | pass |
-| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall | 11.03 | 1.29 | 0.26 | pass |
-| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition | 1.69 | 6.60 | 0.84 | pass |
-| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise | 12.05 | 1.59 | 0.32 | pass |
-| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition | 7.07 | 2.05 | 0.41 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width rise | CLK rise_constraint | 9.49 | 1.29 | 0.26 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width fall | CLK fall_constraint | 3.47 | 1.44 | 0.29 | pass |
-| sg13g2_dfrbp_2 | D setup_rising rise | D rise_constraint | 1.35 | 3.50 | 0.68 | pass |
-| sg13g2_dfrbp_2 | D setup_rising fall | D fall_constraint | 3.36 | 1.36 | 0.27 | pass |
-| sg13g2_dfrbp_2 | D hold_rising rise | D rise_constraint | 18.75 | 7.40 | 1.48 | miss |
-| sg13g2_dfrbp_2 | D hold_rising fall | D fall_constraint | 1.37 | 2.11 | 0.42 | pass |
-| sg13g2_dfrbp_2 | RESET_B recovery_rising rise | RESET_B rise_constraint | 4.35 | 2.38 | 0.48 | pass |
-| sg13g2_dfrbp_2 | RESET_B removal_rising rise | RESET_B rise_constraint | 2.59 | 2.12 | 0.42 | pass |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 3.59 | 2.06 | 0.41 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall !CLK&!D | 8.26 | 1.04 | 0.21 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition !CLK&!D | 1.22 | 1.53 | 0.31 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall !CLK&D | 8.25 | 1.04 | 0.21 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition !CLK&D | 1.20 | 1.52 | 0.30 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall CLK&!D | 12.02 | 1.41 | 0.28 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition CLK&!D | 0.74 | 0.98 | 0.20 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q cell_fall CLK&D | 12.02 | 1.41 | 0.28 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q fall_transition CLK&D | 0.74 | 0.98 | 0.20 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise !CLK&!D | 8.28 | 1.25 | 0.25 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition !CLK&!D | 7.15 | 2.08 | 0.42 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise !CLK&D | 8.26 | 1.25 | 0.25 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition !CLK&D | 7.14 | 2.08 | 0.42 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise CLK&!D | 12.06 | 1.59 | 0.32 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition CLK&!D | 3.78 | 1.16 | 0.23 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N cell_rise CLK&D | 12.06 | 1.60 | 0.32 | pass |
+| sg13g2_dfrbp_2 | RESET_B to outputs | Q_N rise_transition CLK&D | 3.78 | 1.16 | 0.23 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width rise | CLK rise_constraint | 9.51 | 1.30 | 0.26 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width fall | CLK fall_constraint | 3.31 | 1.38 | 0.28 | pass |
+| sg13g2_dfrbp_2 | D setup_rising rise | D rise_constraint | 0.87 | 2.19 | 0.43 | pass |
+| sg13g2_dfrbp_2 | D setup_rising fall | D fall_constraint | 5.65 | 1.09 | 0.22 | pass |
+| sg13g2_dfrbp_2 | D hold_rising rise | D rise_constraint | 0.98 | 1.03 | 0.21 | pass |
+| sg13g2_dfrbp_2 | D hold_rising fall | D fall_constraint | 2.02 | 1.59 | 0.32 | pass |
+| sg13g2_dfrbp_2 | RESET_B recovery_rising rise | RESET_B rise_constraint | 2.77 | 1.60 | 0.32 | pass |
+| sg13g2_dfrbp_2 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.68 | 1.38 | 0.28 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 3.62 | 2.05 | 0.41 | pass |
 | sg13g2_sdfbbp_1 | CLK to outputs | Q cell_rise | 4.10 | 0.67 | 0.13 | pass |
 | sg13g2_sdfbbp_1 | CLK to outputs | Q rise_transition | 0.45 | 0.38 | 0.08 | pass |
 | sg13g2_sdfbbp_1 | CLK to outputs | Q cell_fall | 3.80 | 0.71 | 0.14 | pass |
@@ -122,11 +146,11 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dlhq_1 | D to outputs | Q rise_transition | 0.87 | 1.57 | 0.31 | pass |
 | sg13g2_dlhq_1 | D to outputs | Q cell_fall | 8.46 | 1.39 | 0.28 | pass |
 | sg13g2_dlhq_1 | D to outputs | Q fall_transition | 0.40 | 0.84 | 0.17 | pass |
-| sg13g2_dlhq_1 | GATE min_pulse_width rise | GATE rise_constraint | 10.03 | 1.60 | 0.32 | pass |
-| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.58 | 1.70 | 0.34 | pass |
-| sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 2.80 | 14.36 | 1.40 | miss |
-| sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.67 | 3.29 | 0.66 | pass |
-| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 3.57 | 4.95 | 0.99 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width rise | GATE rise_constraint | 9.93 | 1.58 | 0.32 | pass |
+| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.50 | 1.68 | 0.34 | pass |
+| sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 1.48 | 3.05 | 0.61 | pass |
+| sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.11 | 2.15 | 0.43 | pass |
+| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 1.11 | 0.39 | 0.08 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_rise | 4.58 | 1.08 | 0.22 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q rise_transition | 0.16 | 0.47 | 0.08 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_fall | 4.14 | 1.16 | 0.23 | pass |
@@ -137,27 +161,27 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dllrq_1 | D to outputs | Q fall_transition | 1.13 | 0.55 | 0.11 | pass |
 | sg13g2_dllrq_1 | RESET_B release to outputs | Q cell_rise | 3.77 | 1.00 | 0.20 | pass |
 | sg13g2_dllrq_1 | RESET_B release to outputs | Q rise_transition | 0.71 | 0.92 | 0.18 | pass |
-| sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall | 3.03 | 0.62 | 0.12 | pass |
-| sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition | 4.69 | 0.94 | 0.19 | pass |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width fall | GATE_N fall_constraint | 9.31 | 1.32 | 0.26 | pass |
-| sg13g2_dllrq_1 | D setup_rising rise | D rise_constraint | 2.01 | 1.58 | 0.32 | pass |
-| sg13g2_dllrq_1 | D setup_rising fall | D fall_constraint | 2.45 | 1.95 | 0.39 | pass |
-| sg13g2_dllrq_1 | D hold_rising rise | D rise_constraint | 1.11 | 1.73 | 0.35 | pass |
-| sg13g2_dllrq_1 | D hold_rising fall | D fall_constraint | 3.47 | 3.48 | 0.70 | pass |
-| sg13g2_dllrq_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 13.49 | 12.98 | 2.60 | miss |
-| sg13g2_dllrq_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.16 | 6.74 | 0.58 | pass |
-| sg13g2_dllrq_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.29 | 1.36 | 0.27 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall !D&GATE_N | 3.03 | 0.62 | 0.12 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition !D&GATE_N | 4.69 | 0.94 | 0.19 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall D&!GATE_N | 3.04 | 0.63 | 0.13 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition D&!GATE_N | 0.51 | 0.66 | 0.13 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall D&GATE_N | 3.03 | 0.62 | 0.12 | pass |
+| sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition D&GATE_N | 4.68 | 0.94 | 0.19 | pass |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width fall | GATE_N fall_constraint | 9.25 | 1.31 | 0.26 | pass |
+| sg13g2_dllrq_1 | D setup_rising rise | D rise_constraint | 1.31 | 1.03 | 0.21 | pass |
+| sg13g2_dllrq_1 | D setup_rising fall | D fall_constraint | 2.36 | 1.88 | 0.38 | pass |
+| sg13g2_dllrq_1 | D hold_rising rise | D rise_constraint | 0.45 | 5.40 | 0.23 | pass |
+| sg13g2_dllrq_1 | D hold_rising fall | D fall_constraint | 3.08 | 3.08 | 0.62 | pass |
+| sg13g2_dllrq_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 1.22 | 2.54 | 0.51 | pass |
+| sg13g2_dllrq_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 0.51 | 3.59 | 0.25 | pass |
+| sg13g2_dllrq_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 8.31 | 1.36 | 0.27 | pass |
 | sg13g2_slgcp_1 | CLK to outputs | GCLK cell_rise | 2.24 | 0.47 | 0.09 | pass |
 | sg13g2_slgcp_1 | CLK to outputs | GCLK rise_transition | 0.87 | 0.65 | 0.13 | pass |
 | sg13g2_slgcp_1 | CLK to outputs | GCLK cell_fall | 1.71 | 0.70 | 0.14 | pass |
 | sg13g2_slgcp_1 | CLK to outputs | GCLK fall_transition | 0.78 | 0.79 | 0.16 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width rise | CLK rise_constraint | 4.89 | 4.03 | 0.81 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width fall | CLK fall_constraint | 1.82 | 1.03 | 0.21 | pass |
-| sg13g2_slgcp_1 | GATE setup_rising rise | GATE rise_constraint | 1.56 | 0.90 | 0.18 | pass |
-| sg13g2_slgcp_1 | GATE setup_rising fall | GATE fall_constraint | 3.67 | 3.48 | 0.70 | pass |
-| sg13g2_slgcp_1 | GATE hold_rising rise | GATE rise_constraint | 1.73 | 3.87 | 0.77 | pass |
-| sg13g2_slgcp_1 | GATE hold_rising fall | GATE fall_constraint | 0.90 | 2.69 | 0.45 | pass |
-| sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 4.15 | 1.60 | 0.32 | pass |
-| sg13g2_slgcp_1 | SCE setup_rising fall | SCE fall_constraint | 6.19 | 1.97 | 0.39 | pass |
-| sg13g2_slgcp_1 | SCE hold_rising rise | SCE rise_constraint | 1.42 | 2.92 | 0.58 | pass |
-| sg13g2_slgcp_1 | SCE hold_rising fall | SCE fall_constraint | 1.25 | 22.49 | 0.62 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width rise | CLK rise_constraint | 1.25 | 1.17 | 0.23 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width fall | CLK fall_constraint | 2.48 | 1.41 | 0.28 | pass |
+| sg13g2_slgcp_1 | GATE setup_rising rise | GATE rise_constraint | 0.73 | 0.77 | 0.15 | pass |
+| sg13g2_slgcp_1 | GATE hold_rising rise | GATE rise_constraint | 1.04 | 2.28 | 0.46 | pass |
+| sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 1.27 | 1.41 | 0.28 | pass |
+| sg13g2_slgcp_1 | SCE hold_rising rise | SCE rise_constraint | 1.33 | 2.73 | 0.55 | pass |
