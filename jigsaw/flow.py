@@ -406,7 +406,7 @@ def delay_families(cell, names, command):
                "outcomes": outcomes,
                "unseen": checks, "misses": misses, "record": record,
                "transients": sum(o.transients for o in outcomes)
-               + sum(count for _, count in checks.values()) + ctx.ledger["discovery"]}
+               + sum(spent for _, spent in checks.values()) + ctx.ledger["discovery"]}
     from jigsaw.report import families_report
 
     families_report(ROOT / "reports" / f"{cell}_families.md", summary)

@@ -168,11 +168,13 @@ def read_label(path):
     return match.group(1), match.group(2), z
 
 
-def recomputed(path, nominal, found):
+def recomputed(path, nominal, found, cell=None):
     """z of a written netlist, by projection of its length changes on the kept components.
 
-    Every parameter but the length must be the nominal netlist's."""
-    cell, _, _ = read_label(path)
+    Every parameter but the length must be the nominal netlist's. The cell is read from the
+    title line unless given."""
+    if cell is None:
+        cell, _, _ = read_label(path)
     written = read_subcircuit(path, cell)
     by_name = {t.name: t for t in written.transistors}
     if set(by_name) != {t.name for t in nominal.transistors}:
@@ -184,8 +186,8 @@ def recomputed(path, nominal, found):
         if not same or (other.drain, other.gate, other.source, other.bulk, other.model) != \
                 (t.drain, t.gate, t.source, t.bulk, t.model):
             raise CornerError(f"{path}: {t.name} differs from the nominal netlist in more than its length")
-    change = np.array([(by_name[n].length - {t.name: t.length for t in nominal.transistors}[n]) / NM
-                       for n in found.names])
+    lengths = {t.name: t.length for t in nominal.transistors}
+    change = np.array([(by_name[n].length - lengths[n]) / NM for n in found.names])
     kept = found.kept
     return tuple(found.vectors[:, :kept].T @ change / np.sqrt(found.values[:kept]))
 
@@ -194,8 +196,8 @@ def coordinate_errors(paths, nominal, found):
     """{path: largest |recomputed z - label|}."""
     errors = {}
     for path in paths:
-        _, _, label = read_label(path)
-        z = recomputed(path, nominal, found)
+        cell, _, label = read_label(path)
+        z = recomputed(path, nominal, found, cell)
         if len(label) != len(z):
             raise CornerError(f"{path}: its label has {len(label)} coordinates, the model {len(z)}")
         errors[path] = max(abs(a - b) for a, b in zip(z, label))
