@@ -1,6 +1,6 @@
 # sg13g2_slgcp_1 at slow_1p08V_125C
 
-Made by `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 6 cores. It took 17.8 minutes and 10476 transients.
+Made by `python -m jigsaw library sg13g2_slgcp_1` on vm with 2 cores. It took 107.7 minutes and 18385 transients.
 
 The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 0.8 % over 196 kit entries (bound 25 %).
 
@@ -13,16 +13,16 @@ grid (first round) and on the final grid.
 | Family | Grid | Inserted | First-round midpoint | Final midpoint | Transients | Failure |
 |---|---|---|---|---|---|---|
 | CLK to outputs | 9x8 | 7 | 1.32 | 0.38 | 435 |  |
-| CLK min_pulse_width rise | 9 | 6 | 3.05 | 0.29 | 182 |  |
-| CLK min_pulse_width fall | 8 | 5 | 2.88 | 0.30 | 313 |  |
-| GATE setup_rising rise | 7x9 | 10 | 3.10 | 0.28 | 1660 |  |
-| GATE setup_rising fall | failed |  | 18.85 |  | 848 | step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.1 of the bound before halving and 3.75, 4.41 after 2 halvings, now between 0.158348 and 0.745611 |
-| GATE hold_rising rise | 7x8 | 9 | 7.75 | 0.49 | 1048 |  |
-| GATE hold_rising fall | failed |  | 13.52 |  | 1385 | step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.63 of the bound before halving and 4.63, 6.18 after 2 halvings, now between 0.158348 and 0.745611 |
-| SCE setup_rising rise | 6x8 | 8 | 3.00 | 0.47 | 1329 |  |
-| SCE setup_rising fall | failed |  | 16.95 |  | 605 | step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 2.79 of the bound before halving and 3.29, 3.49 after 2 halvings, now between 0.158348 and 0.745611 |
-| SCE hold_rising rise | 7x7 | 8 | 6.65 | 0.49 | 939 |  |
-| SCE hold_rising fall | failed |  | 15.34 |  | 1098 | step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.27 of the bound before halving and 4.06, 5.22 after 2 halvings, now between 0.158348 and 0.745611 |
+| CLK min_pulse_width rise | 9 | 6 | 3.05 | 0.29 | 181 |  |
+| CLK min_pulse_width fall | 8 | 5 | 2.88 | 0.30 | 308 |  |
+| GATE setup_rising rise | 7x9 | 10 | 3.10 | 0.28 | 1633 |  |
+| GATE setup_rising fall | 11x13 | 18 | 18.84 | 0.47 | 2262 |  |
+| GATE hold_rising rise | 7x8 | 9 | 7.75 | 0.49 | 1036 |  |
+| GATE hold_rising fall | 13x13 | 20 | 13.52 | 0.67 | 4158 |  |
+| SCE setup_rising rise | 6x8 | 8 | 3.00 | 0.47 | 1323 |  |
+| SCE setup_rising fall | 8x11 | 13 | 16.94 | 0.43 | 1529 |  |
+| SCE hold_rising rise | 7x7 | 8 | 6.65 | 0.49 | 929 |  |
+| SCE hold_rising fall | 12x12 | 18 | 15.36 | 0.40 | 3647 |  |
 
 ## 2 Constraint criteria
 
@@ -34,26 +34,34 @@ point after an insertion counts in both roles.
 
 | Table | Grid | Governing criterion | Gap (ps) | Mean transients | Relaxed / pushout / pass-fail | Largest |
 |---|---|---|---|---|---|---|
-| CLK min_pulse_width rise | 9 | pushout 9 of 9 | 0.0 to 11.9 | 11.4 | 1.0 / 7.0 / 3.3 | 17.0 |
-| CLK min_pulse_width fall | 8 | pushout 8 of 8 | 10.9 to 61.9 | 21.6 | 1.0 / 5.2 / 15.4 | 35.0 |
-| GATE setup_rising rise | 7x9 | pushout 63 of 63 | 33.9 to 110.1 | 12.2 | 1.0 / 4.5 / 6.7 | 24.0 |
-| GATE hold_rising rise | 7x8 | pass-fail only |  | 8.4 | 0.0 / 0.0 / 8.4 | 15.0 |
-| SCE setup_rising rise | 6x8 | pushout 48 of 48 | 34.2 to 109.2 | 12.6 | 1.0 / 4.7 / 6.9 | 23.0 |
-| SCE hold_rising rise | 7x7 | pass-fail only |  | 8.7 | 0.0 / 0.0 / 8.7 | 17.0 |
+| CLK min_pulse_width rise | 9 | pushout 9 of 9 | 0.0 to 11.9 | 11.7 | 1.0 / 6.8 / 3.9 | 18.0 |
+| CLK min_pulse_width fall | 8 | pushout 8 of 8 | 11.0 to 61.9 | 21.4 | 1.0 / 5.1 / 15.2 | 35.0 |
+| GATE setup_rising rise | 7x9 | pushout 63 of 63 | 33.9 to 110.1 | 12.0 | 1.0 / 4.4 / 6.6 | 23.0 |
+| GATE setup_rising fall | 11x13 | pass-fail only |  | 7.1 | 0.0 / 0.0 / 7.1 | 19.0 |
+| GATE hold_rising rise | 7x8 | pass-fail only |  | 8.3 | 0.0 / 0.0 / 8.3 | 15.0 |
+| GATE hold_rising fall | 13x13 | pushout 169 of 169 | 0.0 to 111.2 | 11.2 | 1.0 / 6.8 / 3.4 | 30.0 |
+| SCE setup_rising rise | 6x8 | pushout 48 of 48 | 34.1 to 109.2 | 12.6 | 1.0 / 4.6 / 7.0 | 23.0 |
+| SCE setup_rising fall | 8x11 | pass-fail only |  | 8.1 | 0.0 / 0.0 / 8.1 | 19.0 |
+| SCE hold_rising rise | 7x7 | pass-fail only |  | 8.6 | 0.0 / 0.0 / 8.6 | 17.0 |
+| SCE hold_rising fall | 12x12 | pushout 144 of 144 | 0.0 to 93.6 | 11.8 | 1.0 / 7.6 / 3.1 | 30.0 |
 
-Over the whole build, the constraint tables ran 5471 transients at 523 distinct points, 10.46 an entry.
+Over the whole build, the constraint tables ran 17006 transients at 1734 distinct points, 9.81 an entry.
 
 The table below compares each constraint table with the previous build's criteria file (reports/sg13g2_slgcp_1_constraints.csv as it stood before this build), at the index points that both builds ran. The change is that of
 the value written to the Liberty, the larger of the two criteria.
 
 | Table | Common points | Largest change (ps) | At slews (ps) | Previous to now (ps) |
 |---|---|---|---|---|
-| CLK min_pulse_width rise | 4 | 0.36 | 10.0 | 101.88 to 102.24 |
-| CLK min_pulse_width fall | 5 | 0.15 | 10.0 | 178.69 to 178.54 |
-| GATE setup_rising rise | 20 | 0.61 | 10.0, 2507.4 | 80.95 to 81.56 |
-| GATE hold_rising rise | 20 | 1.01 | 10.0, 84.2 | -63.74 to -62.72 |
-| SCE setup_rising rise | 20 | 0.51 | 745.6, 10.0 | 429.89 to 429.38 |
-| SCE hold_rising rise | 20 | 1.06 | 452.0, 84.2 | -251.33 to -250.26 |
+| CLK min_pulse_width rise | 6 | 0.00 | 84.2 | 144.92 to 144.92 |
+| CLK min_pulse_width fall | 5 | 0.00 | 84.2 | 178.95 to 178.95 |
+| GATE setup_rising rise | 20 | 0.02 | 2507.4, 84.2 | 665.56 to 665.58 |
+| GATE setup_rising fall | 0 | | | |
+| GATE hold_rising rise | 20 | 0.00 | 2507.4, 745.6 | -512.35 to -512.35 |
+| GATE hold_rising fall | 0 | | | |
+| SCE setup_rising rise | 20 | 0.01 | 2507.4, 84.2 | 715.07 to 715.08 |
+| SCE setup_rising fall | 0 | | | |
+| SCE hold_rising rise | 20 | 0.00 | 2507.4, 84.2 | -627.16 to -627.16 |
+| SCE hold_rising fall | 0 | | | |
 
 ## 3 History
 
@@ -64,11 +72,17 @@ edge. The shift is the value with the cycle less the value without, in ps.
 | Table | Slews (ps) | Pass-fail shift | Pushout shift | Written from |
 |---|---|---|---|---|
 | GATE setup_rising rise | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
+| GATE setup_rising fall | 10.0, 10.0 | 0.00 |  | start state alone |
 | GATE hold_rising rise | 10.0, 10.0 | 0.00 |  | start state alone |
+| GATE hold_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 | SCE setup_rising rise | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
+| SCE setup_rising fall | 10.0, 10.0 | -1.69 |  | start state alone |
 | SCE hold_rising rise | 10.0, 10.0 | 0.00 |  | start state alone |
+| SCE hold_rising fall | 10.0, 10.0 | 0.00 | 0.00 | start state alone |
 
-No shift exceeds 0.1 ps, so the start state alone serves every table.
+Shifts above 0.1 ps, where the written history decides the value:
+
+- SCE setup_rising fall: a preceding cycle moves the written value by -1.69 ps; it is written from the start state alone, the larger value.
 
 ## 4 Unseen points
 
@@ -84,9 +98,13 @@ within 5 % or 2 ps, the larger (a share of at most 1.00).
 | CLK min_pulse_width rise | CLK rise_constraint | 1.25 | 1.17 | 0.23 | pass |
 | CLK min_pulse_width fall | CLK fall_constraint | 2.48 | 1.41 | 0.28 | pass |
 | GATE setup_rising rise | GATE rise_constraint | 0.73 | 0.77 | 0.15 | pass |
+| GATE setup_rising fall | GATE fall_constraint | 1.76 | 1.32 | 0.26 | pass |
 | GATE hold_rising rise | GATE rise_constraint | 1.04 | 2.28 | 0.46 | pass |
-| SCE setup_rising rise | SCE rise_constraint | 1.27 | 1.41 | 0.28 | pass |
+| GATE hold_rising fall | GATE fall_constraint | 0.62 | 1.04 | 0.21 | pass |
+| SCE setup_rising rise | SCE rise_constraint | 1.27 | 1.42 | 0.28 | pass |
+| SCE setup_rising fall | SCE fall_constraint | 6.32 | 2.00 | 0.40 | pass |
 | SCE hold_rising rise | SCE rise_constraint | 1.33 | 2.73 | 0.55 | pass |
+| SCE hold_rising fall | SCE fall_constraint | 0.53 | 9.58 | 0.27 | pass |
 
 ## 5 Pin capacitance
 
@@ -102,12 +120,7 @@ Charge over swing with the outputs at 1 fF, the geometric mean of the extremes o
 
 A table is written only where every midpoint of its final grid and every unseen point lies within the bound; `reports/offgrid/sg13g2_slgcp_1.csv` holds each of those points.
 
-These tables are not in the written library.
-
-- GATE setup_rising fall: step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.1 of the bound before halving and 3.75, 4.41 after 2 halvings, now between 0.158348 and 0.745611
-- GATE hold_rising fall: step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.63 of the bound before halving and 4.63, 6.18 after 2 halvings, now between 0.158348 and 0.745611
-- SCE setup_rising fall: step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 2.79 of the bound before halving and 3.29, 3.49 after 2 halvings, now between 0.158348 and 0.745611
-- SCE hold_rising fall: step or discontinuity on axis 0 between 0.158348 and 2.5074: midpoint error 3.27 of the bound before halving and 4.06, 5.22 after 2 halvings, now between 0.158348 and 0.745611
+Every table passed and is in the written library.
 
 ## 7 Transients by step
 
@@ -115,8 +128,8 @@ These tables are not in the written library.
 |---|---|
 | discovery | 3 |
 | capacitance | 12 |
-| history | 52 |
+| history | 106 |
 | delay tables | 435 |
-| constraint tables | 9407 |
-| unseen points | 567 |
-| all | 10476 |
+| constraint tables | 17006 |
+| unseen points | 823 |
+| all | 18385 |
