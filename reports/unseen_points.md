@@ -14,10 +14,10 @@ given apart and are not judged.
 |---|---|---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.27 |
 | sg13g2_dfrbp_2 | 33 | 0 | 0.49 | CLK to outputs: Q_N fall_transition | 0.49 | 4.60 | 912 | 6.78 |
-| sg13g2_sdfbbp_1 | 38 | 2 | 2.15 | RESET_B removal_rising rise: RESET_B rise_constraint | 0.92 | 2.71 | 6432 | 7.03 |
+| sg13g2_sdfbbp_1 | 159 | 1 | 0.65 | SCD hold_rising rise: SCD rise_constraint | 0.65 | 2.71 | 6432 | 9.26 |
 | sg13g2_dlhq_1 | 13 | 0 | 0.61 | D setup_falling fall: D fall_constraint | 0.61 | 2.27 | 192 | 9.03 |
 | sg13g2_dllrq_1 | 24 | 0 | 0.62 | D hold_rising fall: D fall_constraint | 0.62 | 1.67 | 612 | 16.41 |
-| sg13g2_slgcp_1 | 14 | 4 | 0.55 | SCE hold_rising rise: SCE rise_constraint | 0.55 | 1.46 | 224 | 12.85 |
+| sg13g2_slgcp_1 | 14 | 0 | 0.55 | SCE hold_rising rise: SCE rise_constraint | 0.55 | 1.46 | 224 | 13.70 |
 
 Each cell's full build, as the first line of its report gives it:
 
@@ -25,10 +25,10 @@ Each cell's full build, as the first line of its report gives it:
 |---|---|---|---|---|
 | sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 34.4 | 13855 |
 | sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 38.3 | 14473 |
-| sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 8 | 77.1 | 44767 |
+| sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 6 | 227.7 | 57313 |
 | sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1` | 3 | 85.9 | 9283 |
 | sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 2 | 207.7 | 14955 |
-| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 6 | 17.8 | 10476 |
+| sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 2 | 107.7 | 18385 |
 
 ## 2 Per table
 
@@ -108,36 +108,156 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_sdfbbp_1 | CLK to outputs | Q_N rise_transition | 1.00 | 0.71 | 0.14 | pass |
 | sg13g2_sdfbbp_1 | CLK to outputs | Q_N cell_fall | 7.97 | 1.38 | 0.28 | pass |
 | sg13g2_sdfbbp_1 | CLK to outputs | Q_N fall_transition | 3.99 | 0.53 | 0.11 | pass |
-| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall | 9.11 | 1.41 | 0.28 | pass |
-| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition | 0.92 | 0.71 | 0.14 | pass |
-| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise | 9.33 | 1.63 | 0.33 | pass |
-| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition | 3.35 | 1.56 | 0.31 | pass |
-| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise | 4.43 | 0.55 | 0.11 | pass |
-| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition | 0.48 | 0.97 | 0.19 | pass |
-| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall | 2.65 | 0.73 | 0.15 | pass |
-| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition | 0.72 | 1.06 | 0.21 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 5.75 | 1.90 | 0.38 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 1.92 | 0.36 | 0.07 | pass |
-| sg13g2_sdfbbp_1 | D setup_rising rise | D rise_constraint | 0.93 | 1.81 | 0.36 | pass |
-| sg13g2_sdfbbp_1 | D setup_rising fall | D fall_constraint | 3.76 | 1.23 | 0.25 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&!D&!SCD&!SCE&SET_B | 9.15 | 1.44 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&!D&!SCD&!SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&!D&!SCD&SCE&SET_B | 9.15 | 1.44 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&!D&!SCD&SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&!D&SCD&!SCE&SET_B | 9.15 | 1.44 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&!D&SCD&!SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&!D&SCD&SCE&SET_B | 9.10 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&!D&SCD&SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&D&!SCD&!SCE&SET_B | 9.10 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&D&!SCD&!SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&D&!SCD&SCE&SET_B | 9.15 | 1.44 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&D&!SCD&SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&D&SCD&!SCE&SET_B | 9.10 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&D&SCD&!SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall !CLK&D&SCD&SCE&SET_B | 9.10 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition !CLK&D&SCD&SCE&SET_B | 0.99 | 0.77 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&!D&!SCD&!SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&!D&!SCD&!SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&!D&!SCD&SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&!D&!SCD&SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&!D&SCD&!SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&!D&SCD&!SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&!D&SCD&SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&!D&SCD&SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&D&!SCD&!SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&D&!SCD&!SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&D&!SCD&SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&D&!SCD&SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&D&SCD&!SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&D&SCD&!SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q cell_fall CLK&D&SCD&SCE&SET_B | 9.11 | 1.41 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q fall_transition CLK&D&SCD&SCE&SET_B | 0.92 | 0.71 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&!D&!SCD&!SCE&SET_B | 9.35 | 1.66 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&!D&!SCD&!SCE&SET_B | 1.08 | 0.63 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&!D&!SCD&SCE&SET_B | 9.35 | 1.66 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&!D&!SCD&SCE&SET_B | 1.08 | 0.63 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&!D&SCD&!SCE&SET_B | 9.35 | 1.66 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&!D&SCD&!SCE&SET_B | 1.08 | 0.63 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&!D&SCD&SCE&SET_B | 9.34 | 1.64 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&!D&SCD&SCE&SET_B | 1.14 | 0.66 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&D&!SCD&!SCE&SET_B | 9.34 | 1.64 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&D&!SCD&!SCE&SET_B | 1.14 | 0.66 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&D&!SCD&SCE&SET_B | 9.35 | 1.66 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&D&!SCD&SCE&SET_B | 1.08 | 0.63 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&D&SCD&!SCE&SET_B | 9.34 | 1.64 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&D&SCD&!SCE&SET_B | 1.14 | 0.66 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise !CLK&D&SCD&SCE&SET_B | 9.34 | 1.64 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition !CLK&D&SCD&SCE&SET_B | 1.14 | 0.66 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&!D&!SCD&!SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&!D&!SCD&!SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&!D&!SCD&SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&!D&!SCD&SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&!D&SCD&!SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&!D&SCD&!SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&!D&SCD&SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&!D&SCD&SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&D&!SCD&!SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D&!SCD&!SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&D&!SCD&SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D&!SCD&SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&D&SCD&!SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D&SCD&!SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N cell_rise CLK&D&SCD&SCE&SET_B | 9.33 | 1.63 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D&SCD&SCE&SET_B | 1.39 | 0.65 | 0.13 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&!D&RESET_B&!SCD&!SCE | 4.37 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&!D&RESET_B&!SCD&!SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&!D&RESET_B&!SCD&SCE | 4.37 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&!D&RESET_B&!SCD&SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&!D&RESET_B&SCD&!SCE | 4.37 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&!D&RESET_B&SCD&!SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&!D&RESET_B&SCD&SCE | 4.38 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&!D&RESET_B&SCD&SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&D&RESET_B&!SCD&!SCE | 4.38 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&D&RESET_B&!SCD&!SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&D&RESET_B&!SCD&SCE | 4.37 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&D&RESET_B&!SCD&SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&D&RESET_B&SCD&!SCE | 4.38 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&D&RESET_B&SCD&!SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise !CLK&D&RESET_B&SCD&SCE | 4.38 | 0.54 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition !CLK&D&RESET_B&SCD&SCE | 0.50 | 1.01 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&!D&RESET_B&!SCD&!SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&!D&RESET_B&!SCD&!SCE | 0.48 | 0.97 | 0.19 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&!D&RESET_B&!SCD&SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&!D&RESET_B&!SCD&SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&!D&RESET_B&SCD&!SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&!D&RESET_B&SCD&!SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&!D&RESET_B&SCD&SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&!D&RESET_B&SCD&SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&D&RESET_B&!SCD&!SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&D&RESET_B&!SCD&!SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&D&RESET_B&!SCD&SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&D&RESET_B&!SCD&SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&D&RESET_B&SCD&!SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&D&RESET_B&SCD&!SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q cell_rise CLK&D&RESET_B&SCD&SCE | 4.43 | 0.55 | 0.11 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q rise_transition CLK&D&RESET_B&SCD&SCE | 0.49 | 1.00 | 0.20 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&!D&RESET_B&!SCD&!SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&!D&RESET_B&!SCD&!SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&!D&RESET_B&!SCD&SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&!D&RESET_B&!SCD&SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&!D&RESET_B&SCD&!SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&!D&RESET_B&SCD&!SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&!D&RESET_B&SCD&SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&!D&RESET_B&SCD&SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&D&RESET_B&!SCD&!SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&D&RESET_B&!SCD&!SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&D&RESET_B&!SCD&SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&D&RESET_B&!SCD&SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&D&RESET_B&SCD&!SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&D&RESET_B&SCD&!SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall !CLK&D&RESET_B&SCD&SCE | 2.68 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition !CLK&D&RESET_B&SCD&SCE | 3.07 | 0.74 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&!D&RESET_B&!SCD&!SCE | 2.66 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&!D&RESET_B&!SCD&!SCE | 0.73 | 1.08 | 0.22 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&!D&RESET_B&!SCD&SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&!D&RESET_B&!SCD&SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&!D&RESET_B&SCD&!SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&!D&RESET_B&SCD&!SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&!D&RESET_B&SCD&SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&!D&RESET_B&SCD&SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&D&RESET_B&!SCD&!SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&D&RESET_B&!SCD&!SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&D&RESET_B&!SCD&SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&D&RESET_B&!SCD&SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&D&RESET_B&SCD&!SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&D&RESET_B&SCD&!SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N cell_fall CLK&D&RESET_B&SCD&SCE | 2.67 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SET_B to outputs | Q_N fall_transition CLK&D&RESET_B&SCD&SCE | 0.73 | 1.07 | 0.21 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 5.65 | 1.87 | 0.37 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 2.06 | 0.39 | 0.08 | pass |
+| sg13g2_sdfbbp_1 | D setup_rising rise | D rise_constraint | 1.78 | 1.54 | 0.31 | pass |
+| sg13g2_sdfbbp_1 | D setup_rising fall | D fall_constraint | 3.52 | 0.67 | 0.13 | pass |
 | sg13g2_sdfbbp_1 | D hold_rising rise | D rise_constraint | 7.16 | 1.48 | 0.30 | pass |
-| sg13g2_sdfbbp_1 | D hold_rising fall | D fall_constraint | 1.35 | 6.48 | 0.68 | pass |
-| sg13g2_sdfbbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 1.81 | 2.49 | 0.50 | pass |
-| sg13g2_sdfbbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 4.31 | 25.28 | 2.15 | miss |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 12.00 | 1.52 | 0.30 | pass |
-| sg13g2_sdfbbp_1 | SCD setup_rising rise | SCD rise_constraint | 5.84 | 2.15 | 0.43 | pass |
-| sg13g2_sdfbbp_1 | SCD setup_rising fall | SCD fall_constraint | 0.75 | 2.12 | 0.38 | pass |
-| sg13g2_sdfbbp_1 | SCD hold_rising rise | SCD rise_constraint | 1.84 | 4.02 | 0.80 | pass |
-| sg13g2_sdfbbp_1 | SCD hold_rising fall | SCD fall_constraint | 1.03 | 7.76 | 0.52 | pass |
-| sg13g2_sdfbbp_1 | SCE setup_rising rise | SCE rise_constraint | 8.38 | 1.35 | 0.27 | pass |
-| sg13g2_sdfbbp_1 | SCE setup_rising fall | SCE fall_constraint | 2.84 | 0.88 | 0.18 | pass |
-| sg13g2_sdfbbp_1 | SCE hold_rising rise | SCE rise_constraint | 5.37 | 6.36 | 1.27 | miss |
-| sg13g2_sdfbbp_1 | SCE hold_rising fall | SCE fall_constraint | 1.32 | 59.23 | 0.66 | pass |
-| sg13g2_sdfbbp_1 | SET_B recovery_rising rise | SET_B rise_constraint | 1.84 | 15.61 | 0.92 | pass |
-| sg13g2_sdfbbp_1 | SET_B removal_rising rise | SET_B rise_constraint | 5.92 | 1.40 | 0.28 | pass |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width fall | SET_B fall_constraint | 2.69 | 1.62 | 0.32 | pass |
-| sg13g2_sdfbbp_1 | SET_B non_seq_setup_rising rise | SET_B rise_constraint | 3.44 | 1.85 | 0.37 | pass |
-| sg13g2_sdfbbp_1 | SET_B non_seq_hold_rising rise | SET_B rise_constraint | 1.70 | 1.44 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | D hold_rising fall | D fall_constraint | 2.05 | 1.64 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 0.95 | 2.53 | 0.47 | pass |
+| sg13g2_sdfbbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 0.60 | 0.72 | 0.14 | pass |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 11.99 | 1.52 | 0.30 | pass |
+| sg13g2_sdfbbp_1 | SCD setup_rising rise | SCD rise_constraint | 5.81 | 2.13 | 0.43 | pass |
+| sg13g2_sdfbbp_1 | SCD setup_rising fall | SCD fall_constraint | 0.54 | 1.08 | 0.22 | pass |
+| sg13g2_sdfbbp_1 | SCD hold_rising rise | SCD rise_constraint | 1.52 | 3.27 | 0.65 | pass |
+| sg13g2_sdfbbp_1 | SCD hold_rising fall | SCD fall_constraint | 0.75 | 1.45 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | SCE setup_rising rise | SCE rise_constraint | 8.44 | 1.36 | 0.27 | pass |
+| sg13g2_sdfbbp_1 | SCE setup_rising fall | SCE fall_constraint | 2.34 | 0.73 | 0.15 | pass |
+| sg13g2_sdfbbp_1 | SCE hold_rising rise | SCE rise_constraint | 0.56 | 1.98 | 0.28 | pass |
+| sg13g2_sdfbbp_1 | SCE hold_rising fall | SCE fall_constraint | 1.28 | 0.95 | 0.19 | pass |
+| sg13g2_sdfbbp_1 | SET_B recovery_rising rise | SET_B rise_constraint | 1.96 | 1.65 | 0.33 | pass |
+| sg13g2_sdfbbp_1 | SET_B removal_rising rise | SET_B rise_constraint | 0.35 | 1.16 | 0.18 | pass |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width fall | SET_B fall_constraint | 12.40 | 1.46 | 0.29 | pass |
+| sg13g2_sdfbbp_1 | SET_B non_seq_setup_rising rise | SET_B rise_constraint | 3.41 | 1.84 | 0.37 | pass |
+| sg13g2_sdfbbp_1 | SET_B non_seq_hold_rising rise | SET_B rise_constraint | 1.68 | 1.42 | 0.28 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q cell_rise | 8.55 | 1.47 | 0.29 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q rise_transition | 0.76 | 1.55 | 0.31 | pass |
 | sg13g2_dlhq_1 | GATE to outputs | Q cell_fall | 8.91 | 1.56 | 0.31 | pass |
@@ -182,6 +302,10 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_slgcp_1 | CLK min_pulse_width rise | CLK rise_constraint | 1.25 | 1.17 | 0.23 | pass |
 | sg13g2_slgcp_1 | CLK min_pulse_width fall | CLK fall_constraint | 2.48 | 1.41 | 0.28 | pass |
 | sg13g2_slgcp_1 | GATE setup_rising rise | GATE rise_constraint | 0.73 | 0.77 | 0.15 | pass |
+| sg13g2_slgcp_1 | GATE setup_rising fall | GATE fall_constraint | 1.76 | 1.32 | 0.26 | pass |
 | sg13g2_slgcp_1 | GATE hold_rising rise | GATE rise_constraint | 1.04 | 2.28 | 0.46 | pass |
-| sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 1.27 | 1.41 | 0.28 | pass |
+| sg13g2_slgcp_1 | GATE hold_rising fall | GATE fall_constraint | 0.62 | 1.04 | 0.21 | pass |
+| sg13g2_slgcp_1 | SCE setup_rising rise | SCE rise_constraint | 1.27 | 1.42 | 0.28 | pass |
+| sg13g2_slgcp_1 | SCE setup_rising fall | SCE fall_constraint | 6.32 | 2.00 | 0.40 | pass |
 | sg13g2_slgcp_1 | SCE hold_rising rise | SCE rise_constraint | 1.33 | 2.73 | 0.55 | pass |
+| sg13g2_slgcp_1 | SCE hold_rising fall | SCE fall_constraint | 0.53 | 9.58 | 0.27 | pass |
