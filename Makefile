@@ -26,6 +26,8 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
+# CELLS=... on the command line builds those cells alone. Discovery and the arc
+# report still cover every kit cell, because reports/arcs_vs_kit.md holds them all.
 library: $(VENV)/installed
 	$(PY) -m jigsaw discover $(KIT_CELLS)
 	$(PY) -m jigsaw arcs $(KIT_CELLS) --report reports/arcs_vs_kit.md
@@ -41,6 +43,8 @@ check: $(VENV)/installed
 	$(MAKE) --no-print-directory spots || status=1; \
 	$(MAKE) --no-print-directory rebuild || status=1; \
 	$(MAKE) --no-print-directory paths || status=1; \
+	$(MAKE) --no-print-directory corner-netlists || status=1; \
+	$(MAKE) --no-print-directory corners-recheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -67,10 +71,32 @@ spots: $(VENV)/installed
 paths: $(VENV)/installed
 	$(PY) -m jigsaw paths
 
-# Systematic gate-length corners of the first cell, not part of make check yet
-.PHONY: corners
+# Systematic gate-length corners of each cell at the reference pair, with the interior points
+# of the cells that spec/method.toml names, then at the pair where the two leading pins of
+# setup, and of hold, are closest; then reports/corners.md from the rows
+CORNER_CELLS ?= $(KIT_CELLS)
+.PHONY: corners corner-netlists corners-recheck corners-answer
 corners: $(VENV)/installed
-	$(PY) -m jigsaw corners $(SAMPLE)
+	@status=0; for cell in $(CORNER_CELLS); do \
+	  $(PY) -m jigsaw corners $$cell || status=1; \
+	  $(PY) -m jigsaw corners $$cell --closest setup || status=1; \
+	  $(PY) -m jigsaw corners $$cell --closest hold || status=1; \
+	done; \
+	$(PY) -m jigsaw corners-answer $(KIT_CELLS) || status=1; \
+	exit $$status
+
+corners-answer: $(VENV)/installed
+	$(PY) -m jigsaw corners-answer $(KIT_CELLS)
+
+# Every corner point's netlist of each kit cell, its coordinates recomputed; no simulation
+corner-netlists: $(VENV)/installed
+	$(PY) -m jigsaw corner-netlists $(KIT_CELLS)
+
+# One arc of the committed corner rows run again at the vertices, face centres and
+# the interior points nearest its worst vertex
+RECHECKED := D setup_rising rise
+corners-recheck: $(VENV)/installed
+	$(PY) -m jigsaw corners-recheck $(SAMPLE) "$(RECHECKED)"
 
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)

@@ -5,7 +5,7 @@ jigsaw-corners design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), and its changes to the off-grid gate, the precision of boundaries, the fault entries, conditional arcs and refinement a third time (findings 15 to 19). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), its changes to the off-grid gate, the precision of boundaries, the fault entries, conditional arcs and refinement a third time (findings 15 to 19), and its changes to the linearity check, the corners of every cell, the random residual and their CI steps a fourth time (findings 20 to 25). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The linearity check could not fail and could not see a flipped component.
      - high
      - Recomputed coordinates must equal each point's label within 1e-6, and interior points and face centres use an absolute 1 ps bound.
-     - The coordinate part is built. ``coordinate_errors`` in ``jigsaw/corners/model.py`` runs on every written corner netlist before any simulation, and ``tests/test_corners.py::test_flipped_component_seen_by_coordinates`` shows a flipped component 6 sigma from its label. The interior points, the face check and the planted fault are not built yet (``project:linearity:interior``, ``project:linearity:faces``, ``project:fault:flipped_component``).
+     - ``coordinate_errors`` in ``jigsaw/corners/model.py`` runs on every written corner netlist before any simulation, and ``make corner-netlists`` writes and checks every point of the six cells in CI. The ``[[fault]]`` ``flipped_component`` flips the second kept component where vertices are mapped to lengths, and that step must then fail. ``tests/test_linearity.py`` holds the check of interior points and face centres against the worst vertex on synthetic arcs, and section 5 of ``reports/sg13g2_dfrbp_1_corners.md`` gives it for the 50 interior points and 6 face centres of sg13g2_dfrbp_1.
    * - 5
      - The clock gate came out as a latch or a flip-flop.
      - high
@@ -111,6 +111,31 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - Refinement reads its own record. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, and the family fails with that cause. Two halvings are needed, because a kink in the outer quarter of an interval keeps its error through the first. Halvings count only from an interval no wider than its low end, where the curvature is even enough for a smooth curve's error to fall by about four.
      - ``tests/test_grid.py`` (a step and a kink each halved twice on one and two axes, the ratio just inside and past 0.75, growth past 9 points, the worst interval first in both orders, and a family that a step ends), and the builds named in each cell's report.
+   * - 20
+     - A label of 6 significant digits cannot hold a random point, so 12 uniform draws in the box of sg13g2_dfrbp_1 were recomputed 5e-6 from their labels against 1e-6.
+     - high
+     - Labels carry 12 significant digits.
+     - ``tests/test_linearity.py`` (12 random points recomputed within 1e-9 of their labels, and a label just inside and just past 1e-6), and ``make corner-netlists``, which recomputes the 65 points of each of the six cells.
+   * - 21
+     - The CI corners step would cost three to four times its plan on the arc nearest its worst vertex, which has two side states.
+     - high
+     - The CI step runs D setup_rising rise of sg13g2_dfrbp_1 at the 8 vertices, the 6 face centres and the 10 interior points nearest its worst vertex, each warm from its committed pass-fail and pushout values.
+     - ``make corners-recheck`` and its stated count ``ci_corners`` in ``spec/method.toml``, measured on 2 cores: 196 transients at 24 points in 2.6 minutes, every value within 0.2 ps of its committed row (``python -m jigsaw corners-recheck sg13g2_dfrbp_1 "D setup_rising rise"`` under ``taskset -c 4,5``).
+   * - 22
+     - The limiting pin was judged at one slew pair, where RESET_B recovery leads D setup of sg13g2_dfrbp_1 by 14.1 ps, while the committed tables put the two 0.03 ps apart at 745.6 ps constrained and 10 ps related slew.
+     - high
+     - Every cell's study also runs, at the nominal point, the vertices and the face centres, the competing entries at the index point of the committed nominal tables where the two leading pins of each kind are closest: every entry within 20 ps of the leader and the runner-up's leading entry. The answer at each pair is the smallest margin of nominal's limiting pin and its sign.
+     - ``tests/test_pairs.py`` (the limiting pin with a scan select's two side states in both orders, a single pin without a runner-up, the closest pair off the shared index points, the window just inside and past 20 ps, a failed point failing the answer) and ``reports/corners.md`` (CORNERS_ANSWER_RUN).
+   * - 24
+     - A missed interior bound was both a pending item and a CI gate, so one real miss either left CI green or failed it.
+     - medium
+     - An arc that a face centre or interior point exceeds is reported without a worst vertex and stands on ``signoff/pending`` by name with its excess. The command fails where a reported worst vertex is exceeded, where a point has no value, and in CI where a fresh value misses its committed row.
+     - ``tests/test_linearity.py`` (an unbounded arc has no worst vertex in the report, a reported worst vertex that a point exceeds fails, the pending line), and ``test_committed_unbounded_arcs_stand_on_pending``, which holds the committed rows against ``signoff/pending``.
+   * - 25
+     - Corner rows with only the written value give a CI search no pass-fail start, so D setup_rising rise walks the 40 ps gap between its criteria in about 16 probes.
+     - medium
+     - Each row carries the pass-fail and pushout offsets, slope and time constant of every side state, and the CI step starts each search from them.
+     - ``tests/test_linearity.py`` (rows and criteria written and read back, garbled rows failing) and ``make corners-recheck``. The residual's per-device shifts are part of the random residual, not built yet.
 
 2 Cases of the second review
 ============================
@@ -136,7 +161,7 @@ A second reading of the plan raised four cases. The table below gives each, in t
    * - 3
      - The limiting pin was chosen from constraints taken at different slews.
      - Every constraint of a cell is simulated at the one slew pair of ``spec/method.toml`` ``[corners]``, at nominal and at each vertex, before the limiting arc is chosen.
-     - Built. ``jigsaw/corners/study.py`` searches every constraint of the cell at the slew pair at nominal, every vertex and every face centre, and ``limiting`` chooses among those values only (``tests/test_corners.py``). Section 5 of ``reports/sg13g2_dfrbp_1_corners.md`` gives the limiting arcs of sg13g2_dfrbp_1.
+     - Built. ``jigsaw/corners/study.py`` searches every constraint of the cell at the slew pair at nominal, every vertex and every face centre, and ``limiting`` chooses among those values only (``tests/test_corners.py``). Section 6 of ``reports/sg13g2_dfrbp_1_corners.md`` gives the limiting arcs of sg13g2_dfrbp_1.
    * - 4
      - Pulse width was set at the edge of failure with no limit on added delay.
      - Pulse width uses pass-fail and at most 10 % pushout of the clock-to-output or clear-to-output delay against a wide pulse, taking the larger width over both data values.

@@ -12,9 +12,9 @@ from jigsaw.arc_compare import CompareError
 from jigsaw.config import ConfigError, method, options
 from jigsaw.corners import CornerError
 from jigsaw.discovery import DiscoveryError
-from jigsaw.flow import (FlowError, capacitance, compare_arcs, compare_built, delay_families,
-                         discover_cells, library, over_budget, read_discovery, rebuild,
-                         rebuild_rows, rewrite, row_views, sample)
+from jigsaw.flow import (FlowError, capacitance, committed_library, compare_arcs, compare_built,
+                         delay_families, discover_cells, library, over_budget, read_discovery,
+                         rebuild, rebuild_rows, rewrite, row_views, sample)
 from jigsaw.kit import KitError
 from jigsaw.netlist import NetlistError
 from jigsaw.paths import PATHS, REPORT, PathError
@@ -96,6 +96,24 @@ def main(argv=None):
     corner.add_argument("cell")
     corner.add_argument("--rows", help="rows of an earlier run to write the report from, with no "
                         "simulation")
+    corner.add_argument("--closest", choices=["setup", "hold"],
+                        help="run only the entries of this kind near its leader, at the pair of the "
+                             "committed tables where its two leading pins are closest, into "
+                             "reports/CELL_corners_KIND_pair.csv")
+    answered = commands.add_parser("corners-answer", help="whether CD flips the limiting pin of each "
+                                   "cell, from the committed corner rows, into reports/corners.md")
+    answered.add_argument("cells", nargs="+")
+
+    netlists = commands.add_parser("corner-netlists", help="write every corner point's netlist of "
+                                   "the cells and recompute its coordinates, with no simulation")
+    netlists.add_argument("cells", nargs="+")
+    again = commands.add_parser("corners-recheck", help="one constraint arc of the committed corner "
+                                "rows run again at the vertices, face centres and nearest interior "
+                                "points")
+    again.add_argument("cell")
+    again.add_argument("arc", help="the arc's name in the rows, for example 'D setup_rising rise'")
+    again.add_argument("--nearest", type=int, default=10,
+                       help="interior points nearest the worst vertex (default 10)")
 
     # Timed paths
     timed = commands.add_parser("paths", help="time whole paths in OpenSTA and ngspice and "
@@ -192,17 +210,47 @@ def run(arguments, command):
               f"{summary['seconds'] / 60:.1f} minutes, report {arguments.report}")
         return 1 if summary["failed"] else 0
 
+    if arguments.command == "corners" and arguments.closest:
+        return corners_closest(arguments, command)
+
+    if arguments.command == "corners-answer":
+        from jigsaw.corners.answers import write_answers
+
+        path = ROOT / "reports" / "corners.md"
+        rows, missing = write_answers(path, arguments.cells, command)
+        for cell, cause in missing:
+            print(f"FAIL {cell}: {cause}", file=sys.stderr)
+        for row in rows:
+            if row.answer is not None and row.answer.flipped:
+                print(f"{row.cell} {row.kind} at the {row.where} pair: another pin limits at "
+                      f"{', '.join(row.answer.flipped)}")
+        print(f"corners answer: {len(rows)} rows of {len(arguments.cells) - len(missing)} cells in "
+              f"{path.relative_to(ROOT)}")
+        return 1 if missing else 0
+
     if arguments.command == "corners":
         from jigsaw.corners.study import run as corners
 
         summary = corners(arguments.cell, command, rows=arguments.rows)
-        for point, errors in summary["failed"].items():
-            for family, error in errors.items():
-                print(f"FAIL {arguments.cell} {point} {family}: {error}")
+        undecided = corner_failures(arguments.cell, summary)
+        for line in summary["misreported"]:
+            print(f"FAIL {arguments.cell} {line}")
         print(f"corners of {arguments.cell}: n = {summary['setting'].found.kept}, "
               f"{len(summary['setting'].points)} points, {sum(summary['spent'].values())} transients, "
-              f"{summary['seconds'] / 60:.1f} minutes; report {summary['report'].relative_to(ROOT)}")
-        return 1 if summary["failed"] else 0
+              f"{summary['seconds'] / 60:.1f} minutes; report {summary['report'].relative_to(ROOT)}; "
+              f"{len(summary['pending'])} pending lines in {summary['listing'].relative_to(ROOT)}")
+        return 1 if summary["failed"] or undecided or summary["misreported"] else 0
+
+    if arguments.command == "corner-netlists":
+        from jigsaw.corners.study import netlists
+
+        for cell, setting in netlists(arguments.cells).items():
+            print(f"{cell}: n = {setting.found.kept}, {len(setting.points)} netlists, coordinates "
+                  f"within {max(setting.errors.values()):.2g} of their labels")
+        return 0
+
+    if arguments.command == "corners-recheck":
+        return corners_recheck(arguments, command)
 
     if arguments.command == "paths":
         from jigsaw.paths import check_paths
@@ -239,6 +287,13 @@ def discover(arguments):
 def offgrid(arguments, command):
     from jigsaw import offgrid as record
 
+    # Read every committed Liberty, and for gate every record, before the first cell
+    # is run, so that a bad file of a later cell leaves the earlier cells unwritten.
+    for cell in arguments.cells:
+        committed_library(cell)
+        if arguments.command == "gate":
+            record.read_record(record.record_path(cell))
+
     if arguments.command == "gate":
         for cell in arguments.cells:
             summary = record.gate(cell, command)
@@ -261,6 +316,55 @@ def offgrid(arguments, command):
             print(f"miss {cell} {record.label(verdict.address)}: {verdict.reason()}")
         failed = failed or bool(summary["failed"])
     return 1 if failed else 0
+
+
+def corner_failures(cell, summary):
+    """Print each failed search, each nonlinearity line and each undecided arc; return the last."""
+    for point, errors in summary["failed"].items():
+        for family, error in errors.items():
+            print(f"FAIL {cell} {point} {family}: {error}")
+    for line in summary["nonlinearity"]:
+        print(line)
+    undecided = [b.arc.name for b in summary["bounds"] if not b.decided]
+    for name in undecided:
+        print(f"FAIL {cell} {name}: undecided, a point of the study has no value")
+    return undecided
+
+
+def corners_closest(arguments, command):
+    from jigsaw.corners.study import run_closest
+
+    summary = run_closest(arguments.cell, command, arguments.closest, rows=arguments.rows)
+    if summary is None:
+        print(f"{arguments.cell}: one pin alone constrains {arguments.closest}; no closest pair to run")
+        return 0
+    undecided = corner_failures(arguments.cell, summary)
+    found, pair = summary["answer"], summary["closest"].pair
+    print(f"closest {arguments.closest} pair of {arguments.cell} at {pair[0] * 1e3:.1f} ps constrained, "
+          f"{pair[1] * 1e3:.1f} ps related: {found.leader} limits at nominal by "
+          f"{found.nominal_margin * 1e3:+.2f} ps; smallest margin {found.smallest[1] * 1e3:+.2f} ps at "
+          f"{found.smallest[0]}; another pin limits at {len(found.flipped)} points; "
+          f"{sum(summary['spent'].values())} transients, {summary['seconds'] / 60:.1f} minutes; rows "
+          f"{summary['rows'].relative_to(ROOT)}; {len(summary['pending'])} pending lines in "
+          f"{summary['listing'].relative_to(ROOT)}")
+    return 1 if summary["failed"] or undecided else 0
+
+
+def corners_recheck(arguments, command):
+    from jigsaw.corners.recheck import recheck
+
+    summary = recheck(arguments.cell, arguments.arc, arguments.nearest, command)
+    for line in summary["nonlinearity"]:
+        print(line)
+    lines = summary["lines"] + over_budget(summary["spent"], method()["budget"])
+    for line in lines:
+        print(f"FAIL {arguments.cell} {line}")
+    compared = len(summary["points"])
+    print(f"corners recheck of {arguments.cell} {arguments.arc}: {compared} points against the "
+          f"committed rows within {summary['within'] * 1e3:.1f} ps, worst vertex {summary['worst']}; "
+          f"{sum(summary['spent'].values())} transients and {summary['discovery']} in discovery, "
+          f"{summary['seconds'] / 60:.1f} minutes with {summary['cores']} workers")
+    return 1 if lines else 0
 
 
 def compare(arguments, command):

@@ -15,7 +15,9 @@ from jigsaw.table import Table
 # about two and a step's not at all; a worse half above this share has not fallen.
 STEP_RATIO = 0.75
 # A kink in the outer quarter of an interval keeps its whole error through one halving,
-# so a step is named only after this many halvings in a row without a fall.
+# so a step is named only after this many halvings in a row without a fall, and only where
+# the error is then past the bound. An interval that holds within the bound is not halved
+# again, and the off-grid gate judges its table.
 STEP_HALVINGS = 2
 # The fall by four needs an even curvature over the interval. Slew and load tables curve
 # most near zero, so a wide interval halved towards its low end can keep most of its
@@ -29,7 +31,7 @@ class GridFailure(ValueError):
 
 
 class StepFound(GridFailure):
-    """An interval whose midpoint error held through STEP_HALVINGS halvings in a row."""
+    """An interval whose midpoint error held past the bound through STEP_HALVINGS halvings."""
 
     def __init__(self, axis, low, high, errors, within):
         self.axis, self.low, self.high, self.errors, self.within = axis, low, high, errors, within
@@ -99,8 +101,9 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
     A cell whose midpoint misses the bilinear value by more than half the
     bound gets its edge midpoints run; the axis whose edge misses takes the
     arithmetic midpoint, or both axes where neither edge alone misses. Each
-    round the failing intervals take the room of their axis worst first, and
-    one whose error holds through STEP_HALVINGS halvings raises StepFound.
+    round the failing intervals take the room of their axis worst first. One
+    whose error holds through STEP_HALVINGS halvings is halved no further, and
+    raises StepFound where that error is past the bound.
     """
     log = log if log is not None else []
     halved = {}
@@ -137,7 +140,7 @@ def refine(grid, evaluate, max_points, pct, ps, log=None):
         added = False
         for interval in order:
             axis, low, high = interval
-            if len(grid.axes[axis]) >= max_points:
+            if runs[interval].held >= STEP_HALVINGS or len(grid.axes[axis]) >= max_points:
                 continue
             middle = 0.5 * (low + high)
             grid.axes[axis] = sorted(grid.axes[axis] + [middle])
@@ -184,12 +187,12 @@ def _intervals(grid, failing, evaluate, pct, ps):
 
 
 def _held(run, interval, error):
-    """The run of halvings that the interval carries on, or StepFound where it is long enough."""
+    """The run of halvings that the interval carries on, or StepFound where it holds past the bound."""
     axis, low, high = interval
     if run is None or error <= STEP_RATIO * run.errors[-1] or not _narrow(run.low, run.high):
         return Halving(low, high, [error])
     run = Halving(run.low, run.high, run.errors + [error], run.held + 1)
-    if run.held >= STEP_HALVINGS:
+    if run.held >= STEP_HALVINGS and error > 1.0:
         raise StepFound(axis, run.low, run.high, run.errors, (low, high))
     return run
 

@@ -15,8 +15,8 @@ import numpy as np
 from jigsaw import ROOT
 from jigsaw.characterise import LOG, Outcome, Recipe, TableFailure, _variant, evaluate, families
 from jigsaw.config import accuracy
-from jigsaw.flow import (FlowError, committed_generator, committed_options, context,
-                         criteria_path, discover, library_path, pool, read_criteria)
+from jigsaw.workspace import (FlowError, committed_generator, committed_library, committed_options,
+                              context, criteria_path, discover, pool, read_criteria)
 from jigsaw.grid import Grid, bound
 from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, number, read_cell, read_tables, write_library
 from jigsaw.table import Table
@@ -382,10 +382,8 @@ def offgrid(cell, command):
     """Run every midpoint and unseen point of the committed tables of a cell directly on the
     kit's netlist file, and write the record."""
     began = time.time()
+    path = committed_library(cell)
     ctx = context(cell)
-    path = library_path(ctx, committed=True)
-    if not path.is_file():
-        raise OffgridError(f"{cell} has no committed Liberty at {path}")
     tables = read_tables(path)
     criteria = read_criteria(criteria_path(ctx))
     behaviour = discover(ctx)

@@ -14,6 +14,8 @@ from jigsaw import ROOT
 from jigsaw.characterise import NS, PS, Recipe, check_waves, constraint_task, families
 from jigsaw.config import Options, accuracy, method
 from jigsaw.grid import Grid, bound
+from jigsaw.workspace import (context, criteria_path, discover, pool, prepare, read_criteria,
+                              warm_from)
 
 # Settings of the study, loosest first; the last is the reference
 SETTINGS = [
@@ -88,8 +90,6 @@ class Entry:
 def run_study(workers, ctx, behaviour, names=None, points=None, settings=SETTINGS, only=None):
     """Every constraint entry of the cell at the study's points, by setting and netlist;
     with only, just the searches whose keys it holds."""
-    from jigsaw.flow import criteria_path, prepare, read_criteria, warm_from
-
     criteria = read_criteria(criteria_path(ctx))
     longer = {t.name: t.length + LONGER for t in ctx.subcircuit.transistors}
     netlists = {"nominal": ctx.prepared,
@@ -265,8 +265,6 @@ def summarise(entries, settings=SETTINGS):
 def study(cell, command, names=None, report=None, again=None, rows=None):
     """Run the study, or with again only the searches that gave no value in the rows
     of an earlier run, and write its rows and report; with rows, only the report."""
-    from jigsaw.flow import context, discover, pool
-
     began = time.time()
     ctx = context(cell)
     if rows is not None:

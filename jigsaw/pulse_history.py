@@ -16,6 +16,7 @@ from jigsaw.characterise import NS, PS, Recipe, families
 from jigsaw.config import method, options as deck_options
 from jigsaw.grid import Grid
 from jigsaw.sim import SimulationError, Simulator, workers
+from jigsaw.workspace import context, criteria_path, discover, read_criteria, warm_from
 
 SPACINGS_NS = (0.75, 3.0, 30.0)
 REFERENCE_NS = 0.75
@@ -80,8 +81,6 @@ def slews(header):
 def measure(cell, pins=None, spacings=SPACINGS_NS, build=BUILD):
     """Rows of each asynchronous pulse width of the cell at the smallest and largest
     slews, at the bench's own spacing and each asked one."""
-    from jigsaw.flow import context, criteria_path, discover, read_criteria, warm_from
-
     ctx = context(cell, build=build)
     behaviour = discover(ctx)
     criteria = read_criteria(criteria_path(ctx)) if criteria_path(ctx).is_file() else {}

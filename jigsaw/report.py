@@ -10,7 +10,7 @@ import numpy as np
 
 from jigsaw import ROOT
 from jigsaw.arc_compare import reason as explained_reason
-from jigsaw.compare import kit_median
+from jigsaw.compare import median_line
 from jigsaw.config import accuracy
 from jigsaw.grid import final_midpoints
 from jigsaw.kit import Kit
@@ -165,7 +165,7 @@ def _change_section(summary, previous):
 def library_report(path, summary):
     cell = summary["cell"]
     written = summary.get("library", ROOT / "liberty" / "slow_1p08V_125C" / f"{cell}.lib")
-    median, entries = kit_median(written, Kit(), cell, "slow_1p08V_125C")
+    kit_line = median_line(cell, written, Kit())
     ledger = summary["ledger"]
     outcomes = summary["outcomes"]
     transients = sum(o.transients for o in outcomes) + sum(ledger.values()) \
@@ -176,8 +176,7 @@ def library_report(path, summary):
         f"Made by `{summary['command']}` on {platform.node()} with {summary['cores']} "
         f"cores. It took {summary['seconds'] / 60:.1f} minutes and {transients} transients.",
         "",
-        f"The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is "
-        f"{median:.1f} % over {entries} kit entries (bound 25 %).",
+        kit_line,
         "",
         "## 1 Tables",
         "",
@@ -518,6 +517,11 @@ def kit_medians(path):
 
 def unseen_points_report(path, cells, reports, reference, command):
     """Worst unseen-point error per table and per cell, with each cell's kit median."""
+    if not Path(reference).is_file():
+        raise ReportError(f"{reference} is missing; run signoff run signoff/jigsaw.toml first")
+    for cell in cells:
+        if not (Path(reports) / f"{cell}.md").is_file():
+            raise ReportError(f"{cell} has no report at {Path(reports) / f'{cell}.md'}")
     medians = kit_medians(reference)
     lines = [
         "# Unseen points and kit medians of the characterised cells",

@@ -11,7 +11,7 @@ from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.bench import Marks
 from jigsaw.characterise import NS, PF, Recipe, _gate_pulses, families
 from jigsaw.clockgate import ClockGateBench
-from jigsaw.flow import context
+from jigsaw.workspace import context
 from jigsaw.sim import SimulationError
 
 SLEW = 0.05 * NS

@@ -49,9 +49,10 @@ def test_failed_run(capsys, monkeypatch, tmp_path):
 
 def test_rewrite_without_committed_library(capsys, monkeypatch, tmp_path):
     """The committed folder is moved to an empty one, so no committed file is touched."""
-    from jigsaw import flow
+    from jigsaw import flow, workspace
 
     monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(workspace, "ROOT", tmp_path)
     assert main(["rewrite", "sg13g2_dfrbp_2"]) == 1
     line = one_line(capsys)
     assert line.startswith("python -m jigsaw rewrite: sg13g2_dfrbp_2 has no committed Liberty at ")

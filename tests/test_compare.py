@@ -2,10 +2,13 @@
 # test_compare.py   Own delay tables against the kit's Liberty
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from jigsaw.compare import kit_errors, kit_tables
+from jigsaw import compare
+from jigsaw.compare import MEDIAN_LEAD, kit_errors, kit_median, kit_tables, median_line, rewrite_median_line
 from jigsaw.kit import Kit, KitError
 from jigsaw.table import Table
 
@@ -15,6 +18,7 @@ CLK_RISE   = ("Q", "CLK", "rising_edge", None, "cell_rise")
 CLK_FALL   = ("Q_N", "CLK", "rising_edge", None, "cell_fall")
 SETUP      = ("D", "CLK", "setup_rising", None, "rise_constraint")
 DELAY_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CASES      = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -85,25 +89,28 @@ def test_constraint_tables_not_used(reference):
     assert kit_errors(own, reference) == pytest.approx(np.full(49, 10.0))
 
 
-@pytest.mark.parametrize("shrink, count", [
-    pytest.param(1.0, 25, id="at_inner_points"),
-    pytest.param(1.0001, 9, id="just_inside_inner_points"),
+@pytest.mark.parametrize("stretch, count", [
+    pytest.param(1.0, 9, id="at_kit_ends"),
+    pytest.param(1.0001, 1, id="just_past_kit_ends"),
 ])
-def test_points_outside_own_range_not_used(reference, shrink, count):
+def test_points_outside_kit_range_not_used(reference, stretch, count):
     theirs = reference[CLK_RISE]
-    index_1 = [theirs.index_1[1] * shrink, 0.3, theirs.index_1[-2] / shrink]
-    index_2 = [theirs.index_2[1] * shrink, 0.05, theirs.index_2[-2] / shrink]
+    index_1 = [theirs.index_1[0] / stretch, 0.3, theirs.index_1[-1] * stretch]
+    index_2 = [theirs.index_2[0] / stretch, 0.05, theirs.index_2[-1] * stretch]
     own = cut(scaled(theirs, 1.1), index_1, index_2)
     errors = kit_errors({CLK_RISE: own}, reference)
     assert len(errors) == count
+    assert errors == pytest.approx(np.full(count, 10.0))
 
 
 def test_slew_and_load_ranges_apart(reference):
     theirs = reference[CLK_RISE]
-    own = cut(theirs, list(theirs.index_1), [theirs.index_2[0], theirs.index_2[2]])
-    assert len(kit_errors({CLK_RISE: own}, reference)) == 7 * 3
-    own = cut(theirs, [theirs.index_1[0], theirs.index_1[2]], list(theirs.index_2))
-    assert len(kit_errors({CLK_RISE: own}, reference)) == 3 * 7
+    loads = [theirs.index_2[0], theirs.index_2[2], 2 * theirs.index_2[-1]]
+    own = cut(theirs, list(theirs.index_1), loads)
+    assert len(kit_errors({CLK_RISE: own}, reference)) == 7 * 2
+    slews = [theirs.index_1[0], theirs.index_1[2], 2 * theirs.index_1[-1]]
+    own = cut(theirs, slews, list(theirs.index_2))
+    assert len(kit_errors({CLK_RISE: own}, reference)) == 2 * 7
 
 
 @pytest.mark.parametrize("addresses", [
@@ -116,3 +123,110 @@ def test_no_matching_table_fails(reference, addresses):
     with pytest.raises(ValueError, match="no delay or slew table"):
         kit_errors(own, reference)
 
+
+# ------------------------------------------------------------------------------
+# Kit median over side states
+# ------------------------------------------------------------------------------
+
+class CaseKit:
+    """The kit's cell text taken from a case file in place of the kit's Liberty."""
+
+    kit_cell_text = Kit.kit_cell_text
+
+    def liberty(self, corner):
+        return CASES / "median_kit.lib"
+
+
+# Errors in % of made_dfr against the kit, worked from the case files by hand: CLK to Q at
+# its four points inside the kit's range, then RESET_B clear with D high and with D low,
+# whose two side states are each compared with the kit's one clear arc. Between its index
+# points the kit gives 0.30 and 0.375 ns at a 0.3 ns slew, and 0.125 and 0.25 ns at 0.03 pF.
+HAND_ERRORS = [2, 4, 6, 8] + [10, 12, 14, 16] + [20, 22, 24, 26]
+
+
+def test_kit_median_over_side_states_by_hand():
+    median, entries, unpaired = kit_median(CASES / "median_own.lib", CaseKit(), "made_dfr", CORNER)
+    assert median == pytest.approx(np.median(HAND_ERRORS)) == pytest.approx(13.0)
+    assert entries == len(HAND_ERRORS)
+    assert unpaired == 1
+
+
+def test_side_state_errors_by_hand():
+    from jigsaw.liberty import read_tables
+
+    own = read_tables(CASES / "median_own.lib")
+    errors = kit_errors(own, kit_tables(CaseKit(), "made_dfr", CORNER))
+    assert sorted(errors) == pytest.approx(HAND_ERRORS)
+
+
+def test_median_line_names_unpaired_tables():
+    line = median_line("made_dfr", CASES / "median_own.lib", CaseKit(), corner=CORNER)
+    assert line.startswith(MEDIAN_LEAD)
+    assert "is 13.00 % over 12 entries (bound 25 %)" in line
+    assert "Each of its 2 tables written with a when where the kit writes none" in line
+    assert "1 of its delay and slew tables has no kit table" in line
+
+
+# ------------------------------------------------------------------------------
+# Kit-median line of a written report
+# ------------------------------------------------------------------------------
+
+REPORT = """# made_dfr at slow_1p08V_125C
+
+Made by `python -m jigsaw library made_dfr` on vm with 2 cores.
+
+{median}
+
+## 1 Tables
+"""
+
+
+def test_rewrite_replaces_the_median_line_alone(tmp_path):
+    old = f"{MEDIAN_LEAD}slow_1p08V_125C tables is 5.0 % over 4 kit entries (bound 25 %)."
+    report = tmp_path / "made_dfr.md"
+    report.write_text(REPORT.format(median=old))
+    written = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+    assert report.read_text() == REPORT.format(median=written)
+    assert "13.00 % over 12 entries" in written
+    assert "from `tests/cases/median_own.lib` by `made command`" in written
+
+    again = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+    assert again == written
+
+
+@pytest.mark.parametrize("median", ["", f"{MEDIAN_LEAD}x.\n\n{MEDIAN_LEAD}y."])
+def test_rewrite_without_one_median_line_fails(tmp_path, median):
+    report = tmp_path / "made_dfr.md"
+    report.write_text(REPORT.format(median=median))
+    with pytest.raises(ValueError, match="kit-median lines, not one"):
+        rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+    assert report.read_text() == REPORT.format(median=median)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def made_root(tmp_path, monkeypatch):
+    (tmp_path / "liberty" / CORNER).mkdir(parents=True)
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "liberty" / CORNER / "made_dfr.lib").write_text((CASES / "median_own.lib").read_text())
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    monkeypatch.setattr(compare, "Kit", CaseKit)
+    return tmp_path
+
+
+def test_command_rewrites_each_report(made_root, capsys):
+    old = f"{MEDIAN_LEAD}slow_1p08V_125C tables is 5.0 % over 4 kit entries (bound 25 %)."
+    (made_root / "reports" / "made_dfr.md").write_text(REPORT.format(median=old))
+    assert compare.main(["made_dfr"]) == 0
+    assert capsys.readouterr().out == "made_dfr: kit median 13.00 % over 12 entries\n"
+    text = (made_root / "reports" / "made_dfr.md").read_text()
+    assert f"from `liberty/{CORNER}/made_dfr.lib` by `python -m jigsaw.compare made_dfr`" in text
+
+
+def test_command_without_a_report_fails(made_root, capsys):
+    assert compare.main(["made_dfr"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "made_dfr.md" in error

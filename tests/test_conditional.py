@@ -8,7 +8,8 @@ from jigsaw import ROOT
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.characterise import Recipe, TableFailure, families, run_family
 from jigsaw.discovery import conditional_arcs
-from jigsaw.flow import context, unseen_one
+from jigsaw.flow import unseen_one
+from jigsaw.workspace import context
 from planted import run_planted
 
 PATCH = ROOT / "tests" / "faults" / "slowest_state_unseen.patch"

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 from jigsaw import ROOT
-from jigsaw.corners.study import set_up
-from jigsaw.flow import context
+from jigsaw.corners.study import inside_of, set_up
+from jigsaw.workspace import context
 from jigsaw.kit import Kit
 
 CELL     = "sg13g2_dfrbp_1"
@@ -102,7 +102,7 @@ def study(tmp_path_factory):
         for row in csv.reader(handle):
             if row and not row[0].startswith("#") and row[0] != "point" and row[4] != "failed":
                 values.setdefault(row[0], {})[row[3]] = float(row[6]) * 1e-3
-    setting = set_up(context(CELL, build=tmp_path_factory.mktemp("corners")))
+    setting = set_up(context(CELL, build=tmp_path_factory.mktemp("corners")), inside_of(CELL))
     return values, setting
 
 
@@ -121,6 +121,18 @@ def test_slowest_clock_to_q_rise(study, tmp_path):
 
     # The vertex must stand apart from nominal, so that a nominal netlist in its place fails
     assert abs(expected - values["nominal"]["CLK to Q cell_rise"]) > 2 * DELAY_PS * 1e-3
+
+
+def test_slowest_interior_clock_to_q_rise(study, tmp_path):
+    values, setting = study
+    arc = "CLK to Q cell_rise"
+    inner = {name: v[arc] for name, v in values.items() if name.startswith("interior_") and arc in v}
+    assert len(inner) == 50
+    point = max(inner, key=inner.get)
+    delays = capture(tmp_path, setting.paths[point], point, RELAXED)
+    print(f"{point}: CLK to Q rise {delays['Q'] * 1e3:.2f} ps, study {inner[point] * 1e3:.2f} ps")
+    assert abs(delays["Q"] - inner[point]) <= DELAY_PS * 1e-3
+    assert abs(inner[point] - values["nominal"][arc]) > 2 * DELAY_PS * 1e-3
 
 
 def test_worst_setup_vertex_boundary(study, tmp_path):

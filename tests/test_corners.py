@@ -15,8 +15,9 @@ from jigsaw.corners.classes import DeviceClass, class_counts, device_classes, st
 from jigsaw.corners.layout import matched_positions, positions
 from jigsaw.corners.model import (CdModel, Point, components, coordinate_errors, covariance,
                                   lengths, points, read_label, recomputed, title)
-from jigsaw.corners.study import Arc, limiting, read_rows, run_points, worst_vertex
-from jigsaw.flow import prepare
+from jigsaw.corners.arcs import Arc, limiting, worst_vertex
+from jigsaw.corners.study import read_rows, run_points
+from jigsaw.workspace import prepare
 from jigsaw.grid import Grid
 from jigsaw.kit import Kit
 from jigsaw.netlist import read_subcircuit
@@ -68,6 +69,11 @@ def test_ring_of_series_nets_fails():
     ("sg13g2_dfrbp_1", {"alone/1": 21, "inner/1": 1, "output/1": 6, "rail/1": 6}),
     ("sg13g2_dfrbp_2", {"alone/1": 17, "alone/2": 4, "inner/1": 1, "output/1": 6, "rail/1": 6}),
     ("sg13g2_dlhq_1", {"alone/1": 10, "output/1": 4, "rail/1": 4}),
+    # The next three were taken from this code's own count when the corners of every cell
+    # were built, and are kept so that a change of the class rules shows
+    ("sg13g2_sdfbbp_1", {"alone/1": 24, "output/1": 12, "rail/1": 12}),
+    ("sg13g2_dllrq_1", {"alone/1": 10, "output/1": 5, "rail/1": 5}),
+    ("sg13g2_slgcp_1", {"alone/1": 14, "output/1": 4, "rail/1": 4}),
 ])
 def test_class_counts_of_kit_cells(kit, cell, expected):
     counts = class_counts(read_subcircuit(kit.spice, cell))
@@ -374,3 +380,18 @@ def test_missing_interpreter_fails(kit, flop, tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     with pytest.raises(CornerError, match="PYTHON_EXE is not set"):
         positions(kit, flop, tmp_path)
+
+
+# n of each cell from its written netlists, with positions from the kit's LVS and no
+# simulation; the review measured 4 for sg13g2_dfrbp_2 and 3 for the other five
+@pytest.mark.parametrize("cell, kept", [("sg13g2_dfrbp_1", 3), ("sg13g2_dfrbp_2", 4), ("sg13g2_sdfbbp_1", 3),
+                                        ("sg13g2_dlhq_1", 3), ("sg13g2_dllrq_1", 3), ("sg13g2_slgcp_1", 3)])
+def test_components_of_each_cell(cell, kept, tmp_path):
+    from jigsaw.corners.study import set_up
+    from jigsaw.workspace import context
+
+    setting = set_up(context(cell, build=tmp_path))
+    assert setting.found.kept == kept
+    assert len(setting.points) == 1 + 2 ** kept + 2 * kept
+    assert setting.found.shares[:kept].sum() >= 0.90 > setting.found.shares[:kept - 1].sum()
+    assert max(setting.errors.values()) <= 1e-6

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from jigsaw import ROOT, flow
+from jigsaw import ROOT, flow, workspace
 from jigsaw.characterise import Outcome
 from jigsaw.flow import FlowError
 
@@ -59,10 +59,11 @@ def test_patched_spot_run_fails_without_a_library(tmp_path):
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """flow's ROOT moved to a folder with the committed library and criteria."""
+    """The project's ROOT moved to a folder with the committed library and criteria."""
     for name in ("liberty", "reports"):
         shutil.copytree(ROOT / name, tmp_path / name)
     monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(workspace, "ROOT", tmp_path)
     return tmp_path
 
 

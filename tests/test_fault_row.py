@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from jigsaw import ROOT, flow
+from jigsaw import ROOT, flow, workspace
 from jigsaw.__main__ import main
 from jigsaw.characterise import Outcome
 from jigsaw.flow import FlowError, compare_entries, row_entries
@@ -32,17 +32,18 @@ def one_line(capsys):
 
 @pytest.fixture(scope="module")
 def behaviour(tmp_path_factory):
-    ctx = flow.context(CELL, build=tmp_path_factory.mktemp("discovery"))
-    return flow.discover(ctx)
+    ctx = workspace.context(CELL, build=tmp_path_factory.mktemp("discovery"))
+    return workspace.discover(ctx)
 
 
 @pytest.fixture
 def project(tmp_path, monkeypatch, behaviour):
-    """flow's ROOT moved to a copy of the committed library and criteria; discovery is
-    taken from one run for the module."""
+    """The project's ROOT moved to a copy of the committed library and criteria; discovery
+    is taken from one run for the module."""
     shutil.copytree(ROOT / "liberty", tmp_path / "liberty")
     shutil.copytree(ROOT / "reports", tmp_path / "reports")
     monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(workspace, "ROOT", tmp_path)
     monkeypatch.setattr(flow, "discover", lambda ctx: behaviour)
     return tmp_path
 
@@ -52,13 +53,13 @@ def criteria_file(root):
 
 
 def committed_row(root=ROOT):
-    return row_entries(flow.read_criteria(criteria_file(root)), NAME, criteria_file(root))
+    return row_entries(workspace.read_criteria(criteria_file(root)), NAME, criteria_file(root))
 
 
 def write_built(behaviour, entries):
-    ctx = flow.context(CELL)
+    ctx = workspace.context(CELL)
     return flow.write_row_view(flow.row_view_path(ctx, NAME), ctx, behaviour, ADDRESS, entries, "test",
-                               flow.committed_options(ctx))
+                               workspace.committed_options(ctx))
 
 
 def warm_runs(shift):
@@ -82,7 +83,7 @@ def without_table(root, address):
     for arc in model.pin(address[0]).arcs:
         if (arc.related_pin, arc.timing_type, arc.when) == address[1:4]:
             arc.tables.pop(address[4], None)
-    header = flow.context(CELL).header
+    header = workspace.context(CELL).header
     write_library(path, model, header, CORNER, "test")
 
 

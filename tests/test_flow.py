@@ -13,7 +13,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jigsaw import ROOT, flow
+from jigsaw import ROOT, flow, workspace
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.characterise import PF, Family, Outcome
 from jigsaw.config import method
@@ -52,7 +52,7 @@ def contents(folder):
 # ------------------------------------------------------------------------------
 
 def test_context_prepares_netlist(tmp_path):
-    context = flow.context(CELL, build=tmp_path)
+    context = workspace.context(CELL, build=tmp_path)
     assert context.prepared == tmp_path / CORNER / f"{CELL}.sp"
     assert contents(tmp_path) == [CORNER, f"{CORNER}/{CELL}.sp"]
     assert (context.corner.name, context.corner.vdd, context.corner.temperature) == (CORNER, 1.08, 125.0)
@@ -61,23 +61,23 @@ def test_context_prepares_netlist(tmp_path):
 
 def test_unknown_cell_writes_nothing(tmp_path):
     with pytest.raises(KitError, match="sg13g2_nocell_1"):
-        flow.context("sg13g2_nocell_1", build=tmp_path)
+        workspace.context("sg13g2_nocell_1", build=tmp_path)
     assert contents(tmp_path) == []
 
 
 def test_unknown_kit_writes_nothing(monkeypatch, tmp_path):
     settings = copy.deepcopy(method())
     settings["kit"]["name"] = "nokit"
-    monkeypatch.setattr(flow, "method", lambda: settings)
+    monkeypatch.setattr(workspace, "method", lambda: settings)
     with pytest.raises(KitError, match="nokit"):
-        flow.context(CELL, build=tmp_path)
+        workspace.context(CELL, build=tmp_path)
     assert contents(tmp_path) == []
 
 
 def test_garbled_netlist_writes_nothing(monkeypatch, tmp_path):
     monkeypatch.setattr(Kit, "spice", property(lambda self: NO_LENGTH))
     with pytest.raises(NetlistError, match="XN10"):
-        flow.context(CELL, build=tmp_path)
+        workspace.context(CELL, build=tmp_path)
     assert not (tmp_path / CORNER / f"{CELL}.sp").exists()
     assert contents(tmp_path) == []
 
@@ -85,13 +85,13 @@ def test_garbled_netlist_writes_nothing(monkeypatch, tmp_path):
 def test_netlist_without_cell_writes_nothing(monkeypatch, tmp_path):
     monkeypatch.setattr(Kit, "spice", property(lambda self: NO_LENGTH))
     with pytest.raises(NetlistError, match="sg13g2_dfrbp_2"):
-        flow.context("sg13g2_dfrbp_2", build=tmp_path)
+        workspace.context("sg13g2_dfrbp_2", build=tmp_path)
     assert contents(tmp_path) == []
 
 
 def test_unknown_length_instance_writes_nothing(tmp_path):
     with pytest.raises(NetlistError, match="XP99"):
-        flow.context(CELL, build=tmp_path, lengths={"XP99": 260e-9})
+        workspace.context(CELL, build=tmp_path, lengths={"XP99": 260e-9})
     assert contents(tmp_path) == []
 
 
@@ -101,7 +101,7 @@ def test_unknown_length_instance_writes_nothing(tmp_path):
 
 def test_prepare_round_trip(kit, tmp_path):
     subcircuit = read_subcircuit(kit.spice, CELL)
-    path = flow.prepare(subcircuit, tmp_path / "deep" / "prepared.sp")
+    path = workspace.prepare(subcircuit, tmp_path / "deep" / "prepared.sp")
     again = read_subcircuit(path, CELL)
     assert again.ports == subcircuit.ports
     assert again.transistors == subcircuit.transistors
@@ -109,7 +109,7 @@ def test_prepare_round_trip(kit, tmp_path):
 
 def test_prepare_changes_only_named_length(kit, tmp_path):
     subcircuit = read_subcircuit(kit.spice, CELL)
-    again = read_subcircuit(flow.prepare(subcircuit, tmp_path / "prepared.sp", {"XP5": 260e-9}), CELL)
+    again = read_subcircuit(workspace.prepare(subcircuit, tmp_path / "prepared.sp", {"XP5": 260e-9}), CELL)
     before = {t.name: t for t in subcircuit.transistors}
     changed = [t.name for t in again.transistors if t != before[t.name]]
     assert changed == ["XP5"]
@@ -152,7 +152,7 @@ def test_criteria_round_trip(tmp_path, outcomes):
     path = tmp_path / "reports" / "criteria.csv"
     flow.write_criteria(path, outcomes)
     assert path.read_text().startswith("#")
-    assert flow.read_criteria(path) == CRITERIA
+    assert workspace.read_criteria(path) == CRITERIA
 
 
 @pytest.mark.parametrize("text", [
@@ -166,12 +166,12 @@ def test_garbled_criteria_fail(tmp_path, text):
     path = tmp_path / "criteria.csv"
     path.write_text(text)
     with pytest.raises(FlowError, match="criteria.csv"):
-        flow.read_criteria(path)
+        workspace.read_criteria(path)
 
 
 def test_missing_criteria_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        flow.read_criteria(tmp_path / "criteria.csv")
+        workspace.read_criteria(tmp_path / "criteria.csv")
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +182,7 @@ def test_missing_criteria_fail(tmp_path):
 @pytest.mark.parametrize("point, nearest", [((0.15, 0.12), 0), ((0.3, 0.35), 1)])
 def test_warm_takes_nearest(order, point, nearest):
     pairs = [((0.1, 0.1), (0.011, None)), ((0.4, 0.4), (0.033, 0.044))]
-    warm = flow.warm_from(dict(pairs[k] for k in order))
+    warm = workspace.warm_from(dict(pairs[k] for k in order))
     assert warm(point) == pairs[nearest][1]
 
 
@@ -190,19 +190,19 @@ def test_warm_takes_nearest(order, point, nearest):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_warm_distance_is_logarithmic(order):
     pairs = [((0.1,), (0.011, None)), ((0.35,), (0.033, 0.044))]
-    warm = flow.warm_from(dict(pairs[k] for k in order))
+    warm = workspace.warm_from(dict(pairs[k] for k in order))
     assert warm((0.2,)) == (0.033, 0.044)
 
 
 def test_warm_from_nothing():
-    assert flow.warm_from({})((0.1, 0.1)) is None
+    assert workspace.warm_from({})((0.1, 0.1)) is None
 
 
 # ------------------------------------------------------------------------------
 # Budgets
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("step", ["ci_delay", "ci_constraint", "ci_unseen"])
+@pytest.mark.parametrize("step", ["ci_delay", "ci_constraint", "ci_unseen", "ci_corners"])
 def test_budget_edge(step):
     budget = method()["budget"]
     assert flow.over_budget({step: budget[step]}, budget) == []
@@ -684,7 +684,7 @@ def compare_built_in(build, name):
 
 
 def test_compare_names_an_unknown_table(tmp_path):
-    from jigsaw.flow import FlowError, library_path
+    from jigsaw.workspace import FlowError, library_path
 
     built = tmp_path / "lib" / "slow_1p08V_125C"
     built.mkdir(parents=True)

@@ -204,6 +204,79 @@ def test_step_ratio_edge(ratio, stepped):
 
 
 # ------------------------------------------------------------------------------
+# Held errors against the bound
+# ------------------------------------------------------------------------------
+
+HELD_SLEWS = [1.0, 2.0]
+HELD_LOADS = [0.1, 0.3]
+
+
+def held(errors):
+    """Bilinear base with four unequal corners and a tent on each left half in turn.
+
+    Each tent is linear over the finer intervals, so the midpoint errors on the left are the
+    given shares of the 2 ps bound in turn and every other midpoint is exact.
+    """
+    tents = [(1.0, 2.0), (1.0, 1.5), (1.0, 1.25)]
+
+    def function(slew, load):
+        base = 0.010 + 0.002 * slew + 0.004 * load + 0.003 * slew * load
+        return base + sum(1e-3 * UNSEEN_PS * share * hat(slew, *tent) for share, tent in zip(errors, tents))
+
+    return function
+
+
+def held_family(errors):
+    from jigsaw.characterise import Family, run_family
+
+    function = held(errors)
+    key = ("Q", "rise_transition")
+    family = Family("made hold", "delay", [list(HELD_SLEWS), list(HELD_LOADS)],
+                    {key: ("Q", "CLK", "rising_edge", None, "rise_transition")},
+                    lambda point, grid: [(lambda simulator, at: function(*at), (point,))],
+                    lambda values, keys: {keys[0]: values[0]})
+    return run_family(InlinePool(), family)
+
+
+WITHIN = [(0.71, 0.62, 0.50), (0.71, 0.62, 0.503), (0.99, 0.99, 0.99), (1.2, 1.1, 0.99)]
+PAST   = [(4.42, 4.35, 4.35), (1.01, 1.01, 1.01)]
+
+
+@pytest.mark.parametrize("errors", WITHIN + PAST)
+def test_held_corners_differ(errors):
+    function = held(errors)
+    corners = [function(slew, load) for slew in HELD_SLEWS for load in HELD_LOADS]
+    assert len(set(corners)) == 4
+    assert max(corners) * UNSEEN_PCT / 100 < UNSEEN_PS * 1e-3
+
+
+@pytest.mark.parametrize("errors", WITHIN)
+def test_held_within_bound_ends_refinement(errors):
+    grid, _, log = run(held(errors), axes=(HELD_SLEWS, HELD_LOADS), pct=UNSEEN_PCT, ps=UNSEEN_PS)
+    assert [max(share for number, _, share in log if number == n) for n in (0, 1, 2)] == pytest.approx(errors)
+    assert grid.axes == [[1.0, 1.25, 1.5, 2.0], HELD_LOADS]
+    assert max(final_midpoints(grid, UNSEEN_PCT, UNSEEN_PS)) == pytest.approx(errors[-1])
+
+    outcome = held_family(errors)
+    assert outcome.error is None
+    assert outcome.grid.axes == grid.axes
+    assert outcome.grid.table(outcome.grid.table_keys[0]).values.shape == (4, 2)
+
+
+@pytest.mark.parametrize("errors", PAST)
+def test_held_past_bound_is_step(errors):
+    grid = Grid([list(HELD_SLEWS), list(HELD_LOADS)], ["delay"])
+    with pytest.raises(StepFound) as found:
+        refine(grid, Evaluate(held(errors)), 9, UNSEEN_PCT, UNSEEN_PS)
+    assert found.value.errors == pytest.approx(errors)
+    assert (found.value.axis, found.value.low, found.value.high, found.value.within) == (0, 1.0, 2.0, (1.0, 1.25))
+
+    outcome = held_family(errors)
+    assert outcome.grid is None
+    assert "step or discontinuity on axis 0 between 1 and 2" in outcome.error
+
+
+# ------------------------------------------------------------------------------
 # Growth and placement
 # ------------------------------------------------------------------------------
 

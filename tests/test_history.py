@@ -6,7 +6,7 @@ import pytest
 
 from jigsaw.characterise import NS, PF, Recipe, families
 from jigsaw.config import method
-from jigsaw.flow import context, discover
+from jigsaw.workspace import context, discover
 from jigsaw.search import Start, search
 from jigsaw.sim import Simulator
 

@@ -9,7 +9,7 @@ import pytest
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.bench import FlopBench
 from jigsaw.characterise import NS, PF, Recipe, families
-from jigsaw.flow import context
+from jigsaw.workspace import context
 from jigsaw.latch import LatchBench
 
 PS   = 1e-12

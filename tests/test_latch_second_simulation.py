@@ -18,7 +18,7 @@ import numpy as np
 import pytest
 
 from jigsaw import ROOT
-from jigsaw.flow import read_criteria
+from jigsaw.workspace import read_criteria
 from jigsaw.kit import Kit
 
 VDD = 1.08

@@ -9,7 +9,7 @@ import pytest
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.characterise import NS, PF
 from jigsaw.config import method
-from jigsaw.flow import context
+from jigsaw.workspace import context
 from jigsaw.pulse_history import Row, SpacedRecipe, shifts, verdict, widest
 from jigsaw.sim import SimulationError
 

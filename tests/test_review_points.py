@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jigsaw import ROOT, flow
+from jigsaw import ROOT, workspace
 from jigsaw.characterise import Family, Outcome, Recipe, TableFailure, evaluate, families
 from jigsaw.liberty import CONSTRAINT_KEYS, DELAY_KEYS, read_tables
 from jigsaw.offgrid import Verdict, committed_grid, label, pending_key, value_row
@@ -120,7 +120,7 @@ def direct_values(ctx, behaviour, tables, addresses, point):
     committed file's options, each family once, started from the committed grid as the
     off-grid runs are."""
     recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.kit.spice, ctx.corner, ctx.header,
-                    flow.committed_options(ctx))
+                    workspace.committed_options(ctx))
     found = families(behaviour, recipe, ctx.header)
     wanted = {}
     for address in addresses:
@@ -129,10 +129,10 @@ def direct_values(ctx, behaviour, tables, addresses, point):
         wanted.setdefault(family.name, (family, {}))[1][address] = key
 
     held = {_plain(a): table for a, table in tables.items()}
-    source = flow.criteria_path(ctx)
-    criteria = flow.read_criteria(source)
+    source = workspace.criteria_path(ctx)
+    criteria = workspace.read_criteria(source)
     result = {}
-    with flow.pool(ctx, "review") as workers:
+    with workspace.pool(ctx, "review") as workers:
         for family, keys in wanted.values():
             present = {key: held[_plain(a)] for key, a in family.tables.items() if _plain(a) in held}
             grid = committed_grid(family, present, criteria.get(family.name), source.relative_to(ROOT))
@@ -245,8 +245,8 @@ def discovered(tmp_path_factory):
 
     def get(cell):
         if cell not in found:
-            ctx = flow.context(cell, build=tmp_path_factory.mktemp(cell))
-            found[cell] = (ctx, flow.discover(ctx))
+            ctx = workspace.context(cell, build=tmp_path_factory.mktemp(cell))
+            found[cell] = (ctx, workspace.discover(ctx))
         return found[cell]
 
     return get

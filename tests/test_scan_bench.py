@@ -8,7 +8,7 @@ import pytest
 
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.characterise import NS, PF, Recipe, _constraint_sides, families
-from jigsaw.flow import context
+from jigsaw.workspace import context
 from jigsaw.sim import SimulationError
 
 SLEW = 0.05 * NS

@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from jigsaw import ROOT
-from jigsaw.flow import read_criteria
+from jigsaw.workspace import read_criteria
 from jigsaw.kit import Kit
 from jigsaw.liberty import read_tables
 

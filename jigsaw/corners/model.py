@@ -122,7 +122,7 @@ class Point:
 
 
 def _signed(value):
-    return f"{value:+.6g}" if value else "0"
+    return f"{value:+.12g}" if value else "0"
 
 
 def points(kept, sigma):
@@ -136,6 +136,16 @@ def points(kept, sigma):
             z = tuple(float(sign * sigma) if j == k else 0.0 for j in range(kept))
             found.append(Point(f"face_{'+' if sign > 0 else '-'}{k + 1}", "face", z))
     return found
+
+
+def interior(kept, sigma, count, seed):
+    """Points drawn uniformly in the cube of plus or minus sigma, from a fixed seed."""
+    if count < 1 or sigma <= 0:
+        raise CornerError(f"cannot draw {count} interior points in a cube of {sigma}")
+    draws = np.random.Generator(np.random.PCG64(seed)).uniform(-sigma, sigma, size=(count, kept))
+    width = len(str(count))
+    return [Point(f"interior_{k + 1:0{width}d}", "interior", tuple(float(v) for v in row))
+            for k, row in enumerate(draws)]
 
 
 def lengths(subcircuit, found, z):

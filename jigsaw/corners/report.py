@@ -8,7 +8,7 @@ import numpy as np
 
 from jigsaw.config import accuracy, method, options
 from jigsaw.corners.classes import class_counts
-from jigsaw.corners.study import results
+from jigsaw.corners.arcs import results
 from jigsaw.kit import Kit
 from jigsaw.netlist import read_subcircuit
 
@@ -64,6 +64,59 @@ def write_plot(path, summary, rows):
         path.unlink()
         return None
     return path
+
+
+def linearity_section(summary, bounds):
+    """Face centres and interior points against the worst vertex of each arc."""
+    tolerance = bounds["interior_tolerance_ps"]
+    kinds = {p.name: p.kind for p in summary["setting"].points}
+    checked = summary["bounds"]
+    inner = any(kind == "interior" for kind in kinds.values())
+    lines = ["## 5 Linearity", "",
+             f"No face centre{' or interior point' if inner else ''} may lie more than {tolerance:g} ps "
+             f"beyond the worst vertex of its arc (above the largest vertex for a constraint, and above "
+             f"the slowest or below the fastest for a delay). The excess is the value less the worst "
+             f"vertex, so a point inside the vertices has a negative excess. A first-order model fitted "
+             f"to the face centres (their mean, and half the difference of each opposite pair) is "
+             f"evaluated at each vertex, and its largest residual is given without a limit. Values are "
+             f"in ps.", "",
+             "| Arc | Bounded | Largest face excess | At | "
+             + ("Largest interior excess | At | Value there | " if inner else "")
+             + "Largest residual | At |",
+             "|---|---|---|---|" + ("---|---|---|" if inner else "") + "---|---|"]
+    for bound in checked:
+        if not bound.decided:
+            cells = [bound.arc.name, f"undecided, no value at {len(bound.missing)} points"]
+            lines.append("| " + " | ".join(cells + [""] * (7 if inner else 4)) + " |")
+            continue
+        cells = [bound.arc.name, "yes" if bound.bounded else "no"]
+        face = bound.largest("face", kinds)
+        cells += [_signed_ps(face[1]), face[0].removeprefix("face_")] if face else ["", ""]
+        if inner:
+            point = bound.largest("interior", kinds)
+            value = summary["values"][point[0]][bound.arc] if point else None
+            cells += [_signed_ps(point[1]), point[0], _ps(value)] if point else ["", "", ""]
+        if bound.residuals:
+            top = max(abs(v) for v in bound.residuals.values())
+            name = min(n for n, v in bound.residuals.items() if abs(v) == top)
+            cells += [_signed_ps(bound.residuals[name]), name.removeprefix("vertex_")]
+        else:
+            cells += ["", ""]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    unbounded = [b for b in checked if b.decided and not b.bounded]
+    undecided = [b for b in checked if not b.decided]
+    if unbounded:
+        lines += ["These points lie beyond the worst vertex of their arc by more than the tolerance, so "
+                  "the arc stands on `signoff/pending` by name with its largest excess.", ""]
+        lines += [f"- {line.removeprefix('NONLINEARITY ')}" for line in summary["nonlinearity"]]
+        lines.append("")
+    elif not undecided:
+        lines += [f"Every arc is bounded by its vertices within {tolerance:g} ps.", ""]
+    if undecided:
+        lines += ["An arc without a value at some point is undecided, and the command fails on it: "
+                  + ", ".join(b.arc.name for b in undecided) + ".", ""]
+    return lines
 
 
 def write_report(path, summary):
@@ -131,8 +184,11 @@ def write_report(path, summary):
     vertices = [p for p in points if p.kind == "vertex"]
     faces = [p for p in points if p.kind == "face"]
     worst = max(setting.errors.values())
+    inner = [p for p in points if p.kind == "interior"]
+    drawn = (f", and {len(inner)} interior points drawn uniformly in the box of plus or minus "
+             f"{bounds['vertex_sigma']:g} from seed {bounds['interior_seed']}") if inner else ""
     lines += ["", f"The study simulates the nominal point, the {len(vertices)} vertices at z of plus or "
-              f"minus {bounds['vertex_sigma']:g} and the {len(faces)} face centres. Each point has its own "
+              f"minus {bounds['vertex_sigma']:g}, the {len(faces)} face centres{drawn}. Each point has its own "
               f"netlist, with the point's label in its title line and in every deck's title, and with "
               f"only the gate lengths changed. The coordinates of every point, recomputed from the lengths "
               f"in its written netlist by projection on the kept components, lie at most {worst:.2g} from "
@@ -145,14 +201,15 @@ def write_report(path, summary):
               f"the clock-to-output delays are taken at {pair[0] * 1e3:.0f} ps and {load * 1e3:g} fF. "
               f"The decks run with the corners options ({chosen.spice}, {chosen.constraint_step * 1e12:g} ps "
               f"step). A constraint's worst vertex is the one with the largest value, and a delay has a "
-              f"slowest and a fastest. Values are in ps, and the signs of a vertex give the sign of each "
-              f"kept component.", "",
+              f"slowest and a fastest. An arc that a face centre or interior point exceeds by more than the "
+              f"tolerance of section 5 is not bounded by its vertices and has no worst vertex here. Values "
+              f"are in ps, and the signs of a vertex give the sign of each kept component.", "",
               "| Arc | Nominal | Worst vertex | Value | Fastest vertex | Value | "
               + " | ".join(f.name.removeprefix("face_") for f in faces) + " |",
               "|---|---|---|---|---|---|" + "---|" * len(faces)]
     for row in rows:
-        worst_name, worst_value = row.get("worst", ("", None))
-        fast_name, fast_value = row.get("fastest", ("", None))
+        worst_name, worst_value = row.get("worst", ("" if row["bounded"] else "none", None))
+        fast_name, fast_value = row.get("fastest", ("" if row["bounded"] else "none", None))
         lines.append(f"| {row['arc'].name} | {_ps(row['nominal'])} | {worst_name.removeprefix('vertex_')} | "
                      f"{_ps(worst_value)} | {fast_name.removeprefix('vertex_')} | {_ps(fast_value)} | "
                      + " | ".join(_ps(row["faces"].get(f.name)) for f in faces) + " |")
@@ -164,17 +221,26 @@ def write_report(path, summary):
         lines += [f"The plot of the arcs over the vertices came out above {PLOT_BYTES // 1000} kB and "
                   f"is not kept.", ""]
 
+    # Linearity
+    lines += linearity_section(summary, bounds)
+
     # Limiting arcs
-    lines += ["## 5 Limiting arcs", "",
+    lines += ["## 6 Limiting arcs", "",
               "The limiting arc is the largest of the cell's setup and recovery entries, and separately "
-              "of its hold and removal entries, all at the slew pair. The runner-up is the largest entry "
-              "of another pin, and the margin is the limiting value less the runner-up's. A flip is a "
-              "limiting pin other than nominal's.", "",
+              "of its hold and removal entries, all at the slew pair. These entries constrain the cell's "
+              "one clock edge: for a latch its closing edge, for the clock gate its rising edge. Checks "
+              "between two asynchronous pins and pulse widths are in section 4 but do not compete. A "
+              "pin's value is its largest entry, so its rise and fall entries, or a scan select's two "
+              "side states, count once. The runner-up is the largest entry of another pin, and the "
+              "margin is the limiting value less the runner-up's. A flip is a limiting pin other than "
+              "nominal's. Where one pin alone constrains a kind, it has no runner-up and no margin.", "",
               "| Point | Setup or recovery | Value | Runner-up | Margin | Flip | Hold or removal | Value | "
               "Runner-up | Margin | Flip |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     base = limits.get("nominal", {})
     flips = []
     for point in points:
+        if point.kind == "interior":
+            continue
         cells = [point.name]
         for side in ("setup", "hold"):
             found_limit = limits[point.name][side]
@@ -189,6 +255,14 @@ def write_report(path, summary):
                       "yes" if flip else "no"]
         lines.append("| " + " | ".join(cells) + " |")
     lines.append("")
+    for point in inner:
+        for side in ("setup", "hold"):
+            found_limit = limits[point.name][side]
+            if found_limit is not None and base.get(side) is not None and found_limit[0].pin != base[side][0].pin:
+                flips.append((point.name, side, found_limit[0]))
+    if inner:
+        lines.append(f"The table leaves out the {len(inner)} interior points, which the flip count and the "
+                     f"smallest margins below take in.")
     if flips:
         lines.append("The limiting pin changes at " + ", ".join(f"{p} ({s}, {a.name})" for p, s, a in flips)
                      + ".")
@@ -207,7 +281,7 @@ def write_report(path, summary):
     # Failures and cost
     failed = [(p, family, error) for p, found_errors in summary["failed"].items()
               for family, error in found_errors.items()]
-    lines += ["## 6 Runs and cost", ""]
+    lines += ["## 7 Runs and cost", ""]
     if failed:
         lines += ["These searches failed and give no value.", "", "| Point | Family | Error |",
                   "|---|---|---|"]
@@ -219,8 +293,11 @@ def write_report(path, summary):
               f"{transients / max(len(points), 1):.0f} a point, and {summary['discovery']} more in "
               f"discovery, in {summary['seconds'] / 60:.1f} minutes with {summary['cores']} workers. The "
               f"nominal point starts warm from the committed criteria of the library and the other points "
-              f"from the nominal point's own results.", "",
-              "Not yet built: the 50 interior points and the face check against the worst vertex of the "
-              "linearity check, the planted flipped-component fault and the random residual.", ""]
+              f"from the nominal point's own results."]
+    if inner:
+        inside = sum(summary["spent"].get(p.name, 0) for p in inner)
+        lines[-1] += (f" The {len(inner)} interior points took {inside} of the transients, "
+                      f"{inside / len(inner):.0f} a point.")
+    lines += ["", "The random residual of each vertex is not built yet.", ""]
     path.write_text("\n".join(lines))
     return path

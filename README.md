@@ -4,12 +4,15 @@ jigsaw-corners characterises the sequential cells of the IHP sg13g2 standard-cel
 
 ## 1 Commands
 
-The two commands below are all that a user needs. Both create the virtual environment `.venv` on first use.
+The commands below are all that a user needs. Each creates the virtual environment `.venv` on first use. A full library build takes hours, so a new user should build one cell first, as in the first row.
 
-| Command | What it does |
-|---|---|
-| `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` |
+| Command | What it does | Wall time | Cores |
+|---|---|---|---|
+| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 1.5 hours | 3 |
+| `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours | 8 |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 34 minutes | 2 |
+
+The library times come from the builds that wrote the committed files, all at the nominal deck options. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. sg13g2_dlhq_1 took 85.9 minutes on 3 cores, and the discovery and arc comparison of the six cells add about a minute. The six builds ran on 2 to 7 cores and took 46 core-hours in all (11.7 hours of wall time), which is about 5.8 hours on 8 cores if a build scales with its worker count. The check time is that of the CI run on a clean clone at d1eb560 with an empty HOME.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -29,7 +32,12 @@ The two commands below are all that a user needs. Both create the virtual enviro
 | `python -m jigsaw families CELL FAMILY...` | characterises delay families afresh, refined and gated as a full build does, puts their tables into the committed Liberty in place of every arc of the same pins and timing types, replaces their rows in the off-grid record and writes `reports/CELL_families.md`; the other tables and the criteria stay as they are |
 | `python -m jigsaw.pulse_history CELL...` | searches the pulse width of every asynchronous pin at the smallest and largest slews, 0.75, 3 and 30 ns after the clock that stores the state, and writes `reports/reset_pulse_history.md` |
 | `python -m jigsaw precision CELL` | searches every constraint of the cell at the corners' slew pair, the residual's second point and a flat entry at five simulator settings, nominal and with every gate 9 nm longer, and writes `reports/boundary_precision.md`; `--again ROWS` runs only the searches without a value, `--rows ROWS` writes the report from recorded rows |
-| `python -m jigsaw corners CELL` (`make corners` on sg13g2_dfrbp_1) | builds the cell's CD model and principal components, writes one netlist for the nominal point, every vertex and every face centre, checks their recomputed coordinates, searches every constraint and the clock-to-output delays at each, and writes `reports/CELL_corners.md`, its rows and its plot; `--rows ROWS` writes the report from recorded rows; not part of `make check` yet |
+| `python -m jigsaw corners CELL` (`make corners` runs it, both closest pairs and `corners-answer` on the six cells) | builds the cell's CD model and principal components, writes one netlist for the nominal point, every vertex, every face centre and, for the cells of `interior_cells`, the interior points, checks their recomputed coordinates, searches every constraint and the clock-to-output delays at each, checks every point against the worst vertex of its arc, and writes `reports/CELL_corners.md`, its rows, its plot and the `signoff/pending` line of each arc that its vertices do not bound to `build/reports/CELL_corners_pending.txt`; `--rows ROWS` writes the report from recorded rows; fails on a failed search, an arc without a value at some point, or a reported worst vertex that a point exceeds |
+| `python -m jigsaw corner-netlists CELL...` (`make corner-netlists`) | writes the netlist of every corner point of each cell, interior points included, and fails where a point's coordinates recomputed from its lengths lie more than 1e-6 from its label; runs no simulation |
+| `python -m jigsaw corners CELL --closest setup` (or `hold`) | runs the competing entries near the leader at the pair of the committed tables where the two leading pins of that kind are closest, at the nominal point, the vertices and the face centres, with the same face check, into `reports/CELL_corners_KIND_pair.csv`; `--rows ROWS` reads recorded rows and checks that they were run at that pair |
+| `python -m jigsaw corners-answer CELLS` (`make corners-answer`) | writes `reports/corners.md`, one row per cell, kind and pair with n, its share of the trace, the limiting pin at nominal, the points where another pin limits and the smallest margin, from the committed rows with no simulation; fails for a cell whose rows are missing or hold a failed search |
+| `python -m jigsaw corners-recheck CELL ARC` (`make corners-recheck`) | searches one constraint arc again at every vertex, every face centre and the 10 interior points nearest its worst vertex, each warm from its committed criteria, and fails where a value misses its committed row by more than twice the search resolution, or where a point lies beyond the worst vertex and the arc is not on `signoff/pending` |
+| `python -m jigsaw.compare CELL...` | writes the kit-median line of each cell's report again from its committed Liberty, each side state of a clear or preset arc compared with the kit's arc of the same pins; runs no simulation |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
 | `python -m jigsaw paths [PATH...]` (`make paths`) | times the paths of `designs/paths.toml` in OpenSTA on the written Liberty and in ngspice on the kit's netlist, writes `reports/timed_paths.md` and fails where an arrival misses by more than the bound |
 | `yosys -c sta/map_regbank.tcl` | maps `designs/regbank.v` onto the written flip-flop and latch, and its logic onto the kit's Liberty (`tests/test_mapping.py`) |
@@ -77,6 +85,10 @@ Each kind of deck has one set of simulator options in `spec/method.toml` `[optio
 
 Systematic gate-length corners follow Bashir and Milor, "Determining the Impact of Within-Die Variation on Circuit Timing" (the workflow of the overview, steps 3 to 7). Each transistor's class is its stack position (alone, at the rail, inner, at the output node) and its finger count, read from the netlist, where a series stack is traced through internal nets that join exactly two channels and reach no gate. Gate positions come from the kit's KLayout LVS deck, run in deep mode with the kit's whole CDL file and the cell as top, whose cross-reference pairs every netlist device with a layout device (CDL MN11 is SPICE XN11). The deck exits 0 on a mismatch too, so a cross-reference status other than Match, or any device without a partner, stops the study with no default position. The covariance of the gate lengths is a bias shared by each class, correlated between classes, plus x and y gradients times the positions scaled to -1 to 1 across the cell. No CD data exist for this kit, so these values are assumptions stated in `spec/method.toml` `[corners]`. The fewest principal components that hold 90 % of the trace are kept, and each point writes its own netlist with its label in the title line and every deck's title. Every point's coordinates are recomputed from the lengths in its netlist before any simulation, and the limiting arc is chosen among constraints taken at the one slew pair of `[corners]`.
 
+The vertices stand for the box only where the arcs are close to linear in the components. For the cells of `interior_cells` in `spec/method.toml`, 50 interior points are drawn uniformly in the box from the seed of `spec/accuracy.toml`, each with its own netlist and a label of 12 significant digits. No face centre or interior point may lie more than 1 ps beyond the worst vertex of its arc, above the largest vertex for a constraint and above the slowest or below the fastest for a delay. An arc that a point exceeds is reported without a worst vertex and stands on `signoff/pending` by name with its excess. A first-order model fitted to the face centres is evaluated at each vertex, and its residual is reported without a limit. Each row of the study keeps the pass-fail and pushout offsets, slope and time constant of every side state, so that a later run at the same point starts each search where the study ended.
+
+The specification asks of every cell whether CD can move setup and hold far enough to flip which pin limits it. Setup and recovery entries to the cell's clock edge compete, and so do hold and removal entries; for the latches the edge is the closing edge and for the clock gate the rising edge. Checks between two asynchronous pins (`non_seq_setup_rising`, `non_seq_hold_rising`) and pulse widths are reported at each point but do not compete. A pin's value is its largest entry, so its rise and fall entries, and a scan select's two side states, count once; a kind that one pin alone constrains has no runner-up and no margin. The limiting pin already changes across the slew plane at nominal, so one slew pair cannot answer the question. For each kind, `python -m jigsaw corners CELL --closest setup` (or `hold`) takes the index point of the committed nominal tables, over the index points of the competing tables, where the two leading pins are closest, and runs there, at the nominal point, every vertex and every face centre, each entry within `closest_window_ps` of `spec/method.toml` `[corners]` (20 ps) of the leader, and the runner-up's leading entry. The margin at a point is the value of nominal's limiting pin less the largest value of any other pin, and the answer at each pair is the smallest margin over the points with its sign: below zero, another pin limits there. `python -m jigsaw corners-answer CELLS` writes `reports/corners.md` from the committed rows; a cell whose rows are missing, or a point whose search failed, fails the command and is never dropped.
+
 Whole timed paths are checked against ngspice on the small designs in `designs/`, which `designs/paths.toml` lists with their stimulus and endpoints: a shift register of two sg13g2_dfrbp_1, a clock gated by sg13g2_slgcp_1 into a sg13g2_dfrbp_1 and a sg13g2_dfrbp_2, a sg13g2_dlhq_1 feeding a sg13g2_dfrbp_1, and a sg13g2_sdfbbp_1 in scan mode feeding a sg13g2_dllrq_1. OpenSTA reads only the written Liberty and `sta/timed_paths.sdc`, whose clock is ideal at its port and propagated through the cells, so that the clock gate's delay counts. An endpoint that no check ends, because its setup table is left out of the library, is reported as unconstrained, and its launch is read from the clock port's row. The testbench places the same instances of the kit's transistor subcircuits on ideal wires and takes the period, input slews, input delay and load from the same SDC. An arrival is measured from the 50 % crossing of the launching clock edge to the 50 % crossing at a data pin of the capturing cell or at the output port after it, rise and fall, in cycles after every register on the path has been loaded once. The worst error over paths and edges, (STA - ngspice) / ngspice, must lie within `spec/accuracy.toml` [paths], and a miss fails the command. A path whose cells are not all written is not run and must stand on `signoff/pending` by name, or the command fails. A listed path that runs also fails it until its row is removed.
 
 ## 4 Files
@@ -85,7 +97,8 @@ The repository is laid out by stage.
 
 | Path | Contents |
 |---|---|
-| `jigsaw/` | the package: kit access, netlist, simulation layer, measurement, discovery, searches, tables, Liberty writer, flow |
+| `jigsaw/` | the package: kit access, netlist, simulation layer, measurement, discovery, searches, tables, Liberty writer, the cell context and committed files that every command shares (`jigsaw/workspace.py`), flow |
+| `jigsaw/corners/` | systematic gate-length corners: device classes, positions from the kit's LVS, CD model and components, the study, the linearity check and the CI recheck |
 | `jigsaw/spice/` | deck templates |
 | `spec/method.toml` | grids, search settings, simulator options of each kind of deck, seeds and transient budgets |
 | `spec/kit_arc_differences.toml` | differences from the kit's arcs, each with its reason |
