@@ -163,6 +163,7 @@ def test_answer_by_hand():
     # At vertex_-+ the margin is 5 - 18 - 3 = -16 ps, the smallest; at vertex_-- 5 - 18 + 3 = -10
     assert result.smallest[0] == "vertex_-+" and result.smallest[1] == pytest.approx(-0.016)
     assert result.flipped == ["vertex_--", "vertex_-+", "face_-1"]
+    assert set(result.takers.values()) == {"RESET_B"}
     assert result.margins["face_+1"] == pytest.approx(0.023)
 
 
@@ -215,8 +216,8 @@ def test_table_rows_by_hand():
     lines = table_lines([Row("made_cell", 2, 0.93, "setup", "closest", (0.7456, 0.01), [], flipped, "run"),
                          Row("made_cell", 2, 0.93, "setup", "reference", (0.158, 0.158), [], alone, "run")])
     assert lines[2] == ("| made_cell | 2 | 93.0% | setup or recovery | closest | 745.6, 10.0 | D | RESET_B | "
-                        "+5.00 | vertex_--, vertex_-+, face_-1 | -16.00 | vertex_-+ |")
-    assert lines[3].endswith("| D | none, one pin | | | | |")
+                        "+5.00 | vertex_--, vertex_-+, face_-1 | -16.00 | vertex_-+ | 1 |")
+    assert lines[3].endswith("| D | none, one pin | | | | | 1 |")
 
 
 def test_cell_without_rows_is_named_and_fails(tmp_path, monkeypatch):
@@ -226,3 +227,42 @@ def test_cell_without_rows_is_named_and_fails(tmp_path, monkeypatch):
     rows, missing = answers.write_answers(path, ["made_cell"], "test run")
     assert rows == [] and missing == [("made_cell", "no corner rows at reports/made_cell_corners.csv")]
     assert "- made_cell: no corner rows" in path.read_text()
+
+
+def test_answer_lines_by_hand():
+    from jigsaw.corners.answers import Row, answer_lines
+    found = points(2, 3.0)
+    flipped = answer(margins_values(found), {}, found, "setup")
+    steady = answer({p.name: {D_RISE: 0.210 + 0.001 * p.z[0] - 0.0005 * p.z[1], RECOVERY: 0.200} for p in found}, {}, found,
+                    "setup")
+    alone = answer({p.name: {D_RISE: 0.2} for p in found}, {}, found, "setup")
+    lines = answer_lines([Row("flipped_cell", 2, 0.9, "setup", "closest", (0.1, 0.1), [], flipped, "a"),
+                          Row("steady_cell", 2, 0.9, "setup", "reference", (0.1, 0.1), [], steady, "b"),
+                          Row("lone_cell", 2, 0.9, "setup", "reference", (0.1, 0.1), [], alone, "c")])
+    assert lines[0] == ("- flipped_cell: yes, CD flips the limiting pin: setup or recovery at the closest "
+                        "pair, RESET_B over D at 3 of 9 points, by up to 16.00 ps.")
+    assert lines[1] == ("- steady_cell: no point of the study flips it; the smallest margin is +5.50 ps, D over "
+                        "the other pins of setup or recovery at vertex_-+, at the reference pair.")
+    assert lines[2].startswith("- lone_cell: one pin alone")
+
+
+def test_cost_counts_each_run_once():
+    from jigsaw.corners.answers import Row, cost_lines
+    rows = [Row("a_cell", 2, 0.9, kind, "reference", (0.1, 0.1), [], None, "run a", 1000, 1800.0, 2)
+            for kind in ("setup", "hold")]
+    rows += [Row("a_cell", 2, 0.9, "setup", "closest", (0.1, 0.1), [], None, "run b", 300, 360.0, 4)]
+    (line, _) = cost_lines(rows)
+    assert line.startswith("At the reference pairs, 1 run took 1000 transients at their nominal points, "
+                           "vertices and face centres, and 1.0 worker-hours in all. At the closest pairs, "
+                           "1 run took 300 transients at their nominal points, vertices and face centres, "
+                           "and 0.4 worker-hours in all.")
+
+
+def test_pin_that_takes_over_is_named_at_each_point():
+    found = points(1, 3.0)
+    scd = Arc("SCD setup_rising rise", "setup", "SCD")
+    values = {p.name: {D_RISE: 0.200, RECOVERY: 0.195 - 0.004 * p.z[0], scd: 0.190 + 0.004 * p.z[0]}
+              for p in found}
+    result = answer(values, {}, found, "setup")
+    assert result.runner == "RESET_B"
+    assert result.takers == {"vertex_-": "RESET_B", "vertex_+": "SCD", "face_-1": "RESET_B", "face_+1": "SCD"}

@@ -28,6 +28,17 @@ class Row:
     entries: list
     answer: object
     run: str
+    transients: int = 0
+    seconds: float = 0.0
+    cores: int = 0
+
+
+def _cost(summary, setting):
+    """Transients at the nominal point, the vertices and the face centres, the run's seconds and
+    workers."""
+    kinds = {p.name: p.kind for p in setting.points}
+    spent = sum(n for name, n in summary["spent"].items() if kinds.get(name) != "interior")
+    return {"transients": spent, "seconds": summary["seconds"], "cores": summary["cores"]}
 
 
 def _run(summary):
@@ -49,7 +60,8 @@ def cell_rows(cell):
     for name in COMPETING:
         entries = sorted({a.name for a in summary["values"].get("nominal", {}) if a.kind in COMPETING[name]})
         found.append(Row(cell, kept, share, name, "reference", pair, entries,
-                         answer(summary["values"], summary["failed"], setting.points, name), _run(summary)))
+                         answer(summary["values"], summary["failed"], setting.points, name), _run(summary),
+                         **_cost(summary, setting)))
     for name in COMPETING:
         closest = closest_of(cell, name)
         if closest is None:
@@ -59,7 +71,7 @@ def cell_rows(cell):
             raise CornerError(f"no rows of the closest {name} pair at {rows.relative_to(ROOT)}")
         near = run_closest(cell, "", name, rows=rows, setting=setting)
         found.append(Row(cell, kept, share, name, "closest", closest.pair,
-                         [a.name for a in closest.entries], near["answer"], _run(near)))
+                         [a.name for a in closest.entries], near["answer"], _run(near), **_cost(near, setting)))
     return found
 
 
@@ -67,22 +79,56 @@ def _ps(value):
     return f"{value * 1e3:+.2f}"
 
 
+def run_numbers(rows):
+    """{(cell, run): number} in the order the rows first name each run."""
+    numbers = {}
+    for row in rows:
+        numbers.setdefault((row.cell, row.run), len(numbers) + 1)
+    return numbers
+
+
 def table_lines(rows):
+    numbers = run_numbers(rows)
     lines = ["| Cell | n | Share | Kind | Pair | Constrained, related (ps) | Limiting pin at nominal | "
              "Runner-up | Margin at nominal (ps) | Points where another pin limits | Smallest margin (ps) | "
-             "At |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "At | Run |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         head = (f"| {row.cell} | {row.kept} | {row.share:.1%} | {WORDS[row.kind]} | {row.where} | "
                 f"{row.pair[0] * 1e3:.1f}, {row.pair[1] * 1e3:.1f} | ")
+        run = numbers[(row.cell, row.run)]
         found = row.answer
         if found is None or found.runner is None:
             pin = "" if found is None else found.leader
-            lines.append(head + f"{pin} | none, one pin | | | | |")
+            lines.append(head + f"{pin} | none, one pin | | | | | {run} |")
             continue
         at, low = found.smallest
         changed = ", ".join(found.flipped) if found.flipped else "none"
         lines.append(head + f"{found.leader} | {found.runner} | {_ps(found.nominal_margin)} | {changed} | "
-                     f"{_ps(low)} | {at} |")
+                     f"{_ps(low)} | {at} | {run} |")
+    return lines
+
+
+def answer_lines(rows):
+    """One sentence a cell: where another pin limits, or the smallest margin over its pairs."""
+    lines = []
+    for cell in dict.fromkeys(row.cell for row in rows):
+        own = [r for r in rows if r.cell == cell and r.answer is not None and r.answer.runner is not None]
+        if not own:
+            lines.append(f"- {cell}: one pin alone constrains setup and one hold, so no other pin can limit it.")
+            continue
+        flips = [r for r in own if r.answer.flipped]
+        if flips:
+            words = "; ".join(f"{WORDS[r.kind]} at the {r.where} pair, "
+                              f"{' or '.join(sorted(set(r.answer.takers.values())))} over "
+                              f"{r.answer.leader} at {len(r.answer.flipped)} of "
+                              f"{len(r.answer.margins)} points, by up to {-r.answer.smallest[1] * 1e3:.2f} ps"
+                              for r in flips)
+            lines.append(f"- {cell}: yes, CD flips the limiting pin: {words}.")
+            continue
+        low = min(own, key=lambda r: r.answer.smallest[1])
+        lines.append(f"- {cell}: no point of the study flips it; the smallest margin is "
+                     f"{_ps(low.answer.smallest[1])} ps, {low.answer.leader} over the other pins of "
+                     f"{WORDS[low.kind]} at {low.answer.smallest[0]}, at the {low.where} pair.")
     return lines
 
 
@@ -95,7 +141,6 @@ def write_answers(path, cells, command):
             rows += cell_rows(cell)
         except CornerError as error:
             missing.append((cell, str(error)))
-    runs = sorted({(row.cell, row.where, row.kind, row.run) for row in rows})
     window = method()["corners"]["closest_window_ps"]
     lines = ["# Does CD flip the limiting pin?", "",
              f"Generated by jigsaw-corners (`{command}`) from the committed corner rows of each cell, "
@@ -114,13 +159,37 @@ def write_answers(path, cells, command):
              f"closest; there the study runs every entry within {window:g} ps of the leader and the "
              "runner-up's leading entry. A cell whose kind has one constrained pin has no runner-up and "
              "no closest pair.", ""]
-    lines += table_lines(rows) + [""]
+    lines += ["## Answer", ""] + answer_lines(rows) + [""]
     if missing:
         lines += ["These cells have no answer yet:", ""]
         lines += [f"- {cell}: {cause}" for cell, cause in missing]
         lines.append("")
-    lines += ["Runs:", ""]
-    lines += [f"- {cell}, {WORDS[kind]} at the {where} pair: {run}" for cell, where, kind, run in runs]
-    lines.append("")
+    lines += ["## Margins at each pair", ""] + table_lines(rows) + [""]
+    lines += ["## Runs", "", "Each run's transients and wall time, as its rows record them. Discovery's "
+              "few transients are not counted.", ""]
+    lines += [f"{number}. {cell}: {run}" for (cell, run), number in run_numbers(rows).items()]
+    lines += [""] + cost_lines(rows)
     path.write_text("\n".join(lines))
     return rows, missing
+
+
+def cost_lines(rows):
+    """Transients and worker-hours of the reference and closest runs, each run counted once,
+    the interior points left out."""
+    runs = {}
+    for row in rows:
+        runs[(row.cell, row.run)] = row
+    lines = []
+    for where in ("reference", "closest"):
+        chosen = [r for r in runs.values() if r.where == where]
+        if not chosen:
+            continue
+        transients = sum(r.transients for r in chosen)
+        hours = sum(r.seconds * r.cores for r in chosen) / 3600
+        runs_word = f"{len(chosen)} run" + ("s" if len(chosen) != 1 else "")
+        lines.append(f"At the {where} pairs, {runs_word} took {transients} transients at their "
+                     f"nominal points, vertices and face centres, and {hours:.1f} worker-hours in all.")
+    if lines:
+        lines = [" ".join(lines) + " Worker-hours include the interior points of the cells that have "
+                 "them, whose transients each cell's report gives.", ""]
+    return lines

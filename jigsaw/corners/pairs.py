@@ -130,7 +130,8 @@ def closest_pair(entries, name, window):
 @dataclass
 class Answer:
     """One kind at one pair: nominal's limiting pin, each point's margin of that pin over the
-    largest of the others, and the points where that margin is below zero. Margins in ns."""
+    largest of the others, the points where that margin is below zero and the pin that limits
+    at each of them. Margins in ns."""
 
     kind: str
     leader: str
@@ -138,6 +139,7 @@ class Answer:
     nominal_margin: float | None
     margins: dict
     flipped: list
+    takers: dict = field(default_factory=dict)
 
     @property
     def smallest(self):
@@ -170,11 +172,12 @@ def answer(values, failed, points, name, entries=None):
     pin, _, runner, margin = leader(pin_values({a: nominal[a] for a in wanted}, kinds))
     if runner is None:
         return Answer(name, pin, None, None, {}, [])
-    margins, flipped = {}, []
+    margins, flipped, takers = {}, [], {}
     for point in asked:
         pins = pin_values({a: values[point.name][a] for a in wanted}, kinds)
         others = max(v for p, v in pins.items() if p != pin)
         margins[point.name] = pins[pin] - others
         if margins[point.name] < 0:
             flipped.append(point.name)
-    return Answer(name, pin, runner, margin, margins, flipped)
+            takers[point.name] = leader(pins)[0]
+    return Answer(name, pin, runner, margin, margins, flipped, takers)
