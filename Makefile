@@ -45,6 +45,7 @@ check: $(VENV)/installed
 	$(MAKE) --no-print-directory paths || status=1; \
 	$(MAKE) --no-print-directory corner-netlists || status=1; \
 	$(MAKE) --no-print-directory corners-recheck || status=1; \
+	$(MAKE) --no-print-directory residual-generator || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -97,6 +98,11 @@ corner-netlists: $(VENV)/installed
 RECHECKED := D setup_rising rise
 corners-recheck: $(VENV)/installed
 	$(PY) -m jigsaw corners-recheck $(SAMPLE) "$(RECHECKED)"
+
+# Pooled correlation of layout neighbours over the residual's stated draws; no simulation
+.PHONY: residual-generator
+residual-generator: $(VENV)/installed
+	$(PY) -m jigsaw residual-generator $(SAMPLE)
 
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)

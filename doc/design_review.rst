@@ -125,7 +125,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The limiting pin was judged at one slew pair, where RESET_B recovery leads D setup of sg13g2_dfrbp_1 by 14.1 ps, while the committed tables put the two 0.03 ps apart at 745.6 ps constrained and 10 ps related slew.
      - high
      - Every cell's study also runs, at the nominal point, the vertices and the face centres, the competing entries at the index point of the committed nominal tables where the two leading pins of each kind are closest: every entry within 20 ps of the leader and the runner-up's leading entry. The answer at each pair is the smallest margin of nominal's limiting pin and its sign.
-     - ``tests/test_pairs.py`` (the limiting pin with a scan select's two side states in both orders, a single pin without a runner-up, the closest pair off the shared index points, the window just inside and past 20 ps, a failed point failing the answer) and ``reports/corners.md`` (CORNERS_ANSWER_RUN).
+     - ``tests/test_pairs.py`` (the limiting pin with a scan select's two side states in both orders, a single pin without a runner-up, the closest pair off the shared index points, the window just inside and past 20 ps, a failed point failing the answer) and ``reports/corners.md``, written by ``python -m jigsaw corners-answer`` on the six cells from the 16 runs that it lists. CD flips the limiting pin at the closest setup pair of sg13g2_dfrbp_1 (7 of 15 points, by up to 25.59 ps), sg13g2_dfrbp_2 (10 of 25, 15.87 ps) and sg13g2_sdfbbp_1 (1 of 15, 1.32 ps), and at the closest hold pair of sg13g2_slgcp_1 (6 of 15, 1.72 ps), and at no point of the reference pair.
    * - 24
      - A missed interior bound was both a pending item and a CI gate, so one real miss either left CI green or failed it.
      - medium

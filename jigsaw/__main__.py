@@ -11,6 +11,7 @@ from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
 from jigsaw.config import ConfigError, method, options
 from jigsaw.corners import CornerError
+from jigsaw.residual import ResidualError
 from jigsaw.discovery import DiscoveryError
 from jigsaw.flow import (FlowError, capacitance, committed_library, compare_arcs, compare_built,
                          delay_families, discover_cells, library, over_budget, read_discovery,
@@ -24,7 +25,7 @@ from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
 KNOWN_ERRORS = (CompareError, ConfigError, DiscoveryError, FlowError, KitError, NetlistError,
-                ReportError, SimulationError, PathError, PrecisionError, CornerError)
+                ReportError, SimulationError, PathError, PrecisionError, CornerError, ResidualError)
 
 
 def main(argv=None):
@@ -100,6 +101,9 @@ def main(argv=None):
                         help="run only the entries of this kind near its leader, at the pair of the "
                              "committed tables where its two leading pins are closest, into "
                              "reports/CELL_corners_KIND_pair.csv")
+    drawn = commands.add_parser("residual-generator", help="pooled correlation of layout neighbours "
+                                "over the stated draws of the residual's length offsets")
+    drawn.add_argument("cell")
     answered = commands.add_parser("corners-answer", help="whether CD flips the limiting pin of each "
                                    "cell, from the committed corner rows, into reports/corners.md")
     answered.add_argument("cells", nargs="+")
@@ -212,6 +216,21 @@ def run(arguments, command):
 
     if arguments.command == "corners" and arguments.closest:
         return corners_closest(arguments, command)
+
+    if arguments.command == "residual-generator":
+        from jigsaw.corners.layout import positions
+        from jigsaw.residual.generator import adjacent_pairs, generator_test, length_sigmas, settings
+        from jigsaw.workspace import context
+
+        ctx = context(arguments.cell)
+        places = positions(ctx.kit, ctx.subcircuit, ctx.build / "residual" / "lvs" / arguments.cell)
+        size = ctx.kit.size(arguments.cell)
+        seed, _ = settings()
+        found = generator_test(ctx.subcircuit, places, size, length_sigmas(ctx.kit), seed)
+        print(f"residual generator of {arguments.cell}: seed {seed}, {len(adjacent_pairs(places, size))} "
+              f"adjacent pairs, pooled correlation {found.value:.4g} over {found.count} products, "
+              f"within the limit of {found.limit:.4g}")
+        return 0
 
     if arguments.command == "corners-answer":
         from jigsaw.corners.answers import write_answers
