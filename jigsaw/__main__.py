@@ -9,7 +9,7 @@ import sys
 
 from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
-from jigsaw.config import ConfigError, method, options
+from jigsaw.config import ConfigError, accuracy, method, options
 from jigsaw.corners import CornerError
 from jigsaw.residual import ResidualError
 from jigsaw.discovery import DiscoveryError
@@ -219,7 +219,7 @@ def run(arguments, command):
 
     if arguments.command == "residual-generator":
         from jigsaw.corners.layout import positions
-        from jigsaw.residual.generator import adjacent_pairs, generator_test, length_sigmas, settings
+        from jigsaw.residual.generator import generator_test, length_sigmas, settings
         from jigsaw.workspace import context
 
         ctx = context(arguments.cell)
@@ -227,7 +227,8 @@ def run(arguments, command):
         size = ctx.kit.size(arguments.cell)
         seed, _ = settings()
         found = generator_test(ctx.subcircuit, places, size, length_sigmas(ctx.kit), seed)
-        print(f"residual generator of {arguments.cell}: seed {seed}, {len(adjacent_pairs(places, size))} "
+        pairs = found.count // accuracy()["residual"]["generator_draws"]
+        print(f"residual generator of {arguments.cell}: seed {seed}, {pairs} "
               f"adjacent pairs, pooled correlation {found.value:.4g} over {found.count} products, "
               f"within the limit of {found.limit:.4g}")
         return 0

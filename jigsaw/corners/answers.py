@@ -69,13 +69,13 @@ def cell_rows(cell):
         committed = {a.name for a in competing_tables(tables, COMPETING[row.kind])}
         row.left_out = [name for name in row.entries if name not in committed]
     for name in COMPETING:
-        closest = closest_of(cell, name)
+        closest = closest_of(cell, name, tables)
         if closest is None:
             continue
         rows = closest_rows(cell, name)
         if not rows.is_file():
             raise CornerError(f"no rows of the closest {name} pair at {rows.relative_to(ROOT)}")
-        near = run_closest(cell, "", name, rows=rows, setting=setting)
+        near = run_closest(cell, "", name, rows=rows, setting=setting, closest=closest)
         found.append(Row(cell, kept, share, name, "closest", closest.pair,
                          [a.name for a in closest.entries], near["answer"], _run(near), **_cost(near, setting)))
     return found

@@ -393,10 +393,11 @@ def run(cell, command, rows=None):
 # The pair where two pins come closest
 # ------------------------------------------------------------------------------
 
-def closest_of(cell, name):
+def closest_of(cell, name, tables=None):
     """The Closest of one kind from the committed nominal tables, or None where one pin
-    alone constrains the cell."""
-    tables = read_tables(committed_library(cell))
+    alone constrains the cell. The tables may be given, read once by the caller."""
+    if tables is None:
+        tables = read_tables(committed_library(cell))
     window = method()["corners"]["closest_window_ps"] * 1e-3
     return closest_pair(competing_tables(tables, COMPETING[name]), name, window)
 
@@ -405,11 +406,11 @@ def closest_rows(cell, name):
     return ROOT / "reports" / f"{cell}_corners_{name}_pair.csv"
 
 
-def run_closest(cell, command, name, rows=None, setting=None):
+def run_closest(cell, command, name, rows=None, setting=None, closest=None):
     """Run, or read from rows, the entries of one kind near its leader at the pair where the two
     leading pins of the committed tables are closest; None where one pin alone constrains it.
-    A setting of the cell may be given to read rows with."""
-    closest = closest_of(cell, name)
+    A setting of the cell to read rows with, and its Closest, may be given."""
+    closest = closest or closest_of(cell, name)
     if closest is None:
         return None
     names = {a.name for a in closest.entries}
