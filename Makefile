@@ -46,6 +46,7 @@ check: $(VENV)/installed
 	$(MAKE) --no-print-directory corner-netlists || status=1; \
 	$(MAKE) --no-print-directory corners-recheck || status=1; \
 	$(MAKE) --no-print-directory residual-generator || status=1; \
+	$(MAKE) --no-print-directory residual-recheck || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -100,9 +101,19 @@ corners-recheck: $(VENV)/installed
 	$(PY) -m jigsaw corners-recheck $(SAMPLE) "$(RECHECKED)"
 
 # Pooled correlation of layout neighbours over the residual's stated draws; no simulation
-.PHONY: residual-generator
+.PHONY: residual-generator residual residual-recheck
 residual-generator: $(VENV)/installed
 	$(PY) -m jigsaw residual-generator $(SAMPLE)
+
+# Monte Carlo of the random residual at every vertex of the sample cell, its sensitivity
+# sigma, the second point and the flip share, into reports/
+residual: $(VENV)/installed
+	$(PY) -m jigsaw residual $(SAMPLE)
+
+# The stated samples of one vertex run again against the committed residual rows, and the
+# comparisons recomputed from them
+residual-recheck: $(VENV)/installed
+	$(PY) -m jigsaw residual-recheck $(SAMPLE)
 
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)

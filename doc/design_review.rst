@@ -29,8 +29,8 @@ The plan was reviewed once before design work, by three readers who hunted ordin
    * - 3
      - The sensitivity sigma held the pushout target fixed and overstated sigma by about 75 %.
      - high
-     - Each sensitivity deck captures at a relaxed offset and at the constraint offset in one transient.
-     - The random residual, not built yet.
+     - Each sensitivity deck captures at the constraint offset and then at a relaxed offset in one transient, and the shift is the delay's change less 1.1 times the relaxed delay's change, over minus the slope from two runs 1 ps either side.
+     - ``tests/test_residual_second_simulation.py`` (the deck that captures twice against single decks of RESET_B recovery, and the shift of XP1 on D hold_rising fall at vertex_--- against two full searches, -1.52 against -1.57 ps) and section 3 of ``reports/sg13g2_dfrbp_1_residual.md``, where the Monte Carlo sigma of every entry at every vertex lies within 2 ps of its sensitivity sigma, at most 0.48 ps apart at the reference pair and 0.75 ps at the second point.
    * - 4
      - The linearity check could not fail and could not see a flipped component.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - The statistical checks could not discriminate a factor of 2.
      - medium
      - The linear prediction on the same draws must lie within 20 % of the Monte Carlo sigma, and the generator test pools 10,000 draws.
-     - The random residual, not built yet.
+     - ``tests/test_residual.py`` (both comparisons just inside and just past their bounds, with the Monte Carlo sigma above and below), ``make residual-generator`` with the ``correlated_neighbours`` fault, and sections 3 and 4 of ``reports/sg13g2_dfrbp_1_residual.md``, where the same-draw sigma lies within 7.3 % of the Monte Carlo sigma at the reference pair and within 13.5 % at the second point.
    * - 10
      - Near the pass-fail boundary the delay grows as the logarithm of the margin, so a secant step from two passing probes could land past the boundary and leave the search with no bracket.
      - high
@@ -126,6 +126,11 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - high
      - Every cell's study also runs, at the nominal point, the vertices and the face centres, the competing entries at the index point of the committed nominal tables where the two leading pins of each kind are closest: every entry within 20 ps of the leader and the runner-up's leading entry. The answer at each pair is the smallest margin of nominal's limiting pin and its sign.
      - ``tests/test_pairs.py`` (the limiting pin with a scan select's two side states in both orders, a single pin without a runner-up, the closest pair off the shared index points, the window just inside and past 20 ps, a failed point failing the answer) and ``reports/corners.md``, written by ``python -m jigsaw corners-answer`` on the six cells from the 16 runs that it lists. CD flips the limiting pin at the closest setup pair of sg13g2_dfrbp_1 (7 of 15 points, by up to 25.59 ps), sg13g2_dfrbp_2 (10 of 25, 15.87 ps) and sg13g2_sdfbbp_1 (1 of 15, 1.32 ps), and at the closest hold pair of sg13g2_slgcp_1 (6 of 15, 1.72 ps), and at no point of the reference pair.
+   * - 23
+     - 200 samples at the second point were sized on setup, while hold at 2507.4 ps moves about 1.7 times as much, so a correct build would miss the 2 ps band for hold in about 7 % of runs.
+     - medium
+     - The second point's data slew is chosen for each entry after the sensitivity decks, as the largest index slew at which its sensitivity sigma is at most 12 ps.
+     - Section 4 of ``reports/sg13g2_dfrbp_1_residual.md``, which gives each slew tried with its sensitivity sigma. At vertex_--- the largest index data slew, 2507.4 ps, gives 4.36 ps for D setup and 6.95 ps for D hold, so both run there.
    * - 24
      - A missed interior bound was both a pending item and a CI gate, so one real miss either left CI green or failed it.
      - medium
@@ -135,7 +140,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - Corner rows with only the written value give a CI search no pass-fail start, so D setup_rising rise walks the 40 ps gap between its criteria in about 16 probes.
      - medium
      - Each row carries the pass-fail and pushout offsets, slope and time constant of every side state, and the CI step starts each search from them.
-     - ``tests/test_linearity.py`` (rows and criteria written and read back, garbled rows failing) and ``make corners-recheck``. The residual's per-device shifts are part of the random residual, not built yet.
+     - ``tests/test_linearity.py`` (rows and criteria written and read back, garbled rows failing) and ``make corners-recheck``. The residual's per-device shifts sit in ``reports/sg13g2_dfrbp_1_residual_shifts.csv`` beside its sample rows, 72 kB together, which ``tests/test_residual_committed.py`` holds under 100 kB and against the report, and ``make residual-recheck`` starts each of its searches from its own row.
 
 2 Cases of the second review
 ============================

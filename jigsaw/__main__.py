@@ -104,6 +104,17 @@ def main(argv=None):
     drawn = commands.add_parser("residual-generator", help="pooled correlation of layout neighbours "
                                 "over the stated draws of the residual's length offsets")
     drawn.add_argument("cell")
+    residual = commands.add_parser("residual", help="Monte Carlo of the random length residual at every "
+                                   "vertex, its sensitivity sigma and the flip share, into "
+                                   "reports/CELL_residual.md and its rows")
+    residual.add_argument("cell")
+    residual.add_argument("--rows", action="store_true",
+                          help="only the report and open items, from the committed rows")
+    residual.add_argument("--resume", action="store_true",
+                          help="take the stages that build/residual/CELL/stages.pickle holds")
+    redrawn = commands.add_parser("residual-recheck", help="the stated samples of one vertex run again "
+                                  "against the committed residual rows, and the comparisons recomputed")
+    redrawn.add_argument("cell")
     answered = commands.add_parser("corners-answer", help="whether CD flips the limiting pin of each "
                                    "cell, from the committed corner rows, into reports/corners.md")
     answered.add_argument("cells", nargs="+")
@@ -232,6 +243,12 @@ def run(arguments, command):
               f"adjacent pairs, pooled correlation {found.value:.4g} over {found.count} products, "
               f"within the limit of {found.limit:.4g}")
         return 0
+
+    if arguments.command == "residual":
+        return residual(arguments, command)
+
+    if arguments.command == "residual-recheck":
+        return residual_recheck(arguments, command)
 
     if arguments.command == "corners-answer":
         from jigsaw.corners.answers import write_answers
@@ -382,6 +399,36 @@ def corners_recheck(arguments, command):
     compared = len(summary["points"])
     print(f"corners recheck of {arguments.cell} {arguments.arc}: {compared} points against the "
           f"committed rows within {summary['within'] * 1e3:.1f} ps, worst vertex {summary['worst']}; "
+          f"{sum(summary['spent'].values())} transients and {summary['discovery']} in discovery, "
+          f"{summary['seconds'] / 60:.1f} minutes with {summary['cores']} workers")
+    return 1 if lines else 0
+
+
+def residual(arguments, command):
+    from jigsaw.residual.steps import from_rows, full
+
+    found = from_rows(arguments.cell, command) if arguments.rows else \
+        full(arguments.cell, command, arguments.resume)
+    for line in found["pending"]:
+        print(f"MISS {line}")
+    rows = found["rows"]
+    print(f"residual of {arguments.cell}: {len(rows.places)} places, {len(found['figures'].agreements)} "
+          f"entries compared, {len(found['figures'].misses)} missing; report "
+          f"{found['report'].relative_to(ROOT)}, open items {found['listing'].relative_to(ROOT)}")
+    return 0
+
+
+def residual_recheck(arguments, command):
+    from jigsaw.residual.steps import recheck
+
+    summary = recheck(arguments.cell, command)
+    lines = summary["lines"] + over_budget(summary["spent"], method()["budget"])
+    for line in lines:
+        print(f"FAIL {arguments.cell} {line}")
+    found = summary["figures"]
+    print(f"residual recheck of {arguments.cell}: {summary['samples']} samples of {summary['point']} "
+          f"against the committed rows within {summary['within'] * 1e3:.1f} ps; "
+          f"{len(found.agreements)} entries compared from the rows, {len(found.misses)} missing; "
           f"{sum(summary['spent'].values())} transients and {summary['discovery']} in discovery, "
           f"{summary['seconds'] / 60:.1f} minutes with {summary['cores']} workers")
     return 1 if lines else 0

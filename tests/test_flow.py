@@ -202,7 +202,7 @@ def test_warm_from_nothing():
 # Budgets
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("step", ["ci_delay", "ci_constraint", "ci_unseen", "ci_corners"])
+@pytest.mark.parametrize("step", ["ci_delay", "ci_constraint", "ci_unseen", "ci_corners", "ci_residual"])
 def test_budget_edge(step):
     budget = method()["budget"]
     assert flow.over_budget({step: budget[step]}, budget) == []

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from jigsaw.config import accuracy, method
-from jigsaw.corners.model import lengths, title
+from jigsaw.corners.model import NM, lengths, title
 from jigsaw.kit import KitError
+from jigsaw.netlist import NetlistError, read_subcircuit
 from jigsaw.residual import ResidualError
 from jigsaw.workspace import prepare
 
@@ -21,6 +22,11 @@ ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
 
 # Distances in um closer than this count as equal
 TIE_UM     = 1e-6
+
+# Largest difference in nm between a sample netlist's written length and the one its title
+# names; lengths are written to nine decimals in nm
+WRITTEN_NM = 1e-6
+SAMPLE_TITLE = re.compile(r"^\*\s+(\S+)\s+corner\s+(\S+)\s+z=(\S+)\s+sample\s+(\d+)\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -144,6 +150,37 @@ def write_samples(subcircuit, found, point, drawn, folder):
         paths.append(prepare(subcircuit, path, dict(zip(names, row)),
                              sample_title(subcircuit.name, point, number)))
     return paths
+
+
+def check_sample(path, subcircuit, found, point, number, row):
+    """A written sample netlist against what its title names: the cell, the corner point and
+    the sample number, and every length the point's plus the sample's offset in row."""
+    first = Path(path).read_text().splitlines()[:1]
+    match = SAMPLE_TITLE.match(first[0]) if first else None
+    if not match:
+        raise ResidualError(f"{path}: the first line names no corner point and sample")
+    cell, name, z, written_number = match.groups()
+    try:
+        z = tuple(float(v) for v in z.split(","))
+    except ValueError:
+        raise ResidualError(f"{path}: cannot read the coordinates {z!r} of its title") from None
+    if (cell, name, int(written_number)) != (subcircuit.name, point.name, number) or len(z) != len(point.z) \
+            or max(abs(a - b) for a, b in zip(z, point.z)) > 1e-9:
+        raise ResidualError(f"{path}: its title names {cell} {name} sample {written_number}, not "
+                            f"{subcircuit.name} {point.name} sample {number}")
+    try:
+        written = {t.name: t.length for t in read_subcircuit(path, subcircuit.name).transistors}
+    except NetlistError as error:
+        raise ResidualError(f"{path}: {error}") from None
+    base = lengths(subcircuit, found, point.z)
+    names = [t.name for t in subcircuit.transistors]
+    if set(written) != set(names):
+        raise ResidualError(f"{path}: its devices are not the cell's")
+    for name, offset in zip(names, np.asarray(row, dtype=float)):
+        if abs(written[name] - (base[name] + offset)) / NM > WRITTEN_NM:
+            raise ResidualError(f"{path}: {name} is {written[name] / NM:.6f} nm, not the "
+                                f"{(base[name] + offset) / NM:.6f} nm of {point.name} sample {number}")
+    return True
 
 
 # ------------------------------------------------------------------------------

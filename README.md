@@ -10,7 +10,7 @@ The commands below are all that a user needs. Each creates the virtual environme
 |---|---|---|---|
 | `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 1.5 hours | 3 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours | 8 |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 40 minutes | 2 |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 40 minutes | 2 |
 
 The library times come from the builds that wrote the committed files, all at the nominal deck options. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. sg13g2_dlhq_1 took 85.9 minutes on 3 cores, and the discovery and arc comparison of the six cells add about a minute. The six builds ran on 2 to 7 cores and took 46 core-hours in all (11.7 hours of wall time), which is about 5.8 hours on 8 cores if a build scales with its worker count. The check time is that of the CI run on a clean clone at 918874f with an empty HOME on cores 0 and 1 (40.3 minutes, from its start to its log's last line).
 
@@ -37,6 +37,8 @@ The library times come from the builds that wrote the committed files, all at th
 | `python -m jigsaw corners CELL --closest setup` (or `hold`) | runs the competing entries near the leader at the pair of the committed tables where the two leading pins of that kind are closest, at the nominal point, the vertices and the face centres, with the same face check, into `reports/CELL_corners_KIND_pair.csv`; `--rows ROWS` reads recorded rows and checks that they were run at that pair |
 | `python -m jigsaw corners-answer CELLS` (`make corners-answer`) | writes `reports/corners.md`, one row per cell, kind and pair with n, its share of the trace, the limiting pin at nominal, the points where another pin limits and the smallest margin, from the committed rows with no simulation; fails for a cell whose rows are missing or hold a failed search |
 | `python -m jigsaw residual-generator CELL` (`make residual-generator`) | draws the stated count of independent length offsets of the cell's transistors, with the kit's own one-sigma length mismatch read from its mismatch parameters, pools every pair of devices adjacent in the layout, and fails where the pooled correlation lies beyond 4 over the square root of the pooled count of zero; no simulation |
+| `python -m jigsaw residual CELL` (`make residual`) | runs the random residual of the cell at every vertex: one sensitivity deck a device for each studied entry, the stated samples of each vertex searched warm from the vertex's committed criteria moved by each sample's linear prediction, and the second point of each data-pin entry; writes `reports/CELL_residual.md`, its sample rows and its shifts, and the `signoff/pending` line of each entry that misses a sigma comparison to `build/reports/CELL_residual_pending.txt`; `--rows` writes the report from the committed rows, `--resume` takes the stages that an interrupted run saved; fails on a failed run or search, or an entry that pass-fail governs |
+| `python -m jigsaw residual-recheck CELL` (`make residual-recheck`) | searches the stated samples of one vertex again, each warm from its own committed row, and fails where a value misses its row by more than twice the search resolution, where a search fails, where an entry misses a sigma comparison and is not on `signoff/pending`, or where a residual row there names an entry that meets both |
 | `python -m jigsaw corners-recheck CELL ARC` (`make corners-recheck`) | searches one constraint arc again at every vertex, every face centre and the 10 interior points nearest its worst vertex, each warm from its committed criteria, and fails where a value misses its committed row by more than twice the search resolution, or where a point lies beyond the worst vertex and the arc is not on `signoff/pending` |
 | `python -m jigsaw.compare CELL...` | writes the kit-median line of each cell's report again from its committed Liberty, each side state of a clear or preset arc compared with the kit's arc of the same pins; runs no simulation |
 | `python -m jigsaw unseen-report CELL...` | writes `reports/unseen_points.md`, the worst unseen-point error per table and per cell from the cells' reports, and each cell's kit median from signoff's reference entries of the last `signoff run` |
@@ -90,7 +92,9 @@ The vertices stand for the box only where the arcs are close to linear in the co
 
 The specification asks of every cell whether CD can move setup and hold far enough to flip which pin limits it. Setup and recovery entries to the cell's clock edge compete, and so do hold and removal entries; for the latches the edge is the closing edge and for the clock gate the rising edge. Checks between two asynchronous pins (`non_seq_setup_rising`, `non_seq_hold_rising`) and pulse widths are reported at each point but do not compete. A pin's value is its largest entry, so its rise and fall entries, and a scan select's two side states, count once; a kind that one pin alone constrains has no runner-up and no margin. The limiting pin already changes across the slew plane at nominal, so one slew pair cannot answer the question. For each kind, `python -m jigsaw corners CELL --closest setup` (or `hold`) takes the index point of the committed nominal tables, over the index points of the competing tables, where the two leading pins are closest, and runs there, at the nominal point, every vertex and every face centre, each entry within `closest_window_ps` of `spec/method.toml` `[corners]` (20 ps) of the leader, and the runner-up's leading entry. The margin at a point is the value of nominal's limiting pin less the largest value of any other pin, and the answer at each pair is the smallest margin over the points with its sign: below zero, another pin limits there. `python -m jigsaw corners-answer CELLS` writes `reports/corners.md` from the committed rows; a cell whose rows are missing, or a point whose search failed, fails the command and is never dropped. At the reference pair no cell's limiting pin changes at any vertex or face centre. At the closest pairs it does for four cells, as `reports/corners.md` gives point by point: setup of sg13g2_dfrbp_1 and sg13g2_dfrbp_2, where D setup and RESET_B recovery trade places at 745.6 ps constrained and 10 ps related slew, setup of sg13g2_sdfbbp_1, where SCE takes over from SCD at one face centre, and hold of sg13g2_slgcp_1, where GATE and SCE trade places by up to 1.7 ps.
 
-The random residual follows the same paper (section "Workflow", steps 8 and 9). Each transistor receives an independent normal length offset, drawn with PCG64 from the seed of `spec/method.toml` `[residual]`, whose sigma is the kit's own one-sigma length mismatch (`sg13g2_lv_nmos_dl_mm` and `sg13g2_lv_pmos_dl_mm` in the kit's `sg13g2_moslv_mismatch.lib`, read at run time). Each sample is one netlist with its vertex and sample number in the title line. The generator test draws 10,000 samples and pools every pair of devices adjacent in the layout, where a device's neighbour is its nearest other device by gate position in micrometres (every equally near one too, each pair counted once). The pooled correlation must lie within 4 over the square root of the pooled count of zero. Only the generator is built so far; the Monte Carlo at each vertex and its comparisons stand on `signoff/pending`.
+The random residual follows the same paper (section "Workflow", steps 8 and 9). Each transistor receives an independent normal length offset, drawn with PCG64 from the seed of `spec/method.toml` `[residual]`, one stream a vertex, whose sigma is the kit's own one-sigma length mismatch (`sg13g2_lv_nmos_dl_mm` and `sg13g2_lv_pmos_dl_mm` in the kit's `sg13g2_moslv_mismatch.lib`, 2 nm each, read at run time). Only the length varies; the kit's threshold, width and mobility mismatch belong to the next release. Each sample is one netlist, the vertex's lengths plus the sample's offsets, with its vertex and sample number in the title line, and its lengths are checked against its title before it runs. The generator test draws 10,000 samples and pools every pair of devices adjacent in the layout, where a device's neighbour is its nearest other device by gate position in micrometres (every equally near one too, each pair counted once). The pooled correlation must lie within 4 over the square root of the pooled count of zero.
+
+At each vertex of sg13g2_dfrbp_1, 50 samples search the studied entries by both criteria at the reference pair: D's setup and hold entries of the edge that limits at nominal, and every other pin's entry within 20 ps of its kind's limiting entry (D setup_rising rise, D hold_rising fall and RESET_B recovery_rising rise, 14.1 ps above D setup). Each search starts from the vertex's committed pass-fail and pushout offsets moved by the sample's linear prediction. The sensitivity sigma takes one deck a device, one sigma longer, that captures at the vertex's pushout offset t from the operating point, as a search's probe does, and then at the relaxed offset in the same transient. Two runs of the vertex at t less and plus 1 ps give the slope of the delay, and a device's shift is (change of the delay at t less 1.1 times the change of the relaxed delay) over minus the slope. The capture at t must come first, because a recovery deck that follows an earlier capture gives a delay 2.8 ps shorter at the same offset. The Monte Carlo sigma must lie within 2 ps of the root sum of squares of the shifts, and the sigma of the linear prediction on the same draws within 20 % of the Monte Carlo sigma. D's setup and hold run again with 200 samples at the vertex where their sensitivity sigma is largest, with the reference clock slew and the largest index data slew at which that sigma is at most 12 ps. The reference pair runs at the corners options and the second point at the residual options. An entry that misses a comparison is not reported as modelled and stands on `signoff/pending` by name. `reports/sg13g2_dfrbp_1_residual.md` gives the figures, recomputed from its sample rows and its table of shifts, and the share of samples at each vertex whose limiting pin of setup is not nominal's, with its exact binomial interval. In `python -m jigsaw residual sg13g2_dfrbp_1` (18,052 transients, 149.7 minutes on 7 cores) every entry meets both comparisons at every vertex and at the second point, which for both D entries lies at vertex_--- and the largest index data slew, 2507.4 ps (sensitivity sigma 4.36 ps for setup and 6.95 ps for hold). No sample at any vertex flips the limiting pin of setup. RESET_B recovery leads D setup by 13.7 to 14.3 ps on average with a margin sigma of at most 0.63 ps, because the devices that move D setup most (XP8, XN1 and XN0) move RESET_B recovery almost alike.
 
 Whole timed paths are checked against ngspice on the small designs in `designs/`, which `designs/paths.toml` lists with their stimulus and endpoints: a shift register of two sg13g2_dfrbp_1, a clock gated by sg13g2_slgcp_1 into a sg13g2_dfrbp_1 and a sg13g2_dfrbp_2, a sg13g2_dlhq_1 feeding a sg13g2_dfrbp_1, and a sg13g2_sdfbbp_1 in scan mode feeding a sg13g2_dllrq_1. OpenSTA reads only the written Liberty and `sta/timed_paths.sdc`, whose clock is ideal at its port and propagated through the cells, so that the clock gate's delay counts. An endpoint that no check ends, because its setup table is left out of the library, is reported as unconstrained, and its launch is read from the clock port's row. The testbench places the same instances of the kit's transistor subcircuits on ideal wires and takes the period, input slews, input delay and load from the same SDC. An arrival is measured from the 50 % crossing of the launching clock edge to the 50 % crossing at a data pin of the capturing cell or at the output port after it, rise and fall, in cycles after every register on the path has been loaded once. The worst error over paths and edges, (STA - ngspice) / ngspice, must lie within `spec/accuracy.toml` [paths], and a miss fails the command. A path whose cells are not all written is not run and must stand on `signoff/pending` by name, or the command fails. A listed path that runs also fails it until its row is removed.
 
@@ -101,7 +105,7 @@ The repository is laid out by stage.
 | Path | Contents |
 |---|---|
 | `jigsaw/` | the package: kit access, netlist, simulation layer, measurement, discovery, searches, tables, Liberty writer, the cell context and committed files that every command shares (`jigsaw/workspace.py`), flow |
-| `jigsaw/residual/` | random residual: per-transistor length offsets, sample netlists and the generator test |
+| `jigsaw/residual/` | random residual: per-transistor length offsets, sample netlists and the generator test, the sensitivity decks, the Monte Carlo at every vertex, the two sigma comparisons, the flip share, the rows, the report and the CI recheck |
 | `jigsaw/corners/` | systematic gate-length corners: device classes, positions from the kit's LVS, CD model and components, the study, the linearity check, the CI recheck, and the limiting pin at the reference and closest pairs |
 | `jigsaw/spice/` | deck templates |
 | `spec/method.toml` | grids, search settings, simulator options of each kind of deck, seeds and transient budgets |
