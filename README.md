@@ -10,9 +10,9 @@ The commands below are all that a user needs. Each creates the virtual environme
 |---|---|---|---|
 | `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 1.5 hours | 3 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours | 8 |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 40 minutes | 2 |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 47 minutes | 2 |
 
-The library times come from the builds that wrote the committed files, all at the nominal deck options. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. sg13g2_dlhq_1 took 85.9 minutes on 3 cores, and the discovery and arc comparison of the six cells add about a minute. The six builds ran on 2 to 7 cores and took 46 core-hours in all (11.7 hours of wall time), which is about 5.8 hours on 8 cores if a build scales with its worker count. The check time is that of the CI run on a clean clone at 918874f with an empty HOME on cores 0 and 1 (40.3 minutes, from its start to its log's last line).
+The library times come from the builds that wrote the committed files, all at the nominal deck options. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. sg13g2_dlhq_1 took 85.9 minutes on 3 cores, and the discovery and arc comparison of the six cells add about a minute. The six builds ran on 2 to 7 cores and took 46 core-hours in all (11.7 hours of wall time), which is about 5.8 hours on 8 cores if a build scales with its worker count. The check time is that of the CI run on a clean clone at 025630a with an empty HOME on cores 0 and 1 (47.0 minutes, as `time` gave it), of which the residual recheck took 3.0 minutes.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
