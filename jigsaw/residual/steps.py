@@ -10,8 +10,7 @@ import numpy as np
 from jigsaw import ROOT
 from jigsaw.config import accuracy, method
 from jigsaw.residual import ResidualError
-from jigsaw.residual.generator import (check_sample, device_sigmas, length_sigmas, settings,
-                                       write_samples)
+from jigsaw.residual.generator import device_sigmas, length_sigmas, settings
 from jigsaw.residual.report import (HOLD_KINDS, SETUP_KINDS, figures, listed_check, pending_lines,
                                     pin_kind, write_report)
 from jigsaw.residual.rows import PlaceRow, Rows, ShiftRow, read, write
@@ -180,18 +179,15 @@ def recheck(cell, command, pending=None, folder=None):
         raise ResidualError(f"{count} samples asked for at {point}, which holds {place.samples}")
     vertex = next(v for v in run.vertices if v.name == place.vertex)
     drawn = draws(model.index[vertex.name], model.sigmas, place.samples, model.seed)[:count]
-    sample_paths = write_samples(run.subcircuit, run.setting.found, vertex, drawn,
-                                 run.folder / "recheck" / point)
-    for number, path in enumerate(sample_paths, start=1):
-        check_sample(path, run.subcircuit, run.setting.found, vertex, number, drawn[number - 1])
+    sample_paths = run.samples(vertex, drawn, run.folder / "recheck" / point)
     groups, keys = [], []
     for name in rows.entries:
         if (point, name) not in rows.samples:
             raise ResidualError(f"the rows hold no sample of {name} at {point}")
-        vertex_criteria = model.criteria[vertex.name][name]
+        at_vertex = model.criteria[vertex.name][name]
         for number, path in enumerate(sample_paths, start=1):
             pass_fail, pushout, _ = rows.samples[(point, name)][number - 1]
-            own = dict(vertex_criteria, pass_fail=pass_fail, pushout=pushout)
+            own = dict(at_vertex, pass_fail=pass_fail, pushout=pushout)
             tasks, family = run.search_tasks(path, place.kind, f"{vertex.label} sample {number}", name,
                                              place.pair, shifted_warm(own, 0.0))
             groups.append(tasks)

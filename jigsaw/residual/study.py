@@ -114,6 +114,21 @@ class Run:
         self.names = [t.name for t in self.subcircuit.transistors]
         self.vertices = [p for p in self.setting.points if p.kind == "vertex"]
         self.folder = self.ctx.build / "residual" / cell
+        self.devices = {}
+
+    def samples(self, vertex, drawn, folder):
+        """One netlist a sample at the vertex, each checked against its title before it runs."""
+        paths = write_samples(self.subcircuit, self.setting.found, vertex, drawn, folder)
+        for number, path in enumerate(paths, start=1):
+            check_sample(path, self.subcircuit, self.setting.found, vertex, number, drawn[number - 1])
+        return paths
+
+    def device_paths(self, vertex, sigmas):
+        """The vertex's netlist of each device one sigma longer, written once a vertex."""
+        if vertex.name not in self.devices:
+            self.devices[vertex.name] = device_netlists(self.subcircuit, self.setting.found, vertex, sigmas,
+                                                        self.folder / "devices" / vertex.name)
+        return self.devices[vertex.name]
 
     def recipe(self, netlist, kind, label):
         return Recipe(self.behaviour, tuple(self.subcircuit.ports), Path(netlist), self.ctx.corner,
@@ -164,7 +179,7 @@ def combined(results, family, what):
         found = family.combine(values, list(family.tables))
     except TableFailure as error:
         raise ResidualError(f"{what}: {error}") from None
-    ((key,),) = [list(family.tables)]
+    (key,) = family.tables
     if found.get("pushout") is None:
         raise ResidualError(f"{what}: the search gave no pushout offset")
     return {"pass_fail": found["pass_fail"], "pushout": found["pushout"], "value": found[key],
@@ -216,8 +231,7 @@ def sensitivities(run, workers, jobs, sigmas, label):
     groups, keys = [], []
     for place, name, t in jobs:
         vertex_path = run.setting.paths[place.vertex.name]
-        folder = run.folder / "devices" / place.vertex.name
-        devices = device_netlists(run.subcircuit, run.setting.found, place.vertex, sigmas, folder)
+        devices = run.device_paths(place.vertex, sigmas)
         below, above = slope_offsets(t)
         tasks = [run.twice_tasks(vertex_path, place.kind, place.vertex.label, name, place.pair, o)
                  for o in (t, below, above)]
@@ -247,10 +261,7 @@ def sensitivities(run, workers, jobs, sigmas, label):
 def monte_carlo(run, workers, place, names, criteria, shifts, drawn, sigmas, label):
     """Every sample's search of each entry, warm from the vertex's criteria moved by the
     sample's linear prediction. {entry: [result a sample]}."""
-    folder = run.folder / "samples" / place.name
-    paths = write_samples(run.subcircuit, run.setting.found, place.vertex, drawn, folder)
-    for number, path in enumerate(paths, start=1):
-        check_sample(path, run.subcircuit, run.setting.found, place.vertex, number, drawn[number - 1])
+    paths = run.samples(place.vertex, drawn, run.folder / "samples" / place.name)
     normal = drawn / sigmas
     groups, keys = [], []
     for name in names:
@@ -290,7 +301,7 @@ def index_slews(criteria, name, related):
     if not relateds:
         raise ResidualError(f"{name} has no two-axis criteria")
     nearest = min(relateds, key=lambda r: abs(math.log(r / related)))
-    return nearest, sorted({p[0] for p in points if len(p) == 2 and p[1] == nearest}, reverse=True)
+    return sorted({p[0] for p in points if len(p) == 2 and p[1] == nearest}, reverse=True)
 
 
 def study(cell, command, stages=None, save=None):
@@ -384,7 +395,7 @@ def second_points(run, workers, entries, shifts, places, sigmas, stated, referen
     for arc in entries:
         name = arc.name
         vertex = max((p.vertex for p in places), key=lambda v: (shifts[(v.name, name)].sigma, v.name))
-        related, slews = index_slews(committed, name, reference[1])
+        slews = index_slews(committed, name, reference[1])
         slews = [s for s in slews if s > reference[0]]
         picked = None
         for slew in slews:
