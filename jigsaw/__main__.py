@@ -254,16 +254,13 @@ def run(arguments, command):
         from jigsaw.corners.answers import write_answers
 
         path = ROOT / "reports" / "corners.md"
-        rows, missing = write_answers(path, arguments.cells, command)
-        for cell, cause in missing:
-            print(f"FAIL {cell}: {cause}", file=sys.stderr)
+        rows = write_answers(path, arguments.cells, command)
         for row in rows:
             if row.answer is not None and row.answer.flipped:
                 print(f"{row.cell} {row.kind} at the {row.where} pair: another pin limits at "
                       f"{', '.join(row.answer.flipped)}")
-        print(f"corners answer: {len(rows)} rows of {len(arguments.cells) - len(missing)} cells in "
-              f"{path.relative_to(ROOT)}")
-        return 1 if missing else 0
+        print(f"corners answer: {len(rows)} rows of {len(arguments.cells)} cells in {path.relative_to(ROOT)}")
+        return 0
 
     if arguments.command == "corners":
         from jigsaw.corners.study import run as corners

@@ -4,7 +4,6 @@
 
 import argparse
 import itertools
-import shlex
 import sys
 import tempfile
 from pathlib import Path
@@ -99,6 +98,7 @@ def _figures(own, theirs):
 # ------------------------------------------------------------------------------
 
 def median_line(cell, library, kit, corner=CORNER):
+    """The kit-median paragraph of a cell's report, naming the Liberty it was read from."""
     own, theirs = read_tables(library), kit_tables(kit, cell, corner)
     median, entries, missing = _figures(own, theirs)
     conditional = len(paired_without_when(own, theirs))
@@ -112,20 +112,18 @@ def median_line(cell, library, kit, corner=CORNER):
         one = missing == 1
         line += (f" {missing} of its delay and slew tables {'has' if one else 'have'} no kit table of "
                  f"the same pins and timing type, so {'it is' if one else 'they are'} not counted.")
-    return line
+    source = Path(library).resolve()
+    shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+    return line + f" The figure is read from `{shown}` with no simulation."
 
 
-def rewrite_median_line(report, cell, library, kit, command):
+def rewrite_median_line(report, cell, library, kit):
     """Replace the kit-median line of a written report and leave every other line as it is."""
     lines = Path(report).read_text().splitlines()
     found = [k for k, line in enumerate(lines) if line.startswith(MEDIAN_LEAD)]
     if len(found) != 1:
         raise ValueError(f"{report} holds {len(found)} kit-median lines, not one")
-    source = Path(library).resolve()
-    shown = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
-    lines[found[0]] = (median_line(cell, library, kit)
-                       + f" The figure was taken again from `{shown}` by `{command}`, "
-                       f"which runs no simulation.")
+    lines[found[0]] = median_line(cell, library, kit)
     Path(report).write_text("\n".join(lines) + "\n")
     return lines[found[0]]
 
@@ -140,14 +138,13 @@ def main(argv=None):
                                                  "again from its committed Liberty")
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args(argv)
-    command = "python -m jigsaw.compare " + shlex.join(sys.argv[1:] if argv is None else argv)
 
     try:
         kit = Kit()
         for cell in arguments.cells:
             library = ROOT / "liberty" / CORNER / f"{cell}.lib"
             report = ROOT / "reports" / f"{cell}.md"
-            line = rewrite_median_line(report, cell, library, kit, command)
+            line = rewrite_median_line(report, cell, library, kit)
             figure = line.removeprefix(f"{MEDIAN_LEAD}{CORNER} tables is ").split(" (bound")[0]
             print(f"{cell}: kit median {figure}")
     except (OSError, ValueError, KitError) as error:

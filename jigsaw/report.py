@@ -10,7 +10,7 @@ import numpy as np
 
 from jigsaw import ROOT
 from jigsaw.arc_compare import reason as explained_reason
-from jigsaw.compare import median_line
+from jigsaw.compare import CORNER, median_line
 from jigsaw.config import accuracy
 from jigsaw.grid import final_midpoints
 from jigsaw.kit import Kit
@@ -162,10 +162,20 @@ def _change_section(summary, previous):
     ]
 
 
+def median_source(cell, written):
+    """The Liberty that the kit-median paragraph names for a build that wrote its own."""
+    committed = ROOT / "liberty" / CORNER / f"{cell}.lib"
+    # The build reads its own Liberty under build/, which is not committed. Where it has copied
+    # that file to liberty/, name the committed one, so the paragraph is the one compare writes.
+    if committed.is_file() and Path(written).read_bytes() == committed.read_bytes():
+        return committed
+    return Path(written)
+
+
 def library_report(path, summary):
     cell = summary["cell"]
-    written = summary.get("library", ROOT / "liberty" / "slow_1p08V_125C" / f"{cell}.lib")
-    kit_line = median_line(cell, written, Kit())
+    written = summary.get("library", ROOT / "liberty" / CORNER / f"{cell}.lib")
+    kit_line = median_line(cell, median_source(cell, written), Kit())
     ledger = summary["ledger"]
     outcomes = summary["outcomes"]
     transients = sum(o.transients for o in outcomes) + sum(ledger.values()) \

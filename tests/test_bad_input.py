@@ -29,8 +29,9 @@ def copy(tmp_path):
     return root
 
 
-def listing(root):
-    return {str(p.relative_to(root)): p.read_bytes() if p.is_file() else None for p in root.rglob("*")}
+def listing(root, scratch=None):
+    return {str(p.relative_to(root)): p.read_bytes() if p.is_file() else None for p in root.rglob("*")
+            if scratch is None or not p.is_relative_to(root / scratch)}
 
 
 def cut_short(root, cell):
@@ -40,10 +41,10 @@ def cut_short(root, cell):
     return path
 
 
-def fails(root, *arguments):
+def fails(root, *arguments, scratch=None):
     """The one line that the command prints on standard error; it must exit 1 and
-    leave every file of the copy as it was."""
-    before = listing(root)
+    leave every file of the copy as it was, those under the scratch folder aside."""
+    before = listing(root, scratch)
 
     # A stand-in ngspice leaves its mark outside the copy, so that a case that
     # simulates fails at once and the listing below stays that of the copy
@@ -63,7 +64,7 @@ def fails(root, *arguments):
     assert done.returncode == 1, done.stdout + done.stderr
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1, done.stderr
-    assert listing(root) == before
+    assert listing(root, scratch) == before
     return lines[0]
 
 
@@ -135,3 +136,28 @@ def test_unseen_report_of_cell_without_report(copy):
     line = fails(copy, "unseen-report", BUILT, UNBUILT, "--reference", str(CASES / "signoff_reference.csv"))
     assert line == (f"python -m jigsaw unseen-report: {UNBUILT} has no report at "
                     f"{copy / 'reports' / UNBUILT}.md")
+
+
+# ------------------------------------------------------------------------------
+# Corners answer
+# ------------------------------------------------------------------------------
+
+# Reading a cell's rows writes its point netlists under build/, which is not committed, so
+# that folder is left out of the comparison
+@pytest.mark.parametrize("first", [True, False])
+def test_corners_answer_without_a_cell_rows(copy, first):
+    cells = ["nokit_dff", BUILT] if first else [BUILT, "nokit_dff"]
+    line = fails(copy, "corners-answer", *cells, scratch="build")
+    assert line == ("python -m jigsaw corners-answer: nokit_dff: no corner rows at "
+                    "reports/nokit_dff_corners.csv")
+    assert (copy / "reports" / "corners.md").read_bytes() == (ROOT / "reports" / "corners.md").read_bytes()
+
+
+def test_corners_answer_with_a_garbled_row(copy):
+    rows = copy / "reports" / f"{CUT}_corners.csv"
+    text = rows.read_text()
+    assert ",CLK,242.989," in text
+    rows.write_text(text.replace(",CLK,242.989,", ",CLK,242.9.89,", 1))
+    line = fails(copy, "corners-answer", BUILT, CUT, scratch="build")
+    assert line.startswith(f"python -m jigsaw corners-answer: {CUT}: {rows}: cannot read the row ['nominal', ")
+    assert (copy / "reports" / "corners.md").read_bytes() == (ROOT / "reports" / "corners.md").read_bytes()

@@ -2,14 +2,16 @@
 # test_compare.py   Own delay tables against the kit's Liberty
 # ------------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jigsaw import compare
+from jigsaw import ROOT, compare
 from jigsaw.compare import MEDIAN_LEAD, kit_errors, kit_median, kit_tables, median_line, rewrite_median_line
 from jigsaw.kit import Kit, KitError
+from jigsaw.report import library_report
 from jigsaw.table import Table
 
 CORNER     = "slow_1p08V_125C"
@@ -185,12 +187,12 @@ def test_rewrite_replaces_the_median_line_alone(tmp_path):
     old = f"{MEDIAN_LEAD}slow_1p08V_125C tables is 5.0 % over 4 kit entries (bound 25 %)."
     report = tmp_path / "made_dfr.md"
     report.write_text(REPORT.format(median=old))
-    written = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+    written = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit())
     assert report.read_text() == REPORT.format(median=written)
     assert "13.00 % over 12 entries" in written
-    assert "from `tests/cases/median_own.lib` by `made command`" in written
+    assert written.endswith("The figure is read from `tests/cases/median_own.lib` with no simulation.")
 
-    again = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+    again = rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit())
     assert again == written
 
 
@@ -199,8 +201,52 @@ def test_rewrite_without_one_median_line_fails(tmp_path, median):
     report = tmp_path / "made_dfr.md"
     report.write_text(REPORT.format(median=median))
     with pytest.raises(ValueError, match="kit-median lines, not one"):
-        rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit(), "made command")
+        rewrite_median_line(report, "made_dfr", CASES / "median_own.lib", CaseKit())
     assert report.read_text() == REPORT.format(median=median)
+
+
+# ------------------------------------------------------------------------------
+# Kit-median line of a build's report
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def built_root(tmp_path, monkeypatch):
+    """The committed Liberty of CELL, and the same file under build/ where the build wrote it."""
+    for folder in ("liberty", "build/lib"):
+        (tmp_path / folder / CORNER).mkdir(parents=True)
+        shutil.copy(ROOT / "liberty" / CORNER / f"{CELL}.lib", tmp_path / folder / CORNER)
+    (tmp_path / "reports").mkdir()
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    monkeypatch.setattr("jigsaw.report.ROOT", tmp_path)
+    return tmp_path
+
+
+def built_summary(root):
+    """A build's summary with no table run, as much as the report writer reads."""
+    return {"cell": CELL, "command": f"python -m jigsaw library {CELL}", "seconds": 0.0, "cores": 1,
+            "library": root / "build" / "lib" / CORNER / f"{CELL}.lib", "ledger": {}, "outcomes": [],
+            "unseen": {}, "capacitance": {}, "misses": [], "record": None}
+
+
+def test_build_and_compare_write_the_same_median_paragraph(built_root, capsys):
+    path = built_root / "reports" / f"{CELL}.md"
+    library_report(path, built_summary(built_root))
+    written = path.read_text()
+    paragraph = written.splitlines()[4]
+    assert paragraph.startswith(f"{MEDIAN_LEAD}{CORNER} tables is ")
+    assert paragraph.endswith(f"The figure is read from `liberty/{CORNER}/{CELL}.lib` with no simulation.")
+
+    assert compare.main([CELL]) == 0
+    assert path.read_text() == written
+
+
+def test_uncopied_build_names_its_own_liberty(built_root):
+    own = built_root / "build" / "lib" / CORNER / f"{CELL}.lib"
+    own.write_text(own.read_text() + "\n")
+    path = built_root / "reports" / f"{CELL}.md"
+    library_report(path, built_summary(built_root))
+    paragraph = path.read_text().splitlines()[4]
+    assert paragraph.endswith(f"The figure is read from `build/lib/{CORNER}/{CELL}.lib` with no simulation.")
 
 
 # ------------------------------------------------------------------------------
@@ -223,7 +269,7 @@ def test_command_rewrites_each_report(made_root, capsys):
     assert compare.main(["made_dfr"]) == 0
     assert capsys.readouterr().out == "made_dfr: kit median 13.00 % over 12 entries\n"
     text = (made_root / "reports" / "made_dfr.md").read_text()
-    assert f"from `liberty/{CORNER}/made_dfr.lib` by `python -m jigsaw.compare made_dfr`" in text
+    assert f"The figure is read from `liberty/{CORNER}/made_dfr.lib` with no simulation.\n" in text
 
 
 def test_command_without_a_report_fails(made_root, capsys):

@@ -2,6 +2,8 @@
 # test_pairs.py   The limiting pin, the closest pair and the answer over the points
 # ------------------------------------------------------------------------------
 
+from itertools import permutations
+
 import pytest
 
 from jigsaw.corners import CornerError
@@ -39,6 +41,36 @@ def test_scan_select_counts_by_its_larger_side_state(rise, fall):
 def test_leader_in_either_order(d, reset, first):
     pin, value, runner, margin = leader({"D": d, "RESET_B": reset})
     assert pin == first and value == pytest.approx(0.210) and margin == pytest.approx(0.010)
+
+
+def inserted(order, values):
+    """The pins of values, inserted in the order given."""
+    return {pin: values[pin] for pin in order}
+
+
+@pytest.mark.parametrize("order", [("D", "RESET_B"), ("RESET_B", "D")])
+def test_two_pins_level_go_to_the_first_name(order):
+    pins = inserted(order, {"D": 0.2, "RESET_B": 0.2})
+    assert leader(pins) == ("D", 0.2, "RESET_B", 0.0)
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SCE"))))
+def test_three_pins_level_go_to_the_first_names(order):
+    pins = inserted(order, {"D": 0.2, "RESET_B": 0.2, "SCE": 0.2})
+    assert leader(pins) == ("D", 0.2, "RESET_B", 0.0)
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SCE"))))
+def test_runner_up_level_goes_to_the_first_name(order):
+    pins = inserted(order, {"SCE": 0.3, "D": 0.2, "RESET_B": 0.2})
+    pin, value, runner, margin = leader(pins)
+    assert (pin, value, runner) == ("SCE", 0.3, "D") and margin == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SCD", "SCE"))))
+def test_three_runners_up_level_go_to_the_first_name(order):
+    pins = inserted(order, {"SCE": 0.3, "D": 0.2, "RESET_B": 0.2, "SCD": 0.2})
+    assert leader(pins)[:3] == ("SCE", 0.3, "D")
 
 
 def test_single_pin_has_no_runner_up_rather_than_zero():
@@ -224,9 +256,9 @@ def test_cell_without_rows_is_named_and_fails(tmp_path, monkeypatch):
     import jigsaw.corners.answers as answers
     monkeypatch.setattr(answers, "ROOT", tmp_path)
     path = tmp_path / "corners.md"
-    rows, missing = answers.write_answers(path, ["made_cell"], "test run")
-    assert rows == [] and missing == [("made_cell", "no corner rows at reports/made_cell_corners.csv")]
-    assert "- made_cell: no corner rows" in path.read_text()
+    with pytest.raises(CornerError, match="^made_cell: no corner rows at reports/made_cell_corners.csv$"):
+        answers.write_answers(path, ["made_cell"], "test run")
+    assert not path.exists()
 
 
 def test_answer_lines_by_hand():

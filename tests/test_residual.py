@@ -4,6 +4,7 @@
 
 import math
 import re
+from itertools import permutations
 from types import SimpleNamespace
 
 import numpy as np
@@ -114,6 +115,26 @@ def test_flips_counted_either_order(order):
 
 def test_tie_does_not_flip():
     assert flip_share("vertex_++", {"D": LEADER, "RESET_B": LEADER}, "D").flipped == 0
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SET_B"))))
+def test_two_runners_up_level_go_to_the_first_name(order):
+    by_pin = {pin: LEADER if pin == "D" else RUNNER for pin in order}
+    found = flip_share("vertex_++", by_pin, "D")
+    assert (found.runner, found.flipped) == ("RESET_B", 2)
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SCD", "SET_B"))))
+def test_three_runners_up_level_go_to_the_first_name(order):
+    by_pin = {pin: LEADER if pin == "D" else RUNNER for pin in order}
+    found = flip_share("vertex_++", by_pin, "D")
+    assert (found.runner, found.flipped) == ("RESET_B", 2)
+
+
+@pytest.mark.parametrize("order", list(permutations(("D", "RESET_B", "SET_B"))))
+def test_runner_up_level_with_the_leader_goes_to_the_first_other_name(order):
+    found = flip_share("vertex_++", {pin: LEADER for pin in order}, "RESET_B")
+    assert (found.leader, found.runner, found.flipped) == ("RESET_B", "D", 0)
 
 
 @pytest.mark.parametrize("by_pin, message", [

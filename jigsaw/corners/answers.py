@@ -139,14 +139,14 @@ def answer_lines(rows):
 
 
 def write_answers(path, cells, command):
-    """reports/corners.md for the cells; a cell that cannot be answered is named with its cause
-    and makes the command fail."""
-    rows, missing = [], []
+    """reports/corners.md for the cells, written only once the rows of every cell have been
+    read; a cell that cannot be answered fails the command, named with its cause."""
+    rows = []
     for cell in cells:
         try:
             rows += cell_rows(cell)
         except CornerError as error:
-            missing.append((cell, str(error)))
+            raise CornerError(f"{cell}: {error}") from None
     window = method()["corners"]["closest_window_ps"]
     resolution = accuracy()["constraints"]["resolution_ps"]
     lines = ["# Does CD flip the limiting pin?", "",
@@ -169,10 +169,6 @@ def write_answers(path, cells, command):
              f"{resolution:g} ps, so a margin within {2 * resolution:g} ps of zero does not tell which "
              "pin limits.", ""]
     lines += ["## Answer", ""] + answer_lines(rows) + [""]
-    if missing:
-        lines += ["These cells have no answer yet:", ""]
-        lines += [f"- {cell}: {cause}" for cell, cause in missing]
-        lines.append("")
     lines += ["## Margins at each pair", ""] + table_lines(rows) + [""]
     absent = [(row.cell, name) for row in rows for name in row.left_out]
     if absent:
@@ -184,7 +180,7 @@ def write_answers(path, cells, command):
     lines += [f"{number}. {cell}: {run}" for (cell, run), number in run_numbers(rows).items()]
     lines += [""] + cost_lines(rows)
     path.write_text("\n".join(lines))
-    return rows, missing
+    return rows
 
 
 def cost_lines(rows):
