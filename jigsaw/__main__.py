@@ -10,6 +10,7 @@ import sys
 from jigsaw import ROOT
 from jigsaw.arc_compare import CompareError
 from jigsaw.config import ConfigError, accuracy, method, options
+from jigsaw.cost import CostError
 from jigsaw.corners import CornerError
 from jigsaw.residual import ResidualError
 from jigsaw.discovery import DiscoveryError
@@ -25,7 +26,8 @@ from jigsaw.sim import SimulationError
 
 EXPLAINED = ROOT / "spec" / "kit_arc_differences.toml"
 KNOWN_ERRORS = (CompareError, ConfigError, DiscoveryError, FlowError, KitError, NetlistError,
-                ReportError, SimulationError, PathError, PrecisionError, CornerError, ResidualError)
+                ReportError, SimulationError, PathError, PrecisionError, CornerError, ResidualError,
+                CostError)
 
 
 def main(argv=None):
@@ -40,6 +42,12 @@ def main(argv=None):
     check.add_argument("cell")
     check.add_argument("--spots", action="store_true",
                        help="run one grid point of every table again, and no unseen point")
+    cost = commands.add_parser("cost", help="run a fixed list of entries with the batch and the "
+                               "session engine side by side and write reports/cost.md")
+    cost.add_argument("cell", help="the cell whose precision-study entries --precision adds")
+    cost.add_argument("--precision", action="store_true",
+                      help="add every entry of the precision study at three kinds of options")
+    cost.add_argument("--rows", help="write the report from recorded rows, with no simulation")
     find = commands.add_parser("discover", help="find pins, function and arcs of cells by simulation")
     find.add_argument("cells", nargs="+")
     find.add_argument("--budget", help="step of spec/method.toml [budget] that bounds the transients")
@@ -213,6 +221,9 @@ def run(arguments, command):
     if arguments.command in ("offgrid", "gate"):
         return offgrid(arguments, command)
 
+    if arguments.command == "cost":
+        return cost(arguments, command)
+
     if arguments.command == "precision":
         from jigsaw.precision import study
 
@@ -350,6 +361,21 @@ def offgrid(arguments, command):
             print(f"miss {cell} {record.label(verdict.address)}: {verdict.reason()}")
         failed = failed or bool(summary["failed"])
     return 1 if failed else 0
+
+
+def cost(arguments, command):
+    from jigsaw.cost import REPORT, benchmark, from_rows
+
+    summary = from_rows(arguments.rows) if arguments.rows else \
+        benchmark(arguments.cell, command, precision=arguments.precision)
+    for row in summary["failed"]:
+        print(f"FAIL {row.cell} {row.family} {row.options}: {row.error}")
+    found = summary["constraint"]
+    print(f"cost: a constraint entry takes {found['ratio']:.3f} of the batch engine's CPU "
+          f"({found['cpu']['session']:.2f} against {found['cpu']['batch']:.2f} s), a delay point "
+          f"{summary['delay']['ratio']:.3f}; largest change {summary['change']} ps; report "
+          f"{REPORT.relative_to(ROOT)}")
+    return 1 if summary["failed"] else 0
 
 
 def corner_failures(cell, summary):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from jigsaw import measure
 from jigsaw.arcs import evaluate
 from jigsaw.config import method, options as deck_options
-from jigsaw.sim import Deck, Drive, SimulationError
+from jigsaw.sim import Deck, Drive, SimulationError, Stop, settle_stop
 
 NS = 1e-9
 PS = 1e-12
@@ -531,6 +531,32 @@ class FlopBench:
     def _target(self, output, state):
         level = state if self.behaviour.polarity[output] > 0 else 1 - state
         return level * self._vdd()
+
+    def final_levels(self, marks):
+        """The level each output must hold at the end of a probe's window."""
+        return {o: self._target(o, marks.stored) for o in self.behaviour.outputs}
+
+    def early_stops(self, deck, marks):
+        """Where a probe may end before its stop time with its verdict decided.
+
+        An output that must stay put fails once it leaves its band, so that
+        stop arms as judging begins. An output that must change stops once
+        every output holds its final level after the 50 % point of the last
+        input edge, the last capture.
+        """
+        band = self._vdd() * measure.BAND_PCT / 100
+        levels = self.final_levels(marks)
+        if marks.stays:
+            begin = marks.edge - self.full(marks.slew) / 2
+            return (Stop("leave", begin, tuple((f"v({o.lower()})", level, band)
+                                               for o, level in levels.items())),)
+        return (settle_stop(deck, levels, band),)
+
+    def delay_stops(self, deck, state):
+        """A delay deck ends once every output holds the state its last edge stores."""
+        band = self._vdd() * measure.BAND_PCT / 100
+        levels = {o: self._target(o, state) for o in self.behaviour.outputs}
+        return (settle_stop(deck, levels, band),)
 
     # --------------------------------------------------------------------------
     # Pin capacitance

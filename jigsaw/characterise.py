@@ -15,7 +15,7 @@ from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, GridFailure, nearest, refine
 from jigsaw.latch import LatchBench
 from jigsaw.search import SearchError, Start, limits, search
-from jigsaw.sim import SimulationError
+from jigsaw.sim import SimulationError, deck_step, shared_until
 
 NS = 1e-9
 PF = 1e-12
@@ -59,6 +59,7 @@ class Recipe:
 def clock_task(simulator, recipe, rise_levels, fall_levels, slew, load):
     bench = recipe.bench()
     deck, edges = bench.clock_deck(rise_levels, fall_levels, slew * NS, load * PF)
+    deck.stops = bench.delay_stops(deck, 0)
     return bench.clock_measure(simulator.run(deck), edges, slew * NS)
 
 
@@ -96,9 +97,13 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
     corner. The relaxed deck sits at the end of the deck's range, so it moves
     inward (direction -1).
     """
+    quiet = quiet_span(bench, check, constrained, related, load)
+
     def waves_at(offset):
         deck, marks = bench.check_deck(check, constrained, related, offset, load,
                                        check.get("preceding", 0))
+        deck.stops = bench.early_stops(deck, marks)
+        deck.quiet = quiet
         return simulator.run(deck), marks
 
     try:
@@ -108,6 +113,27 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
             raise
     offset += direction * 0.2 * limits()["resolution"]
     return (offset,) + waves_at(offset)
+
+
+def quiet_span(bench, check, constrained, related, load):
+    """(pause, end) of a search, in seconds: every probe drives every pin alike up to the
+    pause, and none runs past the end. None where that stretch is too short to share.
+
+    The two probes at the ends of the deck's offset range bound every other one.
+    The pause lies two largest steps before they part, so that a stop placed
+    there halts the transient before any source differs.
+    """
+    reach = bench.relaxed_offset(check, constrained, related)
+    ends = (QUIET_NARROWEST, reach) if check["kind"] == "pulse" else (-reach, reach)
+    decks = [bench.check_deck(check, constrained, related, offset, load, check.get("preceding", 0))[0]
+             for offset in ends]
+    pause = shared_until(*decks, bench.corner) - 2 * deck_step(decks[0])
+    if pause < method()["simulation"]["quiet_min_ns"] * NS:
+        return None
+    return (pause, max(deck.stop for deck in decks))
+
+
+QUIET_NARROWEST = 0.01 * PS
 
 
 def constraint_task(simulator, recipe, check, constrained, related, start):

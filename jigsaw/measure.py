@@ -5,6 +5,10 @@
 import numpy as np
 
 
+# Settle band about a rail, percent of the supply
+BAND_PCT = 10.0
+
+
 class MeasureError(ValueError):
     pass
 
@@ -54,7 +58,7 @@ def slew(time, value, vdd, edge, after=0.0, lower_pct=20.0, upper_pct=80.0):
     return None if end is None else end - begin
 
 
-def settles(time, value, target, vdd, begin, end, band_pct=10.0):
+def settles(time, value, target, vdd, begin, end, band_pct=BAND_PCT):
     """True if the value enters the band about target after begin and stays to end."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -68,7 +72,7 @@ def settles(time, value, target, vdd, begin, end, band_pct=10.0):
     return True if outside.size == 0 else bool(np.all(inside[outside[-1] + 1:]))
 
 
-def stays(time, value, target, vdd, begin, end, band_pct=10.0):
+def stays(time, value, target, vdd, begin, end, band_pct=BAND_PCT):
     """True if the value never leaves the band about target between begin and end."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)

@@ -5,7 +5,6 @@
 import csv
 import os
 import platform
-import resource
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,20 +35,15 @@ class PrecisionError(RuntimeError):
     pass
 
 
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def precision_task(simulator, recipe, check, constrained, related, start):
     """One entry searched as the build does, then the delays at the pushout boundary and
     0.1 ps past it, with the CPU-seconds of the ngspice runs."""
-    began, count = child_seconds(), simulator.transients
+    began, count = simulator.cpu_seconds, simulator.transients
     result = constraint_task(simulator, recipe, check, constrained, related, start)
     result = dict(result, variant=check.get("variant", check.get("stored")))
     if "error" not in result and result.get("pushout") is not None:
         result.update(delay_pair(simulator, recipe, check, constrained, related, result["pushout"]))
-    result["cpu_seconds"] = child_seconds() - began
+    result["cpu_seconds"] = simulator.cpu_seconds - began
     result["runs"] = simulator.transients - count
     return result
 

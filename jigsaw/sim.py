@@ -2,10 +2,15 @@
 # sim.py   Deck rendering, ngspice runs and the worker pool
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import re
+import resource
+import select
 import shutil
+import signal
 import subprocess
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -93,6 +98,8 @@ class Deck:
     template: str = "transient.sp"
     max_step: float | None = None
     options: object = None
+    stops: tuple = ()
+    quiet: tuple | None = None
 
     def render(self, corner):
         return render_deck(self, corner, ports=" ".join(self.ports), cell=self.cell)
@@ -110,13 +117,83 @@ def render_deck(deck, corner, **fields):
     drivers = [f"v{pin.lower()} {pin} 0 {drive.pwl(corner.vdd, corner.span)}"
                for pin, drive in deck.drives.items()]
     loads = [f"cload_{pin.lower()} {pin} 0 {value:.6e}" for pin, value in deck.loads.items()]
-    max_step = deck.max_step or chosen.delay_step
+    max_step = deck_step(deck)
     return Template((TEMPLATES / deck.template).read_text()).substitute(
         title=deck.title, models=settings["kit"]["models"], section=settings["kit"]["section"],
         netlist=deck.netlist, temperature=corner.temperature, options=chosen.spice,
         vdd=corner.vdd, drivers="\n".join(drivers), loads="\n".join(loads),
         step=f"{max_step:.4e}", stop=f"{deck.stop:.6e}", max_step=f"{max_step:.4e}",
         raw="deck.raw", vectors=" ".join(deck.vectors), **fields)
+
+
+def deck_step(deck):
+    return deck.max_step or (deck.options or deck_options("nominal")).delay_step
+
+
+@dataclass(frozen=True)
+class Stop:
+    """An early end of a session's transient, armed once the time passes after.
+
+    settle: every listed node lies within band of its target. leave: any
+    listed node lies outside it. levels holds (vector, target, band) in volts.
+    """
+
+    kind: str
+    after: float
+    levels: tuple
+
+    def lines(self):
+        if self.kind not in ("settle", "leave"):
+            raise SimulationError(f"no stop of kind {self.kind!r}")
+        arm = f"when time > {self.after:.9e}"
+        if self.kind == "settle":
+            conditions = []
+            for vector, target, band in self.levels:
+                conditions += [f"when {vector} > {target - band:.9g}",
+                               f"when {vector} < {target + band:.9g}"]
+            return ["stop " + " ".join(conditions) + " " + arm]
+        lines = []
+        for vector, target, band in self.levels:
+            lines += [f"stop when {vector} < {target - band:.9g} {arm}",
+                      f"stop when {vector} > {target + band:.9g} {arm}"]
+        return lines
+
+    def inside(self, waves, index):
+        """Per node, whether sample index lies within its band."""
+        return [abs(waves[vector][index] - target) <= band for vector, target, band in self.levels]
+
+    def met(self, waves, index=-1):
+        if waves["time"][index] <= self.after:
+            return False
+        inside = self.inside(waves, index)
+        return all(inside) if self.kind == "settle" else not all(inside)
+
+
+def settle_stop(deck, levels, band):
+    """Stop once every output holds its final level, armed at the last input edge."""
+    last = max((time for drive in deck.drives.values() for time, _, _ in drive.edges), default=0.0)
+    return Stop("settle", last,
+                tuple((f"v({output.lower()})", level, band) for output, level in levels.items()))
+
+
+def shared_until(first, second, corner):
+    """The time up to which two decks drive every pin alike, infinite if they always do."""
+    if first.loads != second.loads or set(first.drives) != set(second.drives):
+        return 0.0
+    shared = float("inf")
+    for pin in first.drives:
+        a, b = (_points(deck.drives[pin], corner) for deck in (first, second))
+        times = np.union1d(a[:, 0], b[:, 0])
+        level_a = np.interp(times, a[:, 0], a[:, 1])
+        level_b = np.interp(times, b[:, 0], b[:, 1])
+        differ = np.nonzero(np.abs(level_a - level_b) > 1e-9 * corner.vdd)[0]
+        if differ.size:
+            shared = min(shared, times[differ[0] - 1] if differ[0] > 0 else 0.0)
+    return shared
+
+
+def _points(drive, corner):
+    return np.array([float(n) for n in drive.pwl(corner.vdd, corner.span)[4:-1].split()]).reshape(-1, 2)
 
 
 @dataclass(frozen=True)
@@ -132,52 +209,370 @@ class Corner:
 # ------------------------------------------------------------------------------
 
 class Simulator:
-    """Runs decks one at a time in its own folder and counts transients."""
+    """Runs decks one at a time in its own folder and counts transients.
 
-    def __init__(self, folder, spiceinit, corner):
+    The session engine keeps one ngspice process with the circuit loaded
+    and changes only the sources and loads that differ from the last deck.
+    The batch engine starts ngspice once a deck, as the committed builds did.
+    """
+
+    def __init__(self, folder, spiceinit, corner, engine=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.corner = corner
+        self.engine = engine or method()["simulation"]["engine"]
+        if self.engine not in ("session", "batch"):
+            raise SimulationError(f"no simulation engine {self.engine!r}")
         self.transients = 0
+        self.cpu_seconds = 0.0
+        self.session = None
 
     def run(self, deck):
         """Waveforms of one deck, or a SimulationError that names the cause."""
-        settings = method()["simulation"]
+        self.transients += 1
+        if self.engine == "batch":
+            return self._batch(deck)
+        if self.session is None:
+            self.session = Session(self.folder, self.corner)
+        before = self.session.cpu()
+        try:
+            return self.session.run(deck)
+        except SimulationError:
+            self.session.close()
+            raise
+        finally:
+            self.cpu_seconds += self.session.cpu() - before
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+    def _batch(self, deck):
         deck_path = self.folder / "deck.sp"
         raw_path = self.folder / "deck.raw"
         log_path = self.folder / "deck.log"
         raw_path.unlink(missing_ok=True)
         deck_path.write_text(deck.render(self.corner))
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        expected = settings["expected_seconds"] * max(1.0, deck.stop / 20e-9)
-        self.transients += 1
+        before = _child_cpu()
         try:
             result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=self.folder,
-                                    env=environment, capture_output=True, text=True,
-                                    timeout=expected * settings["watchdog_factor"])
+                                    env=ngspice_environment(), capture_output=True, text=True,
+                                    timeout=watchdog(deck))
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck.title}: ngspice ran past the watchdog") from None
         except FileNotFoundError:
             raise SimulationError("ngspice is not on PATH") from None
+        finally:
+            self.cpu_seconds += _child_cpu() - before
         log = result.stdout + result.stderr
         log_path.write_text(log)
         if result.returncode != 0:
             raise SimulationError(f"{deck.title}: ngspice exited {result.returncode}\n{_tail(log)}")
-        found = ERROR_PATTERN.search(_without_last_step(log, deck.stop))
-        if found:
-            raise SimulationError(f"{deck.title}: ngspice log holds {found.group(0)!r}\n{_tail(log)}")
-        try:
-            waves = read_raw(raw_path)
-        except (OSError, RawError) as error:
-            raise SimulationError(f"{deck.title}: {error}") from None
-        wanted = ["time"] + [v.lower() for v in deck.vectors]
-        missing = [v for v in wanted if v not in waves]
-        if missing:
-            raise SimulationError(f"{deck.title}: raw file lacks {missing}")
-        if waves["time"][-1] < deck.stop * (1 - 1e-5):
+        return checked_waves(deck, log, raw_path)
+
+
+def ngspice_environment():
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def watchdog(deck):
+    settings = method()["simulation"]
+    expected = settings["expected_seconds"] * max(1.0, deck.stop / 20e-9)
+    return expected * settings["watchdog_factor"]
+
+
+def checked_waves(deck, log, raw_path, stopped=None):
+    """The raw file's vectors once the log and the file show a complete run.
+
+    stopped is the Stop that ended the run early, whose condition must then
+    hold at the last sample; any other run must reach the deck's stop time.
+    """
+    found = ERROR_PATTERN.search(_without_last_step(log, deck.stop))
+    if found:
+        raise SimulationError(f"{deck.title}: ngspice log holds {found.group(0)!r}\n{_tail(log)}")
+    try:
+        waves = read_raw(raw_path)
+    except (OSError, RawError) as error:
+        raise SimulationError(f"{deck.title}: {error}") from None
+    wanted = ["time"] + [v.lower() for v in deck.vectors]
+    missing = [v for v in wanted if v not in waves]
+    if missing:
+        raise SimulationError(f"{deck.title}: raw file lacks {missing}")
+    if waves["time"][-1] < deck.stop * (1 - 1e-5):
+        if stopped is None or not stopped.met(waves):
             raise SimulationError(f"{deck.title}: transient stopped at {waves['time'][-1]:.4g} s")
+    return waves
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------------
+
+CONTROL = re.compile(r"^\.control\b.*?^\.endc\s*$\n?", re.MULTILINE | re.DOTALL)
+SOURCE = re.compile(r"^(v\S+) \S+ 0 (pwl\(.*\))$")
+LOAD = re.compile(r"^(cload_\S+) \S+ 0 (\S+)$")
+STOP_MET = re.compile(r"condition met: stop", re.IGNORECASE)
+
+# The shared library cuts a command line at 1024 characters, so a longer alter would
+# leave a source short of its last points; such a deck loads its circuit afresh
+COMMAND_LIMIT = 1000
+STOP_LINES = re.compile(r"^.*(condition met: stop|pause requested|simulation interrupted).*$\n?",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class Session:
+    """A server process of the shared library holding one circuit, for one worker.
+
+    A deck whose circuit matches the loaded one changes only its sources and
+    loads with alter. Each run goes in a child forked from the server, so the
+    server keeps its circuit as loaded. A deck with a quiet span first runs
+    the server itself to the pause and holds it there, and every later deck
+    that shares its sources up to the pause resumes from that state in a
+    child of its own. A run that fails in any way ends the server, so the next
+    deck starts afresh.
+    """
+
+    def __init__(self, folder, corner):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.process = None
+        self.answers = None
+        self.circuit = None
+        self.values = {}
+        self.paused = None
+        self.runs = 0
+        self.spent = 0.0
+
+    # --------------------------------------------------------------------------
+    # Server
+    # --------------------------------------------------------------------------
+
+    def open(self, circuit, shape, values):
+        self.close()
+        (self.folder / "circuit.sp").write_text(circuit)
+        reading, writing = os.pipe()
+        try:
+            with open(self.folder / "server.log", "w") as log:
+                self.process = subprocess.Popen(
+                    [sys.executable, "-m", "jigsaw.spiced", str(self.folder), str(writing)],
+                    cwd=self.folder, env=ngspice_environment(), stdin=subprocess.PIPE,
+                    stdout=log, stderr=subprocess.STDOUT, pass_fds=(writing,),
+                    start_new_session=True)
+        finally:
+            os.close(writing)
+        self.answers = os.fdopen(reading, "rb")
+        self.buffer = b""
+        answer = self.request({"op": "run", "commands": ["source circuit.sp", "set num_threads=1"]},
+                              60.0, "circuit")
+        _check_log(answer["log"], "circuit")
+        self.circuit, self.values, self.paused, self.runs = shape, dict(values), None, 0
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.close()
+            self.process.wait(timeout=5)
+        except (OSError, subprocess.TimeoutExpired):
+            _kill(self.process)
+        _kill(self.process)
+        self.answers.close()
+        self.process, self.answers, self.circuit, self.values, self.paused = None, None, None, {}, None
+
+    def cpu(self):
+        """CPU-seconds of the server and its children, as the server reports them."""
+        return self.spent
+
+    def request(self, payload, limit, title):
+        """The server's answer to one request, within limit seconds."""
+        try:
+            self.process.stdin.write((json.dumps(payload) + "\n").encode())
+            self.process.stdin.flush()
+        except OSError:
+            raise SimulationError(f"{title}: the ngspice server has ended ({self._exit()})") from None
+        stream = self.answers.fileno()
+        while b"\n" not in self.buffer:
+            ready, _, _ = select.select([stream], [], [], limit)
+            if not ready:
+                _kill(self.process)
+                raise SimulationError(f"{title}: ngspice ran past the watchdog")
+            chunk = os.read(stream, 1 << 16)
+            if not chunk:
+                said = self._server_log().strip().splitlines() or [""]
+                raise SimulationError(f"{title}: the ngspice server has ended ({self._exit()}) "
+                                      f"{said[-1]}\n{_tail(self._server_log())}")
+            self.buffer += chunk
+        line, self.buffer = self.buffer.split(b"\n", 1)
+        try:
+            answer = json.loads(line)
+        except ValueError:
+            raise SimulationError(f"{title}: the ngspice server answered {line[:80]!r}") from None
+        self.spent += answer.get("cpu", 0.0)
+        if answer["status"] != 0:
+            raise SimulationError(f"{title}: ngspice exited {answer['status']}\n{_tail(answer['log'])}")
+        return answer
+
+    def _exit(self):
+        code = self.process.poll()
+        if code is None:
+            _kill(self.process)
+            code = self.process.poll()
+        return f"exit {code}"
+
+    def _server_log(self):
+        path = self.folder / "server.log"
+        return path.read_text(errors="replace") if path.is_file() else ""
+
+    # --------------------------------------------------------------------------
+    # Runs
+    # --------------------------------------------------------------------------
+
+    def run(self, deck):
+        text = deck.render(self.corner)
+        (self.folder / "deck.sp").write_text(text)
+        raw_path = self.folder / "deck.raw"
+        raw_path.unlink(missing_ok=True)
+        circuit, shape, values = split_circuit(text)
+        limit_runs = method()["simulation"]["session_runs"]
+        if self.process is None or shape != self.circuit or self.runs >= limit_runs or \
+                any(len(line) > COMMAND_LIMIT for line in self._alters(values)):
+            self.open(circuit, shape, values)
+        if set(values) != set(self.values):
+            raise SimulationError(f"{deck.title}: its sources differ from the loaded circuit")
+        self.runs += 1
+
+        step = f"{deck_step(deck):.4e}"
+        write = f"write deck.raw {' '.join(deck.vectors)}"
+        if len(write) > COMMAND_LIMIT:
+            raise SimulationError(f"{deck.title}: its write command is longer than the shared "
+                                  f"library reads")
+        stops = [line for stop in deck.stops for line in stop.lines()]
+        if deck.quiet is not None:
+            pause, end = deck.quiet
+            key = (shape, pause, end, step, _before(values, pause))
+            if self.paused != key:
+                self._pause(deck, values, pause, end, step)
+                self.paused = key
+            if deck.stop < end * (1 - 1e-9):
+                stops.append(f"stop when time > {deck.stop:.9e}")
+            commands = self._alters(values) + ["delete all"] + stops + ["resume", write]
+        else:
+            commands = self._alters(values) + ["destroy all", "delete all"] + stops + \
+                [f"tran {step} {deck.stop:.6e} 0 {step}", write]
+        settle = [s for s in deck.stops if s.kind == "settle"]
+        payload = {"op": "probe", "commands": commands, "raw": str(raw_path), "write": write,
+                   "stop": deck.stop}
+        if settle:
+            payload["settle"] = {"after": settle[0].after, "levels": settle[0].levels}
+        answer = self.request(payload, watchdog(deck), deck.title)
+        log = answer["log"]
+        (self.folder / "deck.log").write_text(log)
+        stopped = None
+        if STOP_MET.search(log):
+            try:
+                waves = read_raw(raw_path)
+            except (OSError, RawError) as error:
+                raise SimulationError(f"{deck.title}: {error}") from None
+            if waves["time"][-1] < deck.stop * (1 - 1e-5):
+                stopped = next((s for s in deck.stops if s.met(waves)), None)
+                if stopped is None:
+                    raise SimulationError(f"{deck.title}: the run stopped with no stop condition "
+                                          f"met\n{_tail(log)}")
+            log = STOP_LINES.sub("", log)
+        waves = checked_waves(deck, log, raw_path, stopped)
+        _check_sources(deck, waves, self.corner)
         return waves
+
+    def _alters(self, values):
+        """alter lines for the sources and loads whose values differ from the server's."""
+        return [alter_line(name, value) for name, value in values.items()
+                if self.values.get(name) != value]
+
+    def _pause(self, deck, values, pause, end, step):
+        """Run the server's own transient to the pause and hold it there."""
+        commands = self._alters(values) + ["destroy all", "delete all",
+                                           f"stop when time > {pause:.9e}",
+                                           f"tran {step} {end:.6e} 0 {step}"]
+        self.paused = None
+        answer = self.request({"op": "run", "commands": commands}, watchdog(deck), deck.title)
+        self.values = dict(values)
+        log = answer["log"]
+        if not STOP_MET.search(log):
+            raise SimulationError(f"{deck.title}: the transient did not pause at {pause:.4g} s"
+                                  f"\n{_tail(log)}")
+        _check_log(STOP_LINES.sub("", log), deck.title)
+
+
+def _check_log(log, title):
+    found = ERROR_PATTERN.search(log)
+    if found:
+        raise SimulationError(f"{title}: ngspice log holds {found.group(0)!r}\n{_tail(log)}")
+
+
+def _before(values, pause):
+    """Each source's waveform up to the pause, as numbers rounded to 12 digits."""
+    found = []
+    for name, value in sorted(values.items()):
+        if not value.startswith("pwl("):
+            found.append((name, value))
+            continue
+        points = np.array([float(n) for n in value[4:-1].split()]).reshape(-1, 2)
+        kept = [tuple(p) for p in points if p[0] < pause]
+        level = float(np.interp(pause, points[:, 0], points[:, 1]))
+        found.append((name, tuple(f"{x:.12g}" for p in kept for x in p), f"{level:.12g}"))
+    return tuple(found)
+
+
+def split_circuit(text):
+    """The deck less its control block, the same less its title and the values of its
+    sources and loads, and {element: value} of those."""
+    circuit = CONTROL.sub("", text)
+    values, kept = {}, []
+    for line in circuit.splitlines()[1:]:
+        found = SOURCE.match(line) or LOAD.match(line)
+        if found:
+            values[found.group(1)] = found.group(2)
+            kept.append(line[:found.start(2)])
+        else:
+            kept.append(line)
+    return circuit, "\n".join(kept), values
+
+
+def alter_line(name, value):
+    if value.startswith("pwl("):
+        return f"alter @{name}[pwl] = [ {value[4:-1]} ]"
+    return f"alter @{name}[capacitance] = {value}"
+
+
+def _check_sources(deck, waves, corner):
+    """Each driven node that the raw file holds follows its waveform, which shows that
+    every alter took effect."""
+    time = waves["time"]
+    for pin, drive in deck.drives.items():
+        vector = f"v({pin.lower()})"
+        if vector not in waves:
+            continue
+        points = _points(drive, corner)
+        expected = np.interp(time, points[:, 0], points[:, 1])
+        if np.max(np.abs(waves[vector] - expected)) > 1e-6 * corner.vdd:
+            raise SimulationError(f"{deck.title}: {vector} does not follow its waveform")
+
+
+def _kill(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except (OSError, ProcessLookupError):
+        pass
+    try:
+        process.wait(timeout=5)
+    except subprocess.TimeoutExpired:
+        pass
 
 
 LAST_STEP = re.compile(r"^.*timestep too small; time = ([0-9.eE+-]+), timestep = ([0-9.eE+-]+).*$",

@@ -2,8 +2,10 @@
 # test_command.py   Command-line failures as one line each
 # ------------------------------------------------------------------------------
 
+import copy
 from pathlib import Path
 
+import jigsaw.sim
 from jigsaw.__main__ import main
 from jigsaw.kit import Kit
 
@@ -36,15 +38,32 @@ def test_garbled_netlist(capsys, monkeypatch):
     assert line.startswith("python -m jigsaw sample: sg13g2_dfrbp_1: XN10")
 
 
-def test_failed_run(capsys, monkeypatch, tmp_path):
-    ngspice = tmp_path / "ngspice"
+def failing_ngspice(folder, monkeypatch):
+    """An ngspice on PATH that fails at once, with no shared library beside it."""
+    ngspice = folder / "bin" / "ngspice"
+    ngspice.parent.mkdir()
     ngspice.write_text("#!/bin/sh\necho 'simulated failure' >&2\nexit 3\n")
     ngspice.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    monkeypatch.setenv("PATH", f"{ngspice.parent}:/usr/bin:/bin")
+
+
+def test_failed_run(capsys, monkeypatch, tmp_path):
+    settings = copy.deepcopy(jigsaw.sim.method())
+    settings["simulation"]["engine"] = "batch"
+    monkeypatch.setattr(jigsaw.sim, "method", lambda: settings)
+    failing_ngspice(tmp_path, monkeypatch)
     assert main(["discover", "sg13g2_dfrbp_1"]) == 1
     line = one_line(capsys)
     assert line.startswith("python -m jigsaw discover: sg13g2_dfrbp_1: discovery transient failed")
     assert "exited 3" in line
+
+
+def test_failed_session(capsys, monkeypatch, tmp_path):
+    failing_ngspice(tmp_path, monkeypatch)
+    assert main(["discover", "sg13g2_dfrbp_1"]) == 1
+    line = one_line(capsys)
+    assert line.startswith("python -m jigsaw discover: sg13g2_dfrbp_1: discovery transient failed")
+    assert "the ngspice server has ended" in line and "no libngspice.so beside" in line
 
 
 def test_rewrite_without_committed_library(capsys, monkeypatch, tmp_path):

@@ -1,0 +1,282 @@
+# ------------------------------------------------------------------------------
+# test_session.py   Session engine against batch runs
+# ------------------------------------------------------------------------------
+
+import os
+import signal
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import jigsaw.sim
+from jigsaw import ROOT
+from jigsaw.sim import Deck, Drive, SimulationError, Simulator, Stop, settle_stop, shared_until
+
+sys.path.insert(0, str(Path(__file__).parent))
+from test_sim import CORNER, NETLIST, PORTS, SPICEINIT, flop_deck  # noqa: E402
+
+NS, PS   = 1e-9, 1e-12
+VDD      = 1.08
+BAND     = 0.1 * VDD
+DIVIDERS = ROOT / "tests" / "cases" / "divider.spice"
+
+
+def engine(folder, kind):
+    return Simulator(folder, SPICEINIT, CORNER, engine=kind)
+
+
+def moved(deck, data_edge):
+    """The flop deck with D rising at another time."""
+    deck.drives["D"] = Drive(0).to(data_edge, 1, 20 * PS)
+    return deck
+
+
+def same(first, second):
+    return set(first) == set(second) and all(np.array_equal(first[k], second[k]) for k in first)
+
+
+def divider_deck(share, stop=4 * NS):
+    """A divider whose output settles at share of the input, loaded so that it takes
+    about 0.5 ns; the input rises at 1 ns."""
+    cell = f"unit_divider_{share}"
+    drives = {"A": Drive(0).to(1 * NS, 1, 20 * PS)}
+    return Deck(cell, cell, ["Y", "A", "VDD", "VSS"], DIVIDERS, drives, {"Y": 5e-15}, stop,
+                ["v(a)", "v(y)"])
+
+
+# ------------------------------------------------------------------------------
+# Same circuit, same waveforms
+# ------------------------------------------------------------------------------
+
+def test_session_run_equals_batch_run(tmp_path):
+    batch = engine(tmp_path / "batch", "batch").run(flop_deck())
+    session = engine(tmp_path / "session", "session")
+    assert same(session.run(flop_deck()), batch)
+    session.close()
+
+
+def test_altered_source_equals_its_own_batch_run(tmp_path):
+    session = engine(tmp_path / "session", "session")
+    session.run(flop_deck())
+    server = session.session.process.pid
+    second = session.run(moved(flop_deck(), 0.7 * NS))
+    assert session.session.process.pid == server
+    assert same(second, engine(tmp_path / "batch", "batch").run(moved(flop_deck(), 0.7 * NS)))
+    session.close()
+
+
+def test_early_stop_keeps_the_full_run_up_to_its_end(tmp_path):
+    full = engine(tmp_path / "batch", "batch").run(flop_deck())
+    deck = flop_deck()
+    deck.stops = (settle_stop(deck, {"Q": VDD, "Q_N": 0.0}, BAND),)
+    session = engine(tmp_path / "session", "session")
+    early = session.run(deck)
+    count = len(early["time"])
+    assert early["time"][-1] < 0.8 * deck.stop
+    assert early["v(q)"][-1] >= VDD - BAND and early["v(q_n)"][-1] <= BAND
+    assert all(np.array_equal(early[k], full[k][:count]) for k in early)
+    session.close()
+
+
+# ------------------------------------------------------------------------------
+# End conditions at the settle band
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, stops", [("0p905", True), ("0p895", False)])
+def test_settle_stop_at_the_band(tmp_path, share, stops):
+    deck = divider_deck(share)
+    deck.stops = (settle_stop(deck, {"Y": VDD}, BAND),)
+    waves = engine(tmp_path, "session").run(deck)
+    assert (waves["time"][-1] < deck.stop * 0.99) == stops
+    if stops:
+        assert waves["v(y)"][-1] >= VDD - BAND > waves["v(y)"][-2]
+
+
+@pytest.mark.parametrize("share, stops", [("0p105", True), ("0p095", False)])
+def test_leave_stop_at_the_band(tmp_path, share, stops):
+    deck = divider_deck(share)
+    deck.stops = (Stop("leave", 0.5 * NS, (("v(y)", 0.0, BAND),)),)
+    waves = engine(tmp_path, "session").run(deck)
+    assert (waves["time"][-1] < deck.stop * 0.99) == stops
+    if stops:
+        assert waves["v(y)"][-1] > BAND >= waves["v(y)"][-2]
+
+
+def test_output_at_its_level_when_armed_runs_to_the_end(tmp_path):
+    deck = divider_deck("0p905", stop=5 * NS)
+    deck.stops = (Stop("settle", 3.5 * NS, (("v(y)", VDD, BAND),)),)
+    waves = engine(tmp_path, "session").run(deck)
+    assert waves["time"][-1] == pytest.approx(deck.stop, rel=1e-6)
+
+
+def test_stop_lines():
+    settle = Stop("settle", 2e-9, (("v(q)", 1.08, 0.108), ("v(q_n)", 0.0, 0.108)))
+    assert settle.lines() == ["stop when v(q) > 0.972 when v(q) < 1.188 when v(q_n) > -0.108 "
+                              "when v(q_n) < 0.108 when time > 2.000000000e-09"]
+    leave = Stop("leave", 1e-9, (("v(q)", 0.0, 0.108),))
+    assert leave.lines() == ["stop when v(q) < -0.108 when time > 1.000000000e-09",
+                             "stop when v(q) > 0.108 when time > 1.000000000e-09"]
+    with pytest.raises(SimulationError, match="no stop of kind"):
+        Stop("wait", 1e-9, ()).lines()
+
+
+def test_stop_met_only_after_it_arms():
+    waves = {"time": np.array([0.0, 1e-9, 2e-9]), "v(q)": np.array([0.0, 1.0, 1.0])}
+    assert Stop("settle", 0.5e-9, (("v(q)", 1.0, 0.1),)).met(waves)
+    assert not Stop("settle", 2e-9, (("v(q)", 1.0, 0.1),)).met(waves)
+    assert Stop("leave", 0.5e-9, (("v(q)", 0.0, 0.1),)).met(waves)
+    assert not Stop("leave", 0.5e-9, (("v(q)", 1.0, 0.1),)).met(waves)
+
+
+# ------------------------------------------------------------------------------
+# Shared stretch of two decks
+# ------------------------------------------------------------------------------
+
+def test_shared_until_the_earlier_ramp():
+    early, late = moved(flop_deck(), 0.5 * NS), moved(flop_deck(), 0.7 * NS)
+    start = 0.5 * NS - 20 * PS / CORNER.span / 2
+    assert shared_until(early, late, CORNER) == pytest.approx(start)
+    assert shared_until(late, early, CORNER) == pytest.approx(start)
+    assert shared_until(early, moved(flop_deck(), 0.5 * NS), CORNER) == float("inf")
+
+
+def test_shared_until_zero_where_loads_differ():
+    other = flop_deck()
+    other.loads = {"Q": 2e-15, "Q_N": 1e-15}
+    assert shared_until(flop_deck(), other, CORNER) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Failed runs and fresh servers
+# ------------------------------------------------------------------------------
+
+def test_failed_probe_starts_a_fresh_server(tmp_path):
+    session = engine(tmp_path, "session")
+    session.run(flop_deck())
+    server = session.session.process.pid
+    broken = flop_deck()
+    broken.vectors = ["v(clk)", "v(nokit_node)"]
+    with pytest.raises(SimulationError, match="nokit_node"):
+        session.run(broken)
+    assert session.session.process is None
+    session.run(flop_deck())
+    assert session.session.process.pid != server
+    session.close()
+
+
+def test_cut_raw_file_fails_and_the_next_run_is_fresh(tmp_path, monkeypatch):
+    session = engine(tmp_path, "session")
+    session.run(flop_deck())
+    server = session.session.process.pid
+    read = jigsaw.sim.read_raw
+
+    def cut(path):
+        data = Path(path).read_bytes()
+        Path(path).write_bytes(data[:len(data) - 800])
+        return read(path)
+
+    monkeypatch.setattr(jigsaw.sim, "read_raw", cut)
+    with pytest.raises(SimulationError, match="holds .* of .* values"):
+        session.run(flop_deck())
+    monkeypatch.setattr(jigsaw.sim, "read_raw", read)
+    session.run(flop_deck())
+    assert session.session.process.pid != server
+    session.close()
+
+
+def test_ended_server_fails_the_run_and_the_next_is_fresh(tmp_path):
+    session = engine(tmp_path, "session")
+    session.run(flop_deck())
+    server = session.session.process.pid
+    os.killpg(server, signal.SIGKILL)
+    session.session.process.wait()
+    with pytest.raises(SimulationError, match="server has ended"):
+        session.run(flop_deck())
+    waves = session.run(flop_deck())
+    assert session.session.process.pid != server
+    assert waves["time"][-1] == pytest.approx(2 * NS, rel=1e-6)
+    session.close()
+
+
+def test_unknown_engine_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no simulation engine"):
+        Simulator(tmp_path, SPICEINIT, CORNER, engine="nokit")
+
+
+# ------------------------------------------------------------------------------
+# Probes of a real cell
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def flop(tmp_path_factory):
+    from jigsaw.characterise import Recipe
+    from jigsaw.config import options
+    from jigsaw.workspace import context, discover
+
+    ctx = context("sg13g2_dfrbp_1", build=tmp_path_factory.mktemp("build"))
+    behaviour = discover(ctx)
+    recipe = Recipe(behaviour, tuple(ctx.subcircuit.ports), ctx.prepared, ctx.corner, ctx.header,
+                    options("nominal"))
+    return ctx, recipe.bench()
+
+
+def probe_waves(simulator, bench, check, offset):
+    from jigsaw.characterise import check_waves
+
+    return check_waves(simulator, bench, check, 0.158 * NS, 0.158 * NS, offset, 1e-15)
+
+
+def test_resumed_probe_against_its_batch_run(tmp_path, flop):
+    ctx, bench = flop
+    check = {"kind": "setup", "pin": "D", "edge": "rise", "side": {}}
+    session = Simulator(tmp_path / "session", ctx.kit.spiceinit, ctx.corner, engine="session")
+    batch = Simulator(tmp_path / "batch", ctx.kit.spiceinit, ctx.corner, engine="batch")
+    delays = {}
+    for offset in (0.40 * NS, 0.25 * NS):
+        for name, simulator in (("session", session), ("batch", batch)):
+            _, waves, marks = probe_waves(simulator, bench, check, offset)
+            delays[name] = bench.check_delays(waves, marks)
+        for output in delays["batch"]:
+            assert delays["session"][output] == pytest.approx(delays["batch"][output], abs=0.01 * PS)
+    assert session.session.paused is not None
+    session.close()
+
+
+def test_passing_removal_probe_runs_to_its_window_end(tmp_path, flop):
+    ctx, bench = flop
+    check = {"kind": "removal", "pin": "RESET_B", "edge": "rise", "side": {}, "preceding": 1}
+    session = Simulator(tmp_path, ctx.kit.spiceinit, ctx.corner, engine="session")
+    offset = 0.9 * bench.relaxed(0.158 * NS, 0.158 * NS)
+    _, waves, marks = probe_waves(session, bench, check, offset)
+    assert bench.check_probe(waves, marks, offset).passed
+    deck, _ = bench.check_deck(check, 0.158 * NS, 0.158 * NS, offset, 1e-15, 1)
+    assert waves["time"][-1] == pytest.approx(deck.stop, rel=1e-6)
+
+    # Released well before the clock, the flip-flop captures and Q leaves its band at once
+    _, waves, marks = probe_waves(session, bench, check, -offset)
+    assert not bench.check_probe(waves, marks, -offset).passed
+    assert waves["time"][-1] < marks.edge + 1 * NS
+    session.close()
+
+
+def test_long_waveform_loads_afresh(tmp_path):
+    def toggling(start):
+        drive = Drive(0)
+        for k in range(40):
+            drive.to(start + k * 40 * PS, (k + 1) % 2, 20 * PS)
+        return drive
+
+    session = engine(tmp_path / "session", "session")
+    decks = []
+    for start in (0.3 * NS, 0.31 * NS):
+        deck = flop_deck(vectors=("v(clk)", "v(d)", "v(q)", "v(q_n)"))
+        deck.drives["D"] = toggling(start)
+        decks.append(deck)
+    session.run(decks[0])
+    server = session.session.process.pid
+    waves = session.run(decks[1])
+    assert session.session.process.pid != server
+    assert same(waves, engine(tmp_path / "batch", "batch").run(decks[1]))
+    session.close()
