@@ -115,6 +115,11 @@ residual: $(VENV)/installed
 residual-recheck: $(VENV)/installed
 	$(PY) -m jigsaw residual-recheck $(SAMPLE)
 
+# Batch and session engines side by side on a fixed list of entries, into reports/cost.md
+.PHONY: cost
+cost: $(VENV)/installed
+	$(PY) -m jigsaw cost $(SAMPLE) --precision
+
 rewrite: $(VENV)/installed
 	$(PY) -m jigsaw rewrite $(SAMPLE)
 

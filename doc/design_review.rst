@@ -5,7 +5,7 @@ jigsaw-corners design review
 1 Findings
 ==========
 
-The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), its changes to the off-grid gate, the precision of boundaries, the fault entries, conditional arcs and refinement a third time (findings 15 to 19), and its changes to the linearity check, the corners of every cell, the random residual and their CI steps a fourth time (findings 20 to 25). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
+The plan was reviewed once before design work, by three readers who hunted ordinary operation, limits and mode changes, and budgets. Its changes to searches and starts were reviewed once more (findings 10 to 14), its changes to the off-grid gate, the precision of boundaries, the fault entries, conditional arcs and refinement a third time (findings 15 to 19), its changes to the linearity check, the corners of every cell, the random residual and their CI steps a fourth time (findings 20 to 25), and its plan for the next release a fifth time (findings 26 to 31, of which the table holds those that are built). The table below gives each finding with its severity, the fix that the design carries and the test or run that covers it. A finding whose covering part is not built yet stands on ``signoff/pending`` under ``project:review:N``.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +141,16 @@ The plan was reviewed once before design work, by three readers who hunted ordin
      - medium
      - Each row carries the pass-fail and pushout offsets, slope and time constant of every side state, and the CI step starts each search from them.
      - ``tests/test_linearity.py`` (rows and criteria written and read back, garbled rows failing) and ``make corners-recheck``. The residual's per-device shifts sit in ``reports/sg13g2_dfrbp_1_residual_shifts.csv`` beside its sample rows, 72 kB together, which ``tests/test_residual_committed.py`` holds under 100 kB and against the report, and ``make residual-recheck`` starts each of its searches from its own row.
+   * - 29
+     - An early stop on final levels ends every removal probe at once, because Q reaches its cleared level during the RESET_B pulse, so every probe would pass.
+     - high
+     - A probe whose outputs must stay put stops only once an output leaves its band, armed as judging begins, and otherwise runs to its window's end. A probe whose outputs must change runs to its window's end, because the benchmark showed that a stop on final levels moves hold and pulse-width boundaries.
+     - ``tests/test_session.py`` (end conditions just inside and past the band for both kinds, a passing removal probe that runs to its window's end, a failing one that stops) and ``python -m jigsaw cost sg13g2_dfrbp_1 --precision`` (``reports/cost.md``), which compares every deck kind of the six cells and every entry of the precision study at three kinds of options with batch runs.
+   * - 31
+     - CI took 56.5 minutes on 2 cores with the other cores busy and left no room for the next release's rechecks.
+     - high
+     - One ngspice server a worker, probes resumed from the stretch that a search's probes share, and stops where a verdict is decided, so a constraint entry costs about a third of its batch CPU.
+     - ``reports/cost.md`` and the CI run named in the README's commands table.
 
 2 Cases of the second review
 ============================

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from jigsaw import measure
 from jigsaw.arcs import evaluate
 from jigsaw.config import method, options as deck_options
-from jigsaw.sim import Deck, Drive, SimulationError, Stop, settle_stop
+from jigsaw.sim import Deck, Drive, SimulationError, Stop
 
 NS = 1e-9
 PS = 1e-12
@@ -540,23 +540,23 @@ class FlopBench:
         """Where a probe may end before its stop time with its verdict decided.
 
         An output that must stay put fails once it leaves its band, so that
-        stop arms as judging begins. An output that must change stops once
-        every output holds its final level after the 50 % point of the last
-        input edge, the last capture.
+        stop arms as judging begins. An output that must change runs to the
+        window's end, because near the boundary of a hold or a pulse width it
+        can reach its final level and leave it again (reports/cost.md).
         """
+        if not marks.stays:
+            return ()
         band = self._vdd() * measure.BAND_PCT / 100
-        levels = self.final_levels(marks)
-        if marks.stays:
-            begin = marks.edge - self.full(marks.slew) / 2
-            return (Stop("leave", begin, tuple((f"v({o.lower()})", level, band)
-                                               for o, level in levels.items())),)
-        return (settle_stop(deck, levels, band),)
+        begin = marks.edge - self.full(marks.slew) / 2
+        return (Stop("leave", begin, tuple((f"v({o.lower()})", level, band)
+                                           for o, level in self.final_levels(marks).items())),)
 
-    def delay_stops(self, deck, state):
-        """A delay deck ends once every output holds the state its last edge stores."""
+    def delay_stops(self, state, edge):
+        """A delay deck ends once every output holds the state that its last measured edge
+        stores; the clock's return after it changes nothing that is measured."""
         band = self._vdd() * measure.BAND_PCT / 100
-        levels = {o: self._target(o, state) for o in self.behaviour.outputs}
-        return (settle_stop(deck, levels, band),)
+        return (Stop("settle", edge, tuple((f"v({o.lower()})", self._target(o, state), band)
+                                           for o in self.behaviour.outputs)),)
 
     # --------------------------------------------------------------------------
     # Pin capacitance

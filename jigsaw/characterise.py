@@ -15,7 +15,7 @@ from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, GridFailure, nearest, refine
 from jigsaw.latch import LatchBench
 from jigsaw.search import SearchError, Start, limits, search
-from jigsaw.sim import SimulationError, deck_step, shared_until
+from jigsaw.sim import SimulationError, shared_corners, shared_until
 
 NS = 1e-9
 PF = 1e-12
@@ -59,7 +59,7 @@ class Recipe:
 def clock_task(simulator, recipe, rise_levels, fall_levels, slew, load):
     bench = recipe.bench()
     deck, edges = bench.clock_deck(rise_levels, fall_levels, slew * NS, load * PF)
-    deck.stops = bench.delay_stops(deck, 0)
+    deck.stops = bench.delay_stops(0, edges[-1])
     return bench.clock_measure(simulator.run(deck), edges, slew * NS)
 
 
@@ -116,21 +116,23 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
 
 
 def quiet_span(bench, check, constrained, related, load):
-    """(pause, end) of a search, in seconds: every probe drives every pin alike up to the
-    pause, and none runs past the end. None where that stretch is too short to share.
+    """(pause, end, corners) of a search, in seconds: every probe drives every pin alike up
+    to the last of the corners, the pause is the one before it, and no probe runs past the
+    end. None where that stretch is too short to share.
 
     The two probes at the ends of the deck's offset range bound every other one.
-    The pause lies two largest steps before they part, so that a stop placed
-    there halts the transient before any source differs.
+    The corners are those of every source before any pin parts; a stop on a time
+    that is already a breakpoint adds none, so a probe resumed at the pause keeps
+    exactly the time points of its own full run.
     """
     reach = bench.relaxed_offset(check, constrained, related)
     ends = (QUIET_NARROWEST, reach) if check["kind"] == "pulse" else (-reach, reach)
     decks = [bench.check_deck(check, constrained, related, offset, load, check.get("preceding", 0))[0]
              for offset in ends]
-    pause = shared_until(*decks, bench.corner) - 2 * deck_step(decks[0])
-    if pause < method()["simulation"]["quiet_min_ns"] * NS:
+    corners = shared_corners(decks[0], shared_until(*decks, bench.corner), bench.corner)
+    if len(corners) < 2 or corners[-2] < method()["simulation"]["quiet_min_ns"] * NS:
         return None
-    return (pause, max(deck.stop for deck in decks))
+    return (corners[-2], max(deck.stop for deck in decks), corners)
 
 
 QUIET_NARROWEST = 0.01 * PS

@@ -88,11 +88,6 @@ class ClockGateBench(FlopBench):
         marks = Marks(edge, 1, self.clock, self.active_edge(), slew, pulse_end=edge + width)
         return self.constraint_deck(f"{self.clock} pulse", drives, load, stop), marks
 
-    def final_levels(self, marks):
-        if marks.pulse_end is None:
-            return super().final_levels(marks)
-        return {o: self._target(o, 0) for o in self.behaviour.outputs}
-
     def check_probe(self, waves, marks, offset, relaxed=None):
         """A high pulse passes where every output reaches its rail within 10 % during the
         pulse and settles back once the clock has fallen."""

@@ -72,7 +72,7 @@ class Measured:
         batch, session = self.ways["batch"].values, self.ways["session"].values
         if set(batch) != set(session):
             raise CostError(f"{self.cell} {self.name}: the two ways measured different values")
-        return max((abs(batch[k] - session[k]) * 1e3 for k in batch), default=0.0)
+        return max((abs(batch[k] - session[k]) for k in batch), default=0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -355,14 +355,21 @@ def write_report(path, summary, rows_path):
         "## 1 Engines",
         "",
         "The batch engine starts `ngspice -b` once a deck and runs every deck to its stop time, "
-        "as the committed builds did. The session engine keeps one `ngspice -p` process a worker, "
-        "loads a circuit once and changes only the sources and loads that differ from the last "
-        "deck with `alter`. Its constraint probes end early once their verdict is decided: a probe "
-        "whose outputs must change stops once every output lies within the settle band of its final "
-        "level after the last input ramp, and a probe whose outputs must stay put stops once an output "
-        "leaves its band. An output already at its final level when the stop arms has not been seen "
-        "to change, so such a probe resumes and runs to its stop time. Each entry ran both ways on the "
-        "same worker, one after the other, the first way alternating from entry to entry.",
+        "as the committed builds did. The session engine keeps one server of the shared library "
+        "`libngspice.so` a worker, loads a circuit once, changes only the sources and loads that "
+        "differ from the last deck with `alter`, and runs every deck in a child forked from the "
+        "server. The probes of one constraint search share their sources up to a pause two largest "
+        "steps before the earliest point where the two ends of the deck's offset range part. The "
+        "server runs that stretch once and holds the transient there, and every probe resumes from "
+        "it in a child of its own. A probe whose outputs must stay put ends once an output leaves "
+        "its band, because its verdict is then decided. A delay deck ends once every output holds "
+        "its final level after the last input edge, and an output already there when the stop "
+        "arms makes the run go on to its stop time. A constraint probe whose outputs must change "
+        "runs to its window's end: with a stop on final levels, at commit e9ab40a, the precision "
+        "entries of this benchmark moved by up to 300 ps, because near the boundary of a hold or a "
+        "pulse width an output can reach its final level and leave it again. Each entry ran both "
+        "ways on the same worker, one after the other, the first way alternating from entry to "
+        "entry.",
         "",
         "## 2 Fixed list",
         "",

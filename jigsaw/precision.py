@@ -277,7 +277,7 @@ def study(cell, command, names=None, report=None, again=None, rows=None):
     table, costs = summarise(entries)
     summary = {"cell": cell, "command": command, "seconds": time.time() - began,
                "entries": entries, "rows": table, "costs": costs, "failed": failed,
-               "again": again, "recorded": rows,
+               "again": again, "recorded": rows, "engines": engine_rows(),
                "transients": sum(e.result.get("transients", 0) for e in entries)}
     precision_report(Path(report or ROOT / "reports" / "boundary_precision.md"), summary)
     return summary
@@ -484,6 +484,52 @@ def precision_report(path, summary, settings=SETTINGS):
             cause = entry.result["error"].splitlines()[0].replace("|", "/")
             lines.append(f"| {entry.family} | {entry.point[0]} | {entry.setting} | {entry.netlist} | "
                          f"{'' if entry.variant is None else entry.variant} | {cause} |")
+    lines += engine_section(summary.get("engines"))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return chosen
+
+
+# ------------------------------------------------------------------------------
+# Session engine against batch runs
+# ------------------------------------------------------------------------------
+
+def engine_rows(path=None):
+    """The benchmark's rows of the study's entries, or None where it has not run."""
+    from jigsaw.cost import ROWS, read_rows
+
+    path = Path(path or ROWS)
+    if not path.is_file():
+        return None
+    rows, run = read_rows(path)
+    return {"rows": [r for r in rows if r.kind.startswith("precision")], "run": run,
+            "path": path}
+
+
+def engine_section(engines):
+    lines = ["", "## 8 Session engine and the quiet stretch", ""]
+    if engines is None or not engines["rows"]:
+        return lines + ["The session engine has not been compared with batch runs on these entries."]
+    shown = engines["path"].relative_to(ROOT) if engines["path"].is_relative_to(ROOT) else engines["path"]
+    lines += [f"The entries above at the corners' slew pair, the residual's second point and the flat "
+              f"entry ran once with the batch engine and once with the session engine, side by side, "
+              f"in `{engines['run']['command']}` (rows in `{shown}`). The session engine runs the "
+              f"stretch that every probe of a search shares once, holds the transient paused two "
+              f"largest steps before the probes' sources part, and forks every probe from that state, "
+              f"so a probe keeps the solver's own history up to the pause. A probe whose outputs must "
+              f"stay put ends once an output leaves its band. The table below gives, for each kind of "
+              f"deck options, the searches, the CPU ratio of the two engines and the largest change of "
+              f"any value.", "",
+              "| Options | Searches | Ratio | Largest change (ps) | Without a value |",
+              "|---|---|---|---|---|"]
+    for kind in ("nominal", "corners", "residual"):
+        chosen = [r for r in engines["rows"] if r.options == kind]
+        done = [r for r in chosen if not r.error]
+        if not chosen:
+            continue
+        batch = sum(r.cpu["batch"] for r in done)
+        ratio = sum(r.cpu["session"] for r in done) / batch if batch else float("nan")
+        largest = max((r.change for r in done), default=None)
+        lines.append(f"| {kind} | {len(chosen)} | {ratio:.3f} | "
+                     f"{'' if largest is None else f'{largest:.4f}'} | {len(chosen) - len(done)} |")
+    return lines

@@ -169,27 +169,28 @@ class Stop:
         return all(inside) if self.kind == "settle" else not all(inside)
 
 
-def settle_stop(deck, levels, band):
-    """Stop once every output holds its final level, armed at the last input edge."""
-    last = max((time for drive in deck.drives.values() for time, _, _ in drive.edges), default=0.0)
-    return Stop("settle", last,
-                tuple((f"v({output.lower()})", level, band) for output, level in levels.items()))
-
-
 def shared_until(first, second, corner):
-    """The time up to which two decks drive every pin alike, infinite if they always do."""
+    """{pin: time up to which two decks drive it alike}, infinite where they always do;
+    every pin at zero where their loads or pins differ."""
     if first.loads != second.loads or set(first.drives) != set(second.drives):
-        return 0.0
-    shared = float("inf")
+        return {pin: 0.0 for pin in first.drives}
+    shared = {}
     for pin in first.drives:
         a, b = (_points(deck.drives[pin], corner) for deck in (first, second))
         times = np.union1d(a[:, 0], b[:, 0])
         level_a = np.interp(times, a[:, 0], a[:, 1])
         level_b = np.interp(times, b[:, 0], b[:, 1])
         differ = np.nonzero(np.abs(level_a - level_b) > 1e-9 * corner.vdd)[0]
-        if differ.size:
-            shared = min(shared, times[differ[0] - 1] if differ[0] > 0 else 0.0)
+        shared[pin] = float("inf") if not differ.size else \
+            float(times[differ[0] - 1]) if differ[0] > 0 else 0.0
     return shared
+
+
+def shared_corners(deck, shared, corner):
+    """Every source's corner times before the first pin parts, in order."""
+    parting = min(shared.values(), default=0.0)
+    return tuple(sorted({float(time) for drive in deck.drives.values()
+                         for time in _points(drive, corner)[:, 0] if 0 < time < parting}))
 
 
 def _points(drive, corner):
@@ -348,6 +349,7 @@ class Session:
         self.paused = None
         self.runs = 0
         self.spent = 0.0
+        self.buffer = b""
 
     # --------------------------------------------------------------------------
     # Server
@@ -438,11 +440,12 @@ class Session:
         (self.folder / "deck.sp").write_text(text)
         raw_path = self.folder / "deck.raw"
         raw_path.unlink(missing_ok=True)
-        circuit, shape, values = split_circuit(text)
+        circuit, shape, written = split_circuit(text)
+        values = written if deck.quiet is None else with_corners(written, deck.quiet[2])
         limit_runs = method()["simulation"]["session_runs"]
         if self.process is None or shape != self.circuit or self.runs >= limit_runs or \
                 any(len(line) > COMMAND_LIMIT for line in self._alters(values)):
-            self.open(circuit, shape, values)
+            self.open(circuit, shape, written)
         if set(values) != set(self.values):
             raise SimulationError(f"{deck.title}: its sources differ from the loaded circuit")
         self.runs += 1
@@ -454,7 +457,7 @@ class Session:
                                   f"library reads")
         stops = [line for stop in deck.stops for line in stop.lines()]
         if deck.quiet is not None:
-            pause, end = deck.quiet
+            pause, end, _ = deck.quiet
             key = (shape, pause, end, step, _before(values, pause))
             if self.paused != key:
                 self._pause(deck, values, pause, end, step)
@@ -487,7 +490,7 @@ class Session:
             log = STOP_LINES.sub("", log)
         waves = checked_waves(deck, log, raw_path, stopped)
         _check_sources(deck, waves, self.corner)
-        return waves
+        return _cut(waves, deck.stop)
 
     def _alters(self, values):
         """alter lines for the sources and loads whose values differ from the server's."""
@@ -497,7 +500,7 @@ class Session:
     def _pause(self, deck, values, pause, end, step):
         """Run the server's own transient to the pause and hold it there."""
         commands = self._alters(values) + ["destroy all", "delete all",
-                                           f"stop when time > {pause:.9e}",
+                                           f"stop when time > {pause:.6e}",
                                            f"tran {step} {end:.6e} 0 {step}"]
         self.paused = None
         answer = self.request({"op": "run", "commands": commands}, watchdog(deck), deck.title)
@@ -507,6 +510,42 @@ class Session:
             raise SimulationError(f"{deck.title}: the transient did not pause at {pause:.4g} s"
                                   f"\n{_tail(log)}")
         _check_log(STOP_LINES.sub("", log), deck.title)
+
+
+def with_corners(values, times):
+    """Every source's waveform with a point of its own level at each of the times.
+
+    A PWL source sets its next corner as a breakpoint when the transient
+    reaches its previous one, so a waveform altered during a paused transient
+    would keep the breakpoint that the old one set. With a point of every source
+    at every corner of another, each source's next breakpoint after the pause is
+    one that every probe shares, and the points add no breakpoint of their own.
+    """
+    found = {}
+    for name, value in values.items():
+        if not value.startswith("pwl("):
+            found[name] = value
+            continue
+        points = np.array([float(n) for n in value[4:-1].split()]).reshape(-1, 2)
+        missing = [t for t in times if not np.any(np.abs(points[:, 0] - t) <= 1e-18)]
+        if missing:
+            levels = np.interp(missing, points[:, 0], points[:, 1])
+            points = np.vstack([points, np.column_stack([missing, levels])])
+            points = points[np.argsort(points[:, 0], kind="stable")]
+        found[name] = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return found
+
+
+def _cut(waves, stop):
+    """The waves up to the stop time, the last sample interpolated there, for a probe
+    that resumed a transient paused with a later stop time."""
+    time = waves["time"]
+    if time[-1] <= stop * (1 + 1e-9):
+        return waves
+    kept = int(np.searchsorted(time, stop, side="left"))
+    cut = {name: np.append(value[:kept], np.interp(stop, time, value)) for name, value in waves.items()}
+    cut["time"][-1] = stop
+    return cut
 
 
 def _check_log(log, title):

@@ -12,7 +12,8 @@ import pytest
 
 import jigsaw.sim
 from jigsaw import ROOT
-from jigsaw.sim import Deck, Drive, SimulationError, Simulator, Stop, settle_stop, shared_until
+from jigsaw.sim import (Deck, Drive, SimulationError, Simulator, Stop, shared_corners, shared_until,
+                        with_corners)
 
 sys.path.insert(0, str(Path(__file__).parent))
 from test_sim import CORNER, NETLIST, PORTS, SPICEINIT, flop_deck  # noqa: E402
@@ -70,7 +71,7 @@ def test_altered_source_equals_its_own_batch_run(tmp_path):
 def test_early_stop_keeps_the_full_run_up_to_its_end(tmp_path):
     full = engine(tmp_path / "batch", "batch").run(flop_deck())
     deck = flop_deck()
-    deck.stops = (settle_stop(deck, {"Q": VDD, "Q_N": 0.0}, BAND),)
+    deck.stops = (Stop("settle", 1.0 * NS, (("v(q)", VDD, BAND), ("v(q_n)", 0.0, BAND))),)
     session = engine(tmp_path / "session", "session")
     early = session.run(deck)
     count = len(early["time"])
@@ -87,7 +88,7 @@ def test_early_stop_keeps_the_full_run_up_to_its_end(tmp_path):
 @pytest.mark.parametrize("share, stops", [("0p905", True), ("0p895", False)])
 def test_settle_stop_at_the_band(tmp_path, share, stops):
     deck = divider_deck(share)
-    deck.stops = (settle_stop(deck, {"Y": VDD}, BAND),)
+    deck.stops = (Stop("settle", 1.0 * NS, (("v(y)", VDD, BAND),)),)
     waves = engine(tmp_path, "session").run(deck)
     assert (waves["time"][-1] < deck.stop * 0.99) == stops
     if stops:
@@ -137,15 +138,35 @@ def test_stop_met_only_after_it_arms():
 def test_shared_until_the_earlier_ramp():
     early, late = moved(flop_deck(), 0.5 * NS), moved(flop_deck(), 0.7 * NS)
     start = 0.5 * NS - 20 * PS / CORNER.span / 2
-    assert shared_until(early, late, CORNER) == pytest.approx(start)
-    assert shared_until(late, early, CORNER) == pytest.approx(start)
-    assert shared_until(early, moved(flop_deck(), 0.5 * NS), CORNER) == float("inf")
+    for first, second in ((early, late), (late, early)):
+        shared = shared_until(first, second, CORNER)
+        assert shared["D"] == pytest.approx(start)
+        assert shared["CLK"] == shared["RESET_B"] == float("inf")
+    assert set(shared_until(early, moved(flop_deck(), 0.5 * NS), CORNER).values()) == {float("inf")}
 
 
 def test_shared_until_zero_where_loads_differ():
     other = flop_deck()
     other.loads = {"Q": 2e-15, "Q_N": 1e-15}
-    assert shared_until(flop_deck(), other, CORNER) == 0.0
+    assert set(shared_until(flop_deck(), other, CORNER).values()) == {0.0}
+
+
+def test_shared_corners_before_the_first_pin_parts():
+    deck = moved(flop_deck(), 0.5 * NS)
+    half = 20 * PS / CORNER.span / 2
+    shared = {"CLK": float("inf"), "RESET_B": float("inf"), "D": 0.48 * NS}
+    assert shared_corners(deck, shared, CORNER) == pytest.approx((0.2 * NS - half, 0.2 * NS + half))
+    shared["CLK"] = 0.1 * NS
+    assert shared_corners(deck, shared, CORNER) == ()
+
+
+def test_corners_added_at_their_own_level():
+    values = {"vclk": "pwl(0.000000e+00 0 1.000000e-09 0 2.000000e-09 1.08)",
+              "cload_q": "1.000000e-15"}
+    found = with_corners(values, (0.5e-9, 1.0e-9, 1.5e-9))
+    assert found["cload_q"] == values["cload_q"]
+    assert found["vclk"] == ("pwl(0.000000e+00 0 5.000000e-10 0 1.000000e-09 0 1.500000e-09 0.54 "
+                             "2.000000e-09 1.08)")
 
 
 # ------------------------------------------------------------------------------
@@ -228,19 +249,24 @@ def probe_waves(simulator, bench, check, offset):
     return check_waves(simulator, bench, check, 0.158 * NS, 0.158 * NS, offset, 1e-15)
 
 
-def test_resumed_probe_against_its_batch_run(tmp_path, flop):
+@pytest.mark.parametrize("kind, pin, edge, offsets", [
+    ("setup", "D", "rise", (0.40 * NS, 0.25 * NS)),
+    ("hold", "D", "fall", (-0.04 * NS, -0.091 * NS)),
+])
+def test_resumed_probe_equals_its_batch_run(tmp_path, flop, kind, pin, edge, offsets):
     ctx, bench = flop
-    check = {"kind": "setup", "pin": "D", "edge": "rise", "side": {}}
+    check = {"kind": kind, "pin": pin, "edge": edge, "side": {}}
     session = Simulator(tmp_path / "session", ctx.kit.spiceinit, ctx.corner, engine="session")
     batch = Simulator(tmp_path / "batch", ctx.kit.spiceinit, ctx.corner, engine="batch")
-    delays = {}
-    for offset in (0.40 * NS, 0.25 * NS):
-        for name, simulator in (("session", session), ("batch", batch)):
-            _, waves, marks = probe_waves(simulator, bench, check, offset)
-            delays[name] = bench.check_delays(waves, marks)
-        for output in delays["batch"]:
-            assert delays["session"][output] == pytest.approx(delays["batch"][output], abs=0.01 * PS)
-    assert session.session.paused is not None
+    for offset in offsets:
+        _, resumed, _ = probe_waves(session, bench, check, offset)
+        _, full, _ = probe_waves(batch, bench, check, offset)
+        assert session.session.paused is not None
+        assert len(resumed["time"]) == len(full["time"])
+
+        # The same time points; a corner written again after the pause rounds once more
+        assert np.max(np.abs(resumed["time"] - full["time"])) < 1e-21
+        assert all(np.max(np.abs(resumed[k] - full[k])) < 1e-9 for k in full if k != "time")
     session.close()
 
 

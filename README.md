@@ -31,6 +31,7 @@ The library times come from the builds that wrote the committed files, all at th
 | `python -m jigsaw gate CELL...` | writes the committed Liberty again without every table that has a recorded miss or a failed off-grid run, and prints each such table's row for `signoff/pending` |
 | `python -m jigsaw families CELL FAMILY...` | characterises delay families afresh, refined and gated as a full build does, puts their tables into the committed Liberty in place of every arc of the same pins and timing types, replaces their rows in the off-grid record and writes `reports/CELL_families.md`; the other tables and the criteria stay as they are |
 | `python -m jigsaw.pulse_history CELL...` | searches the pulse width of every asynchronous pin at the smallest and largest slews, 0.75, 3 and 30 ns after the clock that stores the state, and writes `reports/reset_pulse_history.md` |
+| `python -m jigsaw cost CELL` | runs a fixed list of entries (every constraint table of the CI sample of sg13g2_dfrbp_1 at its middle grid point, every point of its delay table, and one entry of every other deck kind of the six cells) once with the batch engine and once with the session engine, interleaved on the same workers, and writes `reports/cost.md` and its rows `reports/cost.csv`; `--precision` adds every constraint entry of the precision study's points of CELL at the nominal, corners and residual options, `--rows ROWS` writes the report from recorded rows; fails where an entry fails either way |
 | `python -m jigsaw precision CELL` | searches every constraint of the cell at the corners' slew pair, the residual's second point and a flat entry at five simulator settings, nominal and with every gate 9 nm longer, and writes `reports/boundary_precision.md`; `--again ROWS` runs only the searches without a value, `--rows ROWS` writes the report from recorded rows |
 | `python -m jigsaw corners CELL` (`make corners` runs it, both closest pairs and `corners-answer` on the six cells) | builds the cell's CD model and principal components, writes one netlist for the nominal point, every vertex, every face centre and, for the cells of `interior_cells`, the interior points, checks their recomputed coordinates, searches every constraint and the clock-to-output delays at each, checks every point against the worst vertex of its arc, and writes `reports/CELL_corners.md`, its rows, its plot and the `signoff/pending` line of each arc that its vertices do not bound to `build/reports/CELL_corners_pending.txt`; `--rows ROWS` writes the report from recorded rows; fails on a failed search, an arc without a value at some point, or a reported worst vertex that a point exceeds |
 | `python -m jigsaw corner-netlists CELL...` (`make corner-netlists`) | writes the netlist of every corner point of each cell, interior points included, and fails where a point's coordinates recomputed from its lengths lie more than 1e-6 from its label; runs no simulation |
@@ -54,7 +55,7 @@ The machine must provide the tools below. None is installed by the project, and 
 
 | Tool | Use |
 |---|---|
-| ngspice 45 | every simulation, one thread a run |
+| ngspice 45 and its shared library `libngspice.so` beside it | every simulation, one thread a run: `ngspice -b` in the batch engine, the library in the session engine |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty |
 | KLayout Python module under `$PYTHON_EXE` | gate positions from the kit's layout |
 | `signoff` | the project's sign-off of the written models |
@@ -83,6 +84,8 @@ The pushout search starts at the value that the solved neighbours predict (quadr
 The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
+
+Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked: the server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search share their sources up to the earliest point where the two ends of the deck's offset range part. The server runs that stretch once, holds the transient paused two largest steps before it, and every probe resumes from that state in a child of its own, with the solver's own history up to the pause. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. A delay deck of the flip-flop clock ends once every output holds its final level after the last input edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one; a command line longer than the library reads (1024 characters) loads the circuit afresh instead of altering it. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
 
 Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 

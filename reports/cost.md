@@ -1,6 +1,6 @@
 # Cost of a transient
 
-Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 6 workers in 16.8 minutes. Every figure below is recomputed from `reports/cost.csv`.
+Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 6 workers in 16.5 minutes. Every figure below is recomputed from `reports/cost.csv`.
 
 ## 1 Engines
 
@@ -12,25 +12,25 @@ The table below gives the mean CPU-seconds of ngspice and the mean transients of
 
 | Item | Count | Batch CPU-s | Session CPU-s | Ratio | Batch transients | Session transients |
 |---|---|---|---|---|---|---|
-| constraint entry | 10 | 10.65 | 3.73 | 0.350 | 9.0 | 9.0 |
-| delay point | 56 | 1.86 | 1.57 | 0.845 | 1.0 | 1.0 |
+| constraint entry | 10 | 9.33 | 3.97 | 0.426 | 9.0 | 9.0 |
+| delay point | 56 | 1.56 | 1.23 | 0.789 | 1.0 | 1.0 |
 
-The largest change of any value between the two ways is 300.0000 ps. The entries are listed below.
+The largest change of any value between the two ways is 131.3281 ps. The entries are listed below.
 
 | Kind | Cell | Entry | Slews ps | Batch CPU-s | Session CPU-s | Ratio | Transients | Change ps |
 |---|---|---|---|---|---|---|---|---|
-| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 9.32 | 3.77 | 0.405 | 7 / 7 | 0.0000 |
-| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 13.52 | 5.42 | 0.401 | 8 / 8 | 0.0000 |
-| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 104.23 | 88.03 | 0.845 | 56 / 56 | 0.0000 |
-| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 7.58 | 5.08 | 0.670 | 7 / 7 | 0.0000 |
-| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 6.15 | 3.65 | 0.593 | 4 / 4 | 0.0000 |
-| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 21.58 | 4.93 | 0.228 | 7 / 7 | 0.0000 |
-| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 31.65 | 6.83 | 0.216 | 33 / 33 | 0.0000 |
-| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 4.75 | 2.48 | 0.522 | 8 / 8 | 0.0000 |
-| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 2.39 | 1.36 | 0.569 | 4 / 4 | 0.0000 |
-| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 6.03 | 2.17 | 0.360 | 8 / 8 | 0.0000 |
-| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 3.52 | 1.57 | 0.446 | 4 / 4 | 0.0000 |
-| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.72 | 1.72 | 1.000 | 1 / 1 | 0.0000 |
+| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 6.28 | 3.42 | 0.545 | 7 / 7 | 0.0000 |
+| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 8.63 | 5.70 | 0.660 | 8 / 8 | 0.0000 |
+| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 87.10 | 68.72 | 0.789 | 56 / 56 | 0.0000 |
+| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 8.17 | 5.79 | 0.709 | 7 / 7 | 0.0000 |
+| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 4.96 | 2.06 | 0.415 | 4 / 4 | 0.0000 |
+| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 21.86 | 4.60 | 0.210 | 7 / 7 | 0.0000 |
+| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 27.08 | 9.47 | 0.350 | 33 / 33 | 0.0000 |
+| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 5.81 | 2.91 | 0.501 | 8 / 8 | 0.0000 |
+| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 2.33 | 1.05 | 0.451 | 4 / 4 | 0.0000 |
+| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 5.82 | 3.69 | 0.634 | 8 / 8 | 0.0000 |
+| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 2.36 | 1.03 | 0.436 | 4 / 4 | 0.0000 |
+| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.63 | 1.61 | 0.988 | 1 / 1 | 0.0000 |
 
 ## 3 Precision study entries
 
@@ -38,9 +38,9 @@ Every constraint entry of the precision study's points (the corners' slew pair, 
 
 | Options | Searches | Batch CPU-s | Session CPU-s | Ratio | Largest change ps | Failed |
 |---|---|---|---|---|---|---|
-| nominal | 27 | 511.4 | 187.7 | 0.367 | 300.0000 | 0 |
-| corners | 27 | 890.7 | 338.2 | 0.380 | 250.0000 | 4 |
-| residual | 27 | 2088.8 | 916.7 | 0.439 | 250.0000 | 0 |
+| nominal | 27 | 415.4 | 202.6 | 0.488 | 131.3281 | 0 |
+| corners | 27 | 813.3 | 442.8 | 0.544 | 69.6079 | 4 |
+| residual | 27 | 1862.1 | 1113.3 | 0.598 | 50.0000 | 0 |
 
 ## 4 Failed entries
 
