@@ -144,7 +144,7 @@ The plan was reviewed once before design work, by three readers who hunted ordin
    * - 29
      - An early stop on final levels ends every removal probe at once, because Q reaches its cleared level during the RESET_B pulse, so every probe would pass.
      - high
-     - A probe whose outputs must stay put stops only once an output leaves its band, armed as judging begins, and otherwise runs to its window's end. A probe whose outputs must change runs to its window's end, because the benchmark showed that a stop on final levels moves hold and pulse-width boundaries.
+     - A probe whose outputs must stay put stops only once an output leaves its band, armed as judging begins, and otherwise runs to its window's end. A probe whose outputs must change runs to its window's end, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again.
      - ``tests/test_session.py`` (end conditions just inside and past the band for both kinds, a passing removal probe that runs to its window's end, a failing one that stops) and ``python -m jigsaw cost sg13g2_dfrbp_1 --precision`` (``reports/cost.md``), which compares every deck kind of the six cells and every entry of the precision study at three kinds of options with batch runs.
    * - 31
      - CI took 56.5 minutes on 2 cores with the other cores busy and left no room for the next release's rechecks.

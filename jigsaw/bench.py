@@ -542,7 +542,7 @@ class FlopBench:
         An output that must stay put fails once it leaves its band, so that
         stop arms as judging begins. An output that must change runs to the
         window's end, because near the boundary of a hold or a pulse width it
-        can reach its final level and leave it again (reports/cost.md).
+        can reach its final level and leave it again.
         """
         if not marks.stays:
             return ()

@@ -116,23 +116,22 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
 
 
 def quiet_span(bench, check, constrained, related, load):
-    """(pause, end, corners) of a search, in seconds: every probe drives every pin alike up
-    to the last of the corners, the pause is the one before it, and no probe runs past the
-    end. None where that stretch is too short to share.
+    """(end, corners) of a search, in seconds: no probe runs past the end, and every probe
+    drives every pin alike up to the last of the corners, at which one of them may set a
+    breakpoint that its probe alone has. None where that stretch is too short to share.
 
     The two probes at the ends of the deck's offset range bound every other one.
-    The corners are those of every source before any pin parts; a stop on a time
-    that is already a breakpoint adds none, so a probe resumed at the pause keeps
-    exactly the time points of its own full run.
+    The corners are those that a source of both has, up to where the first pin
+    parts.
     """
     reach = bench.relaxed_offset(check, constrained, related)
     ends = (QUIET_NARROWEST, reach) if check["kind"] == "pulse" else (-reach, reach)
     decks = [bench.check_deck(check, constrained, related, offset, load, check.get("preceding", 0))[0]
              for offset in ends]
-    corners = shared_corners(decks[0], shared_until(*decks, bench.corner), bench.corner)
-    if len(corners) < 2 or corners[-2] < method()["simulation"]["quiet_min_ns"] * NS:
+    corners = shared_corners(*decks, shared_until(*decks, bench.corner), bench.corner)
+    if not corners or corners[-1] < method()["simulation"]["quiet_min_ns"] * NS:
         return None
-    return (corners[-2], max(deck.stop for deck in decks), corners)
+    return (max(deck.stop for deck in decks), corners)
 
 
 QUIET_NARROWEST = 0.01 * PS

@@ -358,18 +358,20 @@ def write_report(path, summary, rows_path):
         "as the committed builds did. The session engine keeps one server of the shared library "
         "`libngspice.so` a worker, loads a circuit once, changes only the sources and loads that "
         "differ from the last deck with `alter`, and runs every deck in a child forked from the "
-        "server. The probes of one constraint search share their sources up to a pause two largest "
-        "steps before the earliest point where the two ends of the deck's offset range part. The "
-        "server runs that stretch once and holds the transient there, and every probe resumes from "
-        "it in a child of its own. A probe whose outputs must stay put ends once an output leaves "
-        "its band, because its verdict is then decided. A delay deck ends once every output holds "
-        "its final level after the last input edge, and an output already there when the stop "
-        "arms makes the run go on to its stop time. A constraint probe whose outputs must change "
-        "runs to its window's end: with a stop on final levels, at commit e9ab40a, the precision "
-        "entries of this benchmark moved by up to 300 ps, because near the boundary of a hold or a "
-        "pulse width an output can reach its final level and leave it again. Each entry ran both "
-        "ways on the same worker, one after the other, the first way alternating from entry to "
-        "entry.",
+        "server. Every source of a constraint search gets a point of its own level at each time "
+        "where a waveform of the search's offset range has a corner before the two ends of the "
+        "range part, so every probe of the search steps alike up to the last such corner. The "
+        "first probe runs whole and shows how many time points come before that corner; the "
+        "server then runs its own transient for exactly that many points and holds it there, "
+        "and every later probe resumes from it in a child of its own. A probe whose outputs must "
+        "stay put ends once an output leaves its band, because its verdict is then decided. A "
+        "delay deck ends once every output holds its final level after the last input edge, and "
+        "an output already there when the stop arms makes the run go on to its stop time. A "
+        "constraint probe whose outputs must change runs to its window's end, because near the "
+        "boundary of a hold or a pulse width an output can reach its final level and leave it "
+        "again, so no earlier point decides its verdict. "
+        "Each entry ran both ways on the same worker, one after the other, the first way "
+        "alternating from entry to entry.",
         "",
         "## 2 Fixed list",
         "",

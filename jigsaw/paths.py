@@ -473,6 +473,8 @@ class PathDeck:
     template: str = "timed_path.sp"
     max_step: float | None = None
     options: object = None
+    stops: tuple = ()
+    quiet: tuple | None = None
 
     def render(self, corner):
         return render_deck(self, corner, instances="\n".join(self.instances))

@@ -514,12 +514,12 @@ def engine_section(engines):
     lines += [f"The entries above at the corners' slew pair, the residual's second point and the flat "
               f"entry ran once with the batch engine and once with the session engine, side by side, "
               f"in `{engines['run']['command']}` (rows in `{shown}`). The session engine runs the "
-              f"stretch that every probe of a search shares once, holds the transient paused two "
-              f"largest steps before the probes' sources part, and forks every probe from that state, "
-              f"so a probe keeps the solver's own history up to the pause. A probe whose outputs must "
-              f"stay put ends once an output leaves its band. The table below gives, for each kind of "
-              f"deck options, the searches, the CPU ratio of the two engines and the largest change of "
-              f"any value.", "",
+              f"stretch that every probe of a search shares once, up to the last time point before "
+              f"the search's last shared corner, holds the transient there and forks every probe from "
+              f"that state, so a probe keeps the time points and the solver's history of its own full "
+              f"run. A probe whose outputs must stay put ends once an output leaves its band. The "
+              f"table below gives, for each kind of deck options, the searches, the CPU ratio of the "
+              f"two engines and the largest change of any value.", "",
               "| Options | Searches | Ratio | Largest change (ps) | Without a value |",
               "|---|---|---|---|---|"]
     for kind in ("nominal", "corners", "residual"):
@@ -532,4 +532,9 @@ def engine_section(engines):
         largest = max((r.change for r in done), default=None)
         lines.append(f"| {kind} | {len(chosen)} | {ratio:.3f} | "
                      f"{'' if largest is None else f'{largest:.4f}'} | {len(chosen) - len(done)} |")
+    lines += ["", "A start from the stored node voltages through `.ic` was run once, outside the "
+              "project's commands, on one D setup probe of sg13g2_dfrbp_1 at 158 ps slews before the "
+              "session engine was built. It moved the clock-to-Q delay by 0.04 ps with the state "
+              "stored at 2.5 ns and by 0.19 ps at 3.2 ns, because the restart sets its own time "
+              "points, so it is not used."]
     return lines

@@ -171,7 +171,8 @@ class Stop:
 
 def shared_until(first, second, corner):
     """{pin: time up to which two decks drive it alike}, infinite where they always do;
-    every pin at zero where their loads or pins differ."""
+    every pin at zero where their loads or pins differ. Levels are compared to the
+    precision that a PWL point is written with."""
     if first.loads != second.loads or set(first.drives) != set(second.drives):
         return {pin: 0.0 for pin in first.drives}
     shared = {}
@@ -180,17 +181,21 @@ def shared_until(first, second, corner):
         times = np.union1d(a[:, 0], b[:, 0])
         level_a = np.interp(times, a[:, 0], a[:, 1])
         level_b = np.interp(times, b[:, 0], b[:, 1])
-        differ = np.nonzero(np.abs(level_a - level_b) > 1e-9 * corner.vdd)[0]
+        differ = np.nonzero(np.abs(level_a - level_b) > 1e-5 * corner.vdd)[0]
         shared[pin] = float("inf") if not differ.size else \
             float(times[differ[0] - 1]) if differ[0] > 0 else 0.0
     return shared
 
 
-def shared_corners(deck, shared, corner):
-    """Every source's corner times before the first pin parts, in order."""
+def shared_corners(first, second, shared, corner):
+    """The corner times, in order, that a source of both decks has, up to the time at
+    which the first pin parts."""
     parting = min(shared.values(), default=0.0)
-    return tuple(sorted({float(time) for drive in deck.drives.values()
-                         for time in _points(drive, corner)[:, 0] if 0 < time < parting}))
+    found = set()
+    for pin in first.drives:
+        a, b = (_points(deck.drives[pin], corner)[:, 0] for deck in (first, second))
+        found |= {float(time) for time in np.intersect1d(a, b) if 0 < time <= parting}
+    return tuple(sorted(found))
 
 
 def _points(drive, corner):
@@ -332,11 +337,11 @@ class Session:
 
     A deck whose circuit matches the loaded one changes only its sources and
     loads with alter. Each run goes in a child forked from the server, so the
-    server keeps its circuit as loaded. A deck with a quiet span first runs
-    the server itself to the pause and holds it there, and every later deck
-    that shares its sources up to the pause resumes from that state in a
-    child of its own. A run that fails in any way ends the server, so the next
-    deck starts afresh.
+    server keeps its circuit as loaded. After the first deck of a search with a
+    quiet span, the server runs its own transient up to the search's last
+    shared corner and holds it there, and every later deck of the search
+    resumes from that state in a child of its own. A run that fails in any way
+    ends the server, so the next deck starts afresh.
     """
 
     def __init__(self, folder, corner):
@@ -441,7 +446,7 @@ class Session:
         raw_path = self.folder / "deck.raw"
         raw_path.unlink(missing_ok=True)
         circuit, shape, written = split_circuit(text)
-        values = written if deck.quiet is None else with_corners(written, deck.quiet[2])
+        values = written if deck.quiet is None else with_corners(written, deck.quiet[1])
         limit_runs = method()["simulation"]["session_runs"]
         if self.process is None or shape != self.circuit or self.runs >= limit_runs or \
                 any(len(line) > COMMAND_LIMIT for line in self._alters(values)):
@@ -452,22 +457,21 @@ class Session:
 
         step = f"{deck_step(deck):.4e}"
         write = f"write deck.raw {' '.join(deck.vectors)}"
-        if len(write) > COMMAND_LIMIT:
-            raise SimulationError(f"{deck.title}: its write command is longer than the shared "
-                                  f"library reads")
         stops = [line for stop in deck.stops for line in stop.lines()]
+        key = None
         if deck.quiet is not None:
-            pause, end, _ = deck.quiet
-            key = (shape, pause, end, step, _before(values, pause))
-            if self.paused != key:
-                self._pause(deck, values, pause, end, step)
-                self.paused = key
+            end, corners = deck.quiet
+            key = (shape, end, step, corners, _before(values, corners[-1]))
+        if key is not None and key == self.paused:
             if deck.stop < end * (1 - 1e-9):
                 stops.append(f"stop when time > {deck.stop:.9e}")
             commands = self._alters(values) + ["delete all"] + stops + ["resume", write]
         else:
+            stop = end if key is not None else deck.stop
             commands = self._alters(values) + ["destroy all", "delete all"] + stops + \
-                [f"tran {step} {deck.stop:.6e} 0 {step}", write]
+                [f"tran {step} {stop:.6e} 0 {step}", write]
+            if key is not None and deck.stop < end * (1 - 1e-9):
+                commands.insert(-2, f"stop when time > {deck.stop:.9e}")
         settle = [s for s in deck.stops if s.kind == "settle"]
         payload = {"op": "probe", "commands": commands, "raw": str(raw_path), "write": write,
                    "stop": deck.stop}
@@ -490,6 +494,14 @@ class Session:
             log = STOP_LINES.sub("", log)
         waves = checked_waves(deck, log, raw_path, stopped)
         _check_sources(deck, waves, self.corner)
+
+        # The first deck of a search shows how many time points come before the last
+        # shared corner; the server runs exactly that many and holds there
+        if key is not None and key != self.paused:
+            count = int(np.count_nonzero(waves["time"] < corners[-1]))
+            if count > 1 and waves["time"][-1] >= corners[-1]:
+                self._pause(deck, values, count, end, step)
+                self.paused = key
         return _cut(waves, deck.stop)
 
     def _alters(self, values):
@@ -497,17 +509,18 @@ class Session:
         return [alter_line(name, value) for name, value in values.items()
                 if self.values.get(name) != value]
 
-    def _pause(self, deck, values, pause, end, step):
-        """Run the server's own transient to the pause and hold it there."""
-        commands = self._alters(values) + ["destroy all", "delete all",
-                                           f"stop when time > {pause:.6e}",
+    def _pause(self, deck, values, count, end, step):
+        """Run the server's own transient for count time points and hold it there.
+
+        A stop on the count adds no breakpoint, where a stop on a time would."""
+        commands = self._alters(values) + ["destroy all", "delete all", f"stop after {count}",
                                            f"tran {step} {end:.6e} 0 {step}"]
         self.paused = None
         answer = self.request({"op": "run", "commands": commands}, watchdog(deck), deck.title)
         self.values = dict(values)
         log = answer["log"]
         if not STOP_MET.search(log):
-            raise SimulationError(f"{deck.title}: the transient did not pause at {pause:.4g} s"
+            raise SimulationError(f"{deck.title}: the transient did not pause after {count} points"
                                   f"\n{_tail(log)}")
         _check_log(STOP_LINES.sub("", log), deck.title)
 

@@ -151,13 +151,30 @@ def test_shared_until_zero_where_loads_differ():
     assert set(shared_until(flop_deck(), other, CORNER).values()) == {0.0}
 
 
-def test_shared_corners_before_the_first_pin_parts():
-    deck = moved(flop_deck(), 0.5 * NS)
+def test_shared_corners_up_to_the_first_parting():
+    early, late = moved(flop_deck(), 0.5 * NS), moved(flop_deck(), 0.7 * NS)
     half = 20 * PS / CORNER.span / 2
-    shared = {"CLK": float("inf"), "RESET_B": float("inf"), "D": 0.48 * NS}
-    assert shared_corners(deck, shared, CORNER) == pytest.approx((0.2 * NS - half, 0.2 * NS + half))
+    shared = shared_until(early, late, CORNER)
+    for first, second in ((early, late), (late, early)):
+        # RESET_B's ramp; D's earlier ramp start lies on the parting, but only one deck has it
+        assert shared_corners(first, second, shared, CORNER) == \
+            pytest.approx((0.2 * NS - half, 0.2 * NS + half))
     shared["CLK"] = 0.1 * NS
-    assert shared_corners(deck, shared, CORNER) == ()
+    assert shared_corners(early, late, shared, CORNER) == ()
+
+
+def test_corner_on_the_parting_that_both_decks_have():
+    short, wide = (Drive(1).to(1.0 * NS, 0, 60 * PS).to(1.0 * NS + width, 1, 60 * PS)
+                   for width in (0.01 * PS, 0.2 * NS))
+    decks = []
+    for drive in (short, wide):
+        deck = flop_deck()
+        deck.drives["RESET_B"] = drive
+        decks.append(deck)
+    start = 1.0 * NS - 60 * PS / CORNER.span / 2
+    found = shared_corners(*decks, shared_until(*decks, CORNER), CORNER)
+    assert any(abs(time - start) < 1e-15 for time in found)
+    assert max(found) < 1.0 * NS
 
 
 def test_corners_added_at_their_own_level():

@@ -85,7 +85,7 @@ The history of the clear pin moves its checks by about 4 ps (section 3 of `repor
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
-Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked: the server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search share their sources up to the earliest point where the two ends of the deck's offset range part. The server runs that stretch once, holds the transient paused two largest steps before it, and every probe resumes from that state in a child of its own, with the solver's own history up to the pause. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. A delay deck of the flip-flop clock ends once every output holds its final level after the last input edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one; a command line longer than the library reads (1024 characters) loads the circuit afresh instead of altering it. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
+Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. The server runs that stretch once and holds it paused at a corner of the waveforms, and every probe resumes from that state in a child of its own. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so before the pause every source is given a point at every corner of the others; the pause then adds no time point, and each probe keeps exactly the time points of its own full run. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
 
 Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 

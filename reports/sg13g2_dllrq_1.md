@@ -2,7 +2,7 @@
 
 Made by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` on vm with 2 cores. It took 207.7 minutes and 14955 transients.
 
-The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.67 % over 612 entries (bound 25 %). An entry is one of its own index points inside the kit's range. Each of its 6 tables written with a when where the kit writes none is compared with the kit's table of the same pins and timing type. The figure was taken again from `liberty/slow_1p08V_125C/sg13g2_dllrq_1.lib` by `python -m jigsaw.compare sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_slgcp_1`, which runs no simulation.
+The median error of its delay and slew tables against the kit's slow_1p08V_125C tables is 1.67 % over 612 entries (bound 25 %). An entry is one of its own index points inside the kit's range. Each of its 6 tables written with a when where the kit writes none is compared with the kit's table of the same pins and timing type. The figure is read from `liberty/slow_1p08V_125C/sg13g2_dllrq_1.lib` with no simulation.
 
 ## 1 Tables
 
