@@ -12,7 +12,7 @@ from pathlib import Path
 
 from jigsaw import ROOT
 from jigsaw.characterise import Recipe, constraint_task, families
-from jigsaw.config import options as deck_options
+from jigsaw.config import method, options as deck_options
 from jigsaw.grid import Grid
 from jigsaw.liberty import read_tables
 from jigsaw.residual.sensitivity import twice_task
@@ -363,7 +363,11 @@ def write_report(path, summary, rows_path):
         "range part, so every probe of the search steps alike up to the last such corner. The "
         "first probe runs whole and shows how many time points come before that corner; the "
         "server then runs its own transient for exactly that many points and holds it there, "
-        "and every later probe resumes from it in a child of its own. A probe whose outputs must "
+        "a point that ngspice placed a rounding error short of the corner counting as the "
+        "corner, and every later probe resumes from it in a child of its own. A deck that the "
+        "session stops on a time step too small runs once more as the batch engine runs it. "
+        f"Both ways round every probe's offset to the same {method()['constraint']['offset_grid_fs']:g} "
+        "fs grid. A probe whose outputs must "
         "stay put ends once an output leaves its band, because its verdict is then decided. A "
         "delay deck ends once every output holds its final level after the last input edge, and "
         "an output already there when the stop arms makes the run go on to its stop time. A "

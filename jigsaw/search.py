@@ -5,9 +5,10 @@
 import math
 from dataclasses import dataclass, field
 
-from jigsaw.config import accuracy, method
+from jigsaw.config import ConfigError, accuracy, method
 
 PS = 1e-12
+FS = 1e-15
 
 # The margin from the pass-fail boundary within which the delay follows the logarithmic law
 LAW_MARGIN_PS = 10.0
@@ -88,6 +89,11 @@ class Start:
 
 def limits():
     settings, bounds = method()["constraint"], accuracy()["constraints"]
+    grid = settings.get("offset_grid_fs")
+    if not isinstance(grid, (int, float)) or isinstance(grid, bool) or \
+            not 0 < grid <= bounds["resolution_ps"] * 1e3 / 10:
+        raise ConfigError(f"spec/method.toml [constraint] offset_grid_fs is {grid!r}; it must be "
+                          f"above zero and at most a tenth of the resolution")
     return {
         "resolution": bounds["resolution_ps"] * PS,
         "max_transients": bounds["max_transients"],
@@ -96,6 +102,7 @@ def limits():
         "pass_fail_step": settings["pass_fail_step_ps"] * PS,
         "pass_fail_widen": settings["pass_fail_widen_factor"],
         "aim_past": settings["aim_past_share"] * bounds["resolution_ps"] * PS,
+        "grid": settings["offset_grid_fs"] * FS,
     }
 
 
@@ -148,6 +155,8 @@ class Criterion:
     With a target, a secant step (Illinois) is taken only between two probes
     that both carry a delay, and near a failing probe the step follows the
     logarithmic rise of the delay; every step is clamped inside the bracket.
+    Every probe lies on the offset grid, and bracket widths are counted in
+    its steps.
     """
 
     def __init__(self, run, probes, settings, passes, target=None, slope=None, tau=None):
@@ -176,7 +185,7 @@ class Criterion:
             raise SearchError(f"search stopped on the count of {self.settings['max_transients']} "
                               f"transients")
         self.count += 1
-        found = self.run(offset)
+        found = self.run(on_grid(offset, self.settings["grid"]))
         ratio = found.pushout_ratio
         if found.passed and ratio is not None and not math.isfinite(ratio):
             raise SearchError(f"the probe at {offset / PS:.3f} ps gave a delay ratio of {ratio}")
@@ -203,7 +212,8 @@ class Criterion:
         widen = self.settings["widen" if self.target is not None else "pass_fail_widen"]
         while True:
             low, high = self.ends()
-            if low is not None and high is not None and high.offset - low.offset <= resolution:
+            if low is not None and high is not None and self.steps(high.offset - low.offset) <= \
+                    self.steps(resolution):
                 return high.offset
 
             # Open bracket, widened up to the transient count
@@ -218,7 +228,8 @@ class Criterion:
 
             # Without a delay to follow, step out from the guess, doubling, before
             # halving a wide bracket, so that the bracket found is a step wide
-            if self.target is None and anchored and high.offset - low.offset > step:
+            if self.target is None and anchored and \
+                    self.steps(high.offset - low.offset) > self.steps(step):
                 last = self.probes[-1]
                 offset = last.offset + (-step if self.passes(last) else step)
                 self.probe(_inside(offset, low.offset, high.offset, resolution))
@@ -285,7 +296,7 @@ class Criterion:
         # A pass-fail law that puts the boundary against the failing end of a wide bracket
         # has lost the curve; halving gains more than probing just past that end
         if (self.target is None and estimate is not None and estimate - low.offset < 2 * resolution
-                and high.offset - low.offset > 4 * resolution):
+                and self.steps(high.offset - low.offset) > self.steps(4 * resolution)):
             estimate = None
         if estimate is None:
             return 0.5 * (low.offset + high.offset)
@@ -295,6 +306,10 @@ class Criterion:
             nearer_high = high.offset - estimate < estimate - low.offset
             estimate += -self.settings["aim_past"] if nearer_high else self.settings["aim_past"]
         return _inside(estimate, low.offset, high.offset, resolution)
+
+    def steps(self, span):
+        """A span in whole steps of the offset grid."""
+        return round(span / self.settings["grid"])
 
     def pushed(self, probes):
         """True where a delay of the probes stands out of the solver's noise: half the
@@ -353,6 +368,16 @@ class Criterion:
         slope = (r1 - r2) / math.log(x2 / x1)
         level = r1 + slope * math.log(x1)
         return low.offset + math.exp((level - self.target) / slope)
+
+
+def on_grid(offset, grid):
+    """The offset at the nearest point of the grid.
+
+    Two engines whose delays differ in the last bits give estimates that
+    differ by about 1e-22 s; on the grid they give one probe, and a bracket
+    of probes one resolution apart closes in both.
+    """
+    return round(offset / grid) * grid
 
 
 def _ratio(probe):

@@ -26,6 +26,11 @@ TEMPLATES = Path(__file__).resolve().parent / "spice"
 ERROR_PATTERN = re.compile(
     r"^\s*error|\berror:|fatal|timestep too small|singular matrix|could not find|unknown model|"
     r"no such (file|vector)|simulation interrupted", re.IGNORECASE | re.MULTILINE)
+TIME_STEP = re.compile(r"timestep too small", re.IGNORECASE)
+
+# A time point within this share of the largest step of a breakpoint is the breakpoint
+# itself: ngspice places no point nearer to one than 5e-5 of the largest step
+AT_CORNER = 1e-6
 
 
 class SimulationError(RuntimeError):
@@ -218,8 +223,10 @@ class Simulator:
     """Runs decks one at a time in its own folder and counts transients.
 
     The session engine keeps one ngspice process with the circuit loaded
-    and changes only the sources and loads that differ from the last deck.
-    The batch engine starts ngspice once a deck, as the committed builds did.
+    and changes only the sources and loads that differ from the last deck;
+    a deck that it stops on a time step too small runs once more as the
+    batch engine runs it. The batch engine starts ngspice once a deck, as
+    the committed builds did.
     """
 
     def __init__(self, folder, spiceinit, corner, engine=None):
@@ -244,11 +251,19 @@ class Simulator:
         before = self.session.cpu()
         try:
             return self.session.run(deck)
-        except SimulationError:
+        except SimulationError as error:
             self.session.close()
-            raise
+            if not TIME_STEP.search(str(error)):
+                raise
         finally:
             self.cpu_seconds += self.session.cpu() - before
+
+        # The corner points that a session gives every source change which breakpoint
+        # ngspice looks ahead to, and so its time steps; a step that lands a rounding error
+        # short of a ramp's corner in the session may not in the deck as written, which
+        # runs once more by itself and counts as a transient of its own
+        self.transients += 1
+        return self._batch(deck)
 
     def close(self):
         if self.session is not None:
@@ -496,9 +511,11 @@ class Session:
         _check_sources(deck, waves, self.corner)
 
         # The first deck of a search shows how many time points come before the last
-        # shared corner; the server runs exactly that many and holds there
+        # shared corner; the server runs exactly that many and holds there. The point
+        # that ngspice places on a corner may lie a rounding error short of it, and a
+        # pause there would keep the next breakpoint of the first deck's own waveforms
         if key is not None and key != self.paused:
-            count = int(np.count_nonzero(waves["time"] < corners[-1]))
+            count = int(np.count_nonzero(waves["time"] < corners[-1] - AT_CORNER * deck_step(deck)))
             if count > 1 and waves["time"][-1] >= corners[-1]:
                 self._pause(deck, values, count, end, step)
                 self.paused = key

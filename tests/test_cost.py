@@ -126,4 +126,9 @@ def test_committed_constraint_entry_within_target():
     summary = summarise(*read_rows(ROWS))
     assert summary["constraint"]["ratio"] <= 0.6
     assert summary["change"] is not None and summary["change"] <= 0.05
+
+
+def test_committed_cost_entries_all_ran():
+    """Every entry ran both ways, so that its change is known."""
+    summary = summarise(*read_rows(ROWS))
     assert not summary["failed"]

@@ -7,7 +7,9 @@ import math
 import pytest
 
 from jigsaw.bench import Probe
-from jigsaw.search import SearchError, SearchResult, Start, limits, search
+from jigsaw import search as search_module
+from jigsaw.config import ConfigError
+from jigsaw.search import Criterion, SearchError, SearchResult, Start, limits, on_grid, search
 
 PS         = 1e-12
 RESOLUTION = 1e-13
@@ -307,3 +309,96 @@ def test_margin_law_with_tau_six_times_too_small_converges():
         stopped = str(error)
     assert result is not None, f"the search stopped: {stopped}"
     assert flop.boundary < result.pass_fail <= flop.boundary + RESOLUTION
+
+
+# ------------------------------------------------------------------------------
+# Offset grid
+# ------------------------------------------------------------------------------
+
+FS = 1e-15
+
+
+class LastBits:
+    """The flop's delays scaled by 1 + scale, as a second engine's differ in their last bits."""
+
+    def __init__(self, flop, scale):
+        self.flop, self.scale = flop, scale
+
+    def __call__(self, offset):
+        found = self.flop(offset)
+        if found.delay is None:
+            return found
+        return Probe(found.offset, found.passed, found.delay * (1 + self.scale), found.relaxed)
+
+
+@pytest.mark.parametrize("scale", [1e-13, -1e-13])
+@pytest.mark.parametrize("boundary_ps", [-319.1, -12.0, 40.0, 301.23])
+def test_delays_differing_in_their_last_bits_give_the_same_probes(scale, boundary_ps):
+    """Two engines' delays differ by about 1e-22 s: the searches run the same probes
+    and find the same values, with the law steps and the pushout's secant steps that
+    take their offsets from the delays."""
+    found = []
+    for noise in (0.0, scale):
+        flop = Regenerating(boundary_ps * PS, 0.12 * RELAXED, 1.5)
+        start = Start(flop.pushout + 1.3 * PS, flop.boundary + 1.7 * PS, 0.5 * PS, None, 0.12 * RELAXED)
+        result = search(LastBits(flop, noise), start)
+        found.append((flop.offsets, result.pass_fail, result.pushout))
+    assert found[0] == found[1]
+    assert all(on_grid(offset, FS) == offset for offset in found[0][0])
+
+
+def test_offsets_go_to_the_nearest_grid_point():
+    assert on_grid(1.4999 * FS, FS) == on_grid(1.0 * FS, FS)
+    assert on_grid(1.5001 * FS, FS) == on_grid(2.0 * FS, FS)
+    assert on_grid(-1.4999 * FS, FS) == on_grid(-1.0 * FS, FS)
+    assert on_grid(-1.5001 * FS, FS) == on_grid(-2.0 * FS, FS)
+    assert on_grid(-319.0029511662857 * PS, FS) == pytest.approx(-319.003 * PS, abs=1e-24)
+
+
+def bracket(low, high):
+    """A pass-fail criterion whose probes so far fail at low and pass at high."""
+    ran = []
+
+    def run(offset):
+        ran.append(offset)
+        return Probe(offset, offset >= high, RELAXED, RELAXED)
+
+    probes = [Probe(low, False, None, RELAXED), Probe(high, True, RELAXED, RELAXED)]
+    return Criterion(run, probes, limits(), lambda p: p.passed), ran
+
+
+def test_bracket_one_resolution_wide_closes_whatever_its_last_bits():
+    """-319.103 ps and -319.003 ps, as the search placed them, lie 1e-13 s apart give or
+    take a bit; the bracket closes either way, with no probe."""
+    low = -301.47095116628573 * PS - 17.632 * PS
+    high = low + 0.1 * PS
+    for width in (high - low, RESOLUTION * (1 + 1e-12), RESOLUTION * (1 - 1e-12)):
+        criterion, ran = bracket(low, low + width)
+        assert criterion.find(None, 0.2 * PS) == low + width
+        assert ran == []
+
+
+def test_bracket_one_grid_step_past_the_resolution_probes_again():
+    low = -319.103 * PS
+    criterion, ran = bracket(low, low + RESOLUTION + FS)
+    criterion.find(None, 0.2 * PS)
+    assert len(ran) == 1
+
+
+@pytest.mark.parametrize("grid", [0.0, -1.0, 10.001, "1", True, None])
+def test_garbled_or_missing_offset_grid_fails(monkeypatch, grid):
+    settings = {**search_module.method(), "constraint": dict(search_module.method()["constraint"])}
+    if grid is None:
+        del settings["constraint"]["offset_grid_fs"]
+    else:
+        settings["constraint"]["offset_grid_fs"] = grid
+    monkeypatch.setattr(search_module, "method", lambda: settings)
+    with pytest.raises(ConfigError, match="offset_grid_fs"):
+        limits()
+
+
+def test_offset_grid_of_a_tenth_of_the_resolution_is_allowed(monkeypatch):
+    settings = {**search_module.method(), "constraint": dict(search_module.method()["constraint"])}
+    settings["constraint"]["offset_grid_fs"] = 10.0
+    monkeypatch.setattr(search_module, "method", lambda: settings)
+    assert limits()["grid"] == pytest.approx(10 * FS)

@@ -238,6 +238,56 @@ def test_ended_server_fails_the_run_and_the_next_is_fresh(tmp_path):
     session.close()
 
 
+def test_time_step_stop_in_the_session_runs_the_deck_as_written(tmp_path, monkeypatch):
+    """A session run that stops on a time step too small gives the batch run of its deck,
+    counted as a second transient, and the next deck starts a fresh server."""
+    batch = engine(tmp_path / "batch", "batch").run(flop_deck())
+    session = engine(tmp_path / "session", "session")
+    session.run(flop_deck())
+    server = session.session.process.pid
+    run = jigsaw.sim.Session.run
+
+    def stopped(self, deck):
+        raise SimulationError(f"{deck.title}: ngspice log holds 'Timestep too small'")
+
+    monkeypatch.setattr(jigsaw.sim.Session, "run", stopped)
+    assert same(session.run(flop_deck()), batch)
+    assert session.transients == 3
+    monkeypatch.setattr(jigsaw.sim.Session, "run", run)
+    session.run(flop_deck())
+    assert session.session.process.pid != server
+    session.close()
+
+
+def test_time_step_stop_in_both_engines_fails(tmp_path, monkeypatch):
+    session = engine(tmp_path, "session")
+
+    def stopped(self, deck):
+        raise SimulationError(f"{deck.title}: ngspice log holds 'Timestep too small'")
+
+    def batch_stopped(self, deck):
+        raise SimulationError(f"{deck.title}: batch: ngspice log holds 'Timestep too small'")
+
+    monkeypatch.setattr(jigsaw.sim.Session, "run", stopped)
+    monkeypatch.setattr(jigsaw.sim.Simulator, "_batch", batch_stopped)
+    with pytest.raises(SimulationError, match="batch: ngspice log holds 'Timestep too small'"):
+        session.run(flop_deck())
+    assert session.transients == 2
+
+
+def test_other_session_failure_is_not_run_again(tmp_path, monkeypatch):
+    session = engine(tmp_path, "session")
+
+    def failed(self, deck):
+        raise SimulationError(f"{deck.title}: ngspice log holds 'singular matrix'")
+
+    monkeypatch.setattr(jigsaw.sim.Session, "run", failed)
+    monkeypatch.setattr(jigsaw.sim.Simulator, "_batch", lambda self, deck: pytest.fail("ran again"))
+    with pytest.raises(SimulationError, match="singular matrix"):
+        session.run(flop_deck())
+    assert session.transients == 1
+
+
 def test_unknown_engine_fails(tmp_path):
     with pytest.raises(SimulationError, match="no simulation engine"):
         Simulator(tmp_path, SPICEINIT, CORNER, engine="nokit")
@@ -269,10 +319,13 @@ def probe_waves(simulator, bench, check, offset):
 @pytest.mark.parametrize("kind, pin, edge, offsets", [
     ("setup", "D", "rise", (0.40 * NS, 0.25 * NS)),
     ("hold", "D", "fall", (-0.04 * NS, -0.091 * NS)),
+    # The wide clock pulse pauses the server, and the narrow one's peak is a corner that
+    # only its own waveform has, right after the pause
+    ("pulse", "CLK", "rise", (1.2633 * NS, 0.222395 * NS)),
 ])
 def test_resumed_probe_equals_its_batch_run(tmp_path, flop, kind, pin, edge, offsets):
     ctx, bench = flop
-    check = {"kind": kind, "pin": pin, "edge": edge, "side": {}}
+    check = {"kind": kind, "pin": pin, "edge": edge, "side": {}, "level": 1}
     session = Simulator(tmp_path / "session", ctx.kit.spiceinit, ctx.corner, engine="session")
     batch = Simulator(tmp_path / "batch", ctx.kit.spiceinit, ctx.corner, engine="batch")
     for offset in offsets:

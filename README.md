@@ -79,13 +79,13 @@ The scan flip-flop's scan select moves the next state up or down as the two data
 
 Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 13 an axis, into the intervals that miss most first over both axes. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, not a kink, and the family fails with that cause instead of spending its points there (`tests/test_grid.py`). Halvings count only from an interval no wider than its low end, because slew and load tables curve most near zero, and a wide interval halved towards its low end keeps most of its error while smooth: the first `python -m jigsaw library` of five cells with the rule named steps in 14 constraint families, all in the 158 to 2507 ps interval of the start grid, whose errors held or rose over two halvings towards 746 ps. An edge or gated-clock arc carries the delay of its slowest side state with that state's slew, and each table of a conditional arc, its unseen points included, is run in the state that its `when` names (`tests/test_conditional.py`). Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
 
-The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value.
+The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value. Every probe's offset is rounded to a 1 fs grid (`offset_grid_fs` in `spec/method.toml`) and a bracket is counted in its steps. Two engines' delays differ in their last bits, and without the grid a bracket of two probes 0.1 ps apart closed in one engine and took one probe more in the other, because the two offsets' difference lay a bit above or below 1e-13 s.
 
 The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
-Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. The server runs that stretch once and holds it paused at a corner of the waveforms, and every probe resumes from that state in a child of its own. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so before the pause every source is given a point at every corner of the others; the pause then adds no time point, and each probe keeps exactly the time points of its own full run. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
+Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so every source is given a point of its own level at every corner of the others before that point, and every probe of the search then steps alike up to the last such corner. The search's first probe runs whole and shows how many time points come before that corner. The server then runs its own transient for exactly that many points (`stop after`, which adds no breakpoint, where a stop on a time would) and holds it there. ngspice may place the point on a corner a rounding error short of it, and such a point counts as the corner: a pause on the corner itself would keep the next breakpoint of the first probe's waveform, and a narrower clock pulse would then miss its own peak. Every later probe resumes from the paused state in a child of its own, so each probe keeps exactly the time points that it has when the session runs it whole. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The corner points change which breakpoint ngspice looks ahead to, so a session run can stop on a time step too small where the deck as written does not; such a deck runs once more as the batch engine runs it, and that run counts as a transient of its own. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
 
 Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 
