@@ -515,9 +515,12 @@ def engine_section(engines):
               f"entry ran once with the batch engine and once with the session engine, side by side, "
               f"in `{engines['run']['command']}` (rows in `{shown}`). The session engine runs the "
               f"stretch that every probe of a search shares once, up to the last time point before "
-              f"the search's last shared corner, holds the transient there and forks every probe from "
-              f"that state, so a probe keeps the time points and the solver's history of its own full "
-              f"run. A probe whose outputs must stay put ends once an output leaves its band. The "
+              f"the search's last shared corner (a point that ngspice placed a rounding error short "
+              f"of the corner counts as the corner), holds the transient there and forks every probe "
+              f"from that state, so a probe keeps the time points and the solver's history of its own "
+              f"full run. A probe whose outputs must stay put ends once an output leaves its band, "
+              f"and a deck that the session stops on a time step too small runs once more as the "
+              f"batch engine runs it. Both engines round every probe's offset to one grid. The "
               f"table below gives, for each kind of deck options, the searches, the CPU ratio of the "
               f"two engines and the largest change of any value.", "",
               "| Options | Searches | Ratio | Largest change (ps) | Without a value |",

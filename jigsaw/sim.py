@@ -28,8 +28,9 @@ ERROR_PATTERN = re.compile(
     r"no such (file|vector)|simulation interrupted", re.IGNORECASE | re.MULTILINE)
 TIME_STEP = re.compile(r"timestep too small", re.IGNORECASE)
 
-# A time point within this share of the largest step of a breakpoint is the breakpoint
-# itself: ngspice places no point nearer to one than 5e-5 of the largest step
+# A time point within this share of the largest step short of a corner is taken as the
+# corner itself: ngspice stepped onto the corner 3.405e-09 s of a clock pulse deck at
+# 3.4049999999999997e-09 s, one rounding error short
 AT_CORNER = 1e-6
 
 
@@ -515,7 +516,7 @@ class Session:
         # that ngspice places on a corner may lie a rounding error short of it, and a
         # pause there would keep the next breakpoint of the first deck's own waveforms
         if key is not None and key != self.paused:
-            count = int(np.count_nonzero(waves["time"] < corners[-1] - AT_CORNER * deck_step(deck)))
+            count = points_before(waves["time"], corners[-1], deck_step(deck))
             if count > 1 and waves["time"][-1] >= corners[-1]:
                 self._pause(deck, values, count, end, step)
                 self.paused = key
@@ -540,6 +541,12 @@ class Session:
             raise SimulationError(f"{deck.title}: the transient did not pause after {count} points"
                                   f"\n{_tail(log)}")
         _check_log(STOP_LINES.sub("", log), deck.title)
+
+
+def points_before(times, corner, step):
+    """How many time points come before the corner, one within AT_CORNER of the largest
+    step short of it counting as the corner."""
+    return int(np.count_nonzero(np.asarray(times) < corner - AT_CORNER * step))
 
 
 def with_corners(values, times):

@@ -12,8 +12,8 @@ import pytest
 
 import jigsaw.sim
 from jigsaw import ROOT
-from jigsaw.sim import (Deck, Drive, SimulationError, Simulator, Stop, shared_corners, shared_until,
-                        with_corners)
+from jigsaw.sim import (AT_CORNER, Deck, Drive, SimulationError, Simulator, Stop, points_before,
+                        shared_corners, shared_until, with_corners)
 
 sys.path.insert(0, str(Path(__file__).parent))
 from test_sim import CORNER, NETLIST, PORTS, SPICEINIT, flop_deck  # noqa: E402
@@ -175,6 +175,14 @@ def test_corner_on_the_parting_that_both_decks_have():
     found = shared_corners(*decks, shared_until(*decks, CORNER), CORNER)
     assert any(abs(time - start) < 1e-15 for time in found)
     assert max(found) < 1.0 * NS
+
+
+def test_point_a_rounding_error_short_of_the_corner_is_the_corner():
+    step, corner = 2 * PS, 3.405e-9
+    assert points_before([0.0, 3.4e-9, 3.4049999999999997e-9, 3.4055e-9], corner, step) == 2
+    assert points_before([0.0, 3.4e-9, corner - 0.9 * AT_CORNER * step], corner, step) == 2
+    assert points_before([0.0, 3.4e-9, corner - 1.1 * AT_CORNER * step], corner, step) == 3
+    assert points_before([0.0, corner], corner, step) == 1
 
 
 def test_corners_added_at_their_own_level():

@@ -356,11 +356,11 @@ The table below gives the CI steps that run these decks, with their transients f
 
 | Step | Deck kind | Transients | Minutes at the present setting | Minutes at the chosen setting |
 |---|---|---|---|---|
-| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1359 | 5.9 | 10.0 |
-| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 301 | 1.3 | 2.2 |
+| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1431 | 6.2 | 10.6 |
+| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 419 | 1.8 | 3.1 |
 | corners of sg13g2_dfrbp_1 at one arc and the slew pair | corners | 450 | 1.9 | 6.5 |
 | Monte Carlo and sensitivity decks at the nominal vertex | residual | 400 | 1.7 | 11.9 |
-| total | | | 10.8 | 30.6 |
+| total | | | 11.6 | 32.0 |
 
 ## 7 Searches without a value
 
@@ -377,3 +377,15 @@ These searches gave no value and are not in the tables above.
 | CLK min_pulse_width fall | residual | step_2ps | longer_9nm | 0 | CLK pulse: ngspice log holds 'Timestep too small' |
 | D hold_rising rise | residual | step_2ps | longer_9nm |  | D hold: ngspice log holds 'Timestep too small' |
 | D hold_rising fall | residual | step_2ps | longer_9nm |  | D hold: ngspice log holds 'Timestep too small' |
+
+## 8 Session engine and the quiet stretch
+
+The entries above at the corners' slew pair, the residual's second point and the flat entry ran once with the batch engine and once with the session engine, side by side, in `python -m jigsaw cost sg13g2_dfrbp_1 --precision` (rows in `reports/cost.csv`). The session engine runs the stretch that every probe of a search shares once, up to the last time point before the search's last shared corner (a point that ngspice placed a rounding error short of the corner counts as the corner), holds the transient there and forks every probe from that state, so a probe keeps the time points and the solver's history of its own full run. A probe whose outputs must stay put ends once an output leaves its band, and a deck that the session stops on a time step too small runs once more as the batch engine runs it. Both engines round every probe's offset to one grid. The table below gives, for each kind of deck options, the searches, the CPU ratio of the two engines and the largest change of any value.
+
+| Options | Searches | Ratio | Largest change (ps) | Without a value |
+|---|---|---|---|---|
+| nominal | 27 | 0.553 | 0.0000 | 0 |
+| corners | 27 | 0.631 | 0.0000 | 4 |
+| residual | 27 | 0.647 | 0.0000 | 0 |
+
+A start from the stored node voltages through `.ic` was run once, outside the project's commands, on one D setup probe of sg13g2_dfrbp_1 at 158 ps slews before the session engine was built. It moved the clock-to-Q delay by 0.04 ps with the state stored at 2.5 ns and by 0.19 ps at 3.2 ns, because the restart sets its own time points, so it is not used.
