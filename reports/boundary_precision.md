@@ -356,11 +356,11 @@ The table below gives the CI steps that run these decks, with their transients f
 
 | Step | Deck kind | Transients | Minutes at the present setting | Minutes at the chosen setting |
 |---|---|---|---|---|
-| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1431 | 6.2 | 10.6 |
-| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 419 | 1.8 | 3.1 |
+| sample of sg13g2_dfrbp_1 with its unseen points | nominal | 1315 | 5.7 | 9.7 |
+| spot points of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 | nominal | 404 | 1.7 | 3.0 |
 | corners of sg13g2_dfrbp_1 at one arc and the slew pair | corners | 450 | 1.9 | 6.5 |
 | Monte Carlo and sensitivity decks at the nominal vertex | residual | 400 | 1.7 | 11.9 |
-| total | | | 11.6 | 32.0 |
+| total | | | 11.1 | 31.1 |
 
 ## 7 Searches without a value
 

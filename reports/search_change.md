@@ -12,7 +12,7 @@ The figures below come from runs of `python -m jigsaw library sg13g2_dfrbp_1` on
 | Transients an entry, clock pulse widths (two searches) | | 33.6 to 35.5 | 25.6 to 29.6 | 24.5 to 28.5 | 24.1 to 27.3 | |
 | Tables left out after unseen points | none | none | none | none | none | none |
 
-The 39.0-minute build's report gave counts per criterion (7.9 to 8.5 for the checks with both criteria), so they are doubled here; its relaxed cycles ran inside each probe and add no transient. The figure over all constraint tables, transients over distinct points, was first reported by the build after the 21.4-minute one. The 17.1-minute build met the transient target and the final build, whose guards cost probes, misses it by 0.23; neither meets the wall-time one. With fewer transients the 17.1-minute build took 1.9 minutes longer than the build before it, 130.7 CPU-minutes against 114.5, so the time a transient takes varies by about 15 % from run to run on this machine. Each ngspice run spends about 0.28 s reading the model library and setting up the circuit before its transient of about 0.3 s, which the wall time carries for every probe. Both targets stay on `signoff/pending` (`project:cost:entry_transients`, `project:cost:build_minutes`).
+The 39.0-minute build's report gave counts per criterion (7.9 to 8.5 for the checks with both criteria), so they are doubled here; its relaxed cycles ran inside each probe and add no transient. The figure over all constraint tables, transients over distinct points, was first reported by the build after the 21.4-minute one. The 17.1-minute build met the transient target and the final build, whose guards cost probes, misses it by 0.23; neither meets the wall-time one. With fewer transients the 17.1-minute build took 1.9 minutes longer than the build before it, 130.7 CPU-minutes against 114.5, so the time a transient takes varies by about 15 % from run to run on this machine. Each ngspice run spends about 0.28 s reading the model library and setting up the circuit before its transient of about 0.3 s, which the wall time carries for every probe. These builds ran with the batch engine. The build of `python -m jigsaw library sg13g2_dfrbp_1` with the session engine on 8 cores, whose report is `reports/sg13g2_dfrbp_1.md`, ran 10.82 transients an entry and meets the transient target; it took 20.3 minutes, so the wall-time target stays on `signoff/pending` (`project:cost:build_minutes`).
 
 ## 1 Changes above 0.5 ps
 
