@@ -12,7 +12,7 @@ given apart and are not judged.
 
 | Cell | Tables | Left out | Worst share | Worst table | Worst share written | Kit median, delays and slews (%) | Kit entries | Kit median, constraints (%) |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.27 |
+| sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.26 |
 | sg13g2_dfrbp_2 | 33 | 0 | 0.49 | CLK to outputs: Q_N fall_transition | 0.49 | 4.60 | 912 | 6.78 |
 | sg13g2_sdfbbp_1 | 159 | 1 | 0.65 | SCD hold_rising rise: SCD rise_constraint | 0.65 | 2.71 | 6432 | 9.26 |
 | sg13g2_dlhq_1 | 13 | 0 | 0.61 | D setup_falling fall: D fall_constraint | 0.61 | 2.27 | 192 | 9.03 |
@@ -23,7 +23,7 @@ Each cell's full build, as the first line of its report gives it:
 
 | Cell | Build | Cores | Wall time (minutes) | Transients |
 |---|---|---|---|---|
-| sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 34.4 | 13855 |
+| sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1` | 8 | 20.3 | 13109 |
 | sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 38.3 | 14473 |
 | sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 6 | 227.7 | 57313 |
 | sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1` | 3 | 85.9 | 9283 |
@@ -60,13 +60,13 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dfrbp_1 | RESET_B to outputs | Q_N rise_transition CLK&D | 1.48 | 0.89 | 0.18 | pass |
 | sg13g2_dfrbp_1 | CLK min_pulse_width rise | CLK rise_constraint | 6.99 | 2.20 | 0.44 | pass |
 | sg13g2_dfrbp_1 | CLK min_pulse_width fall | CLK fall_constraint | 3.45 | 1.44 | 0.29 | pass |
-| sg13g2_dfrbp_1 | D setup_rising rise | D rise_constraint | 0.87 | 2.25 | 0.43 | pass |
+| sg13g2_dfrbp_1 | D setup_rising rise | D rise_constraint | 0.87 | 2.26 | 0.43 | pass |
 | sg13g2_dfrbp_1 | D setup_rising fall | D fall_constraint | 5.63 | 1.09 | 0.22 | pass |
 | sg13g2_dfrbp_1 | D hold_rising rise | D rise_constraint | 5.97 | 2.28 | 0.46 | pass |
 | sg13g2_dfrbp_1 | D hold_rising fall | D fall_constraint | 2.00 | 1.57 | 0.31 | pass |
 | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 2.81 | 1.63 | 0.33 | pass |
 | sg13g2_dfrbp_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 1.65 | 1.37 | 0.27 | pass |
-| sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 10.06 | 1.32 | 0.26 | pass |
+| sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | RESET_B fall_constraint | 10.07 | 1.33 | 0.27 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q cell_rise | 2.64 | 0.56 | 0.11 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q rise_transition | 1.57 | 2.00 | 0.40 | pass |
 | sg13g2_dfrbp_2 | CLK to outputs | Q cell_fall | 4.15 | 0.97 | 0.19 | pass |
