@@ -8,11 +8,11 @@ The commands below are all that a user needs. Each creates the virtual environme
 
 | Command | What it does | Wall time | Cores |
 |---|---|---|---|
-| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 1.5 hours | 3 |
-| `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours | 8 |
+| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 15 minutes | 4 |
+| `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours, an old figure (below) | 8 |
 | `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 47 minutes | 2 |
 
-The library times come from the builds that wrote the committed files, all at the nominal deck options. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. sg13g2_dlhq_1 took 85.9 minutes on 3 cores, and the discovery and arc comparison of the six cells add about a minute. The six builds ran on 2 to 7 cores and took 46 core-hours in all (11.7 hours of wall time), which is about 5.8 hours on 8 cores if a build scales with its worker count. The check time is that of the CI run on a clean clone at 025630a with an empty HOME on cores 0 and 1 (47.0 minutes, as `time` gave it), of which the residual recheck took 3.0 minutes.
+The first row's time comes from `make library CELLS=sg13g2_dlhq_1` on a clean clone of a244f9b with an empty HOME, on cores 0 to 3 of an 8-core machine that ran nothing else: 14.5 minutes as `time` gave it, of which the build took 13.6 minutes and 8962 transients, with no table left out; it wrote the committed sg13g2_dlhq_1 files. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores of that machine with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the committed builds of the other four cells and the earlier builds of these two, all with the batch engine, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. A machine that other work shares takes longer, since the workers then share its cores; the batch engine's build of sg13g2_dlhq_1 that wrote its files before took 85.9 minutes on 3 cores of a shared machine. CHECKTIME
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 

@@ -15,7 +15,7 @@ given apart and are not judged.
 | sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.26 |
 | sg13g2_dfrbp_2 | 33 | 0 | 0.49 | CLK to outputs: Q_N fall_transition | 0.49 | 4.60 | 912 | 6.78 |
 | sg13g2_sdfbbp_1 | 159 | 1 | 0.65 | SCD hold_rising rise: SCD rise_constraint | 0.65 | 2.71 | 6432 | 9.26 |
-| sg13g2_dlhq_1 | 13 | 0 | 0.61 | D setup_falling fall: D fall_constraint | 0.61 | 2.27 | 192 | 9.03 |
+| sg13g2_dlhq_1 | 13 | 0 | 0.61 | D setup_falling fall: D fall_constraint | 0.61 | 2.27 | 192 | 9.02 |
 | sg13g2_dllrq_1 | 24 | 0 | 0.62 | D hold_rising fall: D fall_constraint | 0.62 | 1.67 | 612 | 16.41 |
 | sg13g2_slgcp_1 | 14 | 0 | 0.55 | SCE hold_rising rise: SCE rise_constraint | 0.55 | 1.46 | 224 | 13.70 |
 
@@ -26,7 +26,7 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1` | 8 | 20.3 | 13109 |
 | sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 38.3 | 14473 |
 | sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 6 | 227.7 | 57313 |
-| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1` | 3 | 85.9 | 9283 |
+| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1` | 4 | 13.6 | 8962 |
 | sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 2 | 207.7 | 14955 |
 | sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 2 | 107.7 | 18385 |
 
@@ -267,10 +267,10 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dlhq_1 | D to outputs | Q cell_fall | 8.46 | 1.39 | 0.28 | pass |
 | sg13g2_dlhq_1 | D to outputs | Q fall_transition | 0.40 | 0.84 | 0.17 | pass |
 | sg13g2_dlhq_1 | GATE min_pulse_width rise | GATE rise_constraint | 9.93 | 1.58 | 0.32 | pass |
-| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.50 | 1.68 | 0.34 | pass |
+| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.51 | 1.68 | 0.34 | pass |
 | sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 1.48 | 3.05 | 0.61 | pass |
 | sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.11 | 2.15 | 0.43 | pass |
-| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 1.11 | 0.39 | 0.08 | pass |
+| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 0.17 | 0.45 | 0.09 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_rise | 4.58 | 1.08 | 0.22 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q rise_transition | 0.16 | 0.47 | 0.08 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_fall | 4.14 | 1.16 | 0.23 | pass |
