@@ -150,9 +150,13 @@ def test_row_worst_entry_first_in_either_order(order):
 # ------------------------------------------------------------------------------
 
 def edit_criteria(root, change):
+    """The criteria file with change applied to each line; a change that alters no line
+    fails, so that a case cannot run on the unchanged file."""
     path = criteria_file(root)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(change(line) for line in lines if change(line) is not None) + "\n")
+    changed = [change(line) for line in lines]
+    assert changed != lines, "the change alters no line of the criteria file"
+    path.write_text("\n".join(line for line in changed if line is not None) + "\n")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -160,8 +164,8 @@ def edit_criteria(root, change):
                  "other slews", id="missing_entry"),
     pytest.param(lambda line: None if line.startswith(f"{NAME},") else line,
                  "has no entry of 'D setup_rising fall'", id="missing_family"),
-    pytest.param(lambda line: line.replace(f"{NAME},0.01,0.451979,0.003968",
-                                           f"{NAME},0.01,0.451979,fast"),
+    pytest.param(lambda line: f"{NAME},0.01,0.451979,fast," + line.split(",", 4)[4]
+                 if line.startswith(f"{NAME},0.01,0.451979,") else line,
                  "cannot read the row", id="garbled_value"),
     pytest.param(lambda line: line + ",3" if line.startswith(f"{NAME},0.01,0.01,") else line,
                  "cannot read the row", id="garbled_length"),

@@ -146,15 +146,30 @@ def test_missing_shift_meets_no_target():
 # Committed study and the stated options
 # ------------------------------------------------------------------------------
 
-def chosen_in_report():
-    text = REPORT.read_text()
+def chosen_in_report(text=None):
+    """The setting named for each kind of deck in section 5 of the report, and only there."""
+    text = REPORT.read_text() if text is None else text
     section = text.split("## 5 Settings chosen", 1)
     if len(section) != 2:
         raise AssertionError(f"{REPORT} has no section of the settings chosen")
-    found = dict(re.findall(r"^\| (nominal|corners|residual) \| (\S+) \|", section[1], re.MULTILINE))
+    body = section[1].split("\n## ", 1)[0]
+    found = dict(re.findall(r"^\| (nominal|corners|residual) \| (\S+) \|", body, re.MULTILINE))
     if set(found) != {"nominal", "corners", "residual"}:
         raise AssertionError(f"{REPORT} names settings for {sorted(found)} only")
     return found
+
+
+def test_settings_chosen_are_read_from_their_own_section():
+    """A later section's table of the same kinds, as the session engine's section has,
+    names no setting."""
+    text = ("## 5 Settings chosen\n\n| nominal | step_5ps |\n| corners | step_2ps |\n"
+            "| residual | step_1ps |\n\n## 8 Session engine\n\n| nominal | 27 | 0.553 |\n"
+            "| corners | 27 | 0.631 |\n| residual | 27 | 0.647 |\n")
+    assert chosen_in_report(text) == {"nominal": "step_5ps", "corners": "step_2ps",
+                                      "residual": "step_1ps"}
+    with pytest.raises(AssertionError, match="names settings for"):
+        chosen_in_report("## 5 Settings chosen\n\n| nominal | step_5ps |\n\n## 8 Session\n"
+                         "| corners | 27 |\n| residual | 27 |\n")
 
 
 @pytest.mark.parametrize("kind", ["nominal", "corners", "residual"])

@@ -58,15 +58,18 @@ def test_flat_crossing_repeats_over_noise_seeds():
 # Steep curves, against their results and counts
 # ------------------------------------------------------------------------------
 
+# The results lie on the 1 fs offset grid; before it, each lay less than half a grid step
+# from these, with the same counts
+
 STEEP = {
     "hyperbolic": (lambda: Flop(37.3 * PS, 1.7 * PS), 0.4, 0.5,
-                   54.33235294117646, {"pushout": 4, "pass_fail": 7}),
+                   54.332, {"pushout": 4, "pass_fail": 7}),
     "hyperbolic close": (lambda: Flop(-12.9 * PS, 0.83 * PS), -0.7, 0.5,
-                         -4.5386746987951865, {"pushout": 6, "pass_fail": 9}),
+                         -4.539, {"pushout": 6, "pass_fail": 9}),
     "logarithmic close": (lambda: LogFlop(-31.7 * PS, 3.0 * PS), -0.2, 0.5,
-                          -28.66004385206262, {"pushout": 4, "pass_fail": 5}),
+                          -28.660, {"pushout": 4, "pass_fail": 5}),
     "dfrbp2 setup fall": (dfrbp2_setup_fall, -44.0, 0.3,
-                          173.46670388257428, {"pushout": 12, "pass_fail": 5}),
+                          173.467, {"pushout": 12, "pass_fail": 5}),
 }
 
 
@@ -83,14 +86,14 @@ def test_steep_curve_keeps_result_and_count(name):
 def test_steep_far_start_keeps_result_and_count():
     flop = Flop(37.3 * PS, 1.7 * PS)
     result = search(flop, Start(flop.pushout + 600 * PS, None, 0.3 * PS))
-    assert result.pushout == pytest.approx(54.30196761869679 * PS, abs=1e-6 * PS)
+    assert result.pushout == pytest.approx(54.302 * PS, abs=1e-6 * PS)
     assert result.counts == {"pushout": 21, "pass_fail": 9}
 
 
 def test_newton_start_keeps_result_and_count():
     flop = Regenerating(40.0 * PS, 0.12 * RELAXED, 1.5)
     result = search(flop, Start(flop.pushout + 1 * PS, None, 0.5 * PS, flop.slope()))
-    assert result.pushout == pytest.approx(68.10904871533978 * PS, abs=1e-6 * PS)
+    assert result.pushout == pytest.approx(68.109 * PS, abs=1e-6 * PS)
     assert result.counts == {"pushout": 3, "pass_fail": 14}
 
 
