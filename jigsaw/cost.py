@@ -355,7 +355,7 @@ def write_report(path, summary, rows_path):
         "## 1 Engines",
         "",
         "The batch engine starts `ngspice -b` once a deck and runs every deck to its stop time, "
-        "as the committed builds did. The session engine keeps one server of the shared library "
+        "as the builds before the session engine did. The session engine keeps one server of the shared library "
         "`libngspice.so` a worker, loads a circuit once, changes only the sources and loads that "
         "differ from the last deck with `alter`, and runs every deck in a child forked from the "
         "server. Every source of a constraint search gets a point of its own level at each time "

@@ -227,7 +227,7 @@ class Simulator:
     and changes only the sources and loads that differ from the last deck;
     a deck that it stops on a time step too small runs once more as the
     batch engine runs it. The batch engine starts ngspice once a deck, as
-    the committed builds did.
+    the builds before the session engine did.
     """
 
     def __init__(self, folder, spiceinit, corner, engine=None):

@@ -10,9 +10,9 @@ The commands below are all that a user needs. Each creates the virtual environme
 |---|---|---|---|
 | `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 15 minutes | 4 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours, an old figure (below) | 8 |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | 47 minutes | 2 |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | about 36 minutes | 2 |
 
-The first row's time comes from `make library CELLS=sg13g2_dlhq_1` on a clean clone of a244f9b with an empty HOME, on cores 0 to 3 of an 8-core machine that ran nothing else: 14.5 minutes as `time` gave it, of which the build took 13.6 minutes and 8962 transients, with no table left out; it wrote the committed sg13g2_dlhq_1 files. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores of that machine with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the committed builds of the other four cells and the earlier builds of these two, all with the batch engine, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. A machine that other work shares takes longer, since the workers then share its cores; the batch engine's build of sg13g2_dlhq_1 that wrote its files before took 85.9 minutes on 3 cores of a shared machine. CHECKTIME
+The first row's time comes from `make library CELLS=sg13g2_dlhq_1` on a clean clone of a244f9b with an empty HOME, on cores 0 to 3 of an 8-core machine that ran nothing else: 14.5 minutes as `time` gave it, of which the build took 13.6 minutes and 8962 transients, with no table left out; it wrote the committed sg13g2_dlhq_1 files. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores of that machine with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the committed builds of the other four cells and the earlier builds of these two, all with the batch engine, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. A machine that other work shares takes longer, since the workers then share its cores; the batch engine's build of sg13g2_dlhq_1 that wrote its files before took 85.9 minutes on 3 cores of a shared machine. The check time is that of the CI run on a clean clone at 3250956 with an empty HOME on cores 2 and 3, while the machine's other six cores ran other work (another CI run, then busy loops): 35.4 minutes as `time` gave it, of which the unit tests took 11.3 minutes and the sample of sg13g2_dfrbp_1 9.7.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -85,7 +85,7 @@ The history of the clear pin moves its checks by about 4 ps (section 3 of `repor
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
-Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so every source is given a point of its own level at every corner of the others before that point, and every probe of the search then steps alike up to the last such corner. The search's first probe runs whole and shows how many time points come before that corner. The server then runs its own transient for exactly that many points (`stop after`, which adds no breakpoint, where a stop on a time would) and holds it there. ngspice may place the point on a corner a rounding error short of it, and such a point counts as the corner: a pause on the corner itself would keep the next breakpoint of the first probe's waveform, and a narrower clock pulse would then miss its own peak. Every later probe resumes from the paused state in a child of its own, so each probe keeps exactly the time points that it has when the session runs it whole. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The corner points change which breakpoint ngspice looks ahead to, so a session run can stop on a time step too small where the deck as written does not; such a deck runs once more as the batch engine runs it, and that run counts as a transient of its own. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the committed builds did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
+Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so every source is given a point of its own level at every corner of the others before that point, and every probe of the search then steps alike up to the last such corner. The search's first probe runs whole and shows how many time points come before that corner. The server then runs its own transient for exactly that many points (`stop after`, which adds no breakpoint, where a stop on a time would) and holds it there. ngspice may place the point on a corner a rounding error short of it, and such a point counts as the corner: a pause on the corner itself would keep the next breakpoint of the first probe's waveform, and a narrower clock pulse would then miss its own peak. Every later probe resumes from the paused state in a child of its own, so each probe keeps exactly the time points that it has when the session runs it whole. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The corner points change which breakpoint ngspice looks ahead to, so a session run can stop on a time step too small where the deck as written does not; such a deck runs once more as the batch engine runs it, and that run counts as a transient of its own. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the builds before the session engine did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
 
 Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 
