@@ -15,7 +15,7 @@ from jigsaw.config import accuracy, method
 from jigsaw.grid import Grid, GridFailure, nearest, refine
 from jigsaw.latch import LatchBench
 from jigsaw.search import SearchError, Start, limits, search
-from jigsaw.sim import SimulationError, shared_corners, shared_until
+from jigsaw.sim import TIME_STEP, SimulationError, shared_corners, shared_until
 
 NS = 1e-9
 PF = 1e-12
@@ -109,7 +109,7 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
     try:
         return (offset,) + waves_at(offset)
     except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if not TIME_STEP.search(str(error)):
             raise
     offset += direction * 0.2 * limits()["resolution"]
     return (offset,) + waves_at(offset)

@@ -102,7 +102,7 @@ def limits():
         "pass_fail_step": settings["pass_fail_step_ps"] * PS,
         "pass_fail_widen": settings["pass_fail_widen_factor"],
         "aim_past": settings["aim_past_share"] * bounds["resolution_ps"] * PS,
-        "grid": settings["offset_grid_fs"] * FS,
+        "grid": grid * FS,
     }
 
 
