@@ -18,13 +18,15 @@ import numpy as np
 import pytest
 
 from jigsaw import ROOT
-from jigsaw.workspace import read_criteria
 from jigsaw.kit import Kit
+from jigsaw.liberty import read_tables
+from jigsaw.workspace import read_criteria
 
 VDD = 1.08
 SLEW = 0.010
 FULL = SLEW / 0.6
 CRITERIA = ROOT / "reports" / "sg13g2_dlhq_1_constraints.csv"
+LIBRARY = ROOT / "liberty" / "slow_1p08V_125C" / "sg13g2_dlhq_1.lib"
 
 with open(ROOT / "spec" / "method.toml", "rb") as handle:
     METHOD = tomllib.load(handle)
@@ -68,13 +70,13 @@ quit
 """
 
 
-def levels(start, edges):
-    """PWL text in ns from a start level and (50 % time, level) pairs, 10 ps ramps."""
+def levels(start, edges, full=FULL):
+    """PWL text in ns from a start level and (50 % time, level) pairs, ramps of full ns."""
     points = [f"0 {start * VDD}"]
     level = start
     for time, target in sorted(edges):
-        points.append(f"{time - FULL / 2:.6f}n {level * VDD}")
-        points.append(f"{time + FULL / 2:.6f}n {target * VDD}")
+        points.append(f"{time - full / 2:.6f}n {level * VDD}")
+        points.append(f"{time + full / 2:.6f}n {target * VDD}")
         level = target
     return " ".join(points)
 
@@ -237,3 +239,45 @@ def test_enable_pulse_width(tmp_path, committed):
     print(f"pulse width {max(found) * 1e3:.2f} ps ({found[0] * 1e3:.2f} storing 1, "
           f"{found[1] * 1e3:.2f} storing 0), committed {value * 1e3:.2f} ps")
     assert abs(max(found) - value) <= MARGIN_PUSHOUT
+
+
+# ------------------------------------------------------------------------------
+# Written setup at an unseen point, in the latch's ordinary cycle
+# ------------------------------------------------------------------------------
+
+UNSEEN_SLEW = 0.2
+CLOSED_PHASE = 1.5
+OPEN_PHASE = 1.5
+
+
+def held_setup(level, slew):
+    """The latch stores the other level, stays closed, opens again on it with Q still,
+    and D moves to level offset before the closing edge. Every edge has the slew."""
+    full = slew / 0.6
+    relaxed = METHOD["constraint"]["relaxed_ns"] + full
+    window = relaxed + full / 2 + SETTLE
+    stored = OPEN + SETTLE
+    opening = stored + CLOSED_PHASE
+    close = opening + OPEN_PHASE + full + relaxed
+
+    def stimulus(offset):
+        moved = close - offset
+        gate = levels(0, [(OPEN, 1), (stored, 0), (opening, 1), (close, 0)], full)
+        return gate, levels(1 - level, [(moved, level)], full), moved, close + window
+    return Experiment(stimulus, level, "D", level == 1, False, relaxed)
+
+
+def test_setup_after_the_start_level_is_held(tmp_path):
+    """D falling, 0.2 ns on D and GATE, against the written table at the unseen-point bound."""
+    tables = read_tables(LIBRARY)
+    address = ("D", "GATE", "setup_falling", None, "fall_constraint")
+    assert address in tables, f"{LIBRARY.name} holds no D setup_falling fall_constraint table"
+    written = tables[address].interpolate(UNSEEN_SLEW, UNSEEN_SLEW)
+
+    # A pushout probe must also pass, so the pushout boundary is the larger criterion
+    experiment = Boundary(held_setup(0, UNSEEN_SLEW), tmp_path)
+    direct = experiment.find(experiment.pushes_little, written, MARGIN_PUSHOUT)
+    bound = max(abs(direct) * ACCURACY["unseen"]["error_pct"] / 100, ACCURACY["unseen"]["error_ps"] / 1e3)
+    print(f"D setup_falling fall at {UNSEEN_SLEW} ns: written {written * 1e3:.2f} ps, "
+          f"direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
+    assert abs(written - direct) <= bound
