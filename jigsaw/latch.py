@@ -3,7 +3,21 @@
 # ------------------------------------------------------------------------------
 
 from jigsaw.bench import NS, FlopBench, Marks
+from jigsaw.config import ConfigError, method
 from jigsaw.sim import SimulationError
+
+
+def phases(settings):
+    """The closed and open phases, in seconds, of the cycle that stores a setup or hold
+    deck's start state."""
+    found = []
+    for key in ("latch_closed_ns", "latch_open_ns"):
+        value = settings.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"spec/method.toml [constraint] {key} is {value!r}; it must be a "
+                              f"time above zero")
+        found.append(float(value) * NS)
+    return tuple(found)
 
 
 class LatchBench(FlopBench):
@@ -14,6 +28,10 @@ class LatchBench(FlopBench):
     closing edge. Decks change data only while the latch is closed, unless
     the change is the test itself.
     """
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.closed_phase, self.open_phase = phases(method()["constraint"])
 
     def find_clock(self, behaviour):
         enables = behaviour.of_kind("level_enable")
@@ -94,7 +112,7 @@ class LatchBench(FlopBench):
 
     def setup_deck(self, pin, pin_edge, side, pin_slew, clock_slew, offset, load, hold=False,
                    preceding=0):
-        """The latch opens on the start state and closes at the test edge.
+        """The latch stores the start state, opens again on it and closes at the test edge.
 
         Setup: the pin reaches its new level offset before the closing edge,
         and the output must take it and keep it; the pushout delay runs from
@@ -108,9 +126,13 @@ class LatchBench(FlopBench):
                                                                             preceding, settle)
         clock, data = drives[self.clock], drives[pin]
 
-        # The latch opens and the output follows the start level
+        # Start state stored by a whole cycle, so that the output stays put when the
+        # latch opens again for the test
         self.clock_edge(clock, first, self.sharp)
-        ready = first + settle
+        self.clock_edge(clock, first + settle, self.sharp, active=False)
+        opening = first + settle + self.closed_phase
+        self.clock_edge(clock, opening, self.sharp)
+        ready = opening + self.open_phase
 
         if hold:
             data.to(ready + full_pin / 2, stored_level, pin_slew)

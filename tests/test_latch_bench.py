@@ -9,8 +9,9 @@ import pytest
 from jigsaw.arcs import ArcSpec, Behaviour, PinClass
 from jigsaw.bench import FlopBench
 from jigsaw.characterise import NS, PF, Recipe, families
+from jigsaw.config import ConfigError, method
+from jigsaw.latch import LatchBench, phases
 from jigsaw.workspace import context
-from jigsaw.latch import LatchBench
 
 PS   = 1e-12
 SLEW = 0.05 * NS
@@ -86,6 +87,48 @@ def test_hold_data_moves_after_closing_and_output_must_stay(recipe):
     assert opened(enable, stored) and stored < closing
     assert test - closing == pytest.approx(30 * PS)
     assert (marks.pin, marks.pin_edge, marks.stays, marks.stored) == ("EN_N", "rise", True, 0)
+
+
+@pytest.mark.parametrize("edge, hold", [("rise", False), ("fall", False), ("rise", True),
+                                        ("fall", True)])
+def test_start_state_stored_before_the_latch_opens_for_the_test(recipe, edge, hold):
+    """The latch opens on the start level, closes, and opens again on it, so that Q stays
+    put at that opening; the data moves only an open phase later."""
+    bench = recipe.bench()
+    settings = method()["constraint"]
+    deck, _ = bench.setup_deck("D", edge, {"R_N": 1}, SLEW, SLEW, 20 * PS, LOAD, hold=hold)
+    enable, data = deck.drives["EN_N"], deck.drives["D"]
+    openings = sorted(t for t, level, _ in enable.edges if level == 0)
+    closings = sorted(t for t, level, _ in enable.edges if level == 1)
+    assert len(openings) == 2 and len(closings) == 2
+    assert openings[0] < closings[0] < openings[1] < closings[1]
+    assert openings[1] - closings[0] == pytest.approx(settings["latch_closed_ns"] * NS)
+    first_move = min(t for t, _, _ in data.edges)
+    assert first_move - openings[1] >= settings["latch_open_ns"] * NS
+    assert level_at(data, openings[0]) == level_at(data, openings[1]) == data.initial
+    assert data.initial == ((0 if edge == "rise" else 1) if not hold else (1 if edge == "rise" else 0))
+
+
+@pytest.mark.parametrize("key, value, cause", [
+    ("latch_closed_ns", 0.0, "latch_closed_ns is 0.0"),
+    ("latch_open_ns", -1.0, "latch_open_ns is -1.0"),
+    ("latch_open_ns", "30", "latch_open_ns is '30'"),
+    ("latch_closed_ns", True, "latch_closed_ns is True"),
+    ("latch_open_ns", None, "latch_open_ns is None"),
+], ids=["zero", "negative", "text", "bool", "missing"])
+def test_garbled_phase_fails(key, value, cause):
+    settings = dict(method()["constraint"])
+    if value is None:
+        del settings[key]
+    else:
+        settings[key] = value
+    with pytest.raises(ConfigError, match=f"\\[constraint\\] {cause}; it must be a time above zero"):
+        phases(settings)
+
+
+def test_phase_just_above_zero_is_taken():
+    settings = dict(method()["constraint"], latch_closed_ns=1e-6, latch_open_ns=30)
+    assert phases(settings) == pytest.approx((1e-15, 30 * NS))
 
 
 def test_enable_deck_changes_data_only_while_closed(recipe):

@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 # Latch setup by pushout, latch hold and the enable's pulse width of
 # sg13g2_dlhq_1, each at the smallest slews, found again by decks written out
-# by hand on the kit's own netlist and compared with the committed criteria.
-# They share no code with the latch bench; the definitions (relaxed offset,
-# window, pushout share, load) are read from spec/method.toml and
-# spec/accuracy.toml as the bench reads them.
+# by hand on the kit's own netlist and compared with the committed criteria,
+# and setup at one unseen point compared with the written table. They share
+# no code with the latch bench; the definitions (relaxed offset, window,
+# phases of the cycle that stores the start level, pushout share, load) are
+# read from spec/method.toml and spec/accuracy.toml as the bench reads them.
 
 import os
 import shutil
@@ -44,9 +45,12 @@ BAND = 0.1 * VDD
 MARGIN_PASS_FAIL = 0.002
 MARGIN_PUSHOUT = 0.003
 
-# Stimulus times in ns: the latch opens at OPEN and closes at CLOSE
+# Stimulus times in ns. The latch stores the start level from OPEN to STORED, stays
+# closed, opens again on the same level at REOPEN, and data moves from MOVE on.
 OPEN = 0.3
-CLOSE = OPEN + SETTLE + FULL + RELAXED + 0.2
+STORED = OPEN + SETTLE
+REOPEN = STORED + METHOD["constraint"]["latch_closed_ns"]
+MOVE = REOPEN + METHOD["constraint"]["latch_open_ns"]
 
 DECK = """* sg13g2_dlhq_1 second simulation
 .lib cornerMOSlv.lib mos_ss
@@ -116,21 +120,30 @@ class Experiment:
     relaxed: float
 
 
-def setup(level):
-    """Q holds the other level; D moves to level offset before the closing edge."""
+def setup(level, slew=SLEW):
+    """Q holds the other level; D moves to level offset before the closing edge. Every
+    edge has the slew."""
+    full = slew / 0.6
+    relaxed = METHOD["constraint"]["relaxed_ns"] + full
+    close = MOVE + full + relaxed
+
     def stimulus(offset):
-        moved = CLOSE - offset
-        return levels(0, [(OPEN, 1), (CLOSE, 0)]), levels(1 - level, [(moved, level)]), moved, \
-            CLOSE + WINDOW
-    return Experiment(stimulus, level, "D", level == 1, False, RELAXED)
+        moved = close - offset
+        gate = levels(0, [(OPEN, 1), (STORED, 0), (REOPEN, 1), (close, 0)], full)
+        return gate, levels(1 - level, [(moved, level)], full), moved, \
+            close + relaxed + full / 2 + SETTLE
+    return Experiment(stimulus, level, "D", level == 1, False, relaxed)
 
 
 def hold(level):
-    """D and Q at level before closing; D leaves level offset after the closing edge."""
+    """D and Q move to level while the latch is open; D leaves level offset after the
+    closing edge."""
+    close = MOVE + FULL + 2 * RELAXED
+
     def stimulus(offset):
-        gate = levels(0, [(OPEN, 1), (CLOSE, 0)])
-        d = levels(1 - level, [(OPEN + SETTLE, level), (CLOSE + offset, 1 - level)])
-        return gate, d, CLOSE, CLOSE + WINDOW
+        gate = levels(0, [(OPEN, 1), (STORED, 0), (REOPEN, 1), (close, 0)])
+        d = levels(1 - level, [(MOVE + FULL / 2, level), (close + offset, 1 - level)])
+        return gate, d, close, close + WINDOW
     return Experiment(stimulus, level, "GATE", False, True, RELAXED)
 
 
@@ -246,25 +259,6 @@ def test_enable_pulse_width(tmp_path, committed):
 # ------------------------------------------------------------------------------
 
 UNSEEN_SLEW = 0.2
-CLOSED_PHASE = 1.5
-OPEN_PHASE = 1.5
-
-
-def held_setup(level, slew):
-    """The latch stores the other level, stays closed, opens again on it with Q still,
-    and D moves to level offset before the closing edge. Every edge has the slew."""
-    full = slew / 0.6
-    relaxed = METHOD["constraint"]["relaxed_ns"] + full
-    window = relaxed + full / 2 + SETTLE
-    stored = OPEN + SETTLE
-    opening = stored + CLOSED_PHASE
-    close = opening + OPEN_PHASE + full + relaxed
-
-    def stimulus(offset):
-        moved = close - offset
-        gate = levels(0, [(OPEN, 1), (stored, 0), (opening, 1), (close, 0)], full)
-        return gate, levels(1 - level, [(moved, level)], full), moved, close + window
-    return Experiment(stimulus, level, "D", level == 1, False, relaxed)
 
 
 def test_setup_after_the_start_level_is_held(tmp_path):
@@ -275,7 +269,7 @@ def test_setup_after_the_start_level_is_held(tmp_path):
     written = tables[address].interpolate(UNSEEN_SLEW, UNSEEN_SLEW)
 
     # A pushout probe must also pass, so the pushout boundary is the larger criterion
-    experiment = Boundary(held_setup(0, UNSEEN_SLEW), tmp_path)
+    experiment = Boundary(setup(0, UNSEEN_SLEW), tmp_path)
     direct = experiment.find(experiment.pushes_little, written, MARGIN_PUSHOUT)
     bound = max(abs(direct) * ACCURACY["unseen"]["error_pct"] / 100, ACCURACY["unseen"]["error_ps"] / 1e3)
     print(f"D setup_falling fall at {UNSEEN_SLEW} ns: written {written * 1e3:.2f} ps, "
