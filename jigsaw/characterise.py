@@ -95,24 +95,45 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
     of a search must share them; the offset that was run is returned. Such
     stops come where the largest step lands a rounding error short of a ramp's
     corner. The relaxed deck sits at the end of the deck's range, so it moves
-    inward (direction -1).
+    inward (direction -1). A corner that comes before the pin's own edge does
+    not move with the offset, so where the second run stops too, a third runs
+    at the first offset stretched in time (STRETCH).
     """
     quiet = quiet_span(bench, check, constrained, related, load)
 
-    def waves_at(offset):
-        deck, marks = bench.check_deck(check, constrained, related, offset, load,
-                                       check.get("preceding", 0))
+    def waves_at(offset, stretch=1.0):
+        deck, marks = bench.check_deck(check, constrained / stretch, related / stretch,
+                                       offset / stretch, load, check.get("preceding", 0))
+        if stretch != 1.0:
+            deck, marks = stretched(deck, marks, stretch)
         deck.stops = bench.early_stops(deck, marks)
-        deck.quiet = quiet
+        deck.quiet = quiet if stretch == 1.0 else None
         return simulator.run(deck), marks
 
-    try:
-        return (offset,) + waves_at(offset)
-    except SimulationError as error:
-        if not TIME_STEP.search(str(error)):
-            raise
-    offset += direction * 0.2 * limits()["resolution"]
-    return (offset,) + waves_at(offset)
+    for ran in (offset, offset + direction * 0.2 * limits()["resolution"]):
+        try:
+            return (ran,) + waves_at(ran)
+        except SimulationError as error:
+            if not TIME_STEP.search(str(error)):
+                raise
+    return (offset,) + waves_at(offset, STRETCH)
+
+
+# Every time of a deck built at the offset and slews over this factor is multiplied by it,
+# so the offset and slews are kept and every other interval grows by 10 fs a ns, the
+# spacing to which a PWL corner beyond 10 ns is written. A latch hold deck stopped 40 ns in,
+# 1e-21 s short of the closing edge's corner, at both offsets and ran once stretched.
+STRETCH = 1 + 1e-5
+
+
+def stretched(deck, marks, factor):
+    """The deck and its marks with every time multiplied by factor."""
+    for drive in deck.drives.values():
+        drive.edges = [(at * factor, level, slew * factor) for at, level, slew in drive.edges]
+    deck.stop *= factor
+    marks = replace(marks, edge=marks.edge * factor, slew=marks.slew * factor,
+                    pulse_end=None if marks.pulse_end is None else marks.pulse_end * factor)
+    return deck, marks
 
 
 def quiet_span(bench, check, constrained, related, load):

@@ -10,7 +10,7 @@ import pytest
 from jigsaw import ROOT
 from jigsaw.arcs import Behaviour, PinClass
 from jigsaw.bench import FlopBench, Probe
-from jigsaw.characterise import Recipe, constraint_task
+from jigsaw.characterise import STRETCH, Recipe, constraint_task, stretched
 from jigsaw.config import Options, method, options
 from jigsaw.search import limits
 from jigsaw.sim import Corner, SimulationError
@@ -57,6 +57,8 @@ class Run:
     options: Options
     max_step: float
     line: str
+    first_edge: float
+    stop: float
 
 
 class Recorder:
@@ -71,7 +73,9 @@ class Recorder:
     def run(self, deck):
         self.transients += 1
         line = next(text for text in deck.render(CORNER).splitlines() if text.startswith(".option"))
-        self.runs.append(Run(offset_of(deck), deck.options, deck.max_step, line))
+        first_edge = min(time for drive in deck.drives.values() for time, _, _ in drive.edges)
+        self.runs.append(Run(offset_of(deck), deck.options, deck.max_step, line, first_edge,
+                             deck.stop))
         if len(self.runs) in self.stops:
             raise SimulationError(f"{deck.title}: ngspice log holds 'timestep too small'")
         return {}
@@ -130,12 +134,47 @@ def test_time_step_stop_runs_the_deck_again_a_fifth_of_the_resolution_away(curve
     assert found["transients"] == len(simulator.runs)
 
 
-def test_second_time_step_stop_gives_no_value(curve):
-    simulator = Recorder(stops={4, 5})
+# A corner before the pin's own edge stays put when the offset moves, so a second stop
+# runs the first offset once more with the deck stretched in time
+@pytest.mark.parametrize("stops, direction", [({4, 5}, 1.0), ({1, 2}, -1.0)])
+def test_second_time_step_stop_runs_the_deck_stretched(curve, stops, direction):
+    simulator = Recorder(stops=stops)
+    found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
+    assert "value" in found, found
+
+    first = min(stops) - 1
+    stopped, moved, stretched_run = simulator.runs[first:first + 3]
+    step = 0.2 * limits()["resolution"]
+    assert (moved.offset - stopped.offset) * direction == pytest.approx(step, abs=1e-18)
+    assert stretched_run.offset == pytest.approx(stopped.offset, abs=1e-21)
+    assert stretched_run.first_edge == pytest.approx(stopped.first_edge * STRETCH, abs=1e-21)
+    assert stretched_run.first_edge - stopped.first_edge > 1e-15
+    assert len(sets_of(simulator.runs)) == 1
+    assert found["transients"] == len(simulator.runs)
+
+
+def test_third_time_step_stop_gives_no_value(curve):
+    simulator = Recorder(stops={4, 5, 6})
     found = constraint_task(simulator, recipe(), CHECK, *SLEWS, START)
     assert "value" not in found and "timestep too small" in found["error"], found
-    assert len(simulator.runs) == 5 and len(sets_of(simulator.runs)) == 1
-    assert found["transients"] == 5
+    assert len(simulator.runs) == 6 and len(sets_of(simulator.runs)) == 1
+    assert found["transients"] == 6
+
+
+def test_stretched_deck_keeps_its_slews_and_marks_with_its_edges():
+    bench = recipe().bench()
+    constrained, related = SLEWS[0] * NS, SLEWS[1] * NS
+    deck, marks = bench.check_deck(CHECK, constrained / STRETCH, related / STRETCH, 30 * PS / STRETCH,
+                                   1e-15)
+    clock_edge = max(time for time, _, _ in deck.drives["CLK"].edges)
+    deck, moved = stretched(deck, marks, STRETCH)
+    assert offset_of(deck) == pytest.approx(30 * PS, abs=1e-21)
+    assert max(deck.drives["CLK"].edges)[2] == pytest.approx(related, abs=1e-21)
+    assert max(deck.drives["D"].edges)[2] == pytest.approx(constrained, abs=1e-21)
+    assert max(time for time, _, _ in deck.drives["CLK"].edges) == pytest.approx(clock_edge * STRETCH,
+                                                                                 abs=1e-21)
+    assert (moved.edge, moved.slew) == pytest.approx((marks.edge * STRETCH, related), abs=1e-21)
+    assert moved.pulse_end is None
 
 
 # ------------------------------------------------------------------------------
