@@ -181,3 +181,19 @@ A second reading of the plan raised four cases. The table below gives each, in t
      - Pulse width was set at the edge of failure with no limit on added delay.
      - Pulse width uses pass-fail and at most 10 % pushout of the clock-to-output or clear-to-output delay against a wide pulse, taking the larger width over both data values.
      - Built. Each clock pulse is searched storing 1 and storing 0, and the larger width is written.
+
+3 Faults found in use
+=====================
+
+The table below gives each fault found in the built library or its documents after the reviews, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 47 47
+
+   * - Issue
+     - Fault
+     - Fix
+   * - 40
+     - Latch setup and hold decks opened from the operating point onto the other stored value, so setup tables read up to 15 ps low.
+     - Each deck stores its start state with a whole cycle first (``tests/test_latch_second_simulation.py``).

@@ -8,11 +8,11 @@ The commands below are all that a user needs. Each creates the virtual environme
 
 | Command | What it does | Wall time | Cores |
 |---|---|---|---|
-| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 15 minutes | 4 |
+| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 32 minutes | 8 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours, an old figure (below) | 8 |
 | `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | about 36 minutes | 2 |
 
-The first row's time comes from `make library CELLS=sg13g2_dlhq_1` on a clean clone of a244f9b with an empty HOME, on cores 0 to 3 of an 8-core machine that ran nothing else: 14.5 minutes as `time` gave it, of which the build took 13.6 minutes and 8962 transients, with no table left out; it wrote the committed sg13g2_dlhq_1 files. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores of that machine with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the committed builds of the other four cells and the earlier builds of these two, all with the batch engine, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. A machine that other work shares takes longer, since the workers then share its cores; the batch engine's build of sg13g2_dlhq_1 that wrote its files before took 85.9 minutes on 3 cores of a shared machine. The check time is that of the CI run on a clean clone at 3250956 with an empty HOME on cores 2 and 3, while the machine's other six cores ran other work (another CI run, then busy loops): 35.4 minutes as `time` gave it, of which the unit tests took 11.3 minutes and the sample of sg13g2_dfrbp_1 9.7.
+The first row's time comes from `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` at 8aa04eb on all 8 cores of a machine that ran nothing else while sg13g2_dlhq_1 was built: 31.1 minutes and 9091 transients for that cell and 37.1 minutes and 14693 transients for sg13g2_dllrq_1, with no table left out, and it wrote the committed files of both. `make library` adds discovery of the six cells and the arc comparison, which took 0.9 minutes on 4 cores in the run of a244f9b. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the batch engine's builds of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 and the earlier builds of the other three, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. The latches' new builds took 4.1 and 4.9 core-hours (cores times wall time), against 4.3 and 6.9 core-hours in their batch builds. A machine that other work shares takes longer, since the workers then share its cores. The check time is that of the CI run on a clean clone at 3250956 with an empty HOME on cores 2 and 3, while the machine's other six cores ran other work (another CI run, then busy loops): 35.4 minutes as `time` gave it, of which the unit tests took 11.3 minutes and the sample of sg13g2_dfrbp_1 9.7.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -71,23 +71,23 @@ Discovery classifies each input by long transients that move one pin at a time f
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
 
-Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Only the open level of a latch's enable has a pulse width.
+Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Every setup and hold deck of a latch first stores its start state: the latch opens on the start level, closes, stays closed for `latch_closed_ns` and opens again on the same level, so the output does not move at that opening edge, and the data moves `latch_open_ns` later (1.5 ns and 30 ns in `spec/method.toml` `[constraint]`). A recovery or removal deck opens the latch with the clear asserted, which holds the output at its forced level. Only the open level of a latch's enable has a pulse width.
 
 A clock gate's clock-to-gated-clock delay is taken in every side state that opens the gate, the slowest written. Setup and hold of its enables refer to the rising clock edge. They pass where the gated clock pulses, or stays low, as the latched enable says, and where it pulses the clock-to-gated-clock delay is pushed out as for a flip-flop. A high clock pulse passes where the gated clock reaches its rail and falls back, and a low pulse where it lets a new enable into the latch, tried with both enable values.
 
 The scan flip-flop's scan select moves the next state up or down as the two data pins stand, so each of its setup and hold entries is searched in one side state of each direction and the larger value written. The data pin that the select leaves out is searched once. The order in which the set and clear pins are released is checked with both asserted from the start, where the cell holds the value of `clear_preset_var1`. `non_seq_setup_rising` is the least time by which SET_B must release before RESET_B for the clear to win, and `non_seq_hold_rising` the least time after RESET_B's release before SET_B may release with the output kept, with no glitch. Both are pass-fail checks.
 
-Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 13 an axis, into the intervals that miss most first over both axes. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, not a kink, and the family fails with that cause instead of spending its points there (`tests/test_grid.py`). Halvings count only from an interval no wider than its low end, because slew and load tables curve most near zero, and a wide interval halved towards its low end keeps most of its error while smooth: the first `python -m jigsaw library` of five cells with the rule named steps in 14 constraint families, all in the 158 to 2507 ps interval of the start grid, whose errors held or rose over two halvings towards 746 ps. An edge or gated-clock arc carries the delay of its slowest side state with that state's slew, and each table of a conditional arc, its unseen points included, is run in the state that its `when` names (`tests/test_conditional.py`). Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state, a settling time and the test edge. Removal uses pass-fail alone.
+Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is run directly, and where bilinear interpolation misses it by more than half the unseen-point bound, an index point is inserted, up to 13 an axis, into the intervals that miss most first over both axes. An interval whose midpoint error stays above 0.75 of its parent's over two halvings in a row holds a step, not a kink, and the family fails with that cause instead of spending its points there (`tests/test_grid.py`). Halvings count only from an interval no wider than its low end, because slew and load tables curve most near zero, and a wide interval halved towards its low end keeps most of its error while smooth: the first `python -m jigsaw library` of five cells with the rule named steps in 14 constraint families, all in the 158 to 2507 ps interval of the start grid, whose errors held or rose over two halvings towards 746 ps. An edge or gated-clock arc carries the delay of its slowest side state with that state's slew, and each table of a conditional arc, its unseen points included, is run in the state that its `when` names (`tests/test_conditional.py`). Constraints are searched by pass-fail and by a 10 % pushout of the clock-to-output delay, and the Liberty holds the larger. The pushout metric is the delay ratio of the worst output, each output's delay over its own relaxed delay, so Q_N can govern a check that Q alone would pass sooner. The relaxed delay of an entry is measured once, in its own deck at the relaxed offset, and each search deck holds one edge that stores the start state (a whole cycle in a latch, as above), a settling time and the test edge. Removal uses pass-fail alone.
 
 The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value. Every probe's offset is rounded to a 1 fs grid (`offset_grid_fs` in `spec/method.toml`) and a bracket is counted in its steps. Two engines' delays differ in their last bits, and without the grid a bracket of two probes 0.1 ps apart closed in one engine and took one probe more in the other, because the two offsets' difference lay a bit above or below 1e-13 s.
 
-The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). Setup and hold do not move with a preceding cycle. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
+The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). A preceding cycle moves the written setup and hold of the data pins, the latches' included, by at most 0.1 ps, and those of the scan pins (SCD and SCE of sg13g2_sdfbbp_1, SCE of sg13g2_slgcp_1) down by up to 13.4 ps, so each is written from the start state alone, the larger value (section 3 of each cell's report). A latch's setup grows, however, with the time that the latch stays open on the start level before the data moves, because a node of its feedback stack floats while the latch is open. The decks hold it open for 30 ns, so a latch that stays open longer before its data changes needs more setup than its table gives. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
 Every transient runs in one of two engines, chosen by `engine` in `spec/method.toml` `[simulation]`. The session engine, the default, keeps one server of ngspice's shared library `libngspice.so` a worker. The library is used rather than ngspice's pipe mode because a paused transient in it can be forked. The server loads a circuit once, changes only the sources and loads that differ from the last deck with `alter`, and runs each deck in a child process, so a failed run leaves the server's circuit as it was. The probes of one constraint search drive every pin alike up to the earliest point where the two ends of the deck's offset range part. A PWL source sets its next corner as a breakpoint only when the transient reaches its previous one, so every source is given a point of its own level at every corner of the others before that point, and every probe of the search then steps alike up to the last such corner. The search's first probe runs whole and shows how many time points come before that corner. The server then runs its own transient for exactly that many points (`stop after`, which adds no breakpoint, where a stop on a time would) and holds it there. ngspice may place the point on a corner a rounding error short of it, and such a point counts as the corner: a pause on the corner itself would keep the next breakpoint of the first probe's waveform, and a narrower clock pulse would then miss its own peak. Every later probe resumes from the paused state in a child of its own, so each probe keeps exactly the time points that it has when the session runs it whole. A probe whose outputs must stay put (removal, a latch's hold, a clock gate's disable, a hold between asynchronous pins) ends once an output leaves its settle band, since it has then failed. The clock-to-output deck of a flip-flop ends once every output holds its final level after its last measured clock edge. A constraint probe whose outputs must change runs to the end of its window, because near the boundary of a hold or a pulse width an output can reach its final level and leave it again. A run that fails in any way ends the server, and the worker's next deck starts a fresh one. The corner points change which breakpoint ngspice looks ahead to, so a session run can stop on a time step too small where the deck as written does not; such a deck runs once more as the batch engine runs it, and that run counts as a transient of its own. The library cuts a command line at 1024 characters, so a deck whose `alter` would be longer loads its circuit afresh. The batch engine starts `ngspice -b` once a deck, as the builds before the session engine did, and `python -m jigsaw cost` runs both side by side (`reports/cost.md`).
 
-Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
+Each kind of deck has one set of simulator options in `spec/method.toml` `[options]`: nominal decks (the library and its direct runs), corner decks and residual decks. The precision study of `reports/boundary_precision.md` chose each set as the cheapest of five settings that meets its target against the tightest: a written value within a quarter of its unseen-point bound, and a difference that the corners or the residual compare (the shift for every gate 9 nm longer) within 0.1 ps. The time step, not reltol, sets most of the error. Every deck of one search, the relaxed deck included, runs with one set, because a bracket end from looser probes would set the result. A deck whose solver stops on a time step too small runs once more a fifth of the resolution away with the same options, and a stop at the stop time itself, a rounding error short of it, counts as a complete run. A corner that comes before the pin's own edge, such as a latch hold deck's closing edge, does not move with the offset, so where that run stops too, a third runs at the first offset with every other interval of the deck 1e-5 longer (`STRETCH` in `jigsaw/characterise.py`). The leading comment of every written Liberty names the options of its decks, and every run that is held to a committed file (the sample, the spots, the rebuilt row, the off-grid record) uses the options that the file names.
 
 Systematic gate-length corners follow Bashir and Milor, "Determining the Impact of Within-Die Variation on Circuit Timing" (the workflow of the overview, steps 3 to 7). Each transistor's class is its stack position (alone, at the rail, inner, at the output node) and its finger count, read from the netlist, where a series stack is traced through internal nets that join exactly two channels and reach no gate. Gate positions come from the kit's KLayout LVS deck, run in deep mode with the kit's whole CDL file and the cell as top, whose cross-reference pairs every netlist device with a layout device (CDL MN11 is SPICE XN11). The deck exits 0 on a mismatch too, so a cross-reference status other than Match, or any device without a partner, stops the study with no default position. The covariance of the gate lengths is a bias shared by each class, correlated between classes, plus x and y gradients times the positions scaled to -1 to 1 across the cell. No CD data exist for this kit, so these values are assumptions stated in `spec/method.toml` `[corners]`. The fewest principal components that hold 90 % of the trace are kept, and each point writes its own netlist with its label in the title line and every deck's title. Every point's coordinates are recomputed from the lengths in its netlist before any simulation, and the limiting arc is chosen among constraints taken at the one slew pair of `[corners]`.
 
