@@ -121,8 +121,7 @@ def check_waves(simulator, bench, check, constrained, related, offset, load, dir
 
 # Every time of a deck built at the offset and slews over this factor is multiplied by it,
 # so the offset and slews are kept and every other interval grows by 10 fs a ns, the
-# spacing to which a PWL corner beyond 10 ns is written. A latch hold deck stopped 40 ns in,
-# 1e-21 s short of the closing edge's corner, at both offsets and ran once stretched.
+# spacing to which a PWL corner beyond 10 ns is written
 STRETCH = 1 + 1e-5
 
 
