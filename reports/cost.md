@@ -1,6 +1,6 @@
 # Cost of a transient
 
-Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 6 workers in 13.6 minutes. Every figure below is recomputed from `reports/cost.csv`.
+Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 8 workers in 11.2 minutes. Every figure below is recomputed from `reports/cost.csv`.
 
 ## 1 Engines
 
@@ -12,25 +12,25 @@ The table below gives the mean CPU-seconds of ngspice and the mean transients of
 
 | Item | Count | Batch CPU-s | Session CPU-s | Ratio | Batch transients | Session transients |
 |---|---|---|---|---|---|---|
-| constraint entry | 10 | 7.64 | 4.16 | 0.545 | 8.6 | 8.6 |
-| delay point | 56 | 1.38 | 1.03 | 0.742 | 1.0 | 1.0 |
+| constraint entry | 10 | 10.27 | 5.96 | 0.580 | 8.6 | 8.6 |
+| delay point | 56 | 1.53 | 1.04 | 0.676 | 1.0 | 1.0 |
 
 The largest change of any value between the two ways is 0.0000 ps. The entries are listed below.
 
 | Kind | Cell | Entry | Slews ps | Batch CPU-s | Session CPU-s | Ratio | Transients | Change ps |
 |---|---|---|---|---|---|---|---|---|
-| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 6.92 | 3.86 | 0.558 | 7 / 7 | 0.0000 |
-| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 8.40 | 5.05 | 0.601 | 7 / 7 | 0.0000 |
-| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 77.46 | 57.49 | 0.742 | 56 / 56 | 0.0000 |
-| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 5.87 | 4.79 | 0.816 | 7 / 7 | 0.0000 |
-| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 4.31 | 2.75 | 0.638 | 4 / 4 | 0.0000 |
-| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 16.71 | 7.00 | 0.419 | 7 / 7 | 0.0000 |
-| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 21.72 | 9.15 | 0.421 | 32 / 32 | 0.0000 |
-| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 3.74 | 2.93 | 0.783 | 7 / 7 | 0.0000 |
-| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 2.16 | 1.76 | 0.815 | 4 / 4 | 0.0000 |
-| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 3.90 | 3.17 | 0.813 | 7 / 7 | 0.0000 |
-| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 2.65 | 1.15 | 0.434 | 4 / 4 | 0.0000 |
-| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.44 | 1.52 | 1.056 | 1 / 1 | 0.0000 |
+| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 6.74 | 4.63 | 0.687 | 7 / 7 | 0.0000 |
+| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 10.58 | 7.16 | 0.677 | 7 / 7 | 0.0000 |
+| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 85.74 | 57.99 | 0.676 | 56 / 56 | 0.0000 |
+| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 6.28 | 6.40 | 1.019 | 7 / 7 | 0.0000 |
+| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 4.76 | 3.78 | 0.794 | 4 / 4 | 0.0000 |
+| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 22.61 | 6.89 | 0.305 | 7 / 7 | 0.0000 |
+| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 26.64 | 10.98 | 0.412 | 32 / 32 | 0.0000 |
+| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 11.80 | 12.52 | 1.061 | 7 / 7 | 0.0000 |
+| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 7.25 | 3.41 | 0.470 | 4 / 4 | 0.0000 |
+| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 3.85 | 2.58 | 0.670 | 7 / 7 | 0.0000 |
+| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 2.23 | 1.21 | 0.543 | 4 / 4 | 0.0000 |
+| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.36 | 1.68 | 1.235 | 1 / 1 | 0.0000 |
 
 ## 3 Precision study entries
 
@@ -38,9 +38,9 @@ Every constraint entry of the precision study's points (the corners' slew pair, 
 
 | Options | Searches | Batch CPU-s | Session CPU-s | Ratio | Largest change ps | Failed |
 |---|---|---|---|---|---|---|
-| nominal | 27 | 354.7 | 196.2 | 0.553 | 0.0000 | 0 |
-| corners | 27 | 628.5 | 396.7 | 0.631 | 0.0000 | 4 |
-| residual | 27 | 1533.8 | 992.0 | 0.647 | 0.0000 | 0 |
+| nominal | 27 | 362.0 | 206.9 | 0.571 | 0.0000 | 0 |
+| corners | 27 | 726.3 | 471.5 | 0.649 | 0.0000 | 2 |
+| residual | 27 | 1457.7 | 937.7 | 0.643 | 0.0000 | 0 |
 
 ## 4 Failed entries
 
@@ -50,5 +50,3 @@ The entries below failed in one way or both, so no change is known for them.
 |---|---|---|---|---|
 | precision residual | sg13g2_dfrbp_1 | CLK min_pulse_width fall | corners | session: CLK pulse: ngspice log holds 'Timestep too small'; batch: CLK pulse: ngspice log holds 'Timestep too small' |
 | precision residual | sg13g2_dfrbp_1 | D hold_rising rise | corners | batch: D hold: ngspice log holds 'Timestep too small'; session: D hold: ngspice log holds 'Timestep too small' |
-| precision flat | sg13g2_dfrbp_1 | D hold_rising rise | corners | session: D hold: ngspice log holds 'Timestep too small'; batch: D hold: ngspice log holds 'Timestep too small' |
-| precision flat | sg13g2_dfrbp_1 | D hold_rising fall | corners | batch: D hold: ngspice log holds 'Timestep too small'; session: D hold: ngspice log holds 'Timestep too small' |
