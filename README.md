@@ -69,11 +69,11 @@ Python packages come from PyPI through `pyproject.toml`: NumPy, SciPy, pandas, M
 
 Discovery classifies each input by long transients that move one pin at a time from every state reached, sampling the outputs at each step's end. An input takes the first class whose experiment it fits, in this order: asynchronous clear or set, gated clock, edge clock, level enable, data. A data pin whose two levels hand the next state to different data pins is a scan select. The next state is reduced to a sum of products, and the arcs follow from the classes. Two inputs that the function treats alike (the two data inputs of a scan multiplexer, the enable and test pin of a clock gate) are told apart only by their names, and `reports/arcs_vs_kit.md` says so. A `when` is written on an arc that exists in one scan mode and not the other, and on each arc of a clear or preset, which is written once for every side state that discovery finds, with the state's levels as its `when`. An asynchronous pin acts whatever the clock does, so the clock and data levels decide which latches it must force and over which path the force reaches the output, and the slowest state changes inside the table's range. Edge and gated-clock arcs fire once the clock has closed the input stage, so their side states choose only the value stored, and each keeps one arc at its slowest side state. The discovered arcs of every cell are compared with the kit's Liberty, read in place, and each difference must be explained in `spec/kit_arc_differences.toml`, where one rule explains the split of the clear and preset arcs of each cell.
 
-Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load.
+Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load. The constraint tables have no load index, and their searches load every output with 1 fF.
 
 Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Every setup and hold deck of a latch first stores its start state: the latch opens on the start level, closes, stays closed for `latch_closed_ns` and opens again on the same level, so the output does not move at that opening edge, and the data moves `latch_open_ns` later (1.5 ns and 30 ns in `spec/method.toml` `[constraint]`). A recovery or removal deck opens the latch with the clear asserted, which holds the output at its forced level. Only the open level of a latch's enable has a pulse width.
 
-A clock gate's clock-to-gated-clock delay is taken in every side state that opens the gate, the slowest written. Setup and hold of its enables refer to the rising clock edge. They pass where the gated clock pulses, or stays low, as the latched enable says, and where it pulses the clock-to-gated-clock delay is pushed out as for a flip-flop. A high clock pulse passes where the gated clock reaches its rail and falls back, and a low pulse where it lets a new enable into the latch, tried with both enable values.
+A clock gate's clock-to-gated-clock delay is taken in every side state that opens the gate, the slowest written. Setup and hold of its enables refer to the rising clock edge. They pass where the gated clock pulses, or stays low, as the latched enable says, and where it pulses the clock-to-gated-clock delay is pushed out as for a flip-flop. A high clock pulse passes where the gated clock, loaded with 1 fF, reaches its rail and falls back. A heavier load on GCLK needs a wider pulse than the table gives. A low pulse passes where it lets a new enable into the latch, tried with both enable values.
 
 The scan flip-flop's scan select moves the next state up or down as the two data pins stand, so each of its setup and hold entries is searched in one side state of each direction and the larger value written. The data pin that the select leaves out is searched once. The order in which the set and clear pins are released is checked with both asserted from the start, where the cell holds the value of `clear_preset_var1`. `non_seq_setup_rising` is the least time by which SET_B must release before RESET_B for the clear to win, and `non_seq_hold_rising` the least time after RESET_B's release before SET_B may release with the output kept, with no glitch. Both are pass-fail checks.
 
