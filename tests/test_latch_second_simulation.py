@@ -275,3 +275,55 @@ def test_setup_after_the_start_level_is_held(tmp_path):
     print(f"D setup_falling fall at {UNSEEN_SLEW} ns: written {written * 1e3:.2f} ps, "
           f"direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
     assert abs(written - direct) <= bound
+
+
+# ------------------------------------------------------------------------------
+# Written setup at an unseen point, from a latch whose data has settled
+# ------------------------------------------------------------------------------
+
+SETTLED_SLEWS = (2.185, 2.126)
+
+
+def settled_setup(level, d_slew, gate_slew):
+    """GATE high and D at the other level at the operating point, so the latch starts
+    open on settled data. GATE closes at OPEN, stays closed and opens again for the
+    phases of spec/method.toml, with 10 ps ramps; D then moves to level offset before
+    the closing edge. D and the closing edge have their own slews."""
+    full_d, full_gate = d_slew / 0.6, gate_slew / 0.6
+    relaxed = METHOD["constraint"]["relaxed_ns"] + full_d / 2 + full_gate / 2
+    ready = OPEN + METHOD["constraint"]["latch_closed_ns"] + METHOD["constraint"]["latch_open_ns"]
+    close = ready + full_d / 2 + full_gate / 2 + relaxed
+
+    def stimulus(offset):
+        moved = close - offset
+        gate = ramps(1, [(OPEN, 0, FULL), (OPEN + METHOD["constraint"]["latch_closed_ns"], 1, FULL),
+                         (close, 0, full_gate)])
+        d = ramps(1 - level, [(moved, level, full_d)])
+        return gate, d, moved, close + relaxed + full_d / 2 + SETTLE
+    return Experiment(stimulus, level, "D", level == 1, False, relaxed)
+
+
+def ramps(start, edges):
+    """PWL text in ns from a start level and (50 % time, level, full ramp) triples."""
+    points = [f"0 {start * VDD}"]
+    level = start
+    for time, target, full in sorted(edges):
+        points.append(f"{time - full / 2:.6f}n {level * VDD}")
+        points.append(f"{time + full / 2:.6f}n {target * VDD}")
+        level = target
+    return " ".join(points)
+
+
+def test_setup_from_settled_data(tmp_path):
+    """D falling, 2.185 ns on D and 2.126 ns on GATE, from the open latch with D high."""
+    tables = read_tables(LIBRARY)
+    address = ("D", "GATE", "setup_falling", None, "fall_constraint")
+    assert address in tables, f"{LIBRARY.name} holds no D setup_falling fall_constraint table"
+    written = tables[address].interpolate(*SETTLED_SLEWS)
+
+    experiment = Boundary(settled_setup(0, *SETTLED_SLEWS), tmp_path)
+    direct = experiment.find(experiment.pushes_little, written, MARGIN_PUSHOUT)
+    bound = max(abs(direct) * ACCURACY["unseen"]["error_pct"] / 100, ACCURACY["unseen"]["error_ps"] / 1e3)
+    print(f"D setup_falling fall at {SETTLED_SLEWS} ns from settled data: written "
+          f"{written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
+    assert abs(written - direct) <= bound
