@@ -110,9 +110,27 @@ class LatchBench(FlopBench):
     # Constraint decks, to the closing edge
     # --------------------------------------------------------------------------
 
+    def check_start(self, pin, pin_edge, side, hold, preceding, settle):
+        """The flip-flop bench's levels, with the latch open at the operating point, so that
+        the deck starts from data that has held its level. The time returned is that of
+        the closing edge that stores the start state. A preceding cycle starts open on the
+        other level, closes, sets the pin to its start level and opens again."""
+        start_level, stored_level, stored, drives, first = super().check_start(
+            pin, pin_edge, side, hold, 0, settle)
+        clock, data = drives[self.clock], drives[pin]
+        clock.initial = 1 - self.idle
+        if preceding:
+            data.initial = stored_level
+            self.clock_edge(clock, first, self.sharp, active=False)
+            data.to(first + 0.5 * settle, start_level, self.sharp)
+            self.clock_edge(clock, first + settle, self.sharp)
+            first += 2 * settle
+        return start_level, stored_level, stored, drives, first
+
     def setup_deck(self, pin, pin_edge, side, pin_slew, clock_slew, offset, load, hold=False,
                    preceding=0):
-        """The latch stores the start state, opens again on it and closes at the test edge.
+        """The latch, open on the start state, closes, opens again on it and closes at the
+        test edge.
 
         Setup: the pin reaches its new level offset before the closing edge,
         and the output must take it and keep it; the pushout delay runs from
@@ -126,11 +144,10 @@ class LatchBench(FlopBench):
                                                                             preceding, settle)
         clock, data = drives[self.clock], drives[pin]
 
-        # Start state stored by a whole cycle, so that the output stays put when the
+        # The start state stored by a closed phase, so that the output stays put when the
         # latch opens again for the test
-        self.clock_edge(clock, first, self.sharp)
-        self.clock_edge(clock, first + settle, self.sharp, active=False)
-        opening = first + settle + self.closed_phase
+        self.clock_edge(clock, first, self.sharp, active=False)
+        opening = first + self.closed_phase
         self.clock_edge(clock, opening, self.sharp)
         ready = opening + self.open_phase
 

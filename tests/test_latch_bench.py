@@ -91,22 +91,43 @@ def test_hold_data_moves_after_closing_and_output_must_stay(recipe):
 
 @pytest.mark.parametrize("edge, hold", [("rise", False), ("fall", False), ("rise", True),
                                         ("fall", True)])
-def test_start_state_stored_before_the_latch_opens_for_the_test(recipe, edge, hold):
-    """The latch opens on the start level, closes, and opens again on it, so that Q stays
-    put at that opening; the data moves only an open phase later."""
+def test_start_state_settled_open_then_stored(recipe, edge, hold):
+    """The latch is open on the start level at the operating point, closes, and opens
+    again on it, so that Q stays put at that opening; the data moves only an open
+    phase later."""
     bench = recipe.bench()
     settings = method()["constraint"]
     deck, _ = bench.setup_deck("D", edge, {"R_N": 1}, SLEW, SLEW, 20 * PS, LOAD, hold=hold)
     enable, data = deck.drives["EN_N"], deck.drives["D"]
+    assert opened(enable, 0.0)
     openings = sorted(t for t, level, _ in enable.edges if level == 0)
     closings = sorted(t for t, level, _ in enable.edges if level == 1)
-    assert len(openings) == 2 and len(closings) == 2
-    assert openings[0] < closings[0] < openings[1] < closings[1]
-    assert openings[1] - closings[0] == pytest.approx(settings["latch_closed_ns"] * NS)
+    assert len(openings) == 1 and len(closings) == 2
+    assert closings[0] < openings[0] < closings[1]
+    assert openings[0] - closings[0] == pytest.approx(settings["latch_closed_ns"] * NS)
     first_move = min(t for t, _, _ in data.edges)
-    assert first_move - openings[1] >= settings["latch_open_ns"] * NS
-    assert level_at(data, openings[0]) == level_at(data, openings[1]) == data.initial
+    assert first_move - openings[0] >= settings["latch_open_ns"] * NS
+    assert level_at(data, closings[0]) == level_at(data, openings[0]) == data.initial
     assert data.initial == ((0 if edge == "rise" else 1) if not hold else (1 if edge == "rise" else 0))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_preceding_cycle_starts_open_on_the_other_level(recipe, edge):
+    """With a preceding cycle the latch is open on the other level at the operating
+    point, closes, takes the start level while closed and opens on it, then stores it
+    as without the cycle."""
+    bench = recipe.bench()
+    deck, _ = bench.setup_deck("D", edge, {"R_N": 1}, SLEW, SLEW, 20 * PS, LOAD, preceding=1)
+    alone, _ = bench.setup_deck("D", edge, {"R_N": 1}, SLEW, SLEW, 20 * PS, LOAD)
+    enable, data = deck.drives["EN_N"], deck.drives["D"]
+    start_level = alone.drives["D"].initial
+    assert opened(enable, 0.0) and data.initial == 1 - start_level
+    openings = sorted(t for t, level, _ in enable.edges if level == 0)
+    closings = sorted(t for t, level, _ in enable.edges if level == 1)
+    assert len(openings) == 2 and len(closings) == 3
+    change = min(t for t, _, _ in data.edges)
+    assert closings[0] < change < openings[0] < closings[1]
+    assert level_at(data, openings[0]) == start_level
 
 
 @pytest.mark.parametrize("key, value, cause", [
@@ -127,8 +148,8 @@ def test_garbled_phase_fails(key, value, cause):
 
 
 def test_phase_just_above_zero_is_taken():
-    settings = dict(method()["constraint"], latch_closed_ns=1e-6, latch_open_ns=30)
-    assert phases(settings) == pytest.approx((1e-15, 30 * NS))
+    settings = dict(method()["constraint"], latch_closed_ns=1e-6, latch_open_ns=1.5)
+    assert phases(settings) == pytest.approx((1e-15, 1.5 * NS))
 
 
 def test_enable_deck_changes_data_only_while_closed(recipe):

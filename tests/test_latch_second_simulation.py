@@ -4,7 +4,7 @@
 # Latch setup by pushout, latch hold and the enable's pulse width of
 # sg13g2_dlhq_1, each at the smallest slews, found again by decks written out
 # by hand on the kit's own netlist and compared with the committed criteria,
-# and setup at one unseen point compared with the written table. They share
+# and setup at two unseen points compared with the written table. They share
 # no code with the latch bench; the definitions (relaxed offset, window,
 # phases of the cycle that stores the start level, pushout share, load) are
 # read from spec/method.toml and spec/accuracy.toml as the bench reads them.
@@ -45,10 +45,12 @@ BAND = 0.1 * VDD
 MARGIN_PASS_FAIL = 0.002
 MARGIN_PUSHOUT = 0.003
 
-# Stimulus times in ns. The latch stores the start level from OPEN to STORED, stays
-# closed, opens again on the same level at REOPEN, and data moves from MOVE on.
+# Stimulus times in ns. Setup and hold decks start with the latch open on the start
+# level at the operating point; the latch closes at STORED, stays closed, opens again
+# on the same level at REOPEN, and data moves from MOVE on. The pulse-width deck opens
+# the latch at OPEN from the closed latch.
 OPEN = 0.3
-STORED = OPEN + SETTLE
+STORED = OPEN
 REOPEN = STORED + METHOD["constraint"]["latch_closed_ns"]
 MOVE = REOPEN + METHOD["constraint"]["latch_open_ns"]
 
@@ -120,31 +122,43 @@ class Experiment:
     relaxed: float
 
 
-def setup(level, slew=SLEW):
-    """Q holds the other level; D moves to level offset before the closing edge. Every
-    edge has the slew."""
-    full = slew / 0.6
-    relaxed = METHOD["constraint"]["relaxed_ns"] + full
-    close = MOVE + full + relaxed
+def setup(level, d_slew=SLEW, gate_slew=SLEW):
+    """GATE high and D at the other level at the operating point; after the storing
+    cycle D moves to level offset before the closing edge. D and the closing edge have
+    their own slews, the cycle's edges 10 ps."""
+    full_d, full_gate = d_slew / 0.6, gate_slew / 0.6
+    relaxed = METHOD["constraint"]["relaxed_ns"] + full_d / 2 + full_gate / 2
+    close = MOVE + full_d / 2 + full_gate / 2 + relaxed
 
     def stimulus(offset):
         moved = close - offset
-        gate = levels(0, [(OPEN, 1), (STORED, 0), (REOPEN, 1), (close, 0)], full)
-        return gate, levels(1 - level, [(moved, level)], full), moved, \
-            close + relaxed + full / 2 + SETTLE
+        gate = ramps(1, [(STORED, 0, FULL), (REOPEN, 1, FULL), (close, 0, full_gate)])
+        d = ramps(1 - level, [(moved, level, full_d)])
+        return gate, d, moved, close + relaxed + full_d / 2 + SETTLE
     return Experiment(stimulus, level, "D", level == 1, False, relaxed)
 
 
 def hold(level):
-    """D and Q move to level while the latch is open; D leaves level offset after the
-    closing edge."""
+    """GATE high and D at the other level at the operating point; after the storing
+    cycle D and Q move to level, and D leaves level offset after the closing edge."""
     close = MOVE + FULL + 2 * RELAXED
 
     def stimulus(offset):
-        gate = levels(0, [(OPEN, 1), (STORED, 0), (REOPEN, 1), (close, 0)])
+        gate = levels(1, [(STORED, 0), (REOPEN, 1), (close, 0)])
         d = levels(1 - level, [(MOVE + FULL / 2, level), (close + offset, 1 - level)])
         return gate, d, close, close + WINDOW
     return Experiment(stimulus, level, "GATE", False, True, RELAXED)
+
+
+def ramps(start, edges):
+    """PWL text in ns from a start level and (50 % time, level, full ramp) triples."""
+    points = [f"0 {start * VDD}"]
+    level = start
+    for time, target, full in sorted(edges):
+        points.append(f"{time - full / 2:.6f}n {level * VDD}")
+        points.append(f"{time + full / 2:.6f}n {target * VDD}")
+        level = target
+    return " ".join(points)
 
 
 def pulse(stored):
@@ -255,75 +269,36 @@ def test_enable_pulse_width(tmp_path, committed):
 
 
 # ------------------------------------------------------------------------------
-# Written setup at an unseen point, in the latch's ordinary cycle
+# Written setup at unseen points, from a latch whose data has settled
 # ------------------------------------------------------------------------------
 
 UNSEEN_SLEW = 0.2
-
-
-def test_setup_after_the_start_level_is_held(tmp_path):
-    """D falling, 0.2 ns on D and GATE, against the written table at the unseen-point bound."""
-    tables = read_tables(LIBRARY)
-    address = ("D", "GATE", "setup_falling", None, "fall_constraint")
-    assert address in tables, f"{LIBRARY.name} holds no D setup_falling fall_constraint table"
-    written = tables[address].interpolate(UNSEEN_SLEW, UNSEEN_SLEW)
-
-    # A pushout probe must also pass, so the pushout boundary is the larger criterion
-    experiment = Boundary(setup(0, UNSEEN_SLEW), tmp_path)
-    direct = experiment.find(experiment.pushes_little, written, MARGIN_PUSHOUT)
-    bound = max(abs(direct) * ACCURACY["unseen"]["error_pct"] / 100, ACCURACY["unseen"]["error_ps"] / 1e3)
-    print(f"D setup_falling fall at {UNSEEN_SLEW} ns: written {written * 1e3:.2f} ps, "
-          f"direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
-    assert abs(written - direct) <= bound
-
-
-# ------------------------------------------------------------------------------
-# Written setup at an unseen point, from a latch whose data has settled
-# ------------------------------------------------------------------------------
-
 SETTLED_SLEWS = (2.185, 2.126)
 
 
-def settled_setup(level, d_slew, gate_slew):
-    """GATE high and D at the other level at the operating point, so the latch starts
-    open on settled data. GATE closes at OPEN, stays closed and opens again for the
-    phases of spec/method.toml, with 10 ps ramps; D then moves to level offset before
-    the closing edge. D and the closing edge have their own slews."""
-    full_d, full_gate = d_slew / 0.6, gate_slew / 0.6
-    relaxed = METHOD["constraint"]["relaxed_ns"] + full_d / 2 + full_gate / 2
-    ready = OPEN + METHOD["constraint"]["latch_closed_ns"] + METHOD["constraint"]["latch_open_ns"]
-    close = ready + full_d / 2 + full_gate / 2 + relaxed
-
-    def stimulus(offset):
-        moved = close - offset
-        gate = ramps(1, [(OPEN, 0, FULL), (OPEN + METHOD["constraint"]["latch_closed_ns"], 1, FULL),
-                         (close, 0, full_gate)])
-        d = ramps(1 - level, [(moved, level, full_d)])
-        return gate, d, moved, close + relaxed + full_d / 2 + SETTLE
-    return Experiment(stimulus, level, "D", level == 1, False, relaxed)
-
-
-def ramps(start, edges):
-    """PWL text in ns from a start level and (50 % time, level, full ramp) triples."""
-    points = [f"0 {start * VDD}"]
-    level = start
-    for time, target, full in sorted(edges):
-        points.append(f"{time - full / 2:.6f}n {level * VDD}")
-        points.append(f"{time + full / 2:.6f}n {target * VDD}")
-        level = target
-    return " ".join(points)
-
-
-def test_setup_from_settled_data(tmp_path):
-    """D falling, 2.185 ns on D and 2.126 ns on GATE, from the open latch with D high."""
+def written_and_direct(tmp_path, slews):
+    """The written D setup_falling fall_constraint at slews (D, GATE) in ns, the
+    direct pushout setup and the unseen-point bound, in ns. A pushout probe must also
+    pass, so the pushout boundary is the larger criterion."""
     tables = read_tables(LIBRARY)
     address = ("D", "GATE", "setup_falling", None, "fall_constraint")
     assert address in tables, f"{LIBRARY.name} holds no D setup_falling fall_constraint table"
-    written = tables[address].interpolate(*SETTLED_SLEWS)
-
-    experiment = Boundary(settled_setup(0, *SETTLED_SLEWS), tmp_path)
+    written = tables[address].interpolate(*slews)
+    experiment = Boundary(setup(0, *slews), tmp_path)
     direct = experiment.find(experiment.pushes_little, written, MARGIN_PUSHOUT)
     bound = max(abs(direct) * ACCURACY["unseen"]["error_pct"] / 100, ACCURACY["unseen"]["error_ps"] / 1e3)
-    print(f"D setup_falling fall at {SETTLED_SLEWS} ns from settled data: written "
-          f"{written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
+    print(f"D setup_falling fall at {slews} ns: written {written * 1e3:.2f} ps, "
+          f"direct {direct * 1e3:.2f} ps, bound {bound * 1e3:.2f} ps")
+    return written, direct, bound
+
+
+def test_setup_after_the_start_level_is_held(tmp_path):
+    """D falling, 0.2 ns on D and GATE."""
+    written, direct, bound = written_and_direct(tmp_path, (UNSEEN_SLEW, UNSEEN_SLEW))
+    assert abs(written - direct) <= bound
+
+
+def test_setup_from_settled_data(tmp_path):
+    """D falling, 2.185 ns on D and 2.126 ns on GATE."""
+    written, direct, bound = written_and_direct(tmp_path, SETTLED_SLEWS)
     assert abs(written - direct) <= bound
