@@ -194,9 +194,9 @@ The table below gives each fault found in the built library or its documents aft
    * - Issue
      - Fault
      - Fix
-   * - 40
-     - Latch setup and hold decks opened from the operating point onto the other stored value, so setup tables read up to 15 ps low.
-     - Each deck stores its start state with a whole cycle first (``tests/test_latch_second_simulation.py``).
+   * - 40, 44
+     - Latch setup and hold decks began from the closed latch storing the other value, then with input-stack nodes unsettled; setup read up to 14.2 and 9.6 ps low.
+     - Decks begin with the latch open on settled data (``tests/test_latch_second_simulation.py``).
    * - 41
      - The documents did not say that constraint searches load every output with 1 fF, which decides the clock gate's high pulse width.
      - README section 3 states the load, and that a heavier GCLK load needs a wider pulse.

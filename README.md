@@ -8,11 +8,11 @@ The commands below are all that a user needs. Each creates the virtual environme
 
 | Command | What it does | Wall time | Cores |
 |---|---|---|---|
-| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 32 minutes | 8 |
+| `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 8 minutes | 8 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours, an old figure (below) | 8 |
 | `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | about 40 minutes | 2 |
 
-The first row's time comes from `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` at 8aa04eb on all 8 cores of a machine that ran nothing else while sg13g2_dlhq_1 was built: 31.1 minutes and 9091 transients for that cell and 37.1 minutes and 14693 transients for sg13g2_dllrq_1, with no table left out, and it wrote the committed files of both. `make library` adds discovery of the six cells and the arc comparison, which took 0.9 minutes on 4 cores in the run of a244f9b. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the batch engine's builds of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 and the earlier builds of the other three, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. The latches' new builds took 4.1 and 4.9 core-hours (cores times wall time), against 4.3 and 6.9 core-hours in their batch builds (sg13g2_dlhq_1 in 85.9 minutes on 3 cores, and sg13g2_dllrq_1 in 207.7 minutes on 2 cores by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1`), although every probe of a latch's setup or hold search now runs the 30 ns open phase again: that phase has no corner at which the session engine could pause, so the probes share their sources only up to the reopening edge. A machine that other work shares takes longer, since the workers then share its cores. The check time is that of the CI run on a clean clone at 8345b18 with an empty HOME on cores 0 and 1, while the machine's other six cores ran nothing: 40.2 minutes as `time` gave it, of which the unit tests took 13.3 minutes and the sample of sg13g2_dfrbp_1 11.6.
+The first row's time comes from `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` at bdb63b7 on all 8 cores of a machine that ran nothing else: 6.9 minutes and 9046 transients for that cell and 14.7 minutes and 14809 transients for sg13g2_dllrq_1, with no table left out, and it wrote the committed files of both. `make library` adds discovery of the six cells and the arc comparison, which took 0.9 minutes on 4 cores in the run of a244f9b. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the batch engine's builds of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 and the earlier builds of the other three, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. The latches' new builds took 0.9 and 2.0 core-hours (cores times wall time), against 4.3 and 6.9 core-hours in their batch builds (sg13g2_dlhq_1 in 85.9 minutes on 3 cores, and sg13g2_dllrq_1 in 207.7 minutes on 2 cores by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1`). A machine that other work shares takes longer, since the workers then share its cores. The check time is that of the CI run on a clean clone at 8345b18 with an empty HOME on cores 0 and 1, while the machine's other six cores ran nothing: 40.2 minutes as `time` gave it, of which the unit tests took 13.3 minutes and the sample of sg13g2_dfrbp_1 11.6.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
@@ -71,7 +71,7 @@ Discovery classifies each input by long transients that move one pin at a time f
 
 Every number in the written Liberty comes from the project's own ngspice runs on the kit's plain netlist with the `mos_ss` models. The kit's shipped Liberty is read for its header (units, thresholds, operating conditions, slew and load limits) and, in checks only, for comparison. Input edges are straight ramps whose 20 % to 80 % time equals the index value, and every output is loaded with the index load. The constraint tables have no load index, and their searches load every output with 1 fF.
 
-Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Every setup and hold deck of a latch first stores its start state: the latch opens on the start level, closes, stays closed for `latch_closed_ns` and opens again on the same level, so the output does not move at that opening edge, and the data moves `latch_open_ns` later (1.5 ns and 30 ns in `spec/method.toml` `[constraint]`). A recovery or removal deck opens the latch with the clear asserted, which holds the output at its forced level. Only the open level of a latch's enable has a pulse width.
+Each cell kind has its own bench on the shared drivers and measurements: `jigsaw/bench.py` for flip-flops, `jigsaw/latch.py` for latches and `jigsaw/clockgate.py` for clock gates. A latch's enable-to-output delay is taken at the opening edge, its data-to-output delay while it is open, and a clear pin's release through the open latch as a `preset` arc. Setup, hold, recovery and removal of a latch refer to its closing edge: setup by pass-fail and the pushout of the data-to-output delay from the data edge, hold and removal by pass-fail alone, recovery by pass-fail and the pushout of the release-to-output delay. Every setup and hold deck of a latch begins from the operating point with the latch open and the data at its start level, the settled state of a latch whose data has held its level, as the master latch of a flip-flop's deck begins. The latch then closes on that state, stays closed for `latch_closed_ns` and opens again on the same level, so the output does not move at that opening edge, and the data moves `latch_open_ns` later (1.5 ns each in `spec/method.toml` `[constraint]`). A recovery or removal deck opens the latch with the clear asserted, which holds the output at its forced level. Only the open level of a latch's enable has a pulse width.
 
 A clock gate's clock-to-gated-clock delay is taken in every side state that opens the gate, the slowest written. Setup and hold of its enables refer to the rising clock edge. They pass where the gated clock pulses, or stays low, as the latched enable says, and where it pulses the clock-to-gated-clock delay is pushed out as for a flip-flop. A high clock pulse passes where the gated clock, loaded with 1 fF, reaches its rail and falls back. A heavier load on GCLK needs a wider pulse than the table gives. A low pulse passes where it lets a new enable into the latch, tried with both enable values.
 
@@ -81,7 +81,7 @@ Delay and slew tables start on a 5 by 5 geometric grid. Each cell midpoint is ru
 
 The pushout search starts at the value that the solved neighbours predict (quadratic in log slew on a complete grid, linear along an inserted line, the committed criteria file for the first points of a table) and narrows one bracket with every probe. From the first probe it takes a Newton step with the slope of the nearest solved entry, then secant steps between probes that carry a delay, each aimed just past its estimate so that the next probe can close the bracket; it follows the logarithmic rise of the delay next to a failing probe. While the bracket is open, each outward probe goes at least the widening step, which grows by a fixed factor, so that a boundary is reached from any start within the transient count. The pass-fail search then starts below the pushout result by the neighbours' gap between the two criteria, steps out by 0.2 ps doubling until the bracket closes on a failing and a passing probe, and places later probes by the law delay = a - tau ln(offset - boundary), with tau the median of the solved entries. A clock or enable pulse width is searched storing 1 and storing 0, and each search starts from its own neighbours. Searches stop at 0.1 ps or after 24 transients, and a search that stops on the count gives no value. Every probe's offset is rounded to a 1 fs grid (`offset_grid_fs` in `spec/method.toml`) and a bracket is counted in its steps. Two engines' delays differ in their last bits, and without the grid a bracket of two probes 0.1 ps apart closed in one engine and took one probe more in the other, because the two offsets' difference lay a bit above or below 1e-13 s.
 
-The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). A preceding cycle moves the written setup and hold of the data pins, the latches' included, by at most 0.1 ps, and those of the scan pins (SCD and SCE of sg13g2_sdfbbp_1, SCE of sg13g2_slgcp_1) down by up to 13.4 ps, so each is written from the start state alone, the larger value (section 3 of each cell's report). A latch's setup grows, however, with the time that the latch stays open on the start level before the data moves, because a node of its feedback stack floats while the latch is open. The decks hold it open for 30 ns, so a latch that stays open longer before its data changes needs more setup than its table gives. The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
+The history of the clear pin moves its checks by about 4 ps (section 3 of `reports/sg13g2_dfrbp_1.md`), because a node that the clear leaves settles over tens of ns. Recovery is therefore searched with RESET_B asserted from the operating point and removal after a preceding capture cycle, each the history that needs the later release (`tests/test_history.py`). A preceding cycle moves the written setup and hold of the flip-flops' data pins by at most 0.1 ps, the latches' setup down by up to 2.23 ps, and the setup and hold of the scan pins (SCD and SCE of sg13g2_sdfbbp_1, SCE of sg13g2_slgcp_1) down by up to 13.4 ps, so each is written from the start state alone, the larger value (section 3 of each cell's report). From the settled start, the time that a latch stays open before its data moves does not move its setup or hold: open phases of 1.5 ns and 30 ns gave values within 0.07 ps of each other at three slew pairs of every D setup and hold table of both latches (the probe runs listed in the message of commit bdb63b7). The pulse width of an asynchronous pin is searched 30 ns after the clock that stores the state returns to idle, because a shorter hold needs a narrower pulse, by up to 8.19 ps against a 0.75 ns hold (`reports/reset_pulse_history.md`).
 
 Every table is checked at every off-grid point: the midpoint of each cell of its final grid and eight unseen points, drawn from a fixed seed with one in the last interval of each axis. The unseen points run on the kit's own netlist file, and so do the midpoints of `python -m jigsaw offgrid`, while a build takes the midpoints that its refinement ran. A table with any off-grid error beyond 5 % or 2 ps, the larger, is left out of the library and listed. `reports/offgrid/CELL.csv` records every off-grid run of the written tables (point, direct value, interpolated value), and `tests/test_offgrid.py` fails where a written table has a recorded miss, a failed run or a missing point.
 
