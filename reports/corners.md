@@ -12,7 +12,7 @@ The reference pair is the one slew pair of `spec/method.toml` `[corners]`, where
 - sg13g2_dfrbp_2: yes, CD flips the limiting pin: setup or recovery at the closest pair, RESET_B over D at 10 of 25 points, by up to 15.87 ps.
 - sg13g2_sdfbbp_1: yes, CD flips the limiting pin: setup or recovery at the closest pair, SCE over SCD at 1 of 15 points, by up to 1.32 ps.
 - sg13g2_dlhq_1: one pin alone constrains setup and one hold, so no other pin can limit it.
-- sg13g2_dllrq_1: no point of the study flips it; the smallest margin is +128.37 ps, D over the other pins of setup or recovery at vertex_-+-, at the closest pair.
+- sg13g2_dllrq_1: no point of the study flips it; the smallest margin is +129.27 ps, D over the other pins of setup or recovery at vertex_-+-, at the closest pair.
 - sg13g2_slgcp_1: yes, CD flips the limiting pin: hold or removal at the closest pair, GATE over SCE at 6 of 15 points, by up to 1.72 ps.
 
 ## Margins at each pair
@@ -33,9 +33,9 @@ The reference pair is the one slew pair of `spec/method.toml` `[corners]`, where
 | sg13g2_sdfbbp_1 | 3 | 91.4% | hold or removal | closest | 10.0, 10.0 | SET_B | RESET_B | +112.04 | none | +102.52 | vertex_--+ | 9 |
 | sg13g2_dlhq_1 | 3 | 94.1% | setup or recovery | reference | 158.0, 158.0 | D | none, one pin | | | | | 10 |
 | sg13g2_dlhq_1 | 3 | 94.1% | hold or removal | reference | 158.0, 158.0 | D | none, one pin | | | | | 10 |
-| sg13g2_dllrq_1 | 3 | 91.5% | setup or recovery | reference | 158.0, 158.0 | D | RESET_B | +214.47 | none | +198.59 | vertex_-+- | 11 |
+| sg13g2_dllrq_1 | 3 | 91.5% | setup or recovery | reference | 158.0, 158.0 | D | RESET_B | +216.09 | none | +200.11 | vertex_-+- | 11 |
 | sg13g2_dllrq_1 | 3 | 91.5% | hold or removal | reference | 158.0, 158.0 | RESET_B | D | +181.14 | none | +165.61 | vertex_--+ | 11 |
-| sg13g2_dllrq_1 | 3 | 91.5% | setup or recovery | closest | 10.0, 10.0 | D | RESET_B | +140.23 | none | +128.37 | vertex_-+- | 12 |
+| sg13g2_dllrq_1 | 3 | 91.5% | setup or recovery | closest | 10.0, 10.0 | D | RESET_B | +141.45 | none | +129.27 | vertex_-+- | 12 |
 | sg13g2_dllrq_1 | 3 | 91.5% | hold or removal | closest | 10.0, 158.3 | RESET_B | D | +166.67 | none | +152.12 | vertex_--- | 13 |
 | sg13g2_slgcp_1 | 3 | 91.2% | setup or recovery | reference | 158.0, 158.0 | SCE | GATE | +9.54 | none | +8.58 | vertex_--- | 14 |
 | sg13g2_slgcp_1 | 3 | 91.2% | hold or removal | reference | 158.0, 158.0 | GATE | SCE | +9.22 | none | +8.60 | vertex_--- | 14 |
@@ -57,12 +57,12 @@ Each run's transients and wall time, as its rows record them. Discovery's few tr
 7. sg13g2_sdfbbp_1: `python -m jigsaw corners sg13g2_sdfbbp_1`, 4 workers, 60 min, 5634 transients
 8. sg13g2_sdfbbp_1: `python -m jigsaw corners sg13g2_sdfbbp_1 --closest setup`, 4 workers, 17 min, 1301 transients
 9. sg13g2_sdfbbp_1: `python -m jigsaw corners sg13g2_sdfbbp_1 --closest hold`, 4 workers, 3 min, 272 transients
-10. sg13g2_dlhq_1: `python -m jigsaw corners sg13g2_dlhq_1`, 8 workers, 6 min, 1039 transients
-11. sg13g2_dllrq_1: `python -m jigsaw corners sg13g2_dllrq_1`, 8 workers, 8 min, 1637 transients
-12. sg13g2_dllrq_1: `python -m jigsaw corners sg13g2_dllrq_1 --closest setup`, 8 workers, 5 min, 541 transients
+10. sg13g2_dlhq_1: `python -m jigsaw corners sg13g2_dlhq_1`, 8 workers, 1 min, 969 transients
+11. sg13g2_dllrq_1: `python -m jigsaw corners sg13g2_dllrq_1`, 8 workers, 2 min, 1582 transients
+12. sg13g2_dllrq_1: `python -m jigsaw corners sg13g2_dllrq_1 --closest setup`, 8 workers, 1 min, 540 transients
 13. sg13g2_dllrq_1: `python -m jigsaw corners sg13g2_dllrq_1 --closest hold`, 8 workers, 1 min, 296 transients
 14. sg13g2_slgcp_1: `python -m jigsaw corners sg13g2_slgcp_1`, 2 workers, 15 min, 2079 transients
 15. sg13g2_slgcp_1: `python -m jigsaw corners sg13g2_slgcp_1 --closest setup`, 2 workers, 3 min, 414 transients
 16. sg13g2_slgcp_1: `python -m jigsaw corners sg13g2_slgcp_1 --closest hold`, 2 workers, 4 min, 369 transients
 
-At the reference pairs, 6 runs took 16404 transients at their nominal points, vertices and face centres, and 12.3 worker-hours in all. At the closest pairs, 10 runs took 6294 transients at their nominal points, vertices and face centres, and 3.9 worker-hours in all. Worker-hours include the interior points of the cells that have them, whose transients each cell's report gives.
+At the reference pairs, 6 runs took 16279 transients at their nominal points, vertices and face centres, and 10.9 worker-hours in all. At the closest pairs, 10 runs took 6293 transients at their nominal points, vertices and face centres, and 3.4 worker-hours in all. Worker-hours include the interior points of the cells that have them, whose transients each cell's report gives.

@@ -55,8 +55,8 @@ Every constraint of the cell is searched at the one slew pair of `spec/method.to
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | D hold_falling fall | -56.34 | --+ | -48.77 |  |  | -54.77 | -57.99 | -53.64 | -59.04 | -58.29 | -54.32 |
 | D hold_falling rise | -170.73 | --+ | -161.20 |  |  | -168.40 | -172.68 | -163.90 | -177.33 | -170.65 | -170.65 |
-| D setup_falling fall | 74.44 | ++- | 81.05 |  |  | 73.61 | 76.33 | 72.71 | 78.77 | 77.72 | 73.70 |
-| D setup_falling rise | 183.99 | ++- | 192.36 |  |  | 181.49 | 186.16 | 177.66 | 190.18 | 183.99 | 183.85 |
+| D setup_falling fall | 75.77 | ++- | 82.20 |  |  | 73.76 | 77.66 | 72.76 | 78.61 | 77.66 | 73.73 |
+| D setup_falling rise | 185.04 | ++- | 193.54 |  |  | 182.52 | 187.23 | 178.70 | 191.25 | 185.13 | 184.88 |
 | GATE min_pulse_width rise | 190.80 | +++ | 192.79 |  |  | 190.34 | 190.53 | 189.12 | 192.35 | 190.08 | 191.43 |
 | GATE to Q cell_fall | 296.49 | +-- | 309.11 | -++ | 281.07 | 283.29 | 308.13 | 297.40 | 295.29 | 296.56 | 296.30 |
 | GATE to Q cell_rise | 285.56 | +++ | 300.56 | --- | 268.84 | 274.17 | 295.57 | 281.27 | 289.24 | 283.94 | 286.77 |
@@ -73,8 +73,8 @@ No face centre may lie more than 1 ps beyond the worst vertex of its arc (above 
 |---|---|---|---|---|---|
 | D hold_falling fall | yes | -4.88 | -2 | +1.27 | --+ |
 | D hold_falling rise | yes | -2.70 | -2 | +0.55 | --+ |
-| D setup_falling fall | yes | -2.28 | +2 | -3.06 | --+ |
-| D setup_falling rise | yes | -2.18 | +2 | -0.57 | --+ |
+| D setup_falling fall | yes | -3.59 | +2 | -1.43 | --+ |
+| D setup_falling rise | yes | -2.28 | +2 | -0.61 | --+ |
 | GATE min_pulse_width rise | yes | -0.44 | +2 | -1.21 | -++ |
 | GATE to Q cell_fall | yes | -0.99 | +1 | -1.54 | -+- |
 | GATE to Q cell_rise | yes | -4.99 | +1 | -1.32 | -++ |
@@ -87,21 +87,21 @@ The limiting arc is the largest of the cell's setup and recovery entries, and se
 
 | Point | Setup or recovery | Value | Runner-up | Margin | Flip | Hold or removal | Value | Runner-up | Margin | Flip |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nominal | D setup_falling rise | 183.99 | none |  | no | D hold_falling fall | -56.34 | none |  | no |
-| vertex_--- | D setup_falling rise | 175.23 | none |  | no | D hold_falling fall | -53.19 | none |  | no |
-| vertex_--+ | D setup_falling rise | 174.65 | none |  | no | D hold_falling fall | -48.77 | none |  | no |
-| vertex_-+- | D setup_falling rise | 187.91 | none |  | no | D hold_falling fall | -60.09 | none |  | no |
-| vertex_-++ | D setup_falling rise | 187.37 | none |  | no | D hold_falling fall | -55.89 | none |  | no |
-| vertex_+-- | D setup_falling rise | 179.95 | none |  | no | D hold_falling fall | -57.54 | none |  | no |
-| vertex_+-+ | D setup_falling rise | 179.84 | none |  | no | D hold_falling fall | -53.57 | none |  | no |
-| vertex_++- | D setup_falling rise | 192.36 | none |  | no | D hold_falling fall | -62.34 | none |  | no |
-| vertex_+++ | D setup_falling rise | 192.19 | none |  | no | D hold_falling fall | -58.44 | none |  | no |
-| face_-1 | D setup_falling rise | 181.49 | none |  | no | D hold_falling fall | -54.77 | none |  | no |
-| face_+1 | D setup_falling rise | 186.16 | none |  | no | D hold_falling fall | -57.99 | none |  | no |
-| face_-2 | D setup_falling rise | 177.66 | none |  | no | D hold_falling fall | -53.64 | none |  | no |
-| face_+2 | D setup_falling rise | 190.18 | none |  | no | D hold_falling fall | -59.04 | none |  | no |
-| face_-3 | D setup_falling rise | 183.99 | none |  | no | D hold_falling fall | -58.29 | none |  | no |
-| face_+3 | D setup_falling rise | 183.85 | none |  | no | D hold_falling fall | -54.32 | none |  | no |
+| nominal | D setup_falling rise | 185.04 | none |  | no | D hold_falling fall | -56.34 | none |  | no |
+| vertex_--- | D setup_falling rise | 176.24 | none |  | no | D hold_falling fall | -53.19 | none |  | no |
+| vertex_--+ | D setup_falling rise | 175.58 | none |  | no | D hold_falling fall | -48.77 | none |  | no |
+| vertex_-+- | D setup_falling rise | 189.00 | none |  | no | D hold_falling fall | -60.09 | none |  | no |
+| vertex_-++ | D setup_falling rise | 188.39 | none |  | no | D hold_falling fall | -55.89 | none |  | no |
+| vertex_+-- | D setup_falling rise | 181.04 | none |  | no | D hold_falling fall | -57.54 | none |  | no |
+| vertex_+-+ | D setup_falling rise | 180.88 | none |  | no | D hold_falling fall | -53.57 | none |  | no |
+| vertex_++- | D setup_falling rise | 193.54 | none |  | no | D hold_falling fall | -62.34 | none |  | no |
+| vertex_+++ | D setup_falling rise | 193.28 | none |  | no | D hold_falling fall | -58.52 | none |  | no |
+| face_-1 | D setup_falling rise | 182.52 | none |  | no | D hold_falling fall | -54.77 | none |  | no |
+| face_+1 | D setup_falling rise | 187.23 | none |  | no | D hold_falling fall | -57.99 | none |  | no |
+| face_-2 | D setup_falling rise | 178.70 | none |  | no | D hold_falling fall | -53.64 | none |  | no |
+| face_+2 | D setup_falling rise | 191.25 | none |  | no | D hold_falling fall | -59.04 | none |  | no |
+| face_-3 | D setup_falling rise | 185.13 | none |  | no | D hold_falling fall | -58.29 | none |  | no |
+| face_+3 | D setup_falling rise | 184.88 | none |  | no | D hold_falling fall | -54.32 | none |  | no |
 
 The limiting pin of setup and of hold is nominal's at every point of the study.
 
@@ -109,6 +109,6 @@ The limiting pin of setup and of hold is nominal's at every point of the study.
 
 Every search of every point gave a value.
 
-The study ran 1039 transients at 15 points, 69 a point, and 3 more in discovery, in 6.4 minutes with 8 workers. The nominal point starts warm from the committed criteria of the library and the other points from the nominal point's own results.
+The study ran 969 transients at 15 points, 65 a point, and 3 more in discovery, in 1.4 minutes with 8 workers. The nominal point starts warm from the committed criteria of the library and the other points from the nominal point's own results.
 
 The random residual of each vertex is not built yet.

@@ -53,10 +53,10 @@ Every constraint of the cell is searched at the one slew pair of `spec/method.to
 
 | Arc | Nominal | Worst vertex | Value | Fastest vertex | Value | -1 | +1 | -2 | +2 | -3 | +3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| D hold_rising fall | -165.89 | -++ | -155.54 |  |  | -156.97 | -174.22 | -166.72 | -164.92 | -166.42 | -165.37 |
+| D hold_rising fall | -165.97 | -++ | -155.54 |  |  | -156.97 | -174.22 | -166.72 | -164.92 | -166.42 | -165.37 |
 | D hold_rising rise | -103.94 | --+ | -91.34 |  |  | -98.47 | -109.49 | -98.62 | -109.12 | -105.44 | -102.22 |
-| D setup_rising fall | 179.59 | +-- | 189.23 |  |  | 170.76 | 187.78 | 180.43 | 178.53 | 180.28 | 178.79 |
-| D setup_rising rise | 129.59 | ++- | 142.93 |  |  | 123.34 | 135.83 | 124.01 | 134.95 | 131.44 | 127.63 |
+| D setup_rising fall | 181.21 | +-- | 190.81 |  |  | 172.46 | 189.31 | 182.15 | 180.02 | 181.84 | 180.46 |
+| D setup_rising rise | 130.55 | ++- | 144.00 |  |  | 124.23 | 136.84 | 124.97 | 135.93 | 132.43 | 128.56 |
 | GATE_N min_pulse_width fall | 217.01 | +-- | 228.13 |  |  | 207.75 | 225.43 | 219.89 | 214.01 | 217.01 | 217.01 |
 | GATE_N to Q cell_fall | 298.55 | +-- | 316.50 | -++ | 278.30 | 282.01 | 313.63 | 301.23 | 295.63 | 298.82 | 298.18 |
 | GATE_N to Q cell_rise | 369.92 | +++ | 389.82 | --- | 347.05 | 350.44 | 387.86 | 367.90 | 371.46 | 369.44 | 370.16 |
@@ -76,8 +76,8 @@ No face centre may lie more than 1 ps beyond the worst vertex of its arc (above 
 |---|---|---|---|---|---|
 | D hold_rising fall | yes | -1.43 | -1 | +0.85 | --+ |
 | D hold_rising rise | yes | -7.12 | -1 | +0.70 | --- |
-| D setup_rising fall | yes | -1.45 | +1 | -0.92 | --- |
-| D setup_rising rise | yes | -7.11 | +1 | -1.16 | --- |
+| D setup_rising fall | yes | -1.49 | +1 | -0.88 | --- |
+| D setup_rising rise | yes | -7.16 | +1 | -1.16 | --- |
 | GATE_N min_pulse_width fall | yes | -2.70 | +1 | -0.84 | -+- |
 | GATE_N to Q cell_fall | yes | -2.88 | +1 | -1.06 | --- |
 | GATE_N to Q cell_rise | yes | -1.96 | +1 | -1.64 | --- |
@@ -93,28 +93,28 @@ The limiting arc is the largest of the cell's setup and recovery entries, and se
 
 | Point | Setup or recovery | Value | Runner-up | Margin | Flip | Hold or removal | Value | Runner-up | Margin | Flip |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nominal | D setup_rising fall | 179.59 | RESET_B recovery_rising rise | 214.47 | no | RESET_B removal_rising rise | 77.19 | D hold_rising rise | 181.14 | no |
-| vertex_--- | D setup_rising fall | 171.68 | RESET_B recovery_rising rise | 202.59 | no | RESET_B removal_rising rise | 72.24 | D hold_rising rise | 166.29 | no |
-| vertex_--+ | D setup_rising fall | 170.43 | RESET_B recovery_rising rise | 203.81 | no | RESET_B removal_rising rise | 74.27 | D hold_rising rise | 165.61 | no |
-| vertex_-+- | D setup_rising fall | 170.44 | RESET_B recovery_rising rise | 198.59 | no | RESET_B removal_rising rise | 70.29 | D hold_rising rise | 175.66 | no |
-| vertex_-++ | D setup_rising fall | 169.02 | RESET_B recovery_rising rise | 199.50 | no | RESET_B removal_rising rise | 71.79 | D hold_rising rise | 174.01 | no |
-| vertex_+-- | D setup_rising fall | 189.23 | RESET_B recovery_rising rise | 226.91 | no | RESET_B removal_rising rise | 80.72 | D hold_rising rise | 186.61 | no |
-| vertex_+-+ | D setup_rising fall | 187.78 | RESET_B recovery_rising rise | 227.97 | no | RESET_B removal_rising rise | 82.37 | D hold_rising rise | 184.89 | no |
-| vertex_++- | D setup_rising fall | 187.60 | RESET_B recovery_rising rise | 224.83 | no | RESET_B removal_rising rise | 80.64 | D hold_rising rise | 196.89 | no |
-| vertex_+++ | D setup_rising fall | 186.24 | RESET_B recovery_rising rise | 226.03 | no | RESET_B removal_rising rise | 82.22 | D hold_rising rise | 195.09 | no |
-| face_-1 | D setup_rising fall | 170.76 | RESET_B recovery_rising rise | 201.17 | no | RESET_B removal_rising rise | 72.09 | D hold_rising rise | 170.56 | no |
-| face_+1 | D setup_rising fall | 187.78 | RESET_B recovery_rising rise | 226.47 | no | RESET_B removal_rising rise | 81.54 | D hold_rising rise | 191.04 | no |
-| face_-2 | D setup_rising fall | 180.43 | RESET_B recovery_rising rise | 215.73 | no | RESET_B removal_rising rise | 77.42 | D hold_rising rise | 176.04 | no |
-| face_+2 | D setup_rising fall | 178.53 | RESET_B recovery_rising rise | 213.09 | no | RESET_B removal_rising rise | 76.97 | D hold_rising rise | 186.09 | no |
-| face_-3 | D setup_rising fall | 180.28 | RESET_B recovery_rising rise | 213.96 | no | RESET_B removal_rising rise | 76.44 | D hold_rising rise | 181.89 | no |
-| face_+3 | D setup_rising fall | 178.79 | RESET_B recovery_rising rise | 214.88 | no | RESET_B removal_rising rise | 77.94 | D hold_rising rise | 180.16 | no |
+| nominal | D setup_rising fall | 181.21 | RESET_B recovery_rising rise | 216.09 | no | RESET_B removal_rising rise | 77.19 | D hold_rising rise | 181.14 | no |
+| vertex_--- | D setup_rising fall | 173.49 | RESET_B recovery_rising rise | 204.39 | no | RESET_B removal_rising rise | 72.24 | D hold_rising rise | 166.29 | no |
+| vertex_--+ | D setup_rising fall | 172.24 | RESET_B recovery_rising rise | 205.62 | no | RESET_B removal_rising rise | 74.27 | D hold_rising rise | 165.61 | no |
+| vertex_-+- | D setup_rising fall | 171.95 | RESET_B recovery_rising rise | 200.10 | no | RESET_B removal_rising rise | 70.29 | D hold_rising rise | 175.66 | no |
+| vertex_-++ | D setup_rising fall | 170.67 | RESET_B recovery_rising rise | 201.16 | no | RESET_B removal_rising rise | 71.79 | D hold_rising rise | 174.01 | no |
+| vertex_+-- | D setup_rising fall | 190.81 | RESET_B recovery_rising rise | 228.49 | no | RESET_B removal_rising rise | 80.72 | D hold_rising rise | 186.61 | no |
+| vertex_+-+ | D setup_rising fall | 189.40 | RESET_B recovery_rising rise | 229.59 | no | RESET_B removal_rising rise | 82.37 | D hold_rising rise | 184.89 | no |
+| vertex_++- | D setup_rising fall | 189.01 | RESET_B recovery_rising rise | 226.24 | no | RESET_B removal_rising rise | 80.64 | D hold_rising rise | 196.89 | no |
+| vertex_+++ | D setup_rising fall | 187.66 | RESET_B recovery_rising rise | 227.44 | no | RESET_B removal_rising rise | 82.22 | D hold_rising rise | 195.09 | no |
+| face_-1 | D setup_rising fall | 172.46 | RESET_B recovery_rising rise | 202.88 | no | RESET_B removal_rising rise | 72.09 | D hold_rising rise | 170.56 | no |
+| face_+1 | D setup_rising fall | 189.31 | RESET_B recovery_rising rise | 228.00 | no | RESET_B removal_rising rise | 81.54 | D hold_rising rise | 191.04 | no |
+| face_-2 | D setup_rising fall | 182.15 | RESET_B recovery_rising rise | 217.46 | no | RESET_B removal_rising rise | 77.42 | D hold_rising rise | 176.04 | no |
+| face_+2 | D setup_rising fall | 180.02 | RESET_B recovery_rising rise | 214.58 | no | RESET_B removal_rising rise | 76.97 | D hold_rising rise | 186.09 | no |
+| face_-3 | D setup_rising fall | 181.84 | RESET_B recovery_rising rise | 215.51 | no | RESET_B removal_rising rise | 76.44 | D hold_rising rise | 181.89 | no |
+| face_+3 | D setup_rising fall | 180.46 | RESET_B recovery_rising rise | 216.54 | no | RESET_B removal_rising rise | 77.94 | D hold_rising rise | 180.16 | no |
 
-The limiting pin of setup and of hold is nominal's at every point of the study. The smallest setup or recovery margin is 198.59 ps, D setup_rising fall over RESET_B recovery_rising rise at vertex_-+-. The smallest hold or removal margin is 165.61 ps, RESET_B removal_rising rise over D hold_rising rise at vertex_--+.
+The limiting pin of setup and of hold is nominal's at every point of the study. The smallest setup or recovery margin is 200.10 ps, D setup_rising fall over RESET_B recovery_rising rise at vertex_-+-. The smallest hold or removal margin is 165.61 ps, RESET_B removal_rising rise over D hold_rising rise at vertex_--+.
 
 ## 7 Runs and cost
 
 Every search of every point gave a value.
 
-The study ran 1637 transients at 15 points, 109 a point, and 3 more in discovery, in 7.7 minutes with 8 workers. The nominal point starts warm from the committed criteria of the library and the other points from the nominal point's own results.
+The study ran 1582 transients at 15 points, 105 a point, and 3 more in discovery, in 2.3 minutes with 8 workers. The nominal point starts warm from the committed criteria of the library and the other points from the nominal point's own results.
 
 The random residual of each vertex is not built yet.
