@@ -1,6 +1,6 @@
 # Cost of a transient
 
-Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 8 workers in 11.2 minutes. Every figure below is recomputed from `reports/cost.csv`.
+Made by `python -m jigsaw cost sg13g2_dfrbp_1 --precision` with 8 workers in 11.8 minutes. Every figure below is recomputed from `reports/cost.csv`.
 
 ## 1 Engines
 
@@ -12,25 +12,25 @@ The table below gives the mean CPU-seconds of ngspice and the mean transients of
 
 | Item | Count | Batch CPU-s | Session CPU-s | Ratio | Batch transients | Session transients |
 |---|---|---|---|---|---|---|
-| constraint entry | 10 | 10.27 | 5.96 | 0.580 | 8.6 | 8.6 |
-| delay point | 56 | 1.53 | 1.04 | 0.676 | 1.0 | 1.0 |
+| constraint entry | 10 | 8.64 | 4.53 | 0.525 | 8.6 | 8.6 |
+| delay point | 56 | 1.51 | 1.08 | 0.717 | 1.0 | 1.0 |
 
 The largest change of any value between the two ways is 0.0000 ps. The entries are listed below.
 
 | Kind | Cell | Entry | Slews ps | Batch CPU-s | Session CPU-s | Ratio | Transients | Change ps |
 |---|---|---|---|---|---|---|---|---|
-| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 6.74 | 4.63 | 0.687 | 7 / 7 | 0.0000 |
-| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 10.58 | 7.16 | 0.677 | 7 / 7 | 0.0000 |
-| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 85.74 | 57.99 | 0.676 | 56 / 56 | 0.0000 |
-| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 6.28 | 6.40 | 1.019 | 7 / 7 | 0.0000 |
-| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 4.76 | 3.78 | 0.794 | 4 / 4 | 0.0000 |
-| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 22.61 | 6.89 | 0.305 | 7 / 7 | 0.0000 |
-| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 26.64 | 10.98 | 0.412 | 32 / 32 | 0.0000 |
-| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 11.80 | 12.52 | 1.061 | 7 / 7 | 0.0000 |
-| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 7.25 | 3.41 | 0.470 | 4 / 4 | 0.0000 |
-| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 3.85 | 2.58 | 0.670 | 7 / 7 | 0.0000 |
-| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 2.23 | 1.21 | 0.543 | 4 / 4 | 0.0000 |
-| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.36 | 1.68 | 1.235 | 1 / 1 | 0.0000 |
+| flip-flop setup | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 8.04 | 3.75 | 0.466 | 7 / 7 | 0.0000 |
+| flip-flop hold | sg13g2_dfrbp_1 | D hold_rising rise | 598.8 598.8 | 11.55 | 7.92 | 0.686 | 7 / 7 | 0.0000 |
+| clock to output | sg13g2_dfrbp_1 | CLK to outputs | 630.1 12.2 | 84.53 | 60.62 | 0.717 | 56 / 56 | 0.0000 |
+| recovery | sg13g2_dfrbp_1 | RESET_B recovery_rising rise | 745.6 745.6 | 6.54 | 4.74 | 0.725 | 7 / 7 | 0.0000 |
+| removal, preceding cycle | sg13g2_dfrbp_1 | RESET_B removal_rising rise | 745.6 745.6 | 6.51 | 5.16 | 0.793 | 4 / 4 | 0.0000 |
+| asynchronous pulse | sg13g2_dfrbp_1 | RESET_B min_pulse_width fall | 305.2 | 17.43 | 6.08 | 0.349 | 7 / 7 | 0.0000 |
+| clock pulse | sg13g2_dfrbp_1 | CLK min_pulse_width rise | 452.0 | 23.24 | 9.77 | 0.420 | 32 / 32 | 0.0000 |
+| latch setup | sg13g2_dlhq_1 | D setup_falling rise | 745.6 745.6 | 3.82 | 3.08 | 0.806 | 7 / 7 | 0.0000 |
+| latch hold | sg13g2_dlhq_1 | D hold_falling fall | 598.8 598.8 | 2.33 | 1.15 | 0.494 | 4 / 4 | 0.0000 |
+| clock-gate enable | sg13g2_slgcp_1 | GATE setup_rising rise | 452.0 452.0 | 4.92 | 2.52 | 0.512 | 7 / 7 | 0.0000 |
+| clock-gate disable | sg13g2_slgcp_1 | GATE setup_rising fall | 158.3 745.6 | 2.03 | 1.17 | 0.576 | 4 / 4 | 0.0000 |
+| twice-capturing | sg13g2_dfrbp_1 | D setup_rising rise | 452.0 452.0 | 1.59 | 2.31 | 1.453 | 1 / 1 | 0.0000 |
 
 ## 3 Precision study entries
 
@@ -38,9 +38,9 @@ Every constraint entry of the precision study's points (the corners' slew pair, 
 
 | Options | Searches | Batch CPU-s | Session CPU-s | Ratio | Largest change ps | Failed |
 |---|---|---|---|---|---|---|
-| nominal | 27 | 362.0 | 206.9 | 0.571 | 0.0000 | 0 |
-| corners | 27 | 726.3 | 471.5 | 0.649 | 0.0000 | 2 |
-| residual | 27 | 1457.7 | 937.7 | 0.643 | 0.0000 | 0 |
+| nominal | 27 | 365.1 | 201.7 | 0.552 | 0.0000 | 0 |
+| corners | 27 | 777.0 | 484.4 | 0.623 | 0.0000 | 2 |
+| residual | 27 | 1597.2 | 1056.8 | 0.662 | 0.0000 | 0 |
 
 ## 4 Failed entries
 
