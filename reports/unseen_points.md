@@ -15,8 +15,8 @@ given apart and are not judged.
 | sg13g2_dfrbp_1 | 33 | 0 | 0.46 | D hold_rising rise: D rise_constraint | 0.46 | 2.42 | 912 | 6.26 |
 | sg13g2_dfrbp_2 | 33 | 0 | 0.49 | CLK to outputs: Q_N fall_transition | 0.49 | 4.60 | 912 | 6.78 |
 | sg13g2_sdfbbp_1 | 159 | 1 | 0.65 | SCD hold_rising rise: SCD rise_constraint | 0.65 | 2.71 | 6432 | 9.26 |
-| sg13g2_dlhq_1 | 13 | 0 | 0.54 | D setup_falling fall: D fall_constraint | 0.54 | 2.27 | 192 | 7.82 |
-| sg13g2_dllrq_1 | 24 | 0 | 0.62 | D hold_rising fall: D fall_constraint | 0.62 | 1.67 | 612 | 17.12 |
+| sg13g2_dlhq_1 | 13 | 0 | 0.54 | D setup_falling fall: D fall_constraint | 0.54 | 2.27 | 192 | 7.40 |
+| sg13g2_dllrq_1 | 24 | 0 | 0.62 | D hold_rising fall: D fall_constraint | 0.62 | 1.67 | 612 | 16.99 |
 | sg13g2_slgcp_1 | 14 | 0 | 0.55 | SCE hold_rising rise: SCE rise_constraint | 0.55 | 1.46 | 224 | 13.70 |
 
 Each cell's full build, as the first line of its report gives it:
@@ -26,8 +26,8 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dfrbp_1 | `python -m jigsaw library sg13g2_dfrbp_1` | 8 | 20.3 | 13109 |
 | sg13g2_dfrbp_2 | `python -m jigsaw library sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1` | 7 | 38.3 | 14473 |
 | sg13g2_sdfbbp_1 | `python -m jigsaw library sg13g2_sdfbbp_1` | 6 | 227.7 | 57313 |
-| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` | 8 | 31.1 | 9091 |
-| sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` | 8 | 37.1 | 14693 |
+| sg13g2_dlhq_1 | `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` | 8 | 6.9 | 9046 |
+| sg13g2_dllrq_1 | `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` | 8 | 14.7 | 14809 |
 | sg13g2_slgcp_1 | `python -m jigsaw library sg13g2_slgcp_1` | 2 | 107.7 | 18385 |
 
 ## 2 Per table
@@ -267,10 +267,10 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dlhq_1 | D to outputs | Q cell_fall | 8.46 | 1.39 | 0.28 | pass |
 | sg13g2_dlhq_1 | D to outputs | Q fall_transition | 0.40 | 0.84 | 0.17 | pass |
 | sg13g2_dlhq_1 | GATE min_pulse_width rise | GATE rise_constraint | 9.93 | 1.58 | 0.32 | pass |
-| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.54 | 1.68 | 0.34 | pass |
-| sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 1.46 | 2.70 | 0.54 | pass |
-| sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.11 | 2.15 | 0.43 | pass |
-| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 1.08 | 0.38 | 0.08 | pass |
+| sg13g2_dlhq_1 | D setup_falling rise | D rise_constraint | 4.54 | 1.67 | 0.33 | pass |
+| sg13g2_dlhq_1 | D setup_falling fall | D fall_constraint | 1.48 | 2.68 | 0.54 | pass |
+| sg13g2_dlhq_1 | D hold_falling rise | D rise_constraint | 1.05 | 2.05 | 0.41 | pass |
+| sg13g2_dlhq_1 | D hold_falling fall | D fall_constraint | 0.17 | 0.44 | 0.08 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_rise | 4.58 | 1.08 | 0.22 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q rise_transition | 0.16 | 0.47 | 0.08 | pass |
 | sg13g2_dllrq_1 | GATE_N to outputs | Q cell_fall | 4.14 | 1.16 | 0.23 | pass |
@@ -288,9 +288,9 @@ Each cell's full build, as the first line of its report gives it:
 | sg13g2_dllrq_1 | RESET_B to outputs | Q cell_fall D&GATE_N | 3.03 | 0.62 | 0.12 | pass |
 | sg13g2_dllrq_1 | RESET_B to outputs | Q fall_transition D&GATE_N | 4.68 | 0.94 | 0.19 | pass |
 | sg13g2_dllrq_1 | GATE_N min_pulse_width fall | GATE_N fall_constraint | 9.29 | 1.32 | 0.26 | pass |
-| sg13g2_dllrq_1 | D setup_rising rise | D rise_constraint | 1.40 | 1.14 | 0.23 | pass |
-| sg13g2_dllrq_1 | D setup_rising fall | D fall_constraint | 2.27 | 1.78 | 0.36 | pass |
-| sg13g2_dllrq_1 | D hold_rising rise | D rise_constraint | 0.46 | 5.45 | 0.23 | pass |
+| sg13g2_dllrq_1 | D setup_rising rise | D rise_constraint | 1.34 | 1.10 | 0.22 | pass |
+| sg13g2_dllrq_1 | D setup_rising fall | D fall_constraint | 2.40 | 1.86 | 0.37 | pass |
+| sg13g2_dllrq_1 | D hold_rising rise | D rise_constraint | 0.46 | 5.43 | 0.23 | pass |
 | sg13g2_dllrq_1 | D hold_rising fall | D fall_constraint | 3.08 | 3.08 | 0.62 | pass |
 | sg13g2_dllrq_1 | RESET_B recovery_rising rise | RESET_B rise_constraint | 1.21 | 2.54 | 0.51 | pass |
 | sg13g2_dllrq_1 | RESET_B removal_rising rise | RESET_B rise_constraint | 0.51 | 3.63 | 0.26 | pass |
