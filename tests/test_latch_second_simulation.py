@@ -76,15 +76,20 @@ quit
 """
 
 
-def levels(start, edges, full=FULL):
-    """PWL text in ns from a start level and (50 % time, level) pairs, ramps of full ns."""
+def ramps(start, edges):
+    """PWL text in ns from a start level and (50 % time, level, full ramp) triples."""
     points = [f"0 {start * VDD}"]
     level = start
-    for time, target in sorted(edges):
+    for time, target, full in sorted(edges):
         points.append(f"{time - full / 2:.6f}n {level * VDD}")
         points.append(f"{time + full / 2:.6f}n {target * VDD}")
         level = target
     return " ".join(points)
+
+
+def levels(start, edges, full=FULL):
+    """PWL text in ns from a start level and (50 % time, level) pairs, ramps of full ns."""
+    return ramps(start, [(time, target, full) for time, target in edges])
 
 
 def run(folder, gate, d, stop):
@@ -148,17 +153,6 @@ def hold(level):
         d = levels(1 - level, [(MOVE + FULL / 2, level), (close + offset, 1 - level)])
         return gate, d, close, close + WINDOW
     return Experiment(stimulus, level, "GATE", False, True, RELAXED)
-
-
-def ramps(start, edges):
-    """PWL text in ns from a start level and (50 % time, level, full ramp) triples."""
-    points = [f"0 {start * VDD}"]
-    level = start
-    for time, target, full in sorted(edges):
-        points.append(f"{time - full / 2:.6f}n {level * VDD}")
-        points.append(f"{time + full / 2:.6f}n {target * VDD}")
-        level = target
-    return " ".join(points)
 
 
 def pulse(stored):
