@@ -10,9 +10,9 @@ The commands below are all that a user needs. Each creates the virtual environme
 |---|---|---|---|
 | `make library CELLS=sg13g2_dlhq_1` | runs discovery of the six cells and the arc comparison, characterises only the cells that `CELLS` names, and copies their files to `liberty/slow_1p08V_125C/` and `reports/` | about 8 minutes | 8 |
 | `make library` | runs discovery of the six cells and the arc comparison, characterises the six cells fully, writes `build/lib/slow_1p08V_125C/`, copies the files to `liberty/slow_1p08V_125C/` and writes the reports in `reports/` | about 5.8 hours, an old figure (below) | 8 |
-| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | about 40 minutes | 2 |
+| `make check` | runs the tests, discovery of the six cells and the arc comparison, rebuilds the CI sample warm from the committed tables, checks its unseen points, runs one grid point of every table of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 again (`make spots`), rebuilds the smallest-slews row of sg13g2_dfrbp_1 D setup_rising fall (`make rebuild`), times the whole paths, writes and checks every corner netlist of the six cells (`make corner-netlists`), runs D setup_rising rise of sg13g2_dfrbp_1 again at 24 corner points (`make corners-recheck`), tests the residual's generator on sg13g2_dfrbp_1 (`make residual-generator`), runs 10 committed residual samples of one vertex again and recomputes the residual's comparisons from its committed rows (`make residual-recheck`), runs `signoff run signoff/jigsaw.toml` and prints `signoff/pending` | about 37 minutes | 2 |
 
-The first row's time comes from `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` at bdb63b7 on all 8 cores of a machine that ran nothing else: 6.9 minutes and 9046 transients for that cell and 14.7 minutes and 14809 transients for sg13g2_dllrq_1, with no table left out, and it wrote the committed files of both. `make library` adds discovery of the six cells and the arc comparison, which took 0.9 minutes on 4 cores in the run of a244f9b. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the batch engine's builds of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 and the earlier builds of the other three, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. The latches' new builds took 0.9 and 2.0 core-hours (cores times wall time), against 4.3 and 6.9 core-hours in their batch builds (sg13g2_dlhq_1 in 85.9 minutes on 3 cores, and sg13g2_dllrq_1 in 207.7 minutes on 2 cores by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1`). A machine that other work shares takes longer, since the workers then share its cores. The check time is that of the CI run on a clean clone at 8345b18 with an empty HOME on cores 0 and 1, while the machine's other six cores ran nothing: 40.2 minutes as `time` gave it, of which the unit tests took 13.3 minutes and the sample of sg13g2_dfrbp_1 11.6.
+The first row's time comes from `python -m jigsaw library sg13g2_dlhq_1 sg13g2_dllrq_1` at bdb63b7 on all 8 cores of a machine that ran nothing else: 6.9 minutes and 9046 transients for that cell and 14.7 minutes and 14809 transients for sg13g2_dllrq_1, with no table left out, and it wrote the committed files of both. `make library` adds discovery of the six cells and the arc comparison, which took 0.9 minutes on 4 cores in the run of a244f9b. sg13g2_dfrbp_1 was built again by `python -m jigsaw library sg13g2_dfrbp_1` on all 8 cores with nothing else running, in 20.3 minutes and 13109 transients. The first line of each cell's report names its build, cores and wall time, and section 1 of the unseen-points report collects them. The full library has not been built again since the session engine came in, so its figure is old: it comes from the batch engine's builds of sg13g2_dfrbp_2, sg13g2_sdfbbp_1 and sg13g2_slgcp_1 and the earlier builds of the other three, which ran on 2 to 7 cores while other work shared the machine and took 46 core-hours in all (11.7 hours of wall time), about 5.8 hours on 8 cores if a build scales with its worker count. The latches' new builds took 0.9 and 2.0 core-hours (cores times wall time), against 4.3 and 6.9 core-hours in their batch builds (sg13g2_dlhq_1 in 85.9 minutes on 3 cores, and sg13g2_dllrq_1 in 207.7 minutes on 2 cores by `python -m jigsaw library sg13g2_dllrq_1 sg13g2_dlhq_1 sg13g2_slgcp_1`). A machine that other work shares takes longer, since the workers then share its cores. The check time is that of the CI run on a clean clone at ba51d8a with an empty HOME on cores 0 and 1, while the machine's other six cores ran nothing: 36.7 minutes as `time` gave it, of which the unit tests took 11.6 minutes and the sample of sg13g2_dfrbp_1 9.7.
 
 `.ci/run` checks that the machine's tools are present and then calls `make check`. The stages can also be run alone, as listed below.
 
